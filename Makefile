@@ -1,0 +1,38 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIG := signoff/ishi_tick.toml
+
+CELLS := bias_gen ldo trim_dac ring nonoverlap level_shifter phase_latch phase_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists test sim check signoff pending clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the netlist is checked for one
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $<
+	@test -s $@
+	@! grep -n "NOT FOUND\|symbol not found\|ERROR" $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the macro at typical, mid code
+sim: netlists
+	signoff sim $(CONFIG) macro --corner typ
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+check: netlists test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and who worked each case by hand through headroom, range, stability, start-up, logic sequences and CPU time. A second reading added cases C1 to C4. Every case below was found that way, not by simulation, and the plan carries its fix. The last column names the run that covers it; where that run is not built or not met yet, the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With rsil/rhigh at 0.74 (zero drift at 27 C), the fast corner's resistor alone moves f by about -3% from 25 to 125 C, and with the ring and supply shares the drift row fails at -4.3%.
+     - serious
+     - Ratio 0.69, which spreads the curvature evenly between bcs 125 C and wcs -40 C (about -2% each). Drift is taken against the same run's trimmed 25 C frequency.
+     - ``drift`` row at every corner; ``bias_loop`` prints ``r_drift_hot_pct`` and ``r_drift_cold_pct``
+   * - R2
+     - A cross-coupled shifter's slow rising edge adds about 0.9 ns of skew at 2.7 V, so the gap grows to 2.35 ns and the duty drops below 39%.
+     - serious
+     - Both edges of each phase come from pull-down events into a latch on vdd (see C2 for the form that works).
+     - ``gap`` and ``duty`` rows at 2.7 and 3.6 V; ``phase_path`` bench prints ``skew_ns``
+   * - R3
+     - A PMOS input pair at 1.2 V common mode cannot let the LDO's first-stage output sit near vdd - abs(Vtp), so the pair drops into triode at 3.3 V.
+     - serious
+     - NMOS input pair, PMOS mirror load and NMOS tail in the LDO and in the bias op-amp.
+     - ``ldo_stability`` and ``bias_stability`` rows at the slow corner; both loop benches print each device's saturation margin
+   * - R4
+     - A binary ratio ladder swaps 63 units at the 31 to 32 carry, so one mismatch sample in eight misses the 1% trim row.
+     - serious
+     - Upper three bits unary (7 groups of 8 units), lower three binary, so no carry swaps more than 15 units.
+     - ``trim_mismatch`` row; the clock bench prints ``step_pct`` at the chosen code
+   * - R5
+     - Twenty clock runs of eight whole-macro transients each, plus faults, come to about 240 CPU minutes, twice the two-core limit.
+     - serious
+     - Short trial windows inside one transient (stop, change the code, resume), faults aimed at short benches, and one whole-macro transient timed early.
+     - wall time of ``signoff run`` recorded in the README
+   * - R6
+     - Until the bias current exists the LDO's pass gate sits near 0 V, so vdd_int follows vdd to about 2.8 V on a fast ramp, or for good with vref absent.
+     - serious
+     - The pass gate is pulled to vdd until ``bias_ok``.
+     - ``power_up_rail`` row, both ramps, vref present, late and absent
+   * - R7
+     - With vdd_int below the hv NMOS threshold the shifters are undriven and both phases can rise with vdd, shorting the pumps' flying capacitors.
+     - serious
+     - Phase latches are held reset until ``bias_ok`` and vdd_int are up.
+     - ``power_up_overlap`` row, latches started in the unsafe state
+   * - R8
+     - The logic's only clock is the ring, which en stops, so a stored code can't be loaded before en and the phases start at the reset code.
+     - serious
+     - The code reaching the DAC is ``load ? code_in : sar_code`` with no clock in the path; start needs en.
+     - trim logic bench, not built yet (pending)
+   * - R9
+     - On a 100 us ramp the bias current settles before the ramp ends, so a settle time taken after the ramp finds no crossing.
+     - serious
+     - Last exit from the 2% band over the whole run, printed as max(0, t - end of ramp).
+     - ``bias_startup`` row; ``tests/test_measure.py`` on waveforms that settle before and after the ramp ends, and on a missing file
+   * - R10
+     - The DC point of an enabled ring is its metastable point (about 125 uA against 38 uA running), so an AC loop gain with the ring on is meaningless.
+     - minor
+     - Loop gain with a measured running load, said so in the bench.
+     - ``ldo_stability`` row at ``ring_running = 1``
+   * - R11
+     - A 38 uA load step against 35 uA in the pass device dips vdd_int by 4 to 6%, not the 1.5% first budgeted.
+     - minor
+     - Budget 5% and show that the 2 us settle still holds.
+     - ``enable_settle`` row; the enable bench prints ``dip_pct``
+   * - R12
+     - With code 32 at 50 MHz the ladder leaves only 3.4% at the fast end.
+     - minor
+     - Aim code 32 at about 49 MHz at typical.
+     - ``function_typ`` row and the trim row at the fast corner
+   * - R13
+     - At 63 the last compare's code+1 wraps to 0, and where every bit was dropped code 0 is never measured.
+     - minor
+     - Saturate at 63, signed distances, a window of its own for code 0.
+     - ``tests/test_trim_search.py``; the trim logic bench once built (pending)
+   * - R14
+     - en falling mid-cycle leaves a runt phase shorter than the shifter's delay.
+     - minor
+     - en is resampled on the ring, so the phases stop after a whole ph2.
+     - ``power_up`` bench, en dropped in two half-periods
+   * - R15
+     - Every node swings rail to rail, so vdd_int enters f one for one and a cascode on the starving devices does not remove it.
+     - minor
+     - Hold the LDO's drift after trim within +-3 mV; a df/dvdd_int point in the core bench.
+     - ``drift`` row; ``core`` bench at two vdd_int values
+   * - R16
+     - 10 pF of decap is 6,670 um2, over the largest MIM device that MIM.g allows.
+     - minor
+     - Two devices or more.
+     - LDO schematic; DRC once the LDO is drawn
+   * - R17
+     - Steps of about 0.8% can't span the corners in six bits.
+     - minor
+     - Steps of 1.14 to 1.18% with the reason stated in the README.
+     - code sweep at typical (``make sweep``)
+   * - C1
+     - The ring's NAND is gated by en itself, so when en falls the ring parks within half a period and the resampler never sees en low. A phase can then stay high for ever. At power-up with en low a resampler that wakes at 1 has no clock either.
+     - serious
+     - The ring runs on en OR the resampled enable until the resampler has stopped the phases, and the resampler starts at 0.
+     - ``power_up_idle`` row: en dropped in each half-period, and power-up with en low
+   * - C2
+     - A level-sensitive set-reset latch fed from the two nodes of one cross-coupled shifter sees both nodes low at each edge, so one edge always waits for the shifter's slow rise.
+     - serious
+     - Set and reset come from separate short pulses made at the two core edges, each through its own pull-down, and each node is high again before the other pulse starts.
+     - ``gap`` and ``high_match`` rows; ``phase_path`` bench prints ``skew_ns``
+   * - C3
+     - A trim started while the window is already high takes the synchroniser's 0 to 1 as a window edge and counts a partial window as a full one, so bit 5 is kept wrongly.
+     - serious
+     - After start, the synchroniser must see the window low before the first rising edge is accepted.
+     - trim logic bench with start at several points of a high window, not built yet (pending)
+   * - C4
+     - A generator stuck at zero current settles to its own leakage, so a band around the final value passes it, and the power-up bench checks only overlap and peak.
+     - serious
+     - The band is centred on the expected vref/R copy current, and the power-up bench requires both phases to run after each ramp and after a late vref.
+     - ``bias_startup`` row (band on the expected current) and ``power_up_runs`` row

@@ -1,0 +1,312 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd_int}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=pbias}
+C {opin.sym} -400 120 0 0 {name=p4 lab=nbias}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=en}
+C {opin.sym} -400 200 0 0 {name=p6 lab=clk}
+C {opin.sym} -400 240 0 0 {name=p7 lab=clk_trim}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd_int}
+T {diode for 10 uA, Vsg near 0.6 V} 70 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=M2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 130 0 1 {name=l5 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} -20 160 0 0 {name=l6 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 190 0 1 {name=l7 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 160 0 1 {name=l8 sig_type=std_logic lab=vdd_int}
+T {copy, 1:1} 70 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 290 0 1 {name=l9 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -20 320 0 0 {name=l10 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 350 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 320 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {nbias diode, 10 uA} 70 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 450 0 1 {name=l13 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 0 510 0 1 {name=l14 sig_type=std_logic lab=vss}
+T {bias lines along the ring} 40 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 610 0 1 {name=l15 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 0 670 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M4 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l17 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} -20 800 0 0 {name=l18 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 830 0 1 {name=l19 sig_type=std_logic lab=s0_p}
+C {lab_pin.sym} 20 800 0 1 {name=l20 sig_type=std_logic lab=vdd_int}
+T {starve, 2.5x pbias} 70 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l21 sig_type=std_logic lab=s0_p}
+C {lab_pin.sym} -20 960 0 0 {name=l22 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 20 990 0 1 {name=l23 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 20 960 0 1 {name=l24 sig_type=std_logic lab=vdd_int}
+T {switch} 70 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1120 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1090 0 1 {name=l25 sig_type=std_logic lab=s0_p}
+C {lab_pin.sym} -20 1120 0 0 {name=l26 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 1150 0 1 {name=l27 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 20 1120 0 1 {name=l28 sig_type=std_logic lab=vdd_int}
+T {en low parks s0 high} 70 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1250 0 1 {name=l29 sig_type=std_logic lab=s0}
+C {lab_pin.sym} -20 1280 0 0 {name=l30 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 20 1310 0 1 {name=l31 sig_type=std_logic lab=s0_m}
+C {lab_pin.sym} 20 1280 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {series pair, 2x} 70 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 1 {name=l33 sig_type=std_logic lab=s0_m}
+C {lab_pin.sym} -20 1440 0 0 {name=l34 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 1470 0 1 {name=l35 sig_type=std_logic lab=s0_n}
+C {lab_pin.sym} 20 1440 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M9 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l37 sig_type=std_logic lab=s0_n}
+C {lab_pin.sym} -20 1600 0 0 {name=l38 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 1630 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1600 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {starve, 2.5x nbias} 70 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=C1 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1730 0 1 {name=l41 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 0 1790 0 1 {name=l42 sig_type=std_logic lab=vss}
+T {stage load, sets f with I} 40 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 260 0 0 0 {name=CP3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 260 -30 0 1 {name=l43 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 260 30 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 160 0 0 {name=CP4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 260 130 0 1 {name=l45 sig_type=std_logic lab=s0_p}
+C {lab_pin.sym} 260 190 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 320 0 0 {name=CP5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 260 290 0 1 {name=l47 sig_type=std_logic lab=s0_n}
+C {lab_pin.sym} 260 350 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 480 0 0 {name=M10 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 450 0 1 {name=l49 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} 240 480 0 0 {name=l50 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 280 510 0 1 {name=l51 sig_type=std_logic lab=s1_p}
+C {lab_pin.sym} 280 480 0 1 {name=l52 sig_type=std_logic lab=vdd_int}
+T {starve, 2.5x pbias} 330 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 640 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 610 0 1 {name=l53 sig_type=std_logic lab=s1_p}
+C {lab_pin.sym} 240 640 0 0 {name=l54 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 280 670 0 1 {name=l55 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 280 640 0 1 {name=l56 sig_type=std_logic lab=vdd_int}
+T {switch} 330 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 770 0 1 {name=l57 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 240 800 0 0 {name=l58 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 280 830 0 1 {name=l59 sig_type=std_logic lab=s1_n}
+C {lab_pin.sym} 280 800 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {switch} 330 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 960 0 0 {name=M13 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 930 0 1 {name=l61 sig_type=std_logic lab=s1_n}
+C {lab_pin.sym} 240 960 0 0 {name=l62 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 280 990 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 960 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {starve, 2.5x nbias} 330 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1120 0 0 {name=C2 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1090 0 1 {name=l65 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 260 1150 0 1 {name=l66 sig_type=std_logic lab=vss}
+T {stage load, sets f with I} 300 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 260 1280 0 0 {name=CP6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 260 1250 0 1 {name=l67 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 260 1310 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 1440 0 0 {name=CP7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 260 1410 0 1 {name=l69 sig_type=std_logic lab=s1_p}
+C {lab_pin.sym} 260 1470 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 1600 0 0 {name=CP8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 260 1570 0 1 {name=l71 sig_type=std_logic lab=s1_n}
+C {lab_pin.sym} 260 1630 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1760 0 0 {name=M14 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1730 0 1 {name=l73 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} 240 1760 0 0 {name=l74 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 280 1790 0 1 {name=l75 sig_type=std_logic lab=s2_p}
+C {lab_pin.sym} 280 1760 0 1 {name=l76 sig_type=std_logic lab=vdd_int}
+T {starve, 2.5x pbias} 330 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -30 0 1 {name=l77 sig_type=std_logic lab=s2_p}
+C {lab_pin.sym} 500 0 0 0 {name=l78 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 540 30 0 1 {name=l79 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 540 0 0 1 {name=l80 sig_type=std_logic lab=vdd_int}
+T {switch} 590 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 160 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 130 0 1 {name=l81 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 500 160 0 0 {name=l82 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 540 190 0 1 {name=l83 sig_type=std_logic lab=s2_n}
+C {lab_pin.sym} 540 160 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {switch} 590 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 320 0 0 {name=M17 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 290 0 1 {name=l85 sig_type=std_logic lab=s2_n}
+C {lab_pin.sym} 500 320 0 0 {name=l86 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 540 350 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 320 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {starve, 2.5x nbias} 590 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=C3 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 450 0 1 {name=l89 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 520 510 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {stage load, sets f with I} 560 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 640 0 0 {name=CP9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 520 610 0 1 {name=l91 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 520 670 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 800 0 0 {name=CP10 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 520 770 0 1 {name=l93 sig_type=std_logic lab=s2_p}
+C {lab_pin.sym} 520 830 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 960 0 0 {name=CP11 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 520 930 0 1 {name=l95 sig_type=std_logic lab=s2_n}
+C {lab_pin.sym} 520 990 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1120 0 0 {name=M18 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1090 0 1 {name=l97 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} 500 1120 0 0 {name=l98 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 540 1150 0 1 {name=l99 sig_type=std_logic lab=s3_p}
+C {lab_pin.sym} 540 1120 0 1 {name=l100 sig_type=std_logic lab=vdd_int}
+T {starve, 2.5x pbias} 590 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1280 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1250 0 1 {name=l101 sig_type=std_logic lab=s3_p}
+C {lab_pin.sym} 500 1280 0 0 {name=l102 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 540 1310 0 1 {name=l103 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 540 1280 0 1 {name=l104 sig_type=std_logic lab=vdd_int}
+T {switch} 590 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1440 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1410 0 1 {name=l105 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 500 1440 0 0 {name=l106 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 540 1470 0 1 {name=l107 sig_type=std_logic lab=s3_n}
+C {lab_pin.sym} 540 1440 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {switch} 590 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1600 0 0 {name=M21 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1570 0 1 {name=l109 sig_type=std_logic lab=s3_n}
+C {lab_pin.sym} 500 1600 0 0 {name=l110 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 540 1630 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1600 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {starve, 2.5x nbias} 590 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1760 0 0 {name=C4 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1730 0 1 {name=l113 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 520 1790 0 1 {name=l114 sig_type=std_logic lab=vss}
+T {stage load, sets f with I} 560 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 780 0 0 0 {name=CP12 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 780 -30 0 1 {name=l115 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 780 30 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 160 0 0 {name=CP13 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 780 130 0 1 {name=l117 sig_type=std_logic lab=s3_p}
+C {lab_pin.sym} 780 190 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 320 0 0 {name=CP14 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 780 290 0 1 {name=l119 sig_type=std_logic lab=s3_n}
+C {lab_pin.sym} 780 350 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 480 0 0 {name=M22 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 450 0 1 {name=l121 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} 760 480 0 0 {name=l122 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 800 510 0 1 {name=l123 sig_type=std_logic lab=s4_p}
+C {lab_pin.sym} 800 480 0 1 {name=l124 sig_type=std_logic lab=vdd_int}
+T {starve, 2.5x pbias} 850 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 640 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 610 0 1 {name=l125 sig_type=std_logic lab=s4_p}
+C {lab_pin.sym} 760 640 0 0 {name=l126 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 800 670 0 1 {name=l127 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 800 640 0 1 {name=l128 sig_type=std_logic lab=vdd_int}
+T {switch} 850 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 800 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 770 0 1 {name=l129 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 760 800 0 0 {name=l130 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 800 830 0 1 {name=l131 sig_type=std_logic lab=s4_n}
+C {lab_pin.sym} 800 800 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {switch} 850 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 960 0 0 {name=M25 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 930 0 1 {name=l133 sig_type=std_logic lab=s4_n}
+C {lab_pin.sym} 760 960 0 0 {name=l134 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 800 990 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 960 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {starve, 2.5x nbias} 850 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 1120 0 0 {name=C5 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 780 1090 0 1 {name=l137 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 780 1150 0 1 {name=l138 sig_type=std_logic lab=vss}
+T {stage load, sets f with I} 820 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 780 1280 0 0 {name=CP15 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 780 1250 0 1 {name=l139 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 780 1310 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 1440 0 0 {name=CP16 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 780 1410 0 1 {name=l141 sig_type=std_logic lab=s4_p}
+C {lab_pin.sym} 780 1470 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 1600 0 0 {name=CP17 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 780 1570 0 1 {name=l143 sig_type=std_logic lab=s4_n}
+C {lab_pin.sym} 780 1630 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1760 0 0 {name=M26 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1730 0 1 {name=l145 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} 760 1760 0 0 {name=l146 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 800 1790 0 1 {name=l147 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 800 1760 0 1 {name=l148 sig_type=std_logic lab=vdd_int}
+T {small, sees the slow ramp} 850 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 1 {name=l149 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1020 0 0 0 {name=l150 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 1060 30 0 1 {name=l151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 0 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 160 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 130 0 1 {name=l153 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} 1020 160 0 0 {name=l154 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1060 190 0 1 {name=l155 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1060 160 0 1 {name=l156 sig_type=std_logic lab=vdd_int}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 320 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 290 0 1 {name=l157 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1020 320 0 0 {name=l158 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1060 350 0 1 {name=l159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 320 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 480 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 450 0 1 {name=l161 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} 1020 480 0 0 {name=l162 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1060 510 0 1 {name=l163 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1060 480 0 1 {name=l164 sig_type=std_logic lab=vdd_int}
+T {drives nonoverlap} 1110 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 640 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 610 0 1 {name=l165 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1020 640 0 0 {name=l166 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1060 670 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 640 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 770 0 1 {name=l169 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} 1020 800 0 0 {name=l170 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1060 830 0 1 {name=l171 sig_type=std_logic lab=x3}
+C {lab_pin.sym} 1060 800 0 1 {name=l172 sig_type=std_logic lab=vdd_int}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 960 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 930 0 1 {name=l173 sig_type=std_logic lab=x3}
+C {lab_pin.sym} 1020 960 0 0 {name=l174 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1060 990 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 960 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1120 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1090 0 1 {name=l177 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} 1020 1120 0 0 {name=l178 sig_type=std_logic lab=x3}
+C {lab_pin.sym} 1060 1150 0 1 {name=l179 sig_type=std_logic lab=x4}
+C {lab_pin.sym} 1060 1120 0 1 {name=l180 sig_type=std_logic lab=vdd_int}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1280 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1250 0 1 {name=l181 sig_type=std_logic lab=x4}
+C {lab_pin.sym} 1020 1280 0 0 {name=l182 sig_type=std_logic lab=x3}
+C {lab_pin.sym} 1060 1310 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1280 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1440 0 0 {name=M36 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1410 0 1 {name=l185 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} 1020 1440 0 0 {name=l186 sig_type=std_logic lab=x4}
+C {lab_pin.sym} 1060 1470 0 1 {name=l187 sig_type=std_logic lab=clk_trim}
+C {lab_pin.sym} 1060 1440 0 1 {name=l188 sig_type=std_logic lab=vdd_int}
+T {10 fF port load} 1110 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1600 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1570 0 1 {name=l189 sig_type=std_logic lab=clk_trim}
+C {lab_pin.sym} 1020 1600 0 0 {name=l190 sig_type=std_logic lab=x4}
+C {lab_pin.sym} 1060 1630 0 1 {name=l191 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1600 0 1 {name=l192 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 1760 0 0 {name=CP18 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1040 1730 0 1 {name=l193 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1040 1790 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=CP19 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 1 {name=l195 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1300 30 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 160 0 0 {name=CP20 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1300 130 0 1 {name=l197 sig_type=std_logic lab=x3}
+C {lab_pin.sym} 1300 190 0 1 {name=l198 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 320 0 0 {name=CP21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1300 290 0 1 {name=l199 sig_type=std_logic lab=x4}
+C {lab_pin.sym} 1300 350 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 480 0 0 {name=CP22 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1300 450 0 1 {name=l201 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1300 510 0 1 {name=l202 sig_type=std_logic lab=vss}

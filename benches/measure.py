@@ -105,13 +105,41 @@ def phase_figures(time, phase1, phase2, supply, start=None):
     return figures
 
 
+def high_intervals(time, values, level):
+    """(start, end) of every stretch above level, edges interpolated, open ends at the record's ends."""
+    time, values = _checked(time, values)
+    rises = list(crossings(time, values, level, 1))
+    falls = list(crossings(time, values, level, -1))
+    if values[0] > level:
+        rises.insert(0, time[0])
+    if values[-1] > level:
+        falls.append(time[-1])
+    if len(rises) != len(falls):
+        raise MeasureError("rising and falling edges don't pair up")
+    return list(zip(rises, falls))
+
+
 def overlap_time(time, phase1, phase2, level):
-    """Total time during which both phases are above level (trapezoidal, by sample)."""
-    time, first = _checked(time, phase1)
-    _, second = _checked(time, phase2)
-    both = (first > level) & (second > level)
-    steps = np.diff(time)
-    return float(np.sum(steps[both[:-1] & both[1:]]))
+    """Total time during which both phases are above level."""
+    total = 0.0
+    for start1, end1 in high_intervals(time, phase1, level):
+        for start2, end2 in high_intervals(time, phase2, level):
+            total += max(0.0, min(end1, end2) - max(start1, start2))
+    return float(total)
+
+
+def peak_within(time, values, windows):
+    """Highest sample inside any of the (start, end) windows; raises if no sample falls in one."""
+    time, values = _checked(time, values)
+    peaks = []
+    for start, end in windows:
+        inside = (time >= start) & (time <= end)
+        if not np.any(inside):
+            raise MeasureError(f"no sample between {start:.4g} and {end:.4g} s")
+        peaks.append(float(np.max(values[inside])))
+    if not peaks:
+        raise MeasureError("no window given")
+    return max(peaks)
 
 
 def last_exit(time, values, target, band):

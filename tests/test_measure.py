@@ -73,7 +73,7 @@ def test_gap_takes_the_worst_cycle():
 def test_overlap_time():
     time, first = square(20e-9, 12e-9)
     _, second = square(20e-9, 12e-9, delay=10e-9)
-    assert measure.overlap_time(time, first, second, 0.1) == pytest.approx(20 * 4e-9, rel=0.02)
+    assert measure.overlap_time(time, first, second, 0.5) == pytest.approx(20 * 4e-9, rel=0.005)
     _, apart = square(20e-9, 6e-9, delay=13e-9)
     assert measure.overlap_time(time, first, apart, 0.1) == 0.0
 
@@ -155,3 +155,35 @@ def test_too_few_edges_fail():
         measure.frequency(time, np.zeros_like(time), 0.5)
     with pytest.raises(MeasureError):
         measure.frequency(time[:5], np.zeros(4), 0.5)
+
+
+def test_overlap_time_counts_an_overlap_between_samples():
+    time = np.array([0.0, 10e-9, 20e-9])
+    first = np.array([1.0, 0.0, 0.0])
+    second = np.array([0.0, 1.0, 0.0])
+    # first is above 0.1 until 9 ns, second from 1 ns to 19 ns
+    assert measure.overlap_time(time, first, second, 0.1) == pytest.approx(8e-9, rel=1e-6)
+    assert measure.overlap_time(time, second, first, 0.1) == pytest.approx(8e-9, rel=1e-6)
+
+
+def test_high_intervals_open_ends():
+    time = np.linspace(0, 4, 5)
+    values = np.array([1.0, 0.0, 1.0, 1.0, 1.0])
+    intervals = measure.high_intervals(time, values, 0.5)
+    assert intervals == [(0.0, pytest.approx(0.5)), (pytest.approx(1.5), 4.0)]
+
+
+def test_peak_within_picks_highest_window_in_both_orders():
+    time = np.linspace(0, 10, 11)
+    values = np.array([0, 0.2, 0, 0, 0, 0, 0, 0.7, 0, 0, 0], dtype=float)
+    assert measure.peak_within(time, values, [(0, 3), (6, 8)]) == pytest.approx(0.7)
+    assert measure.peak_within(time, values, [(6, 8), (0, 3)]) == pytest.approx(0.7)
+    assert measure.peak_within(time, values, [(0, 3)]) == pytest.approx(0.2)
+
+
+def test_peak_within_refuses_an_empty_window():
+    time = np.linspace(0, 10, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_within(time, time, [(3.2, 3.8)])
+    with pytest.raises(measure.MeasureError):
+        measure.peak_within(time, time, [])

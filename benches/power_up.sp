@@ -1,0 +1,97 @@
+* power_up: supply ramps, vref late or absent, latches started set, en toggled in every part of a cycle
+.include spice/ishi_tick.spice
+
+.param ramp_us = 1
+.param vref_case = 0
+.param code = 32
+
+* en first rises 3 us after the ramp; a late vref arrives 0.3 us after that
+.param ton_us = {ramp_us + 3}
+.param vref_start_us = {vref_case == 1 ? ton_us + 0.3 : 0}
+.param vref_rise_us = {vref_case == 1 ? 1 : ramp_us}
+.param vref_level = {vref_case == 2 ? 0 : 1.2}
+.param first_us = {vref_case == 1 ? 3 : 1.2}
+
+* four short runs whose lengths step by 5 ns, so that en falls at four points of the cycle
+.param on_us = 0.3
+.param off_us = 0.2
+.param r1 = {ton_us + first_us + off_us}
+.param f1 = {r1 + on_us}
+.param r2 = {f1 + off_us}
+.param f2 = {r2 + on_us + 0.005}
+.param r3 = {f2 + off_us}
+.param f3 = {r3 + on_us + 0.010}
+.param r4 = {f3 + off_us}
+.param f4 = {r4 + on_us + 0.015}
+.param tstop_us = {f4 + 0.3}
+
+.param b5 = {floor(code/32)}
+.param b4 = {floor(code/16) - 2*floor(code/32)}
+.param b3 = {floor(code/8) - 2*floor(code/16)}
+.param b2 = {floor(code/4) - 2*floor(code/8)}
+.param b1 = {floor(code/2) - 2*floor(code/4)}
+.param b0 = {code - 2*floor(code/2)}
+
+* both supplies ramp together
+vsupply supply 0 pwl(0 0 {ramp_us*1u} {vdd})
+rsupply supply vdd 0.5
+vdigital digital 0 pwl(0 0 {ramp_us*1u} {vddd})
+rdigital digital vddd 1
+
+* bandgap output
+vreference reference 0 pwl(0 0 {vref_start_us*1u} 0 {(vref_start_us + vref_rise_us)*1u} {vref_level})
+rreference reference vref 2k
+
+* en from a vddd gate, low through the ramp
+venable enable 0 pwl(0 0 {ton_us*1u} 0 {ton_us*1u + 100p} {vddd}
++ {(ton_us + first_us)*1u} {vddd} {(ton_us + first_us)*1u + 100p} 0
++ {r1*1u} 0 {r1*1u + 100p} {vddd} {f1*1u} {vddd} {f1*1u + 100p} 0
++ {r2*1u} 0 {r2*1u + 100p} {vddd} {f2*1u} {vddd} {f2*1u + 100p} 0
++ {r3*1u} 0 {r3*1u + 100p} {vddd} {f3*1u} {vddd} {f3*1u + 100p} 0
++ {r4*1u} 0 {r4*1u + 100p} {vddd} {f4*1u} {vddd} {f4*1u + 100p} 0)
+renable enable en 1k
+
+vcode5 code5_drive 0 {b5*vddd}
+vcode4 code4_drive 0 {b4*vddd}
+vcode3 code3_drive 0 {b3*vddd}
+vcode2 code2_drive 0 {b2*vddd}
+vcode1 code1_drive 0 {b1*vddd}
+vcode0 code0_drive 0 {b0*vddd}
+rcode5 code5_drive code5 1k
+rcode4 code4_drive code4 1k
+rcode3 code3_drive code3 1k
+rcode2 code2_drive code2 1k
+rcode1 code1_drive code1 1k
+rcode0 code0_drive code0 1k
+
+xdut vdd 0 vddd vref en code5 code4 code3 code2 code1 code0 ph1 ph2 clk_trim ishi_tick
+
+cph1 ph1 0 200f
+cph2 ph2 0 200f
+ctrim clk_trim 0 10f
+
+* unsafe start: both latches leaning set and the en resampler leaning run
+* A node can't sit above the unpowered n-well, so 0.5 V is the most that a state can hold at zero supply.
+.ic v(xdut.xlatch1.q)=0.5 v(xdut.xlatch1.qb)=0 v(xdut.xlatch2.q)=0.5 v(xdut.xlatch2.qb)=0
++ v(xdut.xsplit.run1)=0.5 v(xdut.xsplit.run2)=0.5
+
+.tran 50p {tstop_us*1u} uic
+.save v(ph1) v(ph2) v(en) v(xdut.vdd_int)
+
+.control
+run
+meas tran vint_peak max v(xdut.vdd_int)
+echo "vint_peak_v = $&vint_peak"
+let supply = {vdd}
+echo "supply_v = $&supply"
+let ton = {ton_us}
+let first = {first_us}
+let vref_start = {vref_start_us}
+let vref_case = {vref_case}
+echo "ton_us = $&ton"
+echo "first_us = $&first"
+echo "vref_start_us = $&vref_start"
+echo "vref_case = $&vref_case"
+wrdata power_up.dat v(ph1) v(ph2) v(en)
+.endc
+.end

@@ -61,6 +61,9 @@ cload2b o2b 0 5f
 ctrim clk_trim 0 10f
 
 .ic v(xsplit.run1)=0 v(xsplit.run2)=0
+.csparam quiet_from = {toff + 100n}
+.csparam clock_from = {toff + 150n}
+.csparam end = {tstop}
 .option method=gear reltol=1e-4
 .tran 10p {tstop}
 
@@ -105,9 +108,9 @@ meas tran w_last1 trig v(p1) val=0.6 rise=last targ v(p1) val=0.6 fall=last
 meas tran w_last2 trig v(p2) val=0.6 rise=last targ v(p2) val=0.6 fall=last
 meas tran t_last1 when v(p1)=0.6 fall=last
 meas tran t_last2 when v(p2)=0.6 fall=last
-meas tran p1_end max v(p1) from={toff+100n} to={tstop}
-meas tran p2_end max v(p2) from={toff+100n} to={tstop}
-meas tran clk_end pp v(clk_trim) from={toff+150n} to={tstop}
+meas tran p1_end max v(p1) from=$&quiet_from to=$&end
+meas tran p2_end max v(p2) from=$&quiet_from to=$&end
+meas tran clk_end pp v(clk_trim) from=$&clock_from to=$&end
 let first_order = (t_first2 - t_first1)*1e9
 let last_order = (t_last2 - t_last1)*1e9
 let first_p1 = w_first1*1e9

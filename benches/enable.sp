@@ -2,6 +2,7 @@
 .include spice/ishi_tick.spice
 .param vsup = {vdd} ramp_us = 1 vref_delay_us = 0 vref_on = 1 t_en_us = 5 t_off_us = 1e6 code = 32
 .include benches/macro_fixture.inc
+.csparam supply = {vdd}
 
 .tran 20p 9u
 .save v(ph1) v(xdut.vdd_int)
@@ -13,7 +14,6 @@ meas tran vint_low min v(xdut.vdd_int) from=5u to=9u
 let dip = 100 * (vint_before - vint_low) / vint_before
 echo "dip_pct = $&dip"
 echo "enable_us = 5"
-let supply = {vdd}
 echo "supply_v = $&supply"
 wrdata enable.dat v(ph1)
 .endc

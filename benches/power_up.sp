@@ -10,11 +10,11 @@
 .param vref_start_us = {vref_case == 1 ? ton_us + 0.3 : 0}
 .param vref_rise_us = {vref_case == 1 ? 1 : ramp_us}
 .param vref_level = {vref_case == 2 ? 0 : 1.2}
-.param first_us = {vref_case == 1 ? 3 : 1.2}
+.param first_us = {vref_case == 1 ? 2.5 : 0.8}
 
 * four short runs whose lengths step by 5 ns, so that en falls at four points of the cycle
-.param on_us = 0.3
-.param off_us = 0.2
+.param on_us = 0.15
+.param off_us = 0.15
 .param r1 = {ton_us + first_us + off_us}
 .param f1 = {r1 + on_us}
 .param r2 = {f1 + off_us}
@@ -23,7 +23,7 @@
 .param f3 = {r3 + on_us + 0.010}
 .param r4 = {f3 + off_us}
 .param f4 = {r4 + on_us + 0.015}
-.param tstop_us = {f4 + 0.3}
+.param tstop_us = {f4 + 0.2}
 
 .param b5 = {floor(code/32)}
 .param b4 = {floor(code/16) - 2*floor(code/32)}
@@ -66,32 +66,30 @@ rcode0 code0_drive code0 1k
 
 xdut vdd 0 vddd vref en code5 code4 code3 code2 code1 code0 ph1 ph2 clk_trim ishi_tick
 
+.csparam supply = {vdd}
+.csparam vref_start = {vref_start_us}
+.csparam case = {vref_case}
+
 cph1 ph1 0 200f
 cph2 ph2 0 200f
 ctrim clk_trim 0 10f
 
 * unsafe start: both latches leaning set and the en resampler leaning run
 * A node can't sit above the unpowered n-well, so 0.5 V is the most that a state can hold at zero supply.
-.ic v(xdut.xlatch1.q)=0.5 v(xdut.xlatch1.qb)=0 v(xdut.xlatch2.q)=0.5 v(xdut.xlatch2.qb)=0
+.ic v(xdut.q1)=0.5 v(xdut.xlatch1.qb)=0 v(xdut.q2)=0.5 v(xdut.xlatch2.qb)=0
 + v(xdut.xsplit.run1)=0.5 v(xdut.xsplit.run2)=0.5
 
-.tran 50p {tstop_us*1u} uic
+* The step is bounded only loosely, so that the parked ramp runs quickly; edges set their own steps.
+.tran 50p {tstop_us*1u} 0 5n
 .save v(ph1) v(ph2) v(en) v(xdut.vdd_int)
 
 .control
 run
 meas tran vint_peak max v(xdut.vdd_int)
 echo "vint_peak_v = $&vint_peak"
-let supply = {vdd}
 echo "supply_v = $&supply"
-let ton = {ton_us}
-let first = {first_us}
-let vref_start = {vref_start_us}
-let vref_case = {vref_case}
-echo "ton_us = $&ton"
-echo "first_us = $&first"
 echo "vref_start_us = $&vref_start"
-echo "vref_case = $&vref_case"
+echo "vref_case = $&case"
 wrdata power_up.dat v(ph1) v(ph2) v(en)
 .endc
 .end

@@ -4,7 +4,7 @@
 .include benches/macro_fixture.inc
 .csparam supply = {vdd}
 
-.tran 20p 9u
+.tran 20p 9u 0 0.5n
 .save v(ph1) v(xdut.vdd_int)
 
 .control

@@ -523,10 +523,10 @@ C {lab_pin.sym} 2060 1600 0 0 {name=l380 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2100 1630 0 1 {name=l381 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 1600 0 1 {name=l382 sig_type=std_logic lab=vss}
 T {starve, 1x nbias} 2150 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2080 1760 0 0 {name=C9 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 1760 0 0 {name=C9 model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 1730 0 1 {name=l383 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2080 1790 0 1 {name=l384 sig_type=std_logic lab=vss}
-T {gap cap} 2120 1750 0 0 0.2 0.2 {}
+T {gap cap, 32 fF for 1.45 ns} 2120 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2340 0 0 0 {name=M85 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2360 -30 0 1 {name=l385 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 2320 0 0 0 {name=l386 sig_type=std_logic lab=d1}
@@ -585,10 +585,10 @@ C {lab_pin.sym} 2580 0 0 0 {name=l424 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2620 30 0 1 {name=l425 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 0 0 1 {name=l426 sig_type=std_logic lab=vss}
 T {starve, 1x nbias} 2670 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 160 0 0 {name=C10 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 160 0 0 {name=C10 model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 130 0 1 {name=l427 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 2600 190 0 1 {name=l428 sig_type=std_logic lab=vss}
-T {gap cap} 2640 150 0 0 0.2 0.2 {}
+T {gap cap, 32 fF for 1.45 ns} 2640 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 320 0 0 {name=M93 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 290 0 1 {name=l429 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 2580 320 0 0 {name=l430 sig_type=std_logic lab=d2}

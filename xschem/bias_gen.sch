@@ -142,18 +142,18 @@ C {lab_pin.sym} 2080 1100 0 0 {name=l88 sig_type=std_logic lab=okp}
 C {lab_pin.sym} 2120 1130 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 1100 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {strong pull-down} 2140 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 900 0 0 {name=M24 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 900 0 0 {name=M24 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 870 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 900 0 0 {name=l100 sig_type=std_logic lab=ok1}
-C {lab_pin.sym} 2720 930 0 1 {name=l101 sig_type=std_logic lab=bias_ok}
+C {lab_pin.sym} 2720 930 0 1 {name=l101 sig_type=std_logic lab=nor_mid}
 C {lab_pin.sym} 2720 900 0 1 {name=l102 sig_type=std_logic lab=vdd}
-T {output inverter, drives the LDO pull-up and the latches} 2740 840 0 0 0.2 0.2 {}
+T {output NOR with sup_n, series pair twice as wide as one inverter PMOS} 2740 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1100 0 0 {name=M25 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 1070 0 1 {name=l103 sig_type=std_logic lab=bias_ok}
 C {lab_pin.sym} 2680 1100 0 0 {name=l104 sig_type=std_logic lab=ok1}
 C {lab_pin.sym} 2720 1130 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2720 1100 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {output inverter} 2740 1040 0 0 0.2 0.2 {}
+T {output NOR, drives the LDO pull-up and the latches} 2740 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 1 {name=l107 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 0 1430 0 1 {name=l108 sig_type=std_logic lab=vss}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 1520 1070 0 1 {name=l129 sig_type=std_logic lab=okd}
 C {lab_pin.sym} 1480 1100 0 0 {name=l130 sig_type=std_logic lab=okp}
 C {lab_pin.sym} 1520 1130 0 1 {name=l131 sig_type=std_logic lab=okp}
 C {lab_pin.sym} 1520 1100 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {diode drop, keeps bias_ok low below about 2 V} 1540 1040 0 0 0.2 0.2 {}
+T {diode, so that the detector compares a copy current} 1540 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1100 0 0 {name=M28 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1070 0 1 {name=l133 sig_type=std_logic lab=okp}
 C {lab_pin.sym} 1780 1100 0 0 {name=l134 sig_type=std_logic lab=vref}
@@ -212,3 +212,49 @@ C {sg13g2_pr/cap_cpara.sym} 1800 1400 0 0 {name=C11 model=cparasitic C=2f spicep
 C {lab_pin.sym} 1800 1370 0 1 {name=l137 sig_type=std_logic lab=okp}
 C {lab_pin.sym} 1800 1430 0 1 {name=l138 sig_type=std_logic lab=vss}
 T {default} 1840 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 900 0 0 {name=M33 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 870 0 1 {name=l139 sig_type=std_logic lab=nor_mid}
+C {lab_pin.sym} 2980 900 0 0 {name=l140 sig_type=std_logic lab=sup_n}
+C {lab_pin.sym} 3020 930 0 1 {name=l141 sig_type=std_logic lab=bias_ok}
+C {lab_pin.sym} 3020 900 0 1 {name=l142 sig_type=std_logic lab=vdd}
+T {NOR series PMOS, off while sup_n is high} 3040 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1100 0 0 {name=M34 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1070 0 1 {name=l143 sig_type=std_logic lab=bias_ok}
+C {lab_pin.sym} 2980 1100 0 0 {name=l144 sig_type=std_logic lab=sup_n}
+C {lab_pin.sym} 3020 1130 0 1 {name=l145 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 1100 0 1 {name=l146 sig_type=std_logic lab=vss}
+T {holds bias_ok low below the supply trip, wins by exp(vdd/nVt) in weak inversion} 3040 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 900 0 0 {name=M29 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 870 0 1 {name=l147 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3280 900 0 0 {name=l148 sig_type=std_logic lab=sd1}
+C {lab_pin.sym} 3320 930 0 1 {name=l149 sig_type=std_logic lab=sd1}
+C {lab_pin.sym} 3320 900 0 1 {name=l150 sig_type=std_logic lab=vdd}
+T {supply detector: one PMOS vth above sd1} 3340 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1100 0 0 {name=M30 l=50u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 1070 0 1 {name=l151 sig_type=std_logic lab=sd1}
+C {lab_pin.sym} 3280 1100 0 0 {name=l152 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3320 1130 0 1 {name=l153 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3320 1100 0 1 {name=l154 sig_type=std_logic lab=vss}
+T {long load, under 1 uA, keeps sd1 low until the diode conducts} 3340 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1100 0 0 {name=M31 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 1070 0 1 {name=l155 sig_type=std_logic lab=sup_n}
+C {lab_pin.sym} 3580 1100 0 0 {name=l156 sig_type=std_logic lab=sd1}
+C {lab_pin.sym} 3620 1130 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 1100 0 1 {name=l158 sig_type=std_logic lab=vss}
+T {trips when vdd passes vth(P) + vth(N), 1.2 V typ, 1.5 V slow cold, 0.75 V fast hot} 3640 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 900 0 0 {name=M32 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 870 0 1 {name=l159 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 900 0 0 {name=l160 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 930 0 1 {name=l161 sig_type=std_logic lab=sup_n}
+C {lab_pin.sym} 3620 900 0 1 {name=l162 sig_type=std_logic lab=vdd}
+T {weak pull-up, sup_n at vdd below the trip} 3640 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3900 1100 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3900 1070 0 0 {name=l163 sig_type=std_logic lab=sup_n}
+C {lab_pin.sym} 3900 1130 0 0 {name=l164 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4000 1100 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4000 1070 0 0 {name=l165 sig_type=std_logic lab=sd1}
+C {lab_pin.sym} 4000 1130 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3900 800 0 0 {name=C14 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3900 770 0 1 {name=l167 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3900 830 0 1 {name=l168 sig_type=std_logic lab=sup_n}
+T {37 fF to vdd: sup_n follows a 1 us ramp before the weak pull-up can} 3940 740 0 0 0.2 0.2 {}

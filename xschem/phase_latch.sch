@@ -120,3 +120,11 @@ C {lab_pin.sym} 1900 -670 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2000 -700 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2000 -730 0 0 {name=l77 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 2000 -670 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1800 -500 0 0 {name=C4 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -530 0 1 {name=l79 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 -470 0 1 {name=l80 sig_type=std_logic lab=hold}
+T {20 fF to vdd: hold rides a 1 us ramp while its devices are still below threshold} 1840 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=C5 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -330 0 1 {name=l81 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1800 -270 0 1 {name=l82 sig_type=std_logic lab=vss}
+T {20 fF to vss: outweighs the buffer gate coupling q up the ramp until hold clears it} 1840 -360 0 0 0.2 0.2 {}

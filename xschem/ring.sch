@@ -71,10 +71,10 @@ C {lab_pin.sym} -20 1600 0 0 {name=l38 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 1630 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1600 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {starve, 2.5x nbias} 70 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=C1 model=cap_cmim w=8.6u l=8.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=C1 model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1730 0 1 {name=l41 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 0 1790 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {stage load, 111 fF at 25 uA gives 49 MHz} 40 1750 0 0 0.2 0.2 {}
+T {stage load, 98 fF at 25 uA gives 49 MHz} 40 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 260 0 0 0 {name=CP3 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l43 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 260 30 0 1 {name=l44 sig_type=std_logic lab=vss}
@@ -108,10 +108,10 @@ C {lab_pin.sym} 240 960 0 0 {name=l62 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 280 990 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 960 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {starve, 2.5x nbias} 330 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 1120 0 0 {name=C2 model=cap_cmim w=8.6u l=8.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 1120 0 0 {name=C2 model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1090 0 1 {name=l65 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 260 1150 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {stage load, 111 fF at 25 uA gives 49 MHz} 300 1110 0 0 0.2 0.2 {}
+T {stage load, 98 fF at 25 uA gives 49 MHz} 300 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 260 1280 0 0 {name=CP6 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 260 1250 0 1 {name=l67 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 260 1310 0 1 {name=l68 sig_type=std_logic lab=vss}
@@ -145,10 +145,10 @@ C {lab_pin.sym} 500 320 0 0 {name=l86 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 540 350 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 320 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {starve, 2.5x nbias} 590 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=C3 model=cap_cmim w=8.6u l=8.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=C3 model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 450 0 1 {name=l89 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 520 510 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {stage load, 111 fF at 25 uA gives 49 MHz} 560 470 0 0 0.2 0.2 {}
+T {stage load, 98 fF at 25 uA gives 49 MHz} 560 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 520 640 0 0 {name=CP9 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 520 610 0 1 {name=l91 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 520 670 0 1 {name=l92 sig_type=std_logic lab=vss}
@@ -182,10 +182,10 @@ C {lab_pin.sym} 500 1600 0 0 {name=l110 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 540 1630 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1600 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {starve, 2.5x nbias} 590 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1760 0 0 {name=C4 model=cap_cmim w=8.6u l=8.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 1760 0 0 {name=C4 model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1730 0 1 {name=l113 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 520 1790 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {stage load, 111 fF at 25 uA gives 49 MHz} 560 1750 0 0 0.2 0.2 {}
+T {stage load, 98 fF at 25 uA gives 49 MHz} 560 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 780 0 0 0 {name=CP12 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 1 {name=l115 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 780 30 0 1 {name=l116 sig_type=std_logic lab=vss}
@@ -219,10 +219,10 @@ C {lab_pin.sym} 760 960 0 0 {name=l134 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 800 990 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 960 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {starve, 2.5x nbias} 850 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 1120 0 0 {name=C5 model=cap_cmim w=8.6u l=8.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 1120 0 0 {name=C5 model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1090 0 1 {name=l137 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 780 1150 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {stage load, 111 fF at 25 uA gives 49 MHz} 820 1110 0 0 0.2 0.2 {}
+T {stage load, 98 fF at 25 uA gives 49 MHz} 820 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 780 1280 0 0 {name=CP15 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 780 1250 0 1 {name=l139 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 780 1310 0 1 {name=l140 sig_type=std_logic lab=vss}
@@ -237,8 +237,8 @@ C {lab_pin.sym} 800 1730 0 1 {name=l145 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 760 1760 0 0 {name=l146 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 800 1790 0 1 {name=l147 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 800 1760 0 1 {name=l148 sig_type=std_logic lab=vdd_int}
-T {small, sees the slow ramp} 850 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {small, sees the slow ramp; NMOS 1.5x so it trips where the ring crosses at 50% duty} 850 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M27 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l149 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1020 0 0 0 {name=l150 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1060 30 0 1 {name=l151 sig_type=std_logic lab=vss}

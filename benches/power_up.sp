@@ -79,8 +79,8 @@ ctrim clk_trim 0 10f
 .ic v(xdut.q1)=0.5 v(xdut.xlatch1.qb)=0 v(xdut.q2)=0.5 v(xdut.xlatch2.qb)=0
 + v(xdut.xsplit.run1)=0.5 v(xdut.xsplit.run2)=0.5
 
-* The step is bounded only loosely, so that the parked ramp runs quickly; edges set their own steps.
-.tran 50p {tstop_us*1u} 0 5n
+* A 1 ns step bound: with 2 ns or 5 ns the first ring edge after a quiet ramp stopped the run (timestep too small).
+.tran 50p {tstop_us*1u} 0 1n
 .save v(ph1) v(ph2) v(en) v(xdut.vdd_int)
 
 .control

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and who worked each case by hand through headroom, range, stability, start-up, logic sequences and CPU time. A second reading added cases C1 to C4. Every case below was found that way, not by simulation, and the plan carries its fix. The last column names the run that covers it; where that run is not built or not met yet, the item stands in ``signoff/pending``.
+The project's own table of the faults that the plan's design review (R1 to R17) and its second reading (C1 to C4) found in the plan, in our words. They were found by working each case through headroom, range, stability, start-up, logic sequences and CPU time, not by simulation, and the plan carries each fix. The last column names the run that covers a case; where that run is not built or not met yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - The logic's only clock is the ring, which en stops, so a stored code can't be loaded before en and the phases start at the reset code.
      - serious
      - The code reaching the DAC is ``load ? code_in : sar_code`` with no clock in the path; start needs en.
-     - trim logic bench, not built yet (pending)
+     - trim logic bench, not built yet: marked for the trim logic (``trim_sar`` and ``logic_bench`` in ``signoff/pending``)
    * - R9
      - On a 100 us ramp the bias current settles before the ramp ends, so a settle time taken after the ramp finds no crossing.
      - serious
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - Every node swings rail to rail, so vdd_int enters f one for one and a cascode on the starving devices does not remove it.
      - minor
      - Hold the LDO's drift after trim within +-3 mV; a df/dvdd_int point in the core bench.
-     - ``drift`` row; ``core`` bench at two vdd_int values
+     - ``drift`` row at every corner. The df/dvdd_int point is not measured yet: the core bench runs at one vdd_int (1.2 V) only
    * - R16
      - 10 pF of decap is 6,670 um2, over the largest MIM device that MIM.g allows.
      - minor
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - Steps of about 0.8% can't span the corners in six bits.
      - minor
      - Steps of 1.14 to 1.18% with the reason stated in the README.
-     - code sweep at typical (``make sweep``)
+     - the README gives the reason for the steps; the clock bench prints ``step_pct`` at the code that the trim picks. A sweep of the whole ladder is not built yet
    * - C1
      - The ring's NAND is gated by en itself, so when en falls the ring parks within half a period and the resampler never sees en low. A phase can then stay high for ever. At power-up with en low a resampler that wakes at 1 has no clock either.
      - serious
@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - A trim started while the window is already high takes the synchroniser's 0 to 1 as a window edge and counts a partial window as a full one, so bit 5 is kept wrongly.
      - serious
      - After start, the synchroniser must see the window low before the first rising edge is accepted.
-     - trim logic bench with start at several points of a high window, not built yet (pending)
+     - trim logic bench with start at several points of a high window, not built yet (``trim_sar`` and ``logic_bench`` in ``signoff/pending``)
    * - C4
      - A generator stuck at zero current settles to its own leakage, so a band around the final value passes it, and the power-up bench checks only overlap and peak.
      - serious

@@ -16,10 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 TRIM_TEMP = 25.0
 TRIM_SUPPLY = 3.3
 RAMP_US = 1.0
-ENABLE_US = 3.0
-SETTLE_US = 0.2
-TRIAL_US = 0.5
-FINAL_US = 1.0
+ENABLE_US = 2.5      # en, 1.5 us after the ramp: bias and rail are settled by then
+FIRST_SETTLE_US = 0.5  # from en to the first window, past the enable transient
+SETTLE_US = 0.15     # after each code change: the DAC and the ring's bias lines settle in about 20 ns
+TRIAL_US = 0.25      # a window of about 12 cycles; edges are interpolated, so the count is exact
+FINAL_US = 0.5       # about 24 cycles for duty, gap and the final frequency
 STEP = 20e-12
 
 DECK = """* clock bench
@@ -52,10 +53,10 @@ def main():
     session.command(f"option temp = {TRIM_TEMP}")
 
     # trim search, one trial window after another in one transient
-    budget_us = ENABLE_US + SETTLE_US + 8 * (SETTLE_US + TRIAL_US) + SETTLE_US + FINAL_US
+    budget_us = ENABLE_US + FIRST_SETTLE_US + 8 * (SETTLE_US + TRIAL_US) + SETTLE_US + FINAL_US
     end = budget_us * 1e-6
     session.new_transient()
-    now = (ENABLE_US + SETTLE_US) * 1e-6
+    now = (ENABLE_US + FIRST_SETTLE_US - SETTLE_US) * 1e-6
     frequencies = {}
 
     def count_at(code):
@@ -71,9 +72,12 @@ def main():
 
     code, _ = trim_search.search(count_at)
     print(f"code = {code}")
-    following = min(code + 1, trim_search.TOP_CODE)
-    if following in frequencies and following != code and code in frequencies:
-        print(f"step_pct = {100 * (frequencies[following] / frequencies[code] - 1):.4f}")
+    # the ladder's step at the trim point: the search always measures its code and code+1
+    pairs = sorted(lower for lower in frequencies if lower + 1 in frequencies)
+    if pairs:
+        lower = pairs[-1]
+        print(f"step_pct = {100 * (frequencies[lower + 1] / frequencies[lower] - 1):.4f}")
+        print(f"step_code = {lower}")
 
     # final run: continue the same transient at the trim point, or start anew at the row's point
     set_code(session, code, vddd)
@@ -86,7 +90,7 @@ def main():
         session.command(f"alterparam code = {code}")
         session.command("reset")
         session.command(f"option temp = {row_temp}")
-        end = (ENABLE_US + 2 * SETTLE_US + FINAL_US) * 1e-6
+        end = (ENABLE_US + FIRST_SETTLE_US + FINAL_US) * 1e-6
         start = end - FINAL_US * 1e-6
         session.new_transient()
         session.run_to(end, STEP, end)

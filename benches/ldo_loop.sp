@@ -6,10 +6,11 @@ ldo loop gain and saturation margins
 * small against G.
 
 .param ring_running = 0
-* i_running is the measured current of the running lv blocks, DAC included.
+* i_running is the measured current of the running lv blocks, DAC included:
+* 75.4 uA on the core bench at typ, code 32 (benches/core.sp, 2026-12-24).
 * The enabled ring's DC point is its metastable point, so the ring itself is
 * not used as the load.
-.param i_running = 100u
+.param i_running = 75u
 .param i_dac = 20u
 
 * supply and references

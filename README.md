@@ -1,0 +1,102 @@
+# ishi-tick
+
+ishi-tick is a hard clock macro on IHP SG13G2 for the charge pumps and switched-capacitor converters of
+a power-management chip. It gives two non-overlapping 50 MHz phases, ph1 and ph2, at the 2.7 to 3.6 V
+supply with 200 fF on each, trimmed once at 25 C to 1% by a 6-bit code and held within 4% from -40 to
+125 C. A constant current, made by forcing the reference across a resistor of two materials whose drifts
+cancel, starves a five-stage ring loaded with MIM capacitors; the ring runs from its own 1.2 V LDO rail
+made from the same reference, so the frequency is I / (N C V) = 1 / (N R C) and the reference drops out.
+
+This is the first cut: every analog block on transistors, wired into the macro and running at the
+typical corner. Corners, mismatch and layout are the next piece of work; the real-number model, the
+trim logic and the datasheet the one after.
+
+## Block diagram
+
+```
+ vref ──┬──────────────► ldo (hv, Miller) ──► vdd_int 1.2 V ─┬─ cmim decap (two devices)
+        │                    ▲ bias_ok                        │
+        └─► bias_gen (hv op-amp, rsil+rhigh) ─ iref ─► trim_dac (lv) ─► ring (NAND + 4 starved, cmim)
+                 │ bias_ok                       ▲ code[5:0]                 │ clk
+                 │                               │                           ├──► clk_trim ─► trim_sar (not built yet)
+                 │                                                           ▼
+                 └──────────────────────────► nonoverlap (lv) ─► 2 x level_shifter ─► 2 x phase_latch (hv) ─► 2 x phase_buffer ─► ph1, ph2
+```
+
+Ports of the top subcircuit `ishi_tick` (spice/ishi_tick.spice): vdd, vss, vddd, vref, en, code5 to
+code0, ph1, ph2, clk_trim. Leaf blocks are xschem schematics in xschem/, each size with its reason
+beside the device; the build netlists them into build/xschem/.
+
+## Results
+
+Figures from `signoff sim signoff/ishi_tick.toml BENCH --corner typ` on the schematics (no layout yet),
+typical corner (tt, 3.3 V, 27 C unless the row says otherwise), run on 2026-12-24 after the last design
+change of that day. The slow and fast corners are judged by the whole `signoff run` in CI; rows not met
+there stand in signoff/pending with their figures.
+
+| Row | Limit | Figure at typ | Bench |
+|---|---|---|---|
+| function_typ (code 32, untrimmed) | 47.5 to 52.5 MHz | 48.30 MHz | macro |
+| supply_current | at most 450 uA | 306 uA | macro |
+| function (swing) | at least 95% | 101.5% | macro |
+| trim (25 C, 3.3 V) | +-1% | CLOCK_TRIM | clock |
+| duty (macro bench, code 32) | 39 to 47% | 41.3%, 42.1% | macro |
+| high_match (macro bench) | +-0.5 ns | 0.17 ns | macro |
+| gap (macro bench) | 1.0 to 2.0 ns | 1.72 ns, 1.73 ns | macro |
+| enable_settle | at most 2 us | 0.092 us (vdd_int dip 3.9%) | enable |
+| ldo_stability | at least 50 deg | 69.9 deg ring off, 90.6 deg ring running | ldo_loop |
+| bias_stability | at least 50 deg | 70.8 deg | bias_loop |
+| bias_startup | at most 10 us | 0.042 us (1 us ramp), 0 (100 us ramp) | bias_start |
+| jitter (stretch) | at most 20 ps | 15.4 ps | noise |
+| power_up_overlap (own row) | 0 ns | POWER_UP_OVERLAP | power_up |
+| power_up_rail (own row) | at most 1.32 V | POWER_UP_RAIL | power_up |
+
+Figures that the review's serious cases need, printed beside the rows (same runs):
+the resistor's own drift, -0.02% at 125 C and +1.49% at -40 C at the typical resistor corner
+(bias_loop, R1; the bcs and wcs figures come from the fast and slow corners of the same bench);
+the phase path's rise-fall skew, 0.114 ns (phase_path, R2); each amplifier device's saturation margin
+(ldo_loop and bias_loop print `sat_mv_*`, R3); the ladder step at the trimmed code, CLOCK_STEP
+(clock, R4).
+
+## Run time (R5)
+
+On this machine (8 cores, `nproc` = 8): one whole-macro transient, the macro bench at typ (5.8 us, the
+ring running for 3.3 us of it), took 10 min 36 s of CPU on one thread (2026-12-24). The ring's edges set
+the step, so the cost is about 3 CPU minutes for each microsecond of running.
+The whole `signoff run`: SIGNOFF_RUN_TIME.
+
+## Use
+
+Tools the project needs, not installed by it: the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk),
+xschem, ngspice (with its shared library, for the clock bench), Python 3, and `signoff`, the project's
+sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed stands in signoff/pending.
+
+    make sim      # the macro at typical, mid code: frequency, duty, gap and supply current
+    make check    # every test, then the whole signoff run
+    make pending  # the open items
+
+`.ci/run` installs what it uses and calls `make check`, then prints signoff/pending.
+
+## Departures from the architecture
+
+- Phase path: each level shifter makes two short pull-down pulses, one at each core edge, into a
+  cross-coupled set-reset latch on vdd (review case C2), in place of cross-coupled shifters feeding the
+  latch directly.
+- Ring stage loads are 98 fF (8.1 um x 8.1 um cap_cmim), not about 60 fF: the ring runs faster than
+  I / (N C V) for a given C (doc/failures/ring_frequency.rst).
+- bias_ok also waits for a supply trip of about 1.2 V, and the phase latch's hold and q nodes carry MIM
+  capacitors, so that both phases stay low through a fast ramp (doc/failures/power_up_phases.rst).
+- The ldo_loop bench's ring-running case loads the rail with the measured running current of the lv
+  blocks (75 uA, core bench at typ) as a DC sink, not by transient injection: the enabled ring's DC
+  point is its metastable point, so the ring itself can't be the small-signal load.
+- The schematics give no junction areas (as, ad, ps, pd): the kit's device models compute them from w
+  and ng when they are left at zero.
+
+## Repository
+
+- xschem/: leaf schematics. spice/: the top level. benches/: decks, post-scripts and the clock bench.
+- signoff/: ishi_tick.toml (cells, benches, own rows), ishi_tick.limits.toml (the locked limits, a copy),
+  pending (open items).
+- tests/: pytest tests of the measurement code; tests/cases/: their inputs.
+- doc/: design_review.rst (the review table), failures/ (one note a design failure).

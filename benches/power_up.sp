@@ -79,7 +79,11 @@ ctrim clk_trim 0 10f
 .ic v(xdut.q1)=0.5 v(xdut.xlatch1.qb)=0 v(xdut.q2)=0.5 v(xdut.xlatch2.qb)=0
 + v(xdut.xsplit.run1)=0.5 v(xdut.xsplit.run2)=0.5
 
-* A 1 ns step bound: with 2 ns or 5 ns the first ring edge after a quiet ramp stopped the run (timestep too small).
+* The chip's decoupling at the macro's supply pins. Without it the stiff vdd node stopped the run at the
+* first ring edge after a quiet ramp (timestep too small), at step bounds of 5, 2 and 1 ns alike.
+cdecap vdd 0 100p
+
+* A 1 ns step bound: with 2 ns or 5 ns the first ring edge after a quiet ramp stopped the run as well.
 .tran 50p {tstop_us*1u} 0 1n
 .save v(ph1) v(ph2) v(en) v(xdut.vdd_int)
 

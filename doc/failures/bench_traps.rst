@@ -11,7 +11,9 @@ Parameters in .control
   first edges were stiff. Without uic ngspice solves the operating point around the .ic values and
   the run completes.
 
-Timestep failure at the end of a ramp
-  The power_up deck cut to 1.5 us with a 2 ns step bound stopped with "timestep too small" on the
-  node vdd at 0.537 us, while the same deck cut to 0.8 us, or with a 1 ns bound, ran through. The
-  failure moves with the time grid, so it is numerical; the bench uses the step bound that ran.
+Timestep failure at the first ring edge of a ramp
+  The power_up deck stopped with "timestep too small" on the node vdd at 0.53 us of a 1 us ramp,
+  where the ring makes its first edge after a quiet start, with step bounds of 5 and 2 ns, and,
+  with vref late or absent, at 1 ns too. The only thing between the ideal ramp and the macro was
+  0.5 ohm. With 100 pF of decoupling on vdd, as the chip gives the macro, the same deck ran through
+  at a 1 ns bound (scratch runs of the power_up deck at typ, 2026-12-24), and the bench keeps both.

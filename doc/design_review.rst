@@ -1,7 +1,7 @@
 Design review
 =============
 
-The project's own table of the faults that the plan's design review (R1 to R17) and its second reading (C1 to C4) found in the plan, in our words. They were found by working each case through headroom, range, stability, start-up, logic sequences and CPU time, not by simulation, and the plan carries each fix. The last column names the run that covers a case; where that run is not built or not met yet, the item stands in ``signoff/pending``.
+The project's own table of the faults that the plan's design review (R1 to R17) and its second reading (C1 to C4) found in the plan, in our words. They were found by working each case through headroom, range, stability, start-up, logic sequences and CPU time, not by simulation, and the plan carries each fix. The last column names the run that covers a case; where that run is not built or not met yet, the item stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -51,12 +51,12 @@ The project's own table of the faults that the plan's design review (R1 to R17) 
      - The logic's only clock is the ring, which en stops, so a stored code can't be loaded before en and the phases start at the reset code.
      - serious
      - The code reaching the DAC is ``load ? code_in : sar_code`` with no clock in the path; start needs en.
-     - trim logic bench, not built yet: marked for the trim logic (``trim_sar`` and ``logic_bench`` in ``signoff/pending``)
+     - trim logic bench, not built yet: marked for the trim logic (``trim_sar`` and ``logic_bench`` in the pending list)
    * - R9
      - On a 100 us ramp the bias current settles before the ramp ends, so a settle time taken after the ramp finds no crossing.
      - serious
      - Last exit from the 2% band over the whole run, printed as max(0, t - end of ramp).
-     - ``bias_startup`` row; ``tests/test_measure.py`` on waveforms that settle before and after the ramp ends, and on a missing file
+     - ``bias_startup`` row; the settle measurement's pytest tests on waveforms that settle before and after the ramp ends, and on a missing file
    * - R10
      - The DC point of an enabled ring is its metastable point (about 125 uA against 38 uA running), so an AC loop gain with the ring on is meaningless.
      - minor
@@ -76,7 +76,7 @@ The project's own table of the faults that the plan's design review (R1 to R17) 
      - At 63 the last compare's code+1 wraps to 0, and where every bit was dropped code 0 is never measured.
      - minor
      - Saturate at 63, signed distances, a window of its own for code 0.
-     - ``tests/test_trim_search.py``; the trim logic bench once built (pending)
+     - the trim search's pytest tests; the trim logic bench once built (pending)
    * - R14
      - en falling mid-cycle leaves a runt phase shorter than the shifter's delay.
      - minor
@@ -101,7 +101,7 @@ The project's own table of the faults that the plan's design review (R1 to R17) 
      - The ring's NAND is gated by en itself, so when en falls the ring parks within half a period and the resampler never sees en low. A phase can then stay high for ever. At power-up with en low a resampler that wakes at 1 has no clock either.
      - serious
      - The ring runs on en OR the resampled enable until the resampler has stopped the phases, and the resampler starts at 0.
-     - ``power_up_idle`` row: en dropped in each half-period, and power-up with en low
+     - ``power_up_idle`` row: en dropped in each half-period, and power-up with en low. Still open: a resampler forced to start at 1 by .ic runs one ph2 of about 21 ns before it stops (``power_up_idle`` in the pending list; failure note "A phase pulse at power-up with en low")
    * - C2
      - A level-sensitive set-reset latch fed from the two nodes of one cross-coupled shifter sees both nodes low at each edge, so one edge always waits for the shifter's slow rise.
      - serious
@@ -111,7 +111,7 @@ The project's own table of the faults that the plan's design review (R1 to R17) 
      - A trim started while the window is already high takes the synchroniser's 0 to 1 as a window edge and counts a partial window as a full one, so bit 5 is kept wrongly.
      - serious
      - After start, the synchroniser must see the window low before the first rising edge is accepted.
-     - trim logic bench with start at several points of a high window, not built yet (``trim_sar`` and ``logic_bench`` in ``signoff/pending``)
+     - trim logic bench with start at several points of a high window, not built yet (``trim_sar`` and ``logic_bench`` in the pending list)
    * - C4
      - A generator stuck at zero current settles to its own leakage, so a band around the final value passes it, and the power-up bench checks only overlap and peak.
      - serious

@@ -23,4 +23,4 @@ Tried
 
 To do
   int_ok against a fraction of vref rather than an NMOS threshold, bias_ok that needs vref, and the
-  clear kept on until then. The power_up_idle row stands in signoff/pending until this is done.
+  clear kept on until then. The power_up_idle row stands in the pending list until this is done.

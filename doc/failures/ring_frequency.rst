@@ -17,4 +17,4 @@ First fix, and its own miss
 
 Fix
   8.1 um x 8.1 um (98 fF) from that power law. The core bench on an ideal 1.2 V rail and 10 uA
-  (benches/core.sp, typ, 2026-12-24) then read 48.7 MHz; the macro figure is in the README.
+  (the core bench, typ, 2026-12-24) then read 48.7 MHz; the macro figure is in the README.

@@ -23,7 +23,7 @@ trim logic and the datasheet the one after.
                  └──────────────────────────► nonoverlap (lv) ─► 2 x level_shifter ─► 2 x phase_latch (hv) ─► 2 x phase_buffer ─► ph1, ph2
 ```
 
-Ports of the top subcircuit `ishi_tick` (spice/ishi_tick.spice): vdd, vss, vddd, vref, en, code5 to
+Ports of the top subcircuit `ishi_tick` (the hand-written top level): vdd, vss, vddd, vref, en, code5 to
 code0, ph1, ph2, clk_trim. Leaf blocks are xschem schematics in xschem/, each size with its reason
 beside the device; the build netlists them into build/xschem/.
 
@@ -32,7 +32,7 @@ beside the device; the build netlists them into build/xschem/.
 Figures from `signoff sim signoff/ishi_tick.toml BENCH --corner typ` on the schematics (no layout yet),
 typical corner (tt, 3.3 V, 27 C unless the row says otherwise), run on 2026-12-24 after the last design
 change of that day. The slow and fast corners are judged by the whole `signoff run` in CI; rows not met
-there stand in signoff/pending with their figures.
+there stand in the pending list with their figures.
 
 | Row | Limit | Figure at typ | Bench |
 |---|---|---|---|
@@ -70,13 +70,13 @@ The whole `signoff run`: SIGNOFF_RUN_TIME.
 Tools the project needs, not installed by it: the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk),
 xschem, ngspice (with its shared library, for the clock bench), Python 3, and `signoff`, the project's
 sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
-everything that failed stands in signoff/pending.
+everything that failed stands in the pending list (signoff/pending).
 
     make sim      # the macro at typical, mid code: frequency, duty, gap and supply current
     make check    # every test, then the whole signoff run
     make pending  # the open items
 
-`.ci/run` installs what it uses and calls `make check`, then prints signoff/pending.
+`.ci/run` installs what it uses and calls `make check`, then prints the pending list.
 
 ## Departures from the architecture
 
@@ -84,9 +84,9 @@ everything that failed stands in signoff/pending.
   cross-coupled set-reset latch on vdd (review case C2), in place of cross-coupled shifters feeding the
   latch directly.
 - Ring stage loads are 98 fF (8.1 um x 8.1 um cap_cmim), not about 60 fF: the ring runs faster than
-  I / (N C V) for a given C (doc/failures/ring_frequency.rst).
+  I / (N C V) for a given C (failure note "Ring ran at 88 MHz instead of 49 MHz").
 - bias_ok also waits for a supply trip of about 1.2 V, and the phase latch's hold and q nodes carry MIM
-  capacitors, so that both phases stay low through a fast ramp (doc/failures/power_up_phases.rst).
+  capacitors, so that both phases stay low through a fast ramp (failure note "Both phases followed vdd at power-up").
 - The ldo_loop bench's ring-running case loads the rail with the measured running current of the lv
   blocks (75 uA, core bench at typ) as a DC sink, not by transient injection: the enabled ring's DC
   point is its metastable point, so the ring itself can't be the small-signal load.
@@ -99,4 +99,4 @@ everything that failed stands in signoff/pending.
 - signoff/: ishi_tick.toml (cells, benches, own rows), ishi_tick.limits.toml (the locked limits, a copy),
   pending (open items).
 - tests/: pytest tests of the measurement code; tests/cases/: their inputs.
-- doc/: design_review.rst (the review table), failures/ (one note a design failure).
+- doc/: the review table, and failures/ with one note a design failure.

@@ -16,11 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 TRIM_TEMP = 25.0
 TRIM_SUPPLY = 3.3
 RAMP_US = 1.0
-ENABLE_US = 2.5      # en, 1.5 us after the ramp: bias and rail are settled by then
-FIRST_SETTLE_US = 0.5  # from en to the first window, past the enable transient
-SETTLE_US = 0.15     # after each code change: the DAC and the ring's bias lines settle in about 20 ns
-TRIAL_US = 0.25      # a window of about 12 cycles; edges are interpolated, so the count is exact
-FINAL_US = 0.5       # about 24 cycles for duty, gap and the final frequency
+ENABLE_US = 2.0      # en, 1 us after the ramp: bias_start settles within 0.07 us at every corner
+FIRST_SETTLE_US = 0.3  # from en to the first window: the enable bench settles within 0.1 us at typ
+SETTLE_US = 0.1      # after each code change: the DAC and the ring's bias lines settle in about 20 ns
+TRIAL_US = 0.2       # a window of about 10 cycles; edges are interpolated, so the count is exact
+FINAL_US = 0.4       # about 20 cycles for duty, gap and the final frequency
 STEP = 20e-12
 
 DECK = """* clock bench

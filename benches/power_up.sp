@@ -83,8 +83,10 @@ ctrim clk_trim 0 10f
 * first ring edge after a quiet ramp (timestep too small), at step bounds of 5, 2 and 1 ns alike.
 cdecap vdd 0 100p
 
-* A 1 ns step bound: with 2 ns or 5 ns the first ring edge after a quiet ramp stopped the run as well.
-.tran 50p {tstop_us*1u} 0 1n
+* Step bound: 1 ns for the 1 us ramp, where 2 ns or 5 ns let the first ring edge stop the run as well;
+* 5 ns for the 100 us ramp, which ran through at 5 ns in every vref case (scratch runs at typ, 2026-12-24)
+* and took over 30 minutes at 1 ns.
+.tran 50p {tstop_us*1u} 0 {ramp_us > 10 ? 5e-9 : 1e-9}
 .save v(ph1) v(ph2) v(en) v(xdut.vdd_int)
 
 .control

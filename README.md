@@ -39,7 +39,12 @@ there stand in the pending list with their figures.
 | function_typ (code 32, untrimmed) | 47.5 to 52.5 MHz | 48.30 MHz | macro |
 | supply_current | at most 450 uA | 306 uA | macro |
 | function (swing) | at least 95% | 101.5% | macro |
-| trim (25 C, 3.3 V) | +-1% | CLOCK_TRIM | clock |
+| trim (25 C, 3.3 V) | +-1% | +0.51% (code 36) | clock |
+| trim_mismatch, 5 samples | +-1% | -0.07% to +0.39% (codes 34 to 38) | clock |
+| drift (-40 and 125 C, 2.7 and 3.6 V) | +-4% | -4.02% to +2.71%: missed at -40 C | clock |
+| duty (-40 and 125 C, 2.7 and 3.6 V) | 39 to 47% | 40.3% to 42.4% | clock |
+| high_match | +-0.5 ns | -0.01 to 0.31 ns | clock |
+| gap | 1.0 to 2.0 ns | 1.47 to 1.88 ns | clock |
 | duty (macro bench, code 32) | 39 to 47% | 41.3%, 42.1% | macro |
 | high_match (macro bench) | +-0.5 ns | 0.17 ns | macro |
 | gap (macro bench) | 1.0 to 2.0 ns | 1.72 ns, 1.73 ns | macro |
@@ -55,7 +60,7 @@ Figures that the review's serious cases need, printed beside the rows (same runs
 the resistor's own drift, -0.02% at 125 C and +1.49% at -40 C at the typical resistor corner
 (bias_loop, R1; the bcs and wcs figures come from the fast and slow corners of the same bench);
 the phase path's rise-fall skew, 0.114 ns (phase_path, R2); each amplifier device's saturation margin
-(ldo_loop and bias_loop print `sat_mv_*`, R3); the ladder step at the trimmed code, CLOCK_STEP
+(ldo_loop and bias_loop print `sat_mv_*`, R3); the ladder step at the trimmed code, 1.02% between codes 35 and 36
 (clock, R4).
 
 ## Run time (R5)

@@ -8,29 +8,30 @@
 .save v(clk_trim)
 
 .control
+* each run's figures go into shell variables: the next run's plot hides the measures of the last
 run
 meas tran own_first when v(clk_trim)=0.6 rise=1 td=2u
 meas tran own_last when v(clk_trim)=0.6 rise=31 td=2u
+let own = 30 / (own_last - own_first) / 1e6
+set own_mhz = "$&own"
 alterparam vsup = 2.7
 reset
 run
 meas tran low_first when v(clk_trim)=0.6 rise=1 td=2u
 meas tran low_last when v(clk_trim)=0.6 rise=31 td=2u
+let low = 30 / (low_last - low_first) / 1e6
+set low_mhz = "$&low"
 alterparam vsup = 3.6
 reset
 run
 meas tran high_first when v(clk_trim)=0.6 rise=1 td=2u
 meas tran high_last when v(clk_trim)=0.6 rise=31 td=2u
-let own = 30 / (own_last - own_first)
-let low = 30 / (low_last - low_first)
-let high = 30 / (high_last - high_first)
+let high = 30 / (high_last - high_first) / 1e6
+let low = $low_mhz
 let pushing = 100 * (high - low) / ((high + low) / 2) / 0.9
-let own_mhz = own / 1e6
-let low_mhz = low / 1e6
-let high_mhz = high / 1e6
-echo "freq_mhz_own_vdd = $&own_mhz"
-echo "freq_mhz_2v7 = $&low_mhz"
-echo "freq_mhz_3v6 = $&high_mhz"
+echo "freq_mhz_own_vdd = $own_mhz"
+echo "freq_mhz_2v7 = $&low"
+echo "freq_mhz_3v6 = $&high"
 echo "pct_per_v = $&pushing"
 .endc
 .end

@@ -32,7 +32,9 @@ beside the device; the build netlists them into build/xschem/.
 Figures from `signoff sim signoff/ishi_tick.toml BENCH --corner typ` on the schematics (no layout yet),
 typical corner (tt, 3.3 V, 27 C unless the row says otherwise), run on 2026-12-24 after the last design
 change of that day. The slow and fast corners are judged by the whole `signoff run` in CI; rows not met
-there stand in the pending list with their figures.
+there stand in the pending list with their figures. Corner runs of single benches on the same day
+showed, among others: trim at the slow corner -9.2% with the code saturated at 63 (the ladder's top
+gives 45.4 MHz), and 50.02 MHz at code 1 at the fast corner; the phases' overlap 0 ns at every corner.
 
 | Row | Limit | Figure at typ | Bench |
 |---|---|---|---|
@@ -53,8 +55,10 @@ there stand in the pending list with their figures.
 | bias_stability | at least 50 deg | 70.8 deg | bias_loop |
 | bias_startup | at most 10 us | 0.042 us (1 us ramp), 0 (100 us ramp) | bias_start |
 | jitter (stretch) | at most 20 ps | 15.4 ps | noise |
-| power_up_overlap (own row) | 0 ns | POWER_UP_OVERLAP | power_up |
-| power_up_rail (own row) | at most 1.32 V | POWER_UP_RAIL | power_up |
+| power_up_overlap (own row) | 0 ns | 0 ns in every run | power_up |
+| power_up_rail (own row) | at most 1.32 V | 1.255 V (1 us ramp) | power_up |
+| power_up_runs (own row) | at least 20 cycles | 38 (1 us ramp, vref present) | power_up |
+| power_up_idle (own row) | at most 10% | 57.9%: missed (failure note "A phase pulse at power-up with en low") | power_up |
 
 Figures that the review's serious cases need, printed beside the rows (same runs):
 the resistor's own drift, -0.02% at 125 C and +1.49% at -40 C at the typical resistor corner

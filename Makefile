@@ -27,7 +27,9 @@ sim: netlists
 	signoff sim $(CONFIG) macro --corner typ
 
 signoff: netlists
+	@date -u +"signoff run started at %T UTC on $$(nproc) cores"
 	signoff run $(CONFIG)
+	@date -u +"signoff run ended at %T UTC"
 
 pending:
 	@cat signoff/pending

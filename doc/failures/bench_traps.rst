@@ -17,3 +17,13 @@ Timestep failure at the first ring edge of a ramp
   with vref late or absent, at 1 ns too. The only thing between the ideal ramp and the macro was
   0.5 ohm. With 100 pF of decoupling on vdd, as the chip gives the macro, the same deck ran through
   at a 1 ns bound (scratch runs of the power_up deck at typ, 2026-12-24), and the bench keeps both.
+
+Measures lost across runs
+  The pushing deck measured one run, reset, ran again and then divided the first run's measures:
+  each ``run`` makes a new current plot, so the first run's vectors were gone ("vector own_last is
+  not available"). Each run's frequency is now kept in a shell variable (``set``) before the next.
+
+A deck that ignores the corner's supply
+  signoff refused the pushing deck, which set its own 2.7 V and 3.6 V and never used the corner's
+  vdd. The bench now also runs at the corner's own supply and prints that frequency beside the two
+  ends of the range.

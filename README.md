@@ -34,7 +34,9 @@ typical corner (tt, 3.3 V, 27 C unless the row says otherwise), run on 2026-12-2
 change of that day. The slow and fast corners are judged by the whole `signoff run` in CI; rows not met
 there stand in the pending list with their figures. Corner runs of single benches on the same day
 showed, among others: trim at the slow corner -9.2% with the code saturated at 63 (the ladder's top
-gives 45.4 MHz), and 50.02 MHz at code 1 at the fast corner; the phases' overlap 0 ns at every corner.
+gives 45.4 MHz), and 50.02 MHz at code 1 at the fast corner; at the slow corner a gap of 2.26 ns at
+-40 C and 2.7 V (missed), duty down to 39.6% and drift from -5.3% to +6.2% against the saturated trim;
+the phases' overlap 0 ns in every power_up run at every corner.
 
 | Row | Limit | Figure at typ | Bench |
 |---|---|---|---|

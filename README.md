@@ -36,7 +36,8 @@ there stand in the pending list with their figures. Corner runs of single benche
 showed, among others: trim at the slow corner -9.2% with the code saturated at 63 (the ladder's top
 gives 45.4 MHz), and 50.02 MHz at code 1 at the fast corner; at the slow corner a gap of 2.26 ns at
 -40 C and 2.7 V (missed), duty down to 39.6% and drift from -5.3% to +6.2% against the saturated trim;
-the phases' overlap 0 ns in every power_up run at every corner.
+the phases' overlap 0 ns in every power_up run that ran to its end (slow all six; typ and fast the
+runs that finished before the step-bound fix; the rest run in CI).
 
 | Row | Limit | Figure at typ | Bench |
 |---|---|---|---|

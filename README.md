@@ -58,6 +58,7 @@ runs that finished before the step-bound fix; the rest run in CI).
 | bias_stability | at least 50 deg | 70.8 deg | bias_loop |
 | bias_startup | at most 10 us | 0.042 us (1 us ramp), 0 (100 us ramp) | bias_start |
 | jitter (stretch) | at most 20 ps | 15.4 ps | noise |
+| pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | +0.022%/V | pushing |
 | power_up_overlap (own row) | 0 ns | 0 ns in every run | power_up |
 | power_up_rail (own row) | at most 1.32 V | 1.255 V (1 us ramp) | power_up |
 | power_up_runs (own row) | at least 20 cycles | 38 (1 us ramp, vref present) | power_up |

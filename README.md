@@ -68,7 +68,7 @@ Figures that the review's serious cases need, printed beside the rows (same runs
 the resistor's own drift against 25 C, +1.68% at 125 C at the fast corner (bcs) and +2.26% at -40 C
 at the slow corner (wcs), -0.02% and +1.49% at typ (bias_loop, R1);
 the phase path's rise-fall skew, 0.114 ns (phase_path, R2); each amplifier device's saturation margin, smallest at the slow
-corner 261 mV (LDO tail) and 160 mV (bias op-amp source device) (ldo_loop and bias_loop print
+corner 261 mV (LDO tail) and 160 mV (the PMOS that sources I_R in bias_gen) (ldo_loop and bias_loop print
 `sat_mv_*`, R3); the ladder step at the trimmed code, 1.02% between codes 35 and 36
 (clock, R4).
 

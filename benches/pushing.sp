@@ -3,8 +3,9 @@
 .param vsup = {vdd} ramp_us = 1 vref_delay_us = 0 vref_on = 1 t_en_us = 1.5 t_off_us = 1e6 code = 32
 .include benches/macro_fixture.inc
 
-* en 0.5 us after the ramp (bias and rail settle within 0.1 us); 30 cycles from 0.5 us after en
-.tran 20p 2.7u 0 0.5n
+* en 0.5 us after the ramp (bias and rail settle within 0.1 us); 30 cycles from 0.5 us after en,
+* which take 0.94 us at the slow corner's 31.9 MHz
+.tran 20p 3.2u 0 0.5n
 .save v(clk_trim)
 
 .control

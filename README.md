@@ -46,7 +46,7 @@ runs that finished before the step-bound fix; the rest run in CI).
 | function (swing) | at least 95% | 101.5% | macro |
 | trim (25 C, 3.3 V) | +-1% | +0.51% (code 36) | clock |
 | trim_mismatch, 5 samples | +-1% | -0.07% to +0.39% (codes 34 to 38) | clock |
-| drift (-40 and 125 C, 2.7 and 3.6 V) | +-4% | -4.02% to +2.71%: missed at -40 C | clock |
+| drift (-40 and 125 C, 2.7 and 3.6 V) | +-4% | -4.01% to +2.73%: missed at -40 C, 2.7 V | clock |
 | duty (-40 and 125 C, 2.7 and 3.6 V) | 39 to 47% | 40.3% to 42.4% | clock |
 | high_match | +-0.5 ns | -0.01 to 0.31 ns | clock |
 | gap | 1.0 to 2.0 ns | 1.47 to 1.88 ns | clock |

@@ -29,15 +29,15 @@ beside the device; the build netlists them into build/xschem/.
 
 ## Results
 
-Figures from `signoff sim signoff/ishi_tick.toml BENCH --corner typ` on the schematics (no layout yet),
-typical corner (tt, 3.3 V, 27 C unless the row says otherwise), run on 2026-12-24 after the last design
-change of that day. The slow and fast corners are judged by the whole `signoff run` in CI; rows not met
-there stand in the pending list with their figures. Corner runs of single benches on the same day
-showed, among others: trim at the slow corner -9.2% with the code saturated at 63 (the ladder's top
-gives 45.4 MHz), and 50.02 MHz at code 1 at the fast corner; at the slow corner a gap of 2.26 ns at
--40 C and 2.7 V (missed), duty down to 39.6% and drift from -5.3% to +6.2% against the saturated trim;
-the phases' overlap 0 ns in every power_up run that ran to its end (slow all six; typ and fast the
-runs that finished before the step-bound fix; the rest run in CI).
+Figures at the typical corner (tt, 3.3 V, 27 C unless the row says otherwise) on the schematics (no
+layout yet), from the whole `signoff run signoff/ishi_tick.toml` of the CI run on a clean clone of
+2026-12-25 (commit 9c1c1c8), which ended SIGNOFF OPEN; the phase_path skew, which `signoff run` does
+not run as no row uses it, is from `signoff sim signoff/ishi_tick.toml phase_path --corner typ` (and
+slow, fast) on 2026-12-24. The same CI run gave at the slow corner a trim of -9.24% with the code saturated
+at 63 (the ladder's top gives 45.4 MHz), a gap of 2.26 ns at -40 C and 2.7 V, drift from -5.26% to
++6.16% against that trim, duty down to 39.64% and pushing of +2.03%/V (at -40 C); at the fast corner a
+trim of +0.05% at code 1 and drift from -2.61% to -0.30%; overlap 0 ns in all 18 power_up runs. The
+rows not met stand in the pending list with their figures.
 
 | Row | Limit | Figure at typ | Bench |
 |---|---|---|---|
@@ -58,18 +58,18 @@ runs that finished before the step-bound fix; the rest run in CI).
 | bias_stability | at least 50 deg | 70.8 deg | bias_loop |
 | bias_startup | at most 10 us | 0.042 us (1 us ramp), 0 (100 us ramp) | bias_start |
 | jitter (stretch) | at most 20 ps | 15.4 ps | noise |
-| pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | +0.022%/V | pushing |
-| power_up_overlap (own row) | 0 ns | 0 ns in every run | power_up |
-| power_up_rail (own row) | at most 1.32 V | 1.255 V (1 us ramp) | power_up |
-| power_up_runs (own row) | at least 20 cycles | 38 (1 us ramp, vref present) | power_up |
-| power_up_idle (own row) | at most 10% | 57.9%: missed (failure note "A phase pulse at power-up with en low") | power_up |
+| pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | +0.022%/V (slow, -40 C: +2.03%/V, missed) | pushing |
+| power_up_overlap (own row) | 0 ns | 0 ns in all 6 runs (18 over the three corners) | power_up |
+| power_up_rail (own row) | at most 1.32 V | 1.255 V (1 us ramp); fast 1.289 V | power_up |
+| power_up_runs (own row) | at least 20 cycles | 38 (vref present), 62 (vref late), 1 us ramp; 38 and 63, 100 us ramp | power_up |
+| power_up_idle (own row) | at most 10% | 58.1% (1 us ramp), 0.89% (100 us ramp): missed (failure note "A phase pulse at power-up with en low") | power_up |
 
-Figures that the review's serious cases need, printed beside the rows (same runs):
+Figures that the review's serious cases need, printed beside the rows (the same CI run, phase_path apart):
 the resistor's own drift against 25 C, +1.68% at 125 C at the fast corner (bcs) and +2.26% at -40 C
 at the slow corner (wcs), -0.02% and +1.49% at typ (bias_loop, R1);
 the phase path's rise-fall skew, 0.114 ns (phase_path, R2); each amplifier device's saturation margin, smallest at the slow
 corner 261 mV (LDO tail) and 160 mV (the PMOS that sources I_R in bias_gen) (ldo_loop and bias_loop print
-`sat_mv_*`, R3); the ladder step at the trimmed code, 1.02% between codes 35 and 36
+`sat_mv_*`, R3); the ladder step at the trimmed code, 1.03% between codes 35 and 36
 (clock, R4).
 
 ## Run time (R5)
@@ -77,7 +77,11 @@ corner 261 mV (LDO tail) and 160 mV (the PMOS that sources I_R in bias_gen) (ldo
 On this machine (8 cores, `nproc` = 8): one whole-macro transient, the macro bench at typ (5.8 us, the
 ring running for 3.3 us of it), took 10 min 36 s of CPU on one thread (2026-12-24). The ring's edges set
 the step, so the cost is about 3 CPU minutes for each microsecond of running.
-The whole `signoff run`: SIGNOFF_RUN_TIME.
+The whole `signoff run` in CI (clean clone, 2026-12-25, commit 9c1c1c8, 8 cores): 66 min 42 s of wall
+time (01:09:50 to 02:16:32 UTC) and 488 CPU minutes, over the 30 minutes that the plan expected. The
+clock bench dominates: its 20 runs (3 trims, 12 drift runs, 5 mismatch samples, each a trim of seven
+trials and a final run) took 37.5 minutes; power_up's 18 runs, with their 100 us ramps, took 24
+minutes; macro 12.5 and pushing 22 minutes, alongside.
 
 ## Use
 

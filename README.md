@@ -81,7 +81,8 @@ The whole `signoff run` in CI (clean clone, 2026-12-25, commit 9c1c1c8, 8 cores)
 time (01:09:50 to 02:16:32 UTC) and 488 CPU minutes, over the 30 minutes that the plan expected. The
 clock bench dominates: its 20 runs (3 trims, 12 drift runs, 5 mismatch samples, each a trim of seven
 trials and a final run) took 37.5 minutes; power_up's 18 runs, with their 100 us ramps, took 24
-minutes; macro 12.5 and pushing 22 minutes, alongside.
+minutes; macro 12.5 and pushing 22 minutes, alongside. A second CI run on a clean clone of commit
+3a69097 (README and pending list edits only) gave the same figures, SIGNOFF OPEN, in 68 min 28 s.
 
 ## Use
 

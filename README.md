@@ -45,7 +45,7 @@ rows not met stand in the pending list with their figures.
 | supply_current | at most 450 uA | 306 uA | macro |
 | function (swing) | at least 95% | 101.5% | macro |
 | trim (25 C, 3.3 V) | +-1% | +0.51% (code 36) | clock |
-| trim_mismatch, 5 samples | +-1% | -0.07% to +0.39% (codes 34 to 38) | clock |
+| trim_mismatch, 5 samples | +-1% | -0.06% to +0.39% (codes 34 to 38) | clock |
 | drift (-40 and 125 C, 2.7 and 3.6 V) | +-4% | -4.01% to +2.73%: missed at -40 C, 2.7 V | clock |
 | duty (-40 and 125 C, 2.7 and 3.6 V) | 39 to 47% | 40.3% to 42.4% | clock |
 | high_match | +-0.5 ns | -0.01 to 0.31 ns | clock |
@@ -78,7 +78,8 @@ On this machine (8 cores, `nproc` = 8): one whole-macro transient, the macro ben
 ring running for 3.3 us of it), took 10 min 36 s of CPU on one thread (2026-12-24). The ring's edges set
 the step, so the cost is about 3 CPU minutes for each microsecond of running.
 The whole `signoff run` in CI (clean clone, 2026-12-25, commit 9c1c1c8, 8 cores): 66 min 42 s of wall
-time (01:09:50 to 02:16:32 UTC) and 488 CPU minutes, over the 30 minutes that the plan expected. The
+time (01:09:50 to 02:16:32 UTC), over the 30 minutes that the issue expected; the whole of .ci/run
+took 487 CPU minutes (`time`). The
 clock bench dominates: its 20 runs (3 trims, 12 drift runs, 5 mismatch samples, each a trim of seven
 trials and a final run) took 37.5 minutes; power_up's 18 runs, with their 100 us ramps, took 24
 minutes; macro 12.5 and pushing 22 minutes, alongside. A second CI run on a clean clone of commit

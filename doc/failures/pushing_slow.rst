@@ -9,7 +9,7 @@ Seen
   (6.16%, 6.13%).
 
 Cause
-  Not found yet. The ring and its current copy run on the 1.2 V rail, so the supply reaches the
+  Not found yet. The ring and its current copy run on the 1.2 V rail, so the supply can reach the
   frequency through an hv device whose drain follows vdd. The smallest saturation margin at the slow
   corner is 160 mV, on the PMOS that sources I_R in bias_gen (bias_loop ``sat_mv_source``, same run),
   a first suspect that no run has tested.

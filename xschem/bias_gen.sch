@@ -52,12 +52,12 @@ C {lab_pin.sym} 1780 0 0 0 {name=l26 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1820 30 0 1 {name=l27 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1820 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {dense diode, sets the cascode gate one vdsat low} 1840 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=M18 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=M18 l=60u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 30 0 1 {name=l31 sig_type=std_logic lab=okn}
 C {lab_pin.sym} 2120 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {weak pull-up, about 1 uA, the detector's threshold} 2140 -60 0 0 0.2 0.2 {}
+T {weak pull-up, about 0.4 uA: at 20 um it outgrew the sink at ss, -40 C, 3.6 V} 2140 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=M7 l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l33 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 580 300 0 0 {name=l34 sig_type=std_logic lab=pc}

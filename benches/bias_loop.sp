@@ -36,8 +36,8 @@ irc rc 0 1.6u
 
 * resistor string alone, for its own drift
 vstring sa 0 1
-xstrsil sa sb 0 rsil w=0.5e-6 l=88.6e-6 m=1 b=9
-xstrhigh sb 0 0 rhigh w=1e-6 l=12.05e-6 m=1 b=0
+xstrsil sa sb 0 rsil w=0.5e-6 l=75.3e-6 m=1 b=9
+xstrhigh sb 0 0 rhigh w=1e-6 l=13.25e-6 m=1 b=0
 
 .option method=gear reltol=1e-4
 

@@ -19,8 +19,8 @@ cok ok 0 20f
 
 * resistor string alone with the ideal reference across it
 vstring sa 0 1.2
-xstrsil sa sb 0 rsil w=0.5e-6 l=88.6e-6 m=1 b=9
-xstrhigh sb 0 0 rhigh w=1e-6 l=12.05e-6 m=1 b=0
+xstrsil sa sb 0 rsil w=0.5e-6 l=75.3e-6 m=1 b=9
+xstrhigh sb 0 0 rhigh w=1e-6 l=13.25e-6 m=1 b=0
 
 .option method=gear reltol=1e-4
 .tran 10n {ramp_us * 1u + settle_tail_us * 1u} uic

@@ -118,11 +118,11 @@ C {lab_pin.sym} 2380 300 0 0 {name=l74 sig_type=std_logic lab=okn}
 C {lab_pin.sym} 2420 330 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 300 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {start-up, pulls pg while okn is high} 2440 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 600 700 0 0 {name=R1 w=0.5e-6 l=88.6e-6 model=rsil body=vss spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rsil.sym} 600 700 0 0 {name=R1 w=0.5e-6 l=75.3e-6 model=rsil body=vss spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 600 670 0 1 {name=l77 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 600 730 0 1 {name=l78 sig_type=std_logic lab=mid}
-T {positive TC part, Rsil/Rhigh 0.69} 640 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 900 0 0 {name=R2 w=1e-6 l=12.05e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {positive TC part, Rsil/Rhigh 0.56: balances the ring at ff, 125 C against ss, -40 C} 640 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 900 0 0 {name=R2 w=1e-6 l=13.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 870 0 1 {name=l79 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 600 930 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {negative TC part, R about 30 kohm in all} 640 840 0 0 0.2 0.2 {}

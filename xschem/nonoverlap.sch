@@ -507,12 +507,13 @@ C {lab_pin.sym} 2060 1120 0 0 {name=l368 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2100 1150 0 1 {name=l369 sig_type=std_logic lab=d1_p}
 C {lab_pin.sym} 2100 1120 0 1 {name=l370 sig_type=std_logic lab=vdd_int}
 T {starve, 1x pbias, sets the gap} 2150 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1280 0 0 {name=M82 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1280 0 0 {name=M82 l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 1250 0 1 {name=l371 sig_type=std_logic lab=d1_p}
 C {lab_pin.sym} 2060 1280 0 0 {name=l372 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 2100 1310 0 1 {name=l373 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2100 1280 0 1 {name=l374 sig_type=std_logic lab=vdd_int}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1440 0 0 {name=M83 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch as in a ring stage, 1/2.5 of its width} 2150 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1440 0 0 {name=M83 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 1410 0 1 {name=l375 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2060 1440 0 0 {name=l376 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 2100 1470 0 1 {name=l377 sig_type=std_logic lab=d1_n}
@@ -523,21 +524,10 @@ C {lab_pin.sym} 2060 1600 0 0 {name=l380 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2100 1630 0 1 {name=l381 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 1600 0 1 {name=l382 sig_type=std_logic lab=vss}
 T {starve, 1x nbias} 2150 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2080 1760 0 0 {name=C9 model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 1760 0 0 {name=C9 model=cap_cmim w=3.9u l=3.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 1730 0 1 {name=l383 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2080 1790 0 1 {name=l384 sig_type=std_logic lab=vss}
-T {gap cap, 32 fF for 1.45 ns} 2120 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 0 0 0 {name=M85 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2360 -30 0 1 {name=l385 sig_type=std_logic lab=vdd_int}
-C {lab_pin.sym} 2320 0 0 0 {name=l386 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 2360 30 0 1 {name=l387 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 2360 0 0 1 {name=l388 sig_type=std_logic lab=vdd_int}
-T {small, sees the slow ramp} 2410 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 160 0 0 {name=M86 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2360 130 0 1 {name=l389 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 2320 160 0 0 {name=l390 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 2360 190 0 1 {name=l391 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2360 160 0 1 {name=l392 sig_type=std_logic lab=vss}
+T {gap load, 23 fF for a 1.45 ns core gap at 50 MHz} 2120 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2340 320 0 0 {name=M87 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2360 290 0 1 {name=l393 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 2320 320 0 0 {name=l394 sig_type=std_logic lab=e1}
@@ -569,12 +559,13 @@ C {lab_pin.sym} 2320 1440 0 0 {name=l412 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2360 1470 0 1 {name=l413 sig_type=std_logic lab=d2_p}
 C {lab_pin.sym} 2360 1440 0 1 {name=l414 sig_type=std_logic lab=vdd_int}
 T {starve, 1x pbias, sets the gap} 2410 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 1600 0 0 {name=M90 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 1600 0 0 {name=M90 l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2360 1570 0 1 {name=l415 sig_type=std_logic lab=d2_p}
 C {lab_pin.sym} 2320 1600 0 0 {name=l416 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2360 1630 0 1 {name=l417 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 2360 1600 0 1 {name=l418 sig_type=std_logic lab=vdd_int}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 1760 0 0 {name=M91 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch as in a ring stage, 1/2.5 of its width} 2410 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 1760 0 0 {name=M91 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2360 1730 0 1 {name=l419 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 2320 1760 0 0 {name=l420 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2360 1790 0 1 {name=l421 sig_type=std_logic lab=d2_n}
@@ -585,21 +576,10 @@ C {lab_pin.sym} 2580 0 0 0 {name=l424 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2620 30 0 1 {name=l425 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 0 0 1 {name=l426 sig_type=std_logic lab=vss}
 T {starve, 1x nbias} 2670 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 160 0 0 {name=C10 model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 160 0 0 {name=C10 model=cap_cmim w=3.9u l=3.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 130 0 1 {name=l427 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 2600 190 0 1 {name=l428 sig_type=std_logic lab=vss}
-T {gap cap, 32 fF for 1.45 ns} 2640 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 320 0 0 {name=M93 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 290 0 1 {name=l429 sig_type=std_logic lab=vdd_int}
-C {lab_pin.sym} 2580 320 0 0 {name=l430 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 2620 350 0 1 {name=l431 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 2620 320 0 1 {name=l432 sig_type=std_logic lab=vdd_int}
-T {small, sees the slow ramp} 2670 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 480 0 0 {name=M94 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 450 0 1 {name=l433 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 2580 480 0 0 {name=l434 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 2620 510 0 1 {name=l435 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 480 0 1 {name=l436 sig_type=std_logic lab=vss}
+T {gap load, 23 fF for a 1.45 ns core gap at 50 MHz} 2640 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 640 0 0 {name=M95 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 610 0 1 {name=l437 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 2580 640 0 0 {name=l438 sig_type=std_logic lab=e2}
@@ -625,3 +605,51 @@ C {lab_pin.sym} 2600 1470 0 1 {name=l452 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2600 1600 0 0 {name=CP25 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 2600 1570 0 1 {name=l453 sig_type=std_logic lab=d2_n}
 C {lab_pin.sym} 2600 1630 0 1 {name=l454 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 0 0 0 {name=M85 l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2880 -30 0 1 {name=l455 sig_type=std_logic lab=e1_p}
+C {lab_pin.sym} 2840 0 0 0 {name=l456 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2880 30 0 1 {name=l457 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 2880 0 0 1 {name=l458 sig_type=std_logic lab=vdd_int}
+T {next stage as in the ring: starved, so the gap ends at a ring trip point} 2930 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 160 0 0 {name=M97 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2880 130 0 1 {name=l459 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} 2840 160 0 0 {name=l460 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 2880 190 0 1 {name=l461 sig_type=std_logic lab=e1_p}
+C {lab_pin.sym} 2880 160 0 1 {name=l462 sig_type=std_logic lab=vdd_int}
+T {starve, 1x pbias} 2930 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 320 0 0 {name=M86 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 290 0 1 {name=l463 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 2840 320 0 0 {name=l464 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2880 350 0 1 {name=l465 sig_type=std_logic lab=e1_n}
+C {lab_pin.sym} 2880 320 0 1 {name=l466 sig_type=std_logic lab=vss}
+T {switch} 2930 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 480 0 0 {name=M98 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 450 0 1 {name=l467 sig_type=std_logic lab=e1_n}
+C {lab_pin.sym} 2840 480 0 0 {name=l468 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 2880 510 0 1 {name=l469 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 480 0 1 {name=l470 sig_type=std_logic lab=vss}
+T {starve, 1x nbias} 2930 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 0 0 0 {name=M93 l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 -30 0 1 {name=l471 sig_type=std_logic lab=e2_p}
+C {lab_pin.sym} 3100 0 0 0 {name=l472 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 3140 30 0 1 {name=l473 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 3140 0 0 1 {name=l474 sig_type=std_logic lab=vdd_int}
+T {next stage as in the ring: starved, so the gap ends at a ring trip point} 3190 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 160 0 0 {name=M99 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 130 0 1 {name=l475 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} 3100 160 0 0 {name=l476 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 3140 190 0 1 {name=l477 sig_type=std_logic lab=e2_p}
+C {lab_pin.sym} 3140 160 0 1 {name=l478 sig_type=std_logic lab=vdd_int}
+T {starve, 1x pbias} 3190 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 320 0 0 {name=M94 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3140 290 0 1 {name=l479 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 3100 320 0 0 {name=l480 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 3140 350 0 1 {name=l481 sig_type=std_logic lab=e2_n}
+C {lab_pin.sym} 3140 320 0 1 {name=l482 sig_type=std_logic lab=vss}
+T {switch} 3190 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 480 0 0 {name=M100 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3140 450 0 1 {name=l483 sig_type=std_logic lab=e2_n}
+C {lab_pin.sym} 3100 480 0 0 {name=l484 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 3140 510 0 1 {name=l485 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3140 480 0 1 {name=l486 sig_type=std_logic lab=vss}
+T {starve, 1x nbias} 3190 520 0 0 0.2 0.2 {}

@@ -397,18 +397,18 @@ C {lab_pin.sym} 1580 960 0 1 {name=l294 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1560 1120 0 0 {name=CP12 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1560 1090 0 1 {name=l295 sig_type=std_logic lab=t7}
 C {lab_pin.sym} 1560 1150 0 1 {name=l296 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1280 0 0 {name=M69 l=8u w=43.5u ng=145 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1280 0 0 {name=M69 l=8u w=30.9u ng=103 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1250 0 1 {name=l297 sig_type=std_logic lab=iin}
 C {lab_pin.sym} 1540 1280 0 0 {name=l298 sig_type=std_logic lab=iin}
 C {lab_pin.sym} 1580 1310 0 1 {name=l299 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1280 0 1 {name=l300 sig_type=std_logic lab=vss}
-T {145 fixed units, diode side} 1630 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1440 0 0 {name=M70 l=8u w=43.5u ng=145 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {103 fixed units, diode side: (103 + code) / (166 - code) spans x0.62 to x1.61} 1630 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1440 0 0 {name=M70 l=8u w=30.9u ng=103 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1410 0 1 {name=l301 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 1540 1440 0 0 {name=l302 sig_type=std_logic lab=iin}
 C {lab_pin.sym} 1580 1470 0 1 {name=l303 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1440 0 1 {name=l304 sig_type=std_logic lab=vss}
-T {145 fixed units, output side} 1630 1480 0 0 0.2 0.2 {}
+T {103 fixed units, output side} 1630 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1600 0 0 {name=M71 l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1570 0 1 {name=l305 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 1540 1600 0 0 {name=l306 sig_type=std_logic lab=iin}

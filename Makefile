@@ -2,11 +2,12 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CONFIG := signoff/ishi_tick.toml
+RING_GDS ?= build/layout/ring.gds
 
 CELLS := bias_gen ldo trim_dac ring nonoverlap level_shifter phase_latch phase_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test sim check signoff pending clean
+.PHONY: all netlists test rules sim check signoff pending clean
 
 all: netlists
 
@@ -21,6 +22,10 @@ build/xschem/%.spice: xschem/%.sch
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# our own measure of LU.b and wide-metal spacing, apart from signoff's DRC
+rules:
+	$(PYTHON) layout/check_rules.py $(RING_GDS)
 
 # the macro at typical, mid code
 sim: netlists

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Clock bench: trim search at 25 C and 3.3 V on the whole macro, then the final run at the row's temperature and supply."""
+"""Clock bench: trim search at 25 C and 3.3 V, then the final run at the row's temperature and supply."""
 
 import os
 import sys
@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, frequency, phase_figures  # noqa: E402
+from measure import MeasureError, cycle_means, cycle_periods, frequency, path_skew, phase_figures  # noqa: E402
 from ngspice_session import Session, SimulationError  # noqa: E402
 import trim_search  # noqa: E402
 
@@ -16,19 +16,24 @@ ROOT = Path(__file__).resolve().parent.parent
 TRIM_TEMP = 25.0
 TRIM_SUPPLY = 3.3
 RAMP_US = 1.0
-ENABLE_US = 2.0      # en, 1 us after the ramp: bias_start settles within 0.07 us at every corner
-FIRST_SETTLE_US = 0.3  # from en to the first window: the enable bench settles within 0.1 us at typ
-SETTLE_US = 0.1      # after each code change: the DAC and the ring's bias lines settle in about 20 ns
-TRIAL_US = 0.2       # a window of about 10 cycles; edges are interpolated, so the count is exact
-FINAL_US = 0.4       # about 20 cycles for duty, gap and the final frequency
+ENABLE_US = 1.5        # bias and rail settle within 0.1 us of the 1 us ramp at every corner
+FIRST_SETTLE_US = 0.2  # en to the first window, through the rail's dip at en
+SETTLE_US = 0.1        # after each code change; the DAC's bias lines settle with a time constant near 50 ns
+TRIAL_US = 0.12        # five cycles or more; edges are interpolated, so the frequency is exact to the solver
+FINAL_US = 0.2         # ten cycles for the final frequency, duty and gaps
+RETRIES = 4            # windows that a trial may repeat while vdd_int still moves
+RAIL_DRIFT_V = 0.15e-3  # vdd_int moving less than this within one window, so within 0.6 mV of its final value
+PERIOD_DRIFT = 3e-4     # first and last period of a window this close, so within 0.02% of the final frequency
 STEP = 20e-12
+CORE_LEVEL = 0.6
 
 DECK = """* clock bench
 .include {header}
 .include {netlist}
 .include {root}/spice/ishi_tick.spice
-.param vsup = {supply} ramp_us = {ramp} vref_delay_us = 0 vref_on = 1 t_en_us = {enable} t_off_us = 1e6 code = 32
+.param vsup = {supply} ramp_us = {ramp} vref_delay_us = 0 vref_on = 1 t_en_us = {enable} t_off_us = 1e6 code = {code}
 .include {root}/benches/macro_fixture.inc
+.include {root}/benches/{dut}
 .end
 """
 
@@ -38,57 +43,100 @@ def set_code(session, code, vddd):
         session.command(f"alter vcode{bit} dc = {vddd if code >> bit & 1 else 0.0}")
 
 
+def load(session, folder, name, dut, supply, code):
+    deck = folder / f"{name}.sp"
+    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                root=ROOT, supply=supply, ramp=RAMP_US, enable=ENABLE_US, code=code, dut=dut))
+    session.command(f"source {deck}")
+
+
+def rail_drift(session, start, stop):
+    """vdd_int averaged over the window's last whole clock cycle, less that over its first."""
+    time = session.vector("time")
+    means = cycle_means(time, session.vector("v(xdut.vdd_int)"), session.vector("v(clk_trim)"), CORE_LEVEL,
+                        start, stop)
+    return float(means[-1] - means[0])
+
+
+class Trials:
+    """One transient, one trial window after another; frequencies measured once per code."""
+
+    def __init__(self, session, vddd, end):
+        self.session, self.vddd, self.end = session, vddd, end
+        self.now = (ENABLE_US + FIRST_SETTLE_US - SETTLE_US) * 1e-6
+        self.frequencies = {}
+        self.worst_drift = 0.0
+
+    def window(self, length_us):
+        start = self.now
+        self.now = start + length_us * 1e-6
+        self.session.run_to(self.now, STEP, self.end)
+        return start, self.now
+
+    def measure(self, code):
+        if code in self.frequencies:
+            return self.frequencies[code]
+        set_code(self.session, code, self.vddd)
+        self.window(SETTLE_US)
+        for _ in range(RETRIES):
+            start, stop = self.window(TRIAL_US)
+            drift = rail_drift(self.session, start, stop)
+            ends, periods = cycle_periods(self.session.vector("time"), self.session.vector("v(clk_trim)"), CORE_LEVEL)
+            periods = periods[(ends - periods >= start) & (ends <= stop)]
+            if periods.size < 2:
+                raise MeasureError(f"{periods.size} whole cycles in a window at code {code}")
+            settling = periods[0] / periods[-1] - 1
+            if abs(drift) <= RAIL_DRIFT_V and abs(settling) <= PERIOD_DRIFT:
+                break
+        else:
+            raise MeasureError(f"code {code} still settling after {RETRIES} windows: vdd_int moved "
+                               f"{1e3 * drift:.3f} mV, the period {100 * settling:.3f}%")
+        self.worst_drift = max(self.worst_drift, abs(drift))
+        measured = frequency(self.session.vector("time"), self.session.vector("v(clk_trim)"), CORE_LEVEL, start, stop)
+        self.frequencies[code] = measured
+        print(f"trial code {code}: {measured / 1e6:.4f} MHz, count {trim_search.window_count(measured)}, "
+              f"period settling {100 * settling:+.4f}%, vdd_int {1e3 * drift:+.4f} mV")
+        return measured
+
+    def count_at(self, code, windows):
+        return trim_search.window_count(self.measure(code), windows)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     row_temp = float(os.environ["SIGNOFF_TEMP"])
     row_supply = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    deck = folder / "clock.sp"
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                root=ROOT, supply=TRIM_SUPPLY, ramp=RAMP_US, enable=ENABLE_US))
-
-    session = Session(folder / "ngspice.log")
-    session.command(f"source {deck}")
-    session.command("save v(clk_trim) v(ph1) v(ph2)")
-    session.command(f"option temp = {TRIM_TEMP}")
-
-    # trim search, one trial window after another in one transient
-    budget_us = ENABLE_US + FIRST_SETTLE_US + 8 * (SETTLE_US + TRIAL_US) + SETTLE_US + FINAL_US
-    end = budget_us * 1e-6
-    session.new_transient()
-    now = (ENABLE_US + FIRST_SETTLE_US - SETTLE_US) * 1e-6
-    frequencies = {}
-
-    def count_at(code):
-        nonlocal now
-        set_code(session, code, vddd)
-        start = now + SETTLE_US * 1e-6
-        now = start + TRIAL_US * 1e-6
-        session.run_to(now, STEP, end)
-        measured = frequency(session.vector("time"), session.vector("v(clk_trim)"), 0.6, start, now)
-        frequencies[code] = measured
-        print(f"trial code {code}: {measured / 1e6:.4f} MHz, count {trim_search.window_count(measured)}")
-        return trim_search.window_count(measured)
-
-    code, _ = trim_search.search(count_at)
-    print(f"code = {code}")
-    # the ladder's step at the trim point: the search always measures its code and code+1
-    pairs = sorted(lower for lower in frequencies if lower + 1 in frequencies)
-    if pairs:
-        lower = pairs[-1]
-        print(f"step_pct = {100 * (frequencies[lower + 1] / frequencies[lower] - 1):.4f}")
-        print(f"step_code = {lower}")
-
-    # final run: continue the same transient at the trim point, or start anew at the row's point
-    set_code(session, code, vddd)
+    mismatch = "_mismatch" in Path(os.environ["SIGNOFF_HEADER"]).read_text()
     at_trim_point = row_temp == TRIM_TEMP and row_supply == TRIM_SUPPLY
-    if at_trim_point:
-        start = now + SETTLE_US * 1e-6
-        session.run_to(end, STEP, end)
+    if mismatch and not at_trim_point:
+        raise MeasureError("a mismatch sample is one draw, so it runs at the trim point only")
+
+    # A sample keeps its draw only within one netlist, so its trials run on the whole macro. Without
+    # mismatch the trials run on the frequency-setting blocks alone, at a fifth of the cost.
+    session = Session(folder / "ngspice.log")
+    load(session, folder, "trials", "macro_dut.inc" if mismatch else "frequency_dut.inc", TRIM_SUPPLY, 32)
+    session.command("save v(clk_trim) v(xdut.vdd_int)" + (" v(ph1) v(ph2) v(xdut.p1) v(xdut.p2)" if mismatch else ""))
+    session.command(f"option temp = {TRIM_TEMP}")
+    session.new_transient()
+    trials = Trials(session, vddd, (ENABLE_US + FIRST_SETTLE_US + 12 * RETRIES * (SETTLE_US + TRIAL_US)) * 1e-6)
+
+    code, record = trim_search.search(trials.count_at)
+    print(f"code = {code}")
+    print(f"rail_drift_mv = {1e3 * trials.worst_drift:.4f}")
+    step_code = min(code, trim_search.TOP_CODE - 1)
+    low, high = trials.measure(step_code), trials.measure(step_code + 1)
+    print(f"step_pct = {100 * (high / low - 1):.4f}")
+    print(f"step_code = {step_code}")
+
+    # final run: go on in the sample's own transient, or start the whole macro at the row's point
+    if mismatch:
+        set_code(session, code, vddd)
+        trials.window(FIRST_SETTLE_US)
+        start, end = trials.window(FINAL_US)
     else:
-        session.command(f"alterparam vsup = {row_supply}")
-        session.command(f"alterparam code = {code}")
-        session.command("reset")
+        load(session, folder, "final", "macro_dut.inc", row_supply, code)
+        session.command("save v(clk_trim) v(ph1) v(ph2) v(xdut.p1) v(xdut.p2)")
         session.command(f"option temp = {row_temp}")
         end = (ENABLE_US + FIRST_SETTLE_US + FINAL_US) * 1e-6
         start = end - FINAL_US * 1e-6
@@ -96,28 +144,36 @@ def main():
         session.run_to(end, STEP, end)
 
     time = session.vector("time")
-    phase1, phase2 = session.vector("v(ph1)"), session.vector("v(ph2)")
-    final = frequency(time, phase1, row_supply / 2, start, end)
-    figures = phase_figures(time[time >= start], phase1[time >= start], phase2[time >= start], row_supply)
+    keep = time >= start
+    time = time[keep]
+    phase1, phase2 = session.vector("v(ph1)")[keep], session.vector("v(ph2)")[keep]
+    core1, core2 = session.vector("v(xdut.p1)")[keep], session.vector("v(xdut.p2)")[keep]
+    final = frequency(time, phase1, row_supply / 2)
+    figures = phase_figures(time, phase1, phase2, row_supply)
+    core = phase_figures(time, core1, core2, 2 * CORE_LEVEL)
+    skew = [path_skew(time, inner, outer, CORE_LEVEL, row_supply / 2)
+            for inner, outer in ((core1, phase1), (core2, phase2))]
 
     print(f"freq_mhz = {final / 1e6:.5f}")
+    reference = trials.frequencies[code]
     if at_trim_point:
         print(f"freq_err_pct = {100 * (final / trim_search.TARGET_HZ - 1):.4f}")
+        print(f"trial_offset_pct = {100 * (final / reference - 1):.4f}")
     else:
-        reference = frequencies.get(code)
-        if reference is None:
-            raise MeasureError(f"code {code} was never measured at the trim point")
         print(f"drift_pct = {100 * (final / reference - 1):.4f}")
     print(f"duty_pct = {figures['duty1_pct']:.3f}")
     print(f"duty_pct = {figures['duty2_pct']:.3f}")
     print(f"high_diff_ns = {figures['high_diff_ns']:.4f}")
     print(f"gap_ns = {figures['gap12_ns']:.4f}")
     print(f"gap_ns = {figures['gap21_ns']:.4f}")
+    print(f"core_gap_ns = {min(core['gap12_ns'], core['gap21_ns']):.4f}")
+    print(f"core_high_diff_ns = {core['high_diff_ns']:.4f}")
+    print(f"path_skew_ns = {1e9 * max(skew, key=abs):.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MeasureError, KeyError, ValueError) as error:
+    except (SimulationError, MeasureError, KeyError, ValueError, OSError) as error:
         print(f"clock bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,28 +1,29 @@
 * macro: power-up, en, mid code, 200 fF on each phase
 .include spice/ishi_tick.spice
-.param vsup = {vdd} ramp_us = 1 vref_delay_us = 0 vref_on = 1 t_en_us = 2.5 t_off_us = 1e6 code = 32
+.param vsup = {vdd} ramp_us = 1 vref_delay_us = 0 vref_on = 1 t_en_us = 1.5 t_off_us = 1e6 code = 32
 .include benches/macro_fixture.inc
+.include benches/macro_dut.inc
 .csparam supply = {vdd}
 .csparam half = {vdd/2}
 
 * The step bound is loose so that the parked start runs quickly; every edge sets its own step.
-.tran 20p 5.8u 0 0.5n
+.tran 20p 2.7u 0 0.5n
 .save v(ph1) v(ph2) i(vsupply) i(vdigital)
 
 .control
 run
-* window: 2 us after en, 40 cycles
-meas tran ph1_max max v(ph1) from=4.5u to=5.8u
-meas tran ph1_min min v(ph1) from=4.5u to=5.8u
-meas tran ph2_max max v(ph2) from=4.5u to=5.8u
-meas tran ph2_min min v(ph2) from=4.5u to=5.8u
-meas tran first when v(ph1)=$&half rise=1 td=4.5u
-meas tran last when v(ph1)=$&half rise=41 td=4.5u
+* window: from 0.5 us after en, 20 cycles
+meas tran ph1_max max v(ph1) from=2u to=2.7u
+meas tran ph1_min min v(ph1) from=2u to=2.7u
+meas tran ph2_max max v(ph2) from=2u to=2.7u
+meas tran ph2_min min v(ph2) from=2u to=2.7u
+meas tran first when v(ph1)=$&half rise=1 td=2u
+meas tran last when v(ph1)=$&half rise=21 td=2u
 meas tran supply_avg avg i(vsupply) from=$&first to=$&last
 meas tran digital_avg avg i(vdigital) from=$&first to=$&last
 let swing1 = 100 * (ph1_max - ph1_min) / supply
 let swing2 = 100 * (ph2_max - ph2_min) / supply
-let frequency = 40 / (last - first) / 1e6
+let frequency = 20 / (last - first) / 1e6
 let current = -(supply_avg + digital_avg) * 1e6
 echo "swing_pct = $&swing1"
 echo "swing_pct = $&swing2"

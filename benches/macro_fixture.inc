@@ -1,4 +1,4 @@
-* supplies, reference, enable, code and loads of the macro benches
+* supplies, reference, enable and code of the macro benches
 * needs .param vsup ramp_us vref_delay_us vref_on t_en_us t_off_us code
 
 .param b5 = {floor(code/32)}
@@ -33,10 +33,3 @@ rcode3 code3_drive code3 1k
 rcode2 code2_drive code2 1k
 rcode1 code1_drive code1 1k
 rcode0 code0_drive code0 1k
-
-xdut vdd 0 vddd vref en code5 code4 code3 code2 code1 code0 ph1 ph2 clk_trim ishi_tick
-
-* pump inputs and trim logic
-cph1 ph1 0 200f
-cph2 ph2 0 200f
-ctrim clk_trim 0 10f

@@ -181,3 +181,35 @@ def frequency_settle(time, clock, level, enable_time, band=0.02, final_cycles=20
     if not np.any(outside):
         return float(ends[0] - periods[0] - enable_time), float(final)
     return float(ends[np.nonzero(outside)[0][-1]] - enable_time), float(final)
+
+
+def path_skew(time, core, phase, core_level, phase_level):
+    """Rise delay less fall delay from a core phase to its output phase, each edge to the next one after it."""
+    delays = {}
+    for direction in (1, -1):
+        inputs = crossings(time, core, core_level, direction)
+        outputs = crossings(time, phase, phase_level, direction)
+        pairs = [outputs[outputs > edge][0] - edge for edge in inputs if np.any(outputs > edge)]
+        if not pairs:
+            raise MeasureError("no output edge follows an input edge")
+        delays[direction] = float(np.mean(pairs))
+    return delays[1] - delays[-1]
+
+
+def cycle_means(time, values, clock, level, start=None, stop=None):
+    """Time average of values over each whole clock cycle (rising edge to rising edge) in [start, stop]."""
+    time, values = _checked(time, values)
+    edges = crossings(time, clock, level, 1)
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} rising clock edges in the window, need 2 or more")
+    means = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (time > begin) & (time < end)
+        grid = np.concatenate(([begin], time[inside], [end]))
+        samples = np.interp(grid, time, values)
+        means.append(float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (end - begin)))
+    return np.array(means)

@@ -1,38 +1,51 @@
-* pushing: frequency at the mid code at 2.7 V and 3.6 V, and at the corner's own supply
-.include spice/ishi_tick.spice
+* pushing: frequency at the mid code at the corner's own supply, at 2.7 V and at 3.6 V
 .param vsup = {vdd} ramp_us = 1 vref_delay_us = 0 vref_on = 1 t_en_us = 1.5 t_off_us = 1e6 code = 32
 .include benches/macro_fixture.inc
+.include benches/frequency_dut.inc
+.csparam supply = {vdd}
 
-* en 0.5 us after the ramp (bias and rail settle within 0.1 us); 30 cycles from 0.5 us after en,
-* which take 0.94 us at the slow corner's 31.9 MHz
-.tran 20p 3.2u 0 0.5n
-.save v(clk_trim)
+* The figure is set by the frequency-setting blocks alone, so the phase path is left out.
+.tran 20p 2.5u 0 0.5n
+.save v(clk_trim) v(xdut.vdd_int) v(xdut.pbias)
 
 .control
-* each run's figures go into shell variables: the next run's plot hides the measures of the last
-run
-meas tran own_first when v(clk_trim)=0.6 rise=1 td=2u
-meas tran own_last when v(clk_trim)=0.6 rise=31 td=2u
-let own = 30 / (own_last - own_first) / 1e6
-set own_mhz = "$&own"
-alterparam vsup = 2.7
-reset
-run
-meas tran low_first when v(clk_trim)=0.6 rise=1 td=2u
-meas tran low_last when v(clk_trim)=0.6 rise=31 td=2u
-let low = 30 / (low_last - low_first) / 1e6
-set low_mhz = "$&low"
-alterparam vsup = 3.6
-reset
-run
-meas tran high_first when v(clk_trim)=0.6 rise=1 td=2u
-meas tran high_last when v(clk_trim)=0.6 rise=31 td=2u
-let high = 30 / (high_last - high_first) / 1e6
-let low = $low_mhz
-let pushing = 100 * (high - low) / ((high + low) / 2) / 0.9
-echo "freq_mhz_own_vdd = $own_mhz"
+* Each run's plot hides the last run's vectors, so figures are kept in shell variables.
+set own = "$&supply"
+foreach volts $own 2.7 3.6
+  alterparam vsup = $volts
+  reset
+  run
+
+  * three windows of seven cycles from 0.1 us after en, to show any settling
+  let k = 0
+  while k < 3
+    let from = 1.6e-6 + k * 0.25e-6
+    meas tran first when v(clk_trim)=0.6 rise=1 td=$&from
+    meas tran last when v(clk_trim)=0.6 rise=8 td=$&from
+    let window = 7 / (last - first) / 1e6
+    echo "window_mhz = $&window"
+    let k = k + 1
+  end
+  meas tran rail avg v(xdut.vdd_int) from=$&first to=$&last
+  meas tran mirror avg v(xdut.pbias) from=$&first to=$&last
+  echo "vdd_int_v = $&rail"
+  echo "pbias_v = $&mirror"
+  echo "freq_mhz = $&window"
+  if $volts = 2.7
+    set low = "$&window"
+  end
+  if $volts = 3.6
+    set high = "$&window"
+  end
+end
+
+let low = $low
+let high = $high
+let step = 100 * (high / low - 1)
+let pushing = step / 0.9
 echo "freq_mhz_2v7 = $&low"
 echo "freq_mhz_3v6 = $&high"
+echo "step_pct = $&step"
 echo "pct_per_v = $&pushing"
 .endc
 .end

@@ -187,3 +187,35 @@ def test_peak_within_refuses_an_empty_window():
         measure.peak_within(time, time, [(3.2, 3.8)])
     with pytest.raises(measure.MeasureError):
         measure.peak_within(time, time, [])
+
+
+def test_path_skew_known_answer_and_sign():
+    time, core = square(20e-9, 9e-9, delay=1e-9)
+    _, slow_rise = square(20e-9, 8.7e-9, delay=1.5e-9)    # rises 0.5 ns late, falls 0.2 ns late
+    assert measure.path_skew(time, core, slow_rise, 0.5, 0.5) == pytest.approx(0.3e-9, abs=20e-12)
+    _, slow_fall = square(20e-9, 9.6e-9, delay=1.2e-9)    # rises 0.2 ns late, falls 0.8 ns late
+    assert measure.path_skew(time, core, slow_fall, 0.5, 0.5) == pytest.approx(-0.6e-9, abs=20e-12)
+
+
+def test_path_skew_needs_output_edges():
+    time, core = square(20e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        measure.path_skew(time, core, np.zeros_like(time), 0.5, 0.5)
+
+
+def test_cycle_means_follow_a_ramp_under_ripple():
+    time, clock = square(20e-9, 10e-9, cycles=10, points=20000)
+    # samples crowded near the start of each cycle must not bias the time average
+    extra = (20e-9 * np.arange(10)[:, None] + 0.5e-9 + np.linspace(0, 1e-9, 40)[None, :]).ravel()
+    crowded = np.unique(np.concatenate([time, extra]))
+    rail = 1.2 + 1e5 * crowded + 0.01 * np.sin(2 * np.pi * crowded / 20e-9)
+    means = measure.cycle_means(crowded, rail, np.interp(crowded, time, clock), 0.5)
+    assert means.size == 9
+    middles = 10e-9 + 20e-9 * np.arange(9)
+    assert means == pytest.approx(1.2 + 1e5 * middles, abs=2e-6)
+
+
+def test_cycle_means_need_two_edges():
+    time, clock = square(20e-9, 10e-9, cycles=1)
+    with pytest.raises(MeasureError):
+        measure.cycle_means(time, np.ones_like(time), clock, 0.5, start=5e-9)

@@ -201,10 +201,10 @@ C {lab_pin.sym} 760 960 0 0 {name=l134 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 800 990 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 960 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {starve, 2.5x nbias} 850 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 1120 0 0 {name=C5 model=cap_cmim w=7.6u l=7.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 1120 0 0 {name=C5 model=cap_cmim w=7.05u l=7.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1090 0 1 {name=l137 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 780 1150 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {stage load, 98 fF at 25 uA gives 49 MHz} 820 1110 0 0 0.2 0.2 {}
+T {stage load, smaller by the first clock inverter gate (about 12 fF)} 820 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 780 1280 0 0 {name=CP15 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 780 1250 0 1 {name=l139 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 780 1310 0 1 {name=l140 sig_type=std_logic lab=vss}
@@ -214,13 +214,13 @@ C {lab_pin.sym} 780 1470 0 1 {name=l142 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 780 1600 0 0 {name=CP17 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 780 1570 0 1 {name=l143 sig_type=std_logic lab=s4_n}
 C {lab_pin.sym} 780 1630 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1760 0 0 {name=M26 l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1760 0 0 {name=M26 l=0.52u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1730 0 1 {name=l145 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 760 1760 0 0 {name=l146 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 800 1790 0 1 {name=l147 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 800 1760 0 1 {name=l148 sig_type=std_logic lab=vdd_int}
-T {first clock inverter, 0.26 um long for matching} 850 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M27 l=0.26u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first clock inverter, 1.25 um2 a device so its threshold matches} 850 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M27 l=0.52u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l149 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1020 0 0 0 {name=l150 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1060 30 0 1 {name=l151 sig_type=std_logic lab=vss}

@@ -7,7 +7,7 @@ RING_GDS ?= build/layout/ring.gds
 CELLS := bias_gen ldo trim_dac ring nonoverlap level_shifter phase_latch phase_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test rules sim check signoff pending clean
+.PHONY: all netlists test rules sim check signoff pending crossings clean
 
 all: netlists
 
@@ -38,6 +38,17 @@ signoff: netlists
 
 pending:
 	@cat signoff/pending
+
+# each block's shortest bench at the crossings of the ranges, once, outside CI
+CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := bias_loop bias_start ldo_loop core phase_path
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$corner.$$bench.txt 2>&1 || status=1; \
+	  cat build/crossings/$$corner.$$bench.txt; \
+	done; done; exit $$status
 
 check: netlists test signoff
 

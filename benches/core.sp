@@ -12,7 +12,7 @@ vsupply vdd 0 {vdd}
 
 * 10 uA from a high-impedance source, as bias_gen's cascoded output
 ibias vdd iin_src 10u
-rbias iin_src 0 100meg
+rbias iin_src 0 10meg
 cbias iin_src 0 20f
 vsense iin_src iin 0
 
@@ -65,7 +65,7 @@ ctrim clk_trim 0 10f
 .csparam clock_from = {toff + 150n}
 .csparam end = {tstop}
 .option method=gear reltol=1e-4
-.tran 10p {tstop}
+.tran 20p {tstop} 0 0.5n
 
 .control
 save v(clk_trim) v(p1) v(p2) v(en) i(vinternal) i(vsense)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The project's own table of the faults that the plan's design review (R1 to R17) and its second reading (C1 to C4) found in the plan, in our words. They were found by working each case through headroom, range, stability, start-up, logic sequences and CPU time, not by simulation, and the plan carries each fix. The last column names the run that covers a case; where that run is not built or not met yet, the item stands in the pending list.
+The project's own table of the faults that the plan's design review (R1 to R17), its second reading (C1 to C4) and the review of the corner and layout plan (R18 to R25) found, in our words. They were found by working each case through headroom, range, stability, start-up, logic sequences and CPU time, not by simulation, and the plan carries each fix. The last column names the run that covers a case; where that run is not built or not met yet, the item stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,43 @@ The project's own table of the faults that the plan's design review (R1 to R17) 
      - serious
      - The band is centred on the expected vref/R copy current, and the power-up bench requires both phases to run after each ramp and after a late vref.
      - ``bias_startup`` row (band on the expected current) and ``power_up_runs`` row
+   * - R18
+     - With the first ladder and code 32 at 48 MHz at typical, the slow corner needs code 63 and more, and the fast one code 1, so the trim row fails at slow with no code to spare.
+     - serious
+     - Ladder (103 + code) / (166 - code), x0.62 to x1.61 in current, and a ring whose own process spread is narrower (switches 0.26 um long and 1.25 times wider), so that slow trims near 54 and fast near 11 with code 32 near 50.7 MHz at typical.
+     - ``trim`` and ``trim_mismatch`` rows at every corner; the clock bench prints ``code`` and ``step_pct``
+   * - R19
+     - Counted with every lever, the whole run comes to about 120 us of whole-macro transient, not 60 us, and a reduced netlist still costs half.
+     - serious
+     - Trials on the frequency-setting blocks alone (a fifth of the cost, measured), short settle-checked trials, en toggles on the 1 us ramp only, the stretch rows on the frequency-setting blocks, faults aimed at short own rows.
+     - the README's count, bench by bench, and the CI run's wall and CPU time
+   * - R20
+     - At slow, -40 C and 2.7 V the core's own gap is about 2.15 ns, because the gap delay ends at an ordinary inverter's threshold while each ring stage ends at a starved stage's trip point.
+     - serious
+     - The gap delay is a scaled ring stage (the same starved stage at 1/2.5 of its current, a MIM load, and a starved stage as the next one).
+     - ``gap`` and ``duty`` rows at every corner and point; the clock bench prints ``core_gap_ns`` and ``path_skew_ns``
+   * - R21
+     - The supply step at slow and cold is not headroom, so raising saturation margins would not remove it.
+     - serious
+     - Split into rail, ladder current and ring: the ladder's input current rose 2.2% at 3.6 V because bias_gen's start-up pull-up outgrew its sink at ss and -40 C and pulled the op-amp output. The pull-up is 60 um long now (failure note "Supply pushing at the slow corner").
+     - ``pushing`` row (stretch) and its ``step_pct`` and ``window_mhz`` at every corner; ``drift`` row at slow; the clock bench's settle check on vdd_int
+   * - R22
+     - A detector against a fraction of vref passes at once during a ramp, because vref and vdd_int ramp together, so the resampler's clear lets go near 0.44 V of vdd_int.
+     - serious
+     - bias_ok needs I_R above about 80% of its nominal, against a current that does not come from vref, and the latch hold clears the en resampler until then.
+     - ``power_up_idle`` row at every corner, both ramps, vref present, late and absent; ``power_up_hold`` row
+   * - R23
+     - A 15-unit carry steps by 1 +- 0.13 to 0.20 LSB, which is 0.09 to 0.13% of trim error, not 0.05%.
+     - minor
+     - 0.13% in the trim budget.
+     - ``trim_mismatch`` row
+   * - R24
+     - trim_sar's window is asynchronous to the ring, so a count can be one off (0.2%) and the last compare can pick the farther code.
+     - minor
+     - The last compare counts the code and code+1 over two windows each, 1024 target periods against 1024; the clock bench's search follows the same rule.
+     - the trim search's pytest tests (two-window compare, ties, both ends); the trim logic bench once built (pending)
+   * - R25
+     - One common-centroid array of five starving devices round one diode stretches each stage's drain node across the array.
+     - minor
+     - The bias diodes are split into slices, one set beside each stage's devices.
+     - LVS of the drawn ring (``signoff/ring.toml``) and the extracted capacitance of each stage node, printed by the ring's own bench

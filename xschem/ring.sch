@@ -11,13 +11,6 @@ C {opin.sym} -400 120 0 0 {name=p4 lab=nbias}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=en}
 C {opin.sym} -400 200 0 0 {name=p6 lab=clk}
 C {opin.sym} -400 240 0 0 {name=p7 lab=clk_trim}
-C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 450 0 1 {name=l13 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 0 510 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {bias lines along the ring} 40 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 610 0 1 {name=l15 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 0 670 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M4 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l17 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} -20 800 0 0 {name=l18 sig_type=std_logic lab=pbias}
@@ -57,15 +50,6 @@ C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=C1 model=cap_cmim w=7.6u l=7.6u m=1 
 C {lab_pin.sym} 0 1730 0 1 {name=l41 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 0 1790 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {stage load, 87 fF with the switch L of 0.26 um for 52 MHz at code 32} 40 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 0 0 0 {name=CP3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 260 -30 0 1 {name=l43 sig_type=std_logic lab=s0}
-C {lab_pin.sym} 260 30 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 160 0 0 {name=CP4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 260 130 0 1 {name=l45 sig_type=std_logic lab=s0_p}
-C {lab_pin.sym} 260 190 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 320 0 0 {name=CP5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 260 290 0 1 {name=l47 sig_type=std_logic lab=s0_n}
-C {lab_pin.sym} 260 350 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 480 0 0 {name=M10 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 450 0 1 {name=l49 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 240 480 0 0 {name=l50 sig_type=std_logic lab=pbias}
@@ -94,15 +78,6 @@ C {sg13g2_pr/cap_cmim.sym} 260 1120 0 0 {name=C2 model=cap_cmim w=7.6u l=7.6u m=
 C {lab_pin.sym} 260 1090 0 1 {name=l65 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 260 1150 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {stage load, 98 fF at 25 uA gives 49 MHz} 300 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 1280 0 0 {name=CP6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 260 1250 0 1 {name=l67 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 260 1310 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 1440 0 0 {name=CP7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 260 1410 0 1 {name=l69 sig_type=std_logic lab=s1_p}
-C {lab_pin.sym} 260 1470 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 1600 0 0 {name=CP8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 260 1570 0 1 {name=l71 sig_type=std_logic lab=s1_n}
-C {lab_pin.sym} 260 1630 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1760 0 0 {name=M14 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1730 0 1 {name=l73 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 240 1760 0 0 {name=l74 sig_type=std_logic lab=pbias}
@@ -131,15 +106,6 @@ C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=C3 model=cap_cmim w=7.6u l=7.6u m=1
 C {lab_pin.sym} 520 450 0 1 {name=l89 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 520 510 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {stage load, 98 fF at 25 uA gives 49 MHz} 560 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 640 0 0 {name=CP9 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 520 610 0 1 {name=l91 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 520 670 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 800 0 0 {name=CP10 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 520 770 0 1 {name=l93 sig_type=std_logic lab=s2_p}
-C {lab_pin.sym} 520 830 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 960 0 0 {name=CP11 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 520 930 0 1 {name=l95 sig_type=std_logic lab=s2_n}
-C {lab_pin.sym} 520 990 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1120 0 0 {name=M18 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1090 0 1 {name=l97 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 500 1120 0 0 {name=l98 sig_type=std_logic lab=pbias}
@@ -168,15 +134,6 @@ C {sg13g2_pr/cap_cmim.sym} 520 1760 0 0 {name=C4 model=cap_cmim w=7.6u l=7.6u m=
 C {lab_pin.sym} 520 1730 0 1 {name=l113 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 520 1790 0 1 {name=l114 sig_type=std_logic lab=vss}
 T {stage load, 98 fF at 25 uA gives 49 MHz} 560 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 0 0 0 {name=CP12 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 780 -30 0 1 {name=l115 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 780 30 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 160 0 0 {name=CP13 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 780 130 0 1 {name=l117 sig_type=std_logic lab=s3_p}
-C {lab_pin.sym} 780 190 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 320 0 0 {name=CP14 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 780 290 0 1 {name=l119 sig_type=std_logic lab=s3_n}
-C {lab_pin.sym} 780 350 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 480 0 0 {name=M22 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 450 0 1 {name=l121 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 760 480 0 0 {name=l122 sig_type=std_logic lab=pbias}
@@ -205,15 +162,6 @@ C {sg13g2_pr/cap_cmim.sym} 780 1120 0 0 {name=C5 model=cap_cmim w=7.6u l=7.6u m=
 C {lab_pin.sym} 780 1090 0 1 {name=l137 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 780 1150 0 1 {name=l138 sig_type=std_logic lab=vss}
 T {stage load, 98 fF at 25 uA gives 49 MHz} 820 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 1280 0 0 {name=CP15 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 780 1250 0 1 {name=l139 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 780 1310 0 1 {name=l140 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1440 0 0 {name=CP16 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 780 1410 0 1 {name=l141 sig_type=std_logic lab=s4_p}
-C {lab_pin.sym} 780 1470 0 1 {name=l142 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1600 0 0 {name=CP17 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 780 1570 0 1 {name=l143 sig_type=std_logic lab=s4_n}
-C {lab_pin.sym} 780 1630 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 1760 0 0 {name=M26 l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1730 0 1 {name=l145 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 760 1760 0 0 {name=l146 sig_type=std_logic lab=s4}
@@ -278,21 +226,6 @@ C {lab_pin.sym} 1060 1570 0 1 {name=l189 sig_type=std_logic lab=clk_trim}
 C {lab_pin.sym} 1020 1600 0 0 {name=l190 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 1060 1630 0 1 {name=l191 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1600 0 1 {name=l192 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 1760 0 0 {name=CP18 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1040 1730 0 1 {name=l193 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1040 1790 0 1 {name=l194 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=CP19 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 1 {name=l195 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 1300 30 0 1 {name=l196 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 160 0 0 {name=CP20 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1300 130 0 1 {name=l197 sig_type=std_logic lab=x3}
-C {lab_pin.sym} 1300 190 0 1 {name=l198 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 320 0 0 {name=CP21 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1300 290 0 1 {name=l199 sig_type=std_logic lab=x4}
-C {lab_pin.sym} 1300 350 0 1 {name=l200 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 480 0 0 {name=CP22 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 450 0 1 {name=l201 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 1300 510 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 0 0 0 {name=M1a l=2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -30 0 1 {name=l203 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} -820 0 0 0 {name=l204 sig_type=std_logic lab=pbias}

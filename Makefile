@@ -3,11 +3,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CONFIG := signoff/ishi_tick.toml
 RING_GDS ?= build/layout/ring.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := bias_gen ldo trim_dac ring nonoverlap level_shifter phase_latch phase_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test rules sim check signoff pending clean
+.PHONY: all netlists layout test rules sim check signoff pending clean
 
 all: netlists
 
@@ -19,6 +20,17 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $<
 	@test -s $@
 	@! grep -n "NOT FOUND\|symbol not found\|ERROR" $@
+
+layout: build/layout/ring.gds
+
+# Magic exits 0 when the script stops on an error, so the log and the GDS are checked.
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null > build/layout/ring.log 2>&1
+	@! grep -A3 "^Error parsing" build/layout/ring.log
+	@grep "^ring:" build/layout/ring.log
+	@test -s $@
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -22,16 +22,17 @@ set cap_side 7.6
 
 # clock inverters: name, input, output, pmos w l, nmos w l, side of the output line
 set inverters {
+    clk_trim x4 clk_trim 2.0 0.13 1.0  0.13 west
+    x4       x3 x4       1.0 0.13 0.5  0.13 west
+    x3       x1 x3       1.0 0.13 0.5  0.13 west
     clk      x2 clk      2.0 0.13 1.0  0.13 west
     x2       x1 x2       1.0 0.13 0.5  0.13 west
-    x1       s4 x1       1.2 0.26 0.85 0.26 east
-    x3       x1 x3       1.0 0.13 0.5  0.13 east
-    x4       x3 x4       1.0 0.13 0.5  0.13 east
-    clk_trim x4 clk_trim 2.0 0.13 1.0  0.13 east
+    x1       s4 x1       1.2 0.26 0.85 0.26 west
 }
 
-# stages from the bottom row up; folded so that no ring link spans more than two rows
-set row_stages {0 4 1 3 2}
+# Stages from the bottom row up, folded so that no ring link spans more than two
+# rows; s4 sits next to the clock inverters it drives.
+set row_stages {4 0 3 1 2}
 
 # spacing
 set device_gap 0.6
@@ -367,10 +368,12 @@ set y_top_last [expr {$y_first_top + 4 * $row_pitch}]
 set y_well_bottom [expr {$y_p_bottom - 0.36}]
 set y_high [expr {$y_top_last + 1.0}]
 
-set track_names {node rail nbias pbias source}
+# Body tracks below the gate band. The node track keeps clear of the band and of
+# the rail, because every femtofarad on a stage node slows the ring by about 1%.
+set track_depth {node 0.65 rail 1.55 nbias 2.15 pbias 2.75 source 3.35}
 proc track_y {y_top name} {
-    global track_names track_pitch
-    return [expr {$y_top - 0.29 - [lsearch $track_names $name] * $track_pitch}]
+    global track_depth
+    return [expr {$y_top - [dict get $track_depth $name]}]
 }
 
 # stage strips
@@ -397,7 +400,8 @@ for {set r 0} {$r < 5} {incr r} {
     set reach(vss) [list [expr {$x_tap_a + 0.3}] [expr {$x_vss + 0.3}]]
     set reach(pbias) [list $x_pbias]
     set reach(nbias) [list $x_nbias]
-    set reach(s$stage) [list [dict get $link_slot s$stage] [expr {$x_tap_b + 3.0}]]
+    set reach(s$stage) [list [dict get $link_slot s$stage]]
+    if {$stage == 4} {lappend reach(s4) $slot_s4_east}
     set tracks [dict create s$stage [track_y $y_top node] nbias [track_y $y_top nbias] \
         pbias [track_y $y_top pbias] vdd_int [track_y $y_top rail] vss [track_y $y_top rail] \
         s${stage}_p [track_y $y_top source] s${stage}_n [track_y $y_top source]]
@@ -534,26 +538,32 @@ tap_drop [expr {$x_tap_right + 0.3}] $y_vdd_buffer
 via via3 [expr {$x_vss + 0.3}] $y_vss_buffer
 tap_drop [expr {$x_tap_a + 0.3}] $y_vss_buffer
 
-# gate stubs in the band between the rows
+# gate stubs in the band between the rows, on two levels
 foreach {name input output pw pl nw nl side} $inverters {
-    set consumers($output) {}
+    lappend stub_x($input) $gate_x($name)
 }
-foreach {name input output pw pl nw nl side} $inverters {
-    if {$input eq "s4"} continue
-    lappend consumers($input) $gate_x($name)
+set stubs {}
+foreach net [array names stub_x] {
+    set line_x [expr {$net eq "s4" ? $slot_s4 : $out_line($net)}]
+    set xs [lsort -real [concat $stub_x($net) $line_x]]
+    lappend stubs [list $net [lindex $xs 0] [lindex $xs end] $line_x]
 }
-foreach {name input output pw pl nw nl side} $inverters {
-    if {$consumers($output) eq ""} continue
-    set xs [lsort -real [concat $consumers($output) $out_line($output)]]
-    rect m3 [expr {[lindex $xs 0] - 0.2}] [expr {$y_stub - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$y_stub + 0.15}]
-    foreach gx $consumers($output) {via via2 $gx $y_stub}
-    via via3 $out_line($output) $y_stub
-    line $out_line($output) [expr {$y_out_n - 0.15}] [expr {$y_out_p + 0.15}]
+set level_end [list -1e9 -1e9]
+foreach stub [lsort -real -index 1 $stubs] {
+    lassign $stub net x1 x2 line_x
+    set level [expr {[lindex $level_end 0] < $x1 - 0.7 ? 0 : 1}]
+    if {[lindex $level_end $level] >= $x1 - 0.7} {error "ring: the gate stubs need a third level"}
+    lset level_end $level $x2
+    set y [expr {$level == 0 ? $y_stub : $y_stub_input}]
+    rect m3 [expr {$x1 - 0.2}] [expr {$y - 0.15}] [expr {$x2 + 0.2}] [expr {$y + 0.15}]
+    foreach gx $stub_x($net) {via via2 $gx $y}
+    via via3 $line_x $y
+    if {$net eq "s4"} {
+        lappend link_rows(s4) $y
+    } else {
+        line $line_x [expr {$y_out_n - 0.15}] [expr {$y_out_p + 0.15}]
+    }
 }
-rect m3 [expr {$gate_x(x1) - 0.2}] [expr {$y_stub_input - 0.15}] [expr {$slot_s4 + 0.2}] [expr {$y_stub_input + 0.15}]
-via via2 $gate_x(x1) $y_stub_input
-via via3 $slot_s4 $y_stub_input
-lappend link_rows(s4) $y_stub_input
 
 # clock outputs reach the bottom edge
 foreach output {clk clk_trim} {
@@ -587,7 +597,8 @@ foreach net {s0 s1 s2 s3 s4} {
     set ys [lsort -real $link_rows($net)]
     line [dict get $link_slot $net] [expr {[lindex $ys 0] - 0.15}] [expr {[lindex $ys end] + 0.15}]
 }
-line $slot_s4_east [expr {$y_s4_east - 0.15}] [expr {[track_y $row_top(4) node] + 0.15}]
+set ys [lsort -real [list $y_s4_east [track_y $row_top(4) node]]]
+line $slot_s4_east [expr {[lindex $ys 0] - 0.15}] [expr {[lindex $ys 1] + 0.15}]
 via via3 $slot_s4_east [track_y $row_top(4) node]
 port_label vdd_int metal4 [expr {$x_vdd - 0.5}] [expr {$y_high - 0.5}] [expr {$x_vdd + 0.5}] $y_high
 port_label vss metal4 [expr {$x_vss - 0.5}] [expr {$y_high - 0.5}] [expr {$x_vss + 0.5}] $y_high
@@ -636,14 +647,15 @@ set y_low [expr {min(0.0, $y_array)}]
 set y_high [expr {max($y_high, $y_array_end)}]
 line $x_vss $y_low $y_high 0.5
 
-# node landings: metal3 up to TopMetal2, then across the dummy column to the stage cap
+# node runs: metal5 from each node's link line to its landing, then TopMetal2
+# across the dummy column to the stage cap
 foreach stage {0 1 2 3 4} {
     set y [track_y $row_top($stage) node]
-    via via3 $x_land $y
-    rect m3 [expr {$x_tap_b + 2.8}] [expr {$y - 0.15}] [expr {$x_land + 0.25}] [expr {$y + 0.15}]
-    rect m4 [expr {$x_land - 0.25}] [expr {$y - 0.25}] [expr {$x_land + 0.25}] [expr {$y + 1.0}]
-    via via4 $x_land [expr {$y + 0.7}]
-    rect m5 [expr {$x_land - 0.4}] [expr {$y + 0.4}] [expr {$x_land + 0.4}] [expr {$y + 2.4}]
+    set x_slot [dict get $link_slot s$stage]
+    rect m4 [expr {$x_slot - 0.15}] [expr {$y - 0.15}] [expr {$x_slot + 0.15}] [expr {$y + 0.7}]
+    via via4 $x_slot [expr {$y + 0.45}]
+    rect m5 [expr {$x_slot - 0.3}] [expr {$y + 0.3}] [expr {$x_land + 0.4}] [expr {$y + 0.6}]
+    rect m5 [expr {$x_land - 0.4}] [expr {$y + 0.3}] [expr {$x_land + 0.4}] [expr {$y + 2.4}]
     via via5 $x_land [expr {$y + 1.8}] 0.31
     rect m6 [expr {$x_land - 1.0}] [expr {$y + 1.0}] [expr {$x_land + 1.0}] [expr {$y + 4.5}]
     via via6 $x_land [expr {$y + 3.5}] 0.95

@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := bias_gen ldo trim_dac ring nonoverlap level_shifter phase_latch phase_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout test rules sim check signoff pending clean
+.PHONY: all netlists layout picture test rules sim check signoff pending clean
 
 all: netlists
 
@@ -31,6 +31,10 @@ build/layout/ring.gds: layout/ring.tcl
 	@! grep -A3 "^Error parsing" build/layout/ring.log
 	@grep "^ring:" build/layout/ring.log
 	@test -s $@
+
+# the layout picture in doc/, committed beside this rule
+picture: build/layout/ring.gds layout/ring_picture.py
+	klayout -zz -r layout/ring_picture.py -rd gds=build/layout/ring.gds -rd png=doc/ring_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

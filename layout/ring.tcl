@@ -413,10 +413,10 @@ for {set r 0} {$r < 5} {incr r} {
     set reach(nbias) [list $x_nbias]
     if {$stage == 0} {
         set reach(en) [list $slot_en]
+        set reach(s4) [list $slot_s4 $slot_s4_east]
     } else {
         set reach($input) [list [dict get $link_slot $input]]
     }
-    if {$stage == 0} {set reach(s4) [list $slot_s4 $slot_s4_east]}
     route_band $y_band
 
     # links: a via3 where each line meets its net
@@ -446,7 +446,6 @@ for {set r 0} {$r < 5} {incr r} {
     tap_drop [expr {$x_tap_a + 0.3}] $y_rail
     via via3 [expr {$x_vss + 0.3}] $y_rail
     tap_drop $x_vss $y_rail
-    set y_row_nbias($r) [track_y $y_top nbias]
 }
 
 # clock inverters: pmos above nmos, one gate line each on metal2
@@ -464,8 +463,8 @@ set gate_pads {}
 lassign [lrange $inverters 0 7] name input output pw pl nw nl side
 set x [dummy_pair $x_mirror_p $pw $pl $nw $nl]
 
-set y_stub [expr {$y_p_bottom - 0.75}]
-set y_stub_input [expr {$y_p_bottom - 1.35}]
+set y_stub_upper [expr {$y_p_bottom - 0.75}]
+set y_stub_lower [expr {$y_p_bottom - 1.35}]
 foreach {name input output pw pl nw nl side} $inverters {
     if {$side eq "west"} {
         set out_line($output) [expr {$x + 0.15}]
@@ -554,7 +553,7 @@ foreach stub [lsort -real -index 1 $stubs] {
     set level [expr {[lindex $level_end 0] < $x1 - 0.7 ? 0 : 1}]
     if {[lindex $level_end $level] >= $x1 - 0.7} {error "ring: the gate stubs need a third level"}
     lset level_end $level $x2
-    set y [expr {$level == 0 ? $y_stub : $y_stub_input}]
+    set y [expr {$level == 0 ? $y_stub_upper : $y_stub_lower}]
     rect m3 [expr {$x1 - 0.2}] [expr {$y - 0.15}] [expr {$x2 + 0.2}] [expr {$y + 0.15}]
     foreach gx $stub_x($net) {via via2 $gx $y}
     via via3 $line_x $y
@@ -586,7 +585,6 @@ tap_column psd $x_tap_b [expr {$y_first_top - $tallest - 1.0}] [expr {$y_top_las
 
 # vertical lines
 line $x_vdd 0 $y_high 0.5
-line $x_vss 0 $y_high 0.5
 foreach net {pbias nbias} x [list $x_pbias $x_nbias] {
     line $x [expr {$y_first_top - 3.0}] $y_high
     port_label $net metal4 [expr {$x - 0.15}] [expr {$y_high - 0.3}] [expr {$x + 0.15}] $y_high
@@ -606,11 +604,10 @@ port_label vss metal4 [expr {$x_vss - 0.5}] [expr {$y_high - 0.5}] [expr {$x_vss
 # stage capacitors: one MIM array with a ring of dummies, tops to vss
 
 set x_land [expr {$x_tap_b + 4.0}]
-set x_array [expr {$x_land + 2.4}]
+set x_array [expr {$x_land + 1.8}]
 set cap_cell [device_cell cap_cmim "w $cap_side l $cap_side doports 0"]
 set cap_x0 [expr {$x_array + $cap_pitch / 2.0}]
 set cap_y0 [expr {[track_y $row_top([lindex $row_stages 0]) node] + 3.5 - $cap_pitch}]
-set plate [expr {$cap_side / 2.0 - 0.2}]
 for {set column 0} {$column < 3} {incr column} {
     for {set r 0} {$r < 7} {incr r} {
         set xc [grid [expr {$cap_x0 + $column * $cap_pitch}]]
@@ -647,19 +644,21 @@ set y_low [expr {min(0.0, $y_array)}]
 set y_high [expr {max($y_high, $y_array_end)}]
 line $x_vss $y_low $y_high 0.5
 
-# node runs: metal5 from each node's link line to its landing, then TopMetal2
-# across the dummy column to the stage cap
+# Node runs: metal5 from each node's link line to its landing, then TopMetal2
+# across the dummy column to the near edge of the stage cap's plate. Both are
+# kept short and narrow, since the bar over the dummy's plate is the largest
+# single load on a stage node.
 foreach stage {0 1 2 3 4} {
     set y [track_y $row_top($stage) node]
     set x_slot [dict get $link_slot s$stage]
     rect m4 [expr {$x_slot - 0.15}] [expr {$y - 0.15}] [expr {$x_slot + 0.15}] [expr {$y + 0.7}]
     via via4 $x_slot [expr {$y + 0.45}]
-    rect m5 [expr {$x_slot - 0.3}] [expr {$y + 0.3}] [expr {$x_land + 0.4}] [expr {$y + 0.6}]
-    rect m5 [expr {$x_land - 0.4}] [expr {$y + 0.3}] [expr {$x_land + 0.4}] [expr {$y + 2.4}]
+    rect m5 [expr {$x_slot - 0.3}] [expr {$y + 0.35}] [expr {$x_land + 0.4}] [expr {$y + 0.55}]
+    rect m5 [expr {$x_land - 0.4}] [expr {$y + 0.35}] [expr {$x_land + 0.4}] [expr {$y + 2.4}]
     via via5 $x_land [expr {$y + 1.8}] 0.31
     rect m6 [expr {$x_land - 1.0}] [expr {$y + 1.0}] [expr {$x_land + 1.0}] [expr {$y + 4.5}]
     via via6 $x_land [expr {$y + 3.5}] 0.95
-    set x_cap [expr {$cap_x0 + $cap_pitch}]
+    set x_cap [expr {$cap_x0 + $cap_pitch - $cap_side / 2.0 + 1.2}]
     rect m7 [expr {$x_land - 1.0}] [expr {$y + 2.5}] [expr {$x_cap + 1.0}] [expr {$y + 4.5}]
     via via6 $x_cap [expr {$y + 3.5}] 0.95
 }

@@ -232,12 +232,11 @@ proc route_band {y} {
     }
 }
 
-proc tap_column {kind x y1 y2} {
-    global tap_width
+proc tap {kind x1 y1 x2 y2} {
     set contact [expr {$kind eq "nsd" ? "nsc" : "psc"}]
-    rect $kind $x $y1 [expr {$x + $tap_width}] $y2
-    rect $contact [expr {$x + 0.15}] [expr {$y1 + 0.15}] [expr {$x + $tap_width - 0.15}] [expr {$y2 - 0.15}]
-    rect m1 [expr {$x + 0.1}] [expr {$y1 + 0.1}] [expr {$x + $tap_width - 0.1}] [expr {$y2 - 0.1}]
+    rect $kind $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect m1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
 # metal3 track down to a tap's metal1, offset so that no vias stack
@@ -347,7 +346,7 @@ if {$slot_step < $line_pitch} {error "ring: link slots are $slot_step um apart, 
 
 set tallest [expr {max($finger_p_w, $finger_n_w, $switch_p_w, $nand_n_w, $diode_p_w)}]
 set cap_pitch [grid [expr {$cap_side - 0.4 + 1.7}]]
-set row_pitch [grid [expr {max($cap_pitch, $tallest + 2.2)}]]
+set row_pitch [grid [expr {max($cap_pitch, $tallest + 2.4)}]]
 
 set p_tallest 0.0
 set n_tallest 0.0
@@ -362,11 +361,11 @@ set y_n_top [expr {$y_out_n + 0.35 + $n_tallest}]
 set y_p_bottom [expr {$y_n_top + 2.1}]
 set y_out_p [expr {$y_p_bottom + $p_tallest + 0.35}]
 set y_vdd_buffer [expr {$y_out_p + $track_pitch}]
-set y_first_top [expr {$y_vdd_buffer + 1.0 + $tallest + 0.3}]
+set y_first_top [expr {$y_vdd_buffer + 1.6 + $tallest + 0.3}]
 
 set y_top_last [expr {$y_first_top + 4 * $row_pitch}]
 set y_well_bottom [expr {$y_p_bottom - 0.36}]
-set y_high [expr {$y_top_last + 1.0}]
+set y_high [expr {$y_top_last + 2.0}]
 
 # Body tracks below the gate band. The node track keeps clear of the band and of
 # the rail, because every femtofarad on a stage node slows the ring by about 1%.
@@ -576,12 +575,23 @@ rect psd [expr {$x_mirror_p - 0.6}] $y_tap_bottom [expr {$x_tap_a + $tap_width}]
 rect psc [expr {$x_mirror_p - 0.45}] [expr {$y_tap_bottom + 0.15}] [expr {$x_tap_a + $tap_width - 0.15}] [expr {$y_tap_top - 0.15}]
 rect m1 [expr {$x_mirror_p - 0.5}] [expr {$y_tap_bottom + 0.1}] [expr {$x_tap_a + $tap_width - 0.1}] [expr {$y_tap_top - 0.1}]
 
-# wells and tap columns
-rect nwell [expr {$x_tap_left - 0.4}] $y_well_bottom $x_well_end [expr {$y_top_last + 0.6}]
-tap_column nsd $x_tap_left [expr {$y_well_bottom + 0.4}] [expr {$y_top_last + 0.2}]
-tap_column nsd $x_tap_right [expr {$y_well_bottom + 0.4}] [expr {$y_top_last + 0.2}]
-tap_column psd $x_tap_a $y_tap_bottom [expr {$y_top_last + 0.2}]
-tap_column psd $x_tap_b [expr {$y_first_top - $tallest - 1.0}] [expr {$y_top_last + 0.2}]
+# Wells and ties: columns at both ends of each well, and a row of ties above
+# every stage row and above the clock inverters, so that LU.a and LU.b hold
+# whatever the row widths are.
+set y_tie_top [expr {$y_top_last + 1.7}]
+set x_tie_end [expr {$x_tap_right + $tap_width}]
+rect nwell [expr {$x_tap_left - 0.4}] $y_well_bottom $x_well_end [expr {$y_tie_top + 0.4}]
+tap nsd $x_tap_left [expr {$y_well_bottom + 0.4}] [expr {$x_tap_left + $tap_width}] $y_tie_top
+tap nsd $x_tap_right [expr {$y_well_bottom + 0.4}] $x_tie_end $y_tie_top
+tap psd $x_tap_a $y_tap_bottom [expr {$x_tap_a + $tap_width}] $y_tie_top
+tap psd $x_tap_b [expr {$y_first_top - $tallest - 1.0}] [expr {$x_tap_b + $tap_width}] $y_tie_top
+for {set r 0} {$r < 5} {incr r} {
+    set y [expr {$y_first_top + $r * $row_pitch + 1.1}]
+    tap nsd $x_tap_left $y $x_tie_end [expr {$y + $tap_width}]
+    tap psd $x_tap_a $y [expr {$x_tap_b + $tap_width}] [expr {$y + $tap_width}]
+}
+set y [expr {$y_vdd_buffer + 0.45}]
+tap nsd $x_tap_left $y $x_tie_end [expr {$y + $tap_width}]
 
 # vertical lines
 line $x_vdd 0 $y_high 0.5

@@ -47,15 +47,18 @@ rules:
 sim: netlists
 	signoff sim $(CONFIG) macro --corner typ
 
-signoff: netlists
+# every configuration in signoff/, each run whole even when one before it fails
+signoff: netlists layout
 	@date -u +"signoff run started at %T UTC on $$(nproc) cores"
-	signoff run $(CONFIG)
-	@date -u +"signoff run ended at %T UTC"
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; date -u +"signoff run ended at %T UTC"; exit $$status
 
 pending:
 	@cat signoff/pending
 
-check: netlists test signoff
+check: netlists layout test signoff
 
 clean:
 	rm -rf build

@@ -85,15 +85,67 @@ trials and a final run) took 37.5 minutes; power_up's 18 runs, with their 100 us
 minutes; macro 12.5 and pushing 22 minutes, alongside. A second CI run on a clean clone of commit
 3a69097 (README and pending list edits only) gave the same figures, SIGNOFF OPEN, in 68 min 28 s.
 
+## Drawn core
+
+The ring cell is drawn in Magic by layout/ring.tcl from the kit's device generators, and `make layout`
+writes build/layout/ring.gds. Every device size is a variable at the top of the script, and the rows,
+ties, lines and capacitor array are placed in loops from those sizes, so a new size needs no other edit.
+We built it with other sizes as well (more fingers, a 7.0 um or 8.5 um cap side, wider switches) and
+the kit's DRC deck stayed clean.
+
+![Ring layout](doc/ring_layout.png)
+
+The five stage rows are stacked from the bottom as s4, s0, s3, s1, s2, so that no ring link spans more
+than two rows and s4 sits next to the six clock inverters it drives. Each row holds, from the left, the
+pmos mirror (dummy, starving half, copy half, pbias diode, copy half, starving half, dummy), the pmos
+switches, the nmos switches and the nmos mirror (dummy, starving half, nbias diode, starving half,
+dummy). Each starving device is therefore common-centroid with the diode slices of its own stage, and
+the stage node stays between the switches. The clock inverters sit below the rows, pmos above nmos. The
+five stage capacitors are the middle column of a 3 x 7 cap_cmim array, and the other 16 are dummies
+with both plates on vss, so every stage capacitor has a neighbour on all four sides. Each stage node
+runs on Metal5 to a landing beside the array and crosses the dummy column on TopMetal2. Well and
+substrate ties run along both ends of each well and above every row.
+
+signoff/ring.toml judges the ring alone, extracted with capacitance only, on 10 uA into pbias and a
+1.2 V rail (benches/ring_alone.py, loads as in the macro). It has limits of its own, since no locked
+file covers it. The figures below come from `signoff run signoff/ring.toml` (2026-12-25, SIGNOFF
+PASS) and `make rules RING_GDS=build/layout/ring.gds`.
+
+| Check or row | Limit | Figure |
+|---|---|---|
+| DRC, kit's KLayout deck | no error | none |
+| LVS | match | matched |
+| Area (ring.area_um2) | (own goal: the macro under 0.03 mm2) | 6473 um2 |
+| LU.b, our script | at most 20 um | 11.6 um |
+| Wide-metal spacing, our script | no violation | none |
+| ring_frequency, typ / slow / fast | 40 to 60 MHz | 44.35 / 40.77 / 45.03 MHz |
+| Planted short between s0 and s1 | LVS fails | fails, s0 and s1 merged |
+
+The extracted wiring on the stage nodes, the same at every corner:
+
+| Node | s0 | s1 | s2 | s3 | s4 |
+|---|---|---|---|---|---|
+| Wiring (fF) | 15.8 | 13.2 | 13.3 | 13.7 | 16.9 |
+
+s4 also drives the clock inverters, and s0's NAND has two pmos drains and larger devices. Magic gives
+about 1.8 fF to a lone cap_cmim's top plate, and the plates' coupling across the array adds about
+0.6 fF a side. The extracted ring is slower than the schematic with its old 3 fF estimates (failure
+note "Extracted ring ran at 37.6 MHz at the slow corner"). ishi_tick.toml does not give the ring its
+`layout` key yet, so the macro's benches still simulate the ring's schematic, which no longer carries
+the estimated wire loads CP1 to CP22.
+
 ## Use
 
 Tools the project needs, not installed by it: the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk),
-xschem, ngspice (with its shared library, for the clock bench), Python 3, and `signoff`, the project's
-sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+xschem, ngspice (with its shared library, for the clock bench), Magic, Python 3, KLayout (for `make
+picture` only) and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed stands in the pending list (signoff/pending).
 
     make sim      # the macro at typical, mid code: frequency, duty, gap and supply current
-    make check    # every test, then the whole signoff run
+    make layout   # the ring's GDS from layout/ring.tcl
+    make rules    # our own measure of LU.b and wide-metal spacing on the ring's GDS
+    make picture  # doc/ring_layout.png from the GDS (layout/ring_picture.py)
+    make check    # every test, then the whole signoff run of each configuration
     make pending  # the open items
 
 `.ci/run` installs what it uses and calls `make check`, then prints the pending list.
@@ -116,7 +168,9 @@ everything that failed stands in the pending list (signoff/pending).
 ## Repository
 
 - xschem/: leaf schematics. spice/: the top level. benches/: decks, post-scripts and the clock bench.
+- layout/: the ring's Magic script, its picture script and our rule script.
 - signoff/: ishi_tick.toml (cells, benches, own rows), ishi_tick.limits.toml (the locked limits, a copy),
-  pending (open items).
-- tests/: pytest tests of the measurement code; tests/cases/: their inputs.
-- doc/: the review table, and failures/ with one note a design failure.
+  ring.toml (the drawn ring alone), pending (open items).
+- tests/: pytest tests of the measurement code; tests/cases/: their inputs; tests/faults/: planted faults.
+- doc/: the review table, the ring's layout picture (made by `make picture`), and failures/ with one
+  note a design failure.

@@ -1,4 +1,4 @@
-# Layout of the ring cell, drawn with the kit's device generators; writes build/layout/ring.gds
+# Ring cell layout from the kit's device generators, written to build/layout/ring.gds
 
 # sizes
 set starve_p_w 20.0
@@ -30,8 +30,8 @@ set inverters {
     x1       s4 x1       1.2 0.26 0.85 0.26 west
 }
 
-# Stages from the bottom row up, folded so that no ring link spans more than two
-# rows; s4 sits next to the clock inverters it drives.
+# Stages from the bottom row up. The order is folded so that no ring link spans
+# more than two rows, and s4 sits next to the clock inverters it drives.
 set row_stages {4 0 3 1 2}
 
 # spacing
@@ -68,7 +68,7 @@ proc activ_width {l nf} {
     return [expr {$nf * $l + 0.68 + ($nf - 1) * 0.38}]
 }
 
-# One generated cell for each distinct device, placed by getcell.
+# one generated cell for each distinct device
 proc device_cell {generator params} {
     global device_cells
     set key "$generator $params"
@@ -82,9 +82,9 @@ proc device_cell {generator params} {
     return $device_cells($key)
 }
 
-# Draws one MOS with its left activ edge at x and its activ bottom at y. pads is
-# top, bottom, riser or dummy; a dummy has its gate tied to its source by an L of
-# metal1. Terminals are appended to the caller's stripes and gate_pads lists.
+# One MOS with its activ's lower left corner at x, y. pads is top, bottom, riser or
+# dummy, and a dummy's gate is tied to its source by an L of metal1. Terminals are
+# appended to the caller's stripes and gate_pads lists.
 proc mos {kind w l nf x y pads gate_nets contact_nets} {
     upvar stripes stripes gate_pads gate_pads
     # Below 0.58 um the generator's gate via sits too near a short gate's stripes,
@@ -139,8 +139,7 @@ proc mos {kind w l nf x y pads gate_nets contact_nets} {
     return [expr {$x + $width}]
 }
 
-# A row of devices side by side with a common activ top; each item is
-# {kind w l nf pads gate_nets contact_nets}.
+# row of devices with a common activ top, items {kind w l nf pads gate_nets contact_nets}
 proc row {items x y_top} {
     upvar stripes stripes gate_pads gate_pads
     global device_gap
@@ -171,8 +170,7 @@ proc row_width {items} {
     return $width
 }
 
-# Connects each stripe whose net has a track: metal2 grows to the track, via2 joins
-# it. Tracks span their vias and the x positions in reach(net).
+# stripes to their nets' metal3 tracks, which also span the x positions in reach(net)
 proc route_tracks {tracks} {
     upvar stripes stripes reach reach
     foreach {net y} $tracks {set xs($net) {}}
@@ -197,8 +195,8 @@ proc route_tracks {tracks} {
     }
 }
 
-# Gate pads with via2, joined in runs of one net along x on a metal3 band. Each
-# x in reach(net) stretches the nearest run of that net.
+# Gate pads are joined in runs of one net on a metal3 band. Each x in reach(net)
+# stretches only the nearest run of that net, because stage 0 has two s4 runs.
 proc route_band {y} {
     upvar gate_pads gate_pads reach reach
     set runs {}
@@ -257,7 +255,7 @@ proc port_label {name layer x1 y1 x2 y2} {
     port make
 }
 
-# stage rows
+# device rows of a stage
 
 set finger_p_w [expr {$starve_p_w / (2 * $starve_p_fingers)}]
 set finger_n_w [expr {$starve_n_w / (2 * $starve_n_fingers)}]
@@ -375,7 +373,7 @@ proc track_y {y_top name} {
     return [expr {$y_top - [dict get $track_depth $name]}]
 }
 
-# stage strips
+# stage rows
 
 set inputs {s4 s0 s1 s2 s3}
 set link_slot [dict create s0 $slot_s0 s1 $slot_s1 s2 $slot_s2 s3 $slot_s3 s4 $slot_s4]
@@ -418,7 +416,7 @@ for {set r 0} {$r < 5} {incr r} {
     }
     route_band $y_band
 
-    # links: a via3 where each line meets its net
+    # via3 where each line meets its net
     foreach {net y} [list pbias [track_y $y_top pbias] pbias $y_band nbias [track_y $y_top nbias] nbias $y_band] {
         via via3 [expr {$net eq "pbias" ? $x_pbias : $x_nbias}] $y
     }

@@ -3,11 +3,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CONFIG := signoff/ishi_tick.toml
 RING_GDS ?= build/layout/ring.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := bias_gen ldo trim_dac ring nonoverlap level_shifter phase_latch phase_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test rules sim check signoff pending crossings clean
+.PHONY: all netlists layout picture test rules sim check signoff pending crossings clean
 
 all: netlists
 
@@ -20,6 +21,21 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 	@! grep -n "NOT FOUND\|symbol not found\|ERROR" $@
 
+layout: build/layout/ring.gds
+
+# Magic exits 0 when the script stops on an error, so the log and the GDS are checked.
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null > build/layout/ring.log 2>&1
+	@! grep -A3 "^Error parsing" build/layout/ring.log
+	@grep "^ring:" build/layout/ring.log
+	@test -s $@
+
+# the layout picture in doc/, committed beside this rule
+picture: build/layout/ring.gds layout/ring_picture.py
+	klayout -zz -r layout/ring_picture.py -rd gds=build/layout/ring.gds -rd png=doc/ring_layout.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -31,10 +47,13 @@ rules:
 sim: netlists
 	signoff sim $(CONFIG) macro --corner typ
 
-signoff: netlists
+# every configuration in signoff/, each run whole even when one before it fails
+signoff: netlists layout
 	@date -u +"signoff run started at %T UTC on $$(nproc) cores"
-	signoff run $(CONFIG)
-	@date -u +"signoff run ended at %T UTC"
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; date -u +"signoff run ended at %T UTC"; exit $$status
 
 pending:
 	@cat signoff/pending
@@ -50,7 +69,7 @@ crossings: netlists
 	  cat build/crossings/$$corner.$$bench.txt; \
 	done; done; exit $$status
 
-check: netlists test signoff
+check: netlists layout test rules signoff
 
 clean:
 	rm -rf build

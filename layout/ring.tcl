@@ -18,7 +18,7 @@ set switch_p_l 0.26
 set switch_n_w 1.25
 set nand_n_w 2.5
 set switch_n_l 0.26
-set cap_side 7.05
+set cap_side 7.2
 
 # clock inverters: name, input, output, pmos w l, nmos w l, side of the output line
 set inverters {
@@ -27,7 +27,7 @@ set inverters {
     x3       x1 x3       1.0 0.13 0.5  0.13 west
     clk      x2 clk      2.0 0.13 1.0  0.13 west
     x2       x1 x2       1.0 0.13 0.5  0.13 west
-    x1       s4 x1       2.4 0.52 1.25 0.52 west
+    x1       s4 x1       2.4 0.52 0.95 0.52 west
 }
 
 # Stages from the bottom row up. The order is folded so that no ring link spans

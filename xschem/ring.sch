@@ -46,10 +46,10 @@ C {lab_pin.sym} -20 1600 0 0 {name=l38 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 1630 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1600 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {starve, 2.5x nbias} 70 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=C1 model=cap_cmim w=7.05u l=7.05u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=C1 model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1730 0 1 {name=l41 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 0 1790 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {stage load, 75 fF: with 13 to 17 fF of drawn wiring, 50.7 MHz at code 32} 40 1750 0 0 0.2 0.2 {}
+T {stage load, 78 fF: with 13 to 17 fF of drawn wiring, 50.7 MHz at code 32} 40 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 480 0 0 {name=M10 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 450 0 1 {name=l49 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 240 480 0 0 {name=l50 sig_type=std_logic lab=pbias}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 240 960 0 0 {name=l62 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 280 990 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 960 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {starve, 2.5x nbias} 330 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 1120 0 0 {name=C2 model=cap_cmim w=7.05u l=7.05u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 1120 0 0 {name=C2 model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1090 0 1 {name=l65 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 260 1150 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {stage load, 98 fF at 25 uA gives 49 MHz} 300 1110 0 0 0.2 0.2 {}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 500 320 0 0 {name=l86 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 540 350 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 320 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {starve, 2.5x nbias} 590 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=C3 model=cap_cmim w=7.05u l=7.05u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=C3 model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 450 0 1 {name=l89 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 520 510 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {stage load, 98 fF at 25 uA gives 49 MHz} 560 470 0 0 0.2 0.2 {}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 500 1600 0 0 {name=l110 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 540 1630 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1600 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {starve, 2.5x nbias} 590 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1760 0 0 {name=C4 model=cap_cmim w=7.05u l=7.05u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 1760 0 0 {name=C4 model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1730 0 1 {name=l113 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 520 1790 0 1 {name=l114 sig_type=std_logic lab=vss}
 T {stage load, 98 fF at 25 uA gives 49 MHz} 560 1750 0 0 0.2 0.2 {}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 760 960 0 0 {name=l134 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 800 990 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 960 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {starve, 2.5x nbias} 850 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 1120 0 0 {name=C5 model=cap_cmim w=7.05u l=7.05u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 1120 0 0 {name=C5 model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1090 0 1 {name=l137 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 780 1150 0 1 {name=l138 sig_type=std_logic lab=vss}
 T {stage load} 820 1110 0 0 0.2 0.2 {}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 760 1760 0 0 {name=l146 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 800 1790 0 1 {name=l147 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 800 1760 0 1 {name=l148 sig_type=std_logic lab=vdd_int}
 T {first clock inverter, 1.25 um2 a device so its threshold matches} 850 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M27 l=0.52u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M27 l=0.52u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l149 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1020 0 0 0 {name=l150 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1060 30 0 1 {name=l151 sig_type=std_logic lab=vss}

@@ -130,18 +130,12 @@ C {sg13g2_pr/cap_cmim.sym} 400 700 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m
 C {lab_pin.sym} 400 670 0 1 {name=l81 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 400 730 0 1 {name=l82 sig_type=std_logic lab=fb}
 T {Miller across M6, about 1.35 pF} 300 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 900 0 0 {name=M20 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 900 0 0 {name=M20 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 870 0 1 {name=l83 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2080 900 0 0 {name=l84 sig_type=std_logic lab=okp}
+C {lab_pin.sym} 2080 900 0 0 {name=l84 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2120 930 0 1 {name=l85 sig_type=std_logic lab=ok1}
 C {lab_pin.sym} 2120 900 0 1 {name=l86 sig_type=std_logic lab=vdd}
-T {weak, so the threshold sits near the NMOS vth} 2140 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1100 0 0 {name=M21 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1070 0 1 {name=l87 sig_type=std_logic lab=ok1}
-C {lab_pin.sym} 2080 1100 0 0 {name=l88 sig_type=std_logic lab=okp}
-C {lab_pin.sym} 2120 1130 0 1 {name=l89 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 1100 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {strong pull-down} 2140 1040 0 0 0.2 0.2 {}
+T {load of M28, 1/8 unit (0.6 uA), a copy of I_R so that M28 sits at a set current density} 2140 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 900 0 0 {name=M24 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 870 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 900 0 0 {name=l100 sig_type=std_logic lab=ok1}
@@ -190,26 +184,26 @@ C {sg13g2_pr/cap_cpara.sym} 1600 1400 0 0 {name=C10 model=cparasitic C=10f spice
 C {lab_pin.sym} 1600 1370 0 1 {name=l123 sig_type=std_logic lab=bias_ok}
 C {lab_pin.sym} 1600 1430 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {runs to the LDO and both latches} 1640 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 900 0 0 {name=M26 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 900 0 0 {name=M26 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 1 {name=l125 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 900 0 0 {name=l126 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1520 930 0 1 {name=l127 sig_type=std_logic lab=okd}
 C {lab_pin.sym} 1520 900 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {half unit, 2.5 uA copy for bias_ok} 1540 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1100 0 0 {name=M27 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one unit like M6's, 5 uA copy of I_R for bias_ok} 1540 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1100 0 0 {name=M27 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1070 0 1 {name=l129 sig_type=std_logic lab=okd}
-C {lab_pin.sym} 1480 1100 0 0 {name=l130 sig_type=std_logic lab=okp}
-C {lab_pin.sym} 1520 1130 0 1 {name=l131 sig_type=std_logic lab=okp}
+C {lab_pin.sym} 1480 1100 0 0 {name=l130 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 1520 1130 0 1 {name=l131 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1520 1100 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {diode, so that the detector compares a copy current} 1540 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1100 0 0 {name=M28 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1070 0 1 {name=l133 sig_type=std_logic lab=okp}
-C {lab_pin.sym} 1780 1100 0 0 {name=l134 sig_type=std_logic lab=vref}
+T {cascode like M16, so the copy does not follow vdd} 1540 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1100 0 0 {name=M28 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1070 0 1 {name=l133 sig_type=std_logic lab=ok1}
+C {lab_pin.sym} 1780 1100 0 0 {name=l134 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1820 1130 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 1100 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {sink from vref, about half the copy} 1840 1040 0 0 0.2 0.2 {}
+T {wide, in weak inversion at M20's current, where its vgs falls with temperature about as fast as R3} 1840 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 1400 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 1370 0 1 {name=l137 sig_type=std_logic lab=okp}
+C {lab_pin.sym} 1800 1370 0 1 {name=l137 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1800 1430 0 1 {name=l138 sig_type=std_logic lab=vss}
 T {default} 1840 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 900 0 0 {name=M33 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -258,3 +252,7 @@ C {sg13g2_pr/cap_cmim.sym} 3900 800 0 0 {name=C14 model=cap_cmim w=5e-6 l=5e-6 m
 C {lab_pin.sym} 3900 770 0 1 {name=l167 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3900 830 0 1 {name=l168 sig_type=std_logic lab=sup_n}
 T {37 fF to vdd: sup_n follows a 1 us ramp before the weak pull-up can} 3940 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 700 0 0 {name=R3 w=1e-6 l=93e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 670 0 1 {name=l2000 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1800 730 0 1 {name=l2001 sig_type=std_logic lab=vss}
+T {rhigh, about 140 kohm: M26's copy must lift sense to M28's vgs, so bias_ok needs I_R above about 80% (vref about 0.96 V)} 1840 640 0 0 0.2 0.2 {}

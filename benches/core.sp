@@ -43,7 +43,7 @@ ren en_src en 1k
 * the core
 xdac vdd_int 0 iin code0 code1 code2 code3 code4 code5 pbias trim_dac
 xring vdd_int 0 pbias nbias ring_en clk clk_trim ring
-xsplit vdd_int 0 clk en pbias nbias ring_en p1 p2 nonoverlap
+xsplit vdd_int 0 clk en pbias nbias ring_en p1 p2 0 nonoverlap
 
 * loads: two level-shifter input inverters a phase, trim logic on clk_trim
 xload1p o1 p1 vdd_int vdd_int sg13_lv_pmos w=2u l=0.13u ng=1 m=1

@@ -13,13 +13,13 @@ rphase2 drive2 p2 500
 
 * phase 1
 xshift1 vdd vdd_int 0 p1 set1_n reset1_n level_shifter
-xlatch1 vdd 0 vdd_int bias_ok set1_n reset1_n q1 phase_latch
+xlatch1 vdd 0 vdd_int bias_ok set1_n reset1_n q1 hold1 phase_latch
 xbuffer1 vdd 0 q1 ph1 phase_buffer
 cload1 ph1 0 200f
 
 * phase 2
 xshift2 vdd vdd_int 0 p2 set2_n reset2_n level_shifter
-xlatch2 vdd 0 vdd_int bias_ok set2_n reset2_n q2 phase_latch
+xlatch2 vdd 0 vdd_int bias_ok set2_n reset2_n q2 hold2 phase_latch
 xbuffer2 vdd 0 q2 ph2 phase_buffer
 cload2 ph2 0 200f
 

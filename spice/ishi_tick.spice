@@ -10,17 +10,17 @@ xldo vdd vss vref ibias_ldo bias_ok vdd_int ldo
 xdac vdd_int vss ibias_dac code0 code1 code2 code3 code4 code5 pbias trim_dac
 xring vdd_int vss pbias nbias ring_en clk clk_trim ring
 
-* phases in the core domain
-xsplit vdd_int vss clk en pbias nbias ring_en p1 p2 nonoverlap
+* phases in the core domain; latch 1's hold also clears the en resampler until the rail is up
+xsplit vdd_int vss clk en pbias nbias ring_en p1 p2 hold1 nonoverlap
 
 * phase 1 to vdd
 xshift1 vdd vdd_int vss p1 set1_n reset1_n level_shifter
-xlatch1 vdd vss vdd_int bias_ok set1_n reset1_n q1 phase_latch
+xlatch1 vdd vss vdd_int bias_ok set1_n reset1_n q1 hold1 phase_latch
 xbuffer1 vdd vss q1 ph1 phase_buffer
 
 * phase 2 to vdd
 xshift2 vdd vdd_int vss p2 set2_n reset2_n level_shifter
-xlatch2 vdd vss vdd_int bias_ok set2_n reset2_n q2 phase_latch
+xlatch2 vdd vss vdd_int bias_ok set2_n reset2_n q2 hold2 phase_latch
 xbuffer2 vdd vss q2 ph2 phase_buffer
 
 .ends ishi_tick

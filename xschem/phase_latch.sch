@@ -12,6 +12,7 @@ C {ipin.sym} 0 -870 0 0 {name=p4 lab=bias_ok}
 C {ipin.sym} 0 -840 0 0 {name=p5 lab=set_n}
 C {ipin.sym} 0 -810 0 0 {name=p6 lab=reset_n}
 C {opin.sym} 0 -780 0 0 {name=p7 lab=q}
+C {opin.sym} 0 -750 0 0 {name=p8 lab=hold}
 T {vdd_int detector} 180 -800 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -700 0 0 {name=M1 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -730 0 1 {name=l1 sig_type=std_logic lab=vdd}

@@ -1,19 +1,24 @@
-* power_up: supply ramps, vref late or absent, latches started set, en toggled in every part of a cycle
+* power_up: supply ramps with en low, vref late or absent, latches and resampler started unsafe, en toggled
 .include spice/ishi_tick.spice
 
 .param ramp_us = 1
 .param vref_case = 0
+.param en_low = 0
 .param code = 32
 
-* en first rises 3 us after the ramp; a late vref arrives 0.3 us after that
-.param ton_us = {ramp_us + 3}
-.param vref_start_us = {vref_case == 1 ? ton_us + 0.3 : 0}
-.param vref_rise_us = {vref_case == 1 ? 1 : ramp_us}
+* en first rises 0.5 us after the ramp; a late vref starts 0.1 us after that and rises in 0.2 us.
+* With vref late the first en window is longer: I_R climbs from its start-up level for about 0.5 us
+* before bias_ok, and the first ph1 follows en by about 0.96 us at slow.
+.param ton_us = {ramp_us + 0.5}
+.param vref_start_us = {vref_case == 1 ? ton_us + 0.1 : 0}
+.param vref_rise_us = {vref_case == 1 ? 0.2 : ramp_us}
 .param vref_level = {vref_case == 2 ? 0 : 1.2}
-.param first_us = {vref_case == 1 ? 2.5 : 0.8}
+.param first_us = {vref_case == 1 ? 1.7 : 0.8}
 
 * four short runs whose lengths step by 5 ns, so that en falls at four points of the cycle
-.param on_us = 0.15
+* The toggles are driven on the 1 us ramp only; on the 100 us ramp en rises once.
+.param toggles = {ramp_us < 10 && en_low == 0 ? 1 : 0}
+.param on_us = 0.06
 .param off_us = 0.15
 .param r1 = {ton_us + first_us + off_us}
 .param f1 = {r1 + on_us}
@@ -23,7 +28,8 @@
 .param f3 = {r3 + on_us + 0.010}
 .param r4 = {f3 + off_us}
 .param f4 = {r4 + on_us + 0.015}
-.param tstop_us = {f4 + 0.2}
+.param en_level = {en_low == 1 ? 0 : vddd}
+.param tstop_us = {en_low == 1 ? ramp_us + 1 : (toggles == 1 ? f4 + 0.2 : ton_us + first_us + 0.2)}
 
 .param b5 = {floor(code/32)}
 .param b4 = {floor(code/16) - 2*floor(code/32)}
@@ -42,13 +48,13 @@ rdigital digital vddd 1
 vreference reference 0 pwl(0 0 {vref_start_us*1u} 0 {(vref_start_us + vref_rise_us)*1u} {vref_level})
 rreference reference vref 2k
 
-* en from a vddd gate, low through the ramp
-venable enable 0 pwl(0 0 {ton_us*1u} 0 {ton_us*1u + 100p} {vddd}
-+ {(ton_us + first_us)*1u} {vddd} {(ton_us + first_us)*1u + 100p} 0
-+ {r1*1u} 0 {r1*1u + 100p} {vddd} {f1*1u} {vddd} {f1*1u + 100p} 0
-+ {r2*1u} 0 {r2*1u + 100p} {vddd} {f2*1u} {vddd} {f2*1u + 100p} 0
-+ {r3*1u} 0 {r3*1u + 100p} {vddd} {f3*1u} {vddd} {f3*1u + 100p} 0
-+ {r4*1u} 0 {r4*1u + 100p} {vddd} {f4*1u} {vddd} {f4*1u + 100p} 0)
+* en from a vddd gate, low through the ramp; toggle points past tstop are never reached
+venable enable 0 pwl(0 0 {ton_us*1u} 0 {ton_us*1u + 100p} {en_level}
++ {(ton_us + first_us)*1u} {en_level} {(ton_us + first_us)*1u + 100p} 0
++ {r1*1u} 0 {r1*1u + 100p} {en_level*toggles} {f1*1u} {en_level*toggles} {f1*1u + 100p} 0
++ {r2*1u} 0 {r2*1u + 100p} {en_level*toggles} {f2*1u} {en_level*toggles} {f2*1u + 100p} 0
++ {r3*1u} 0 {r3*1u + 100p} {en_level*toggles} {f3*1u} {en_level*toggles} {f3*1u + 100p} 0
++ {r4*1u} 0 {r4*1u + 100p} {en_level*toggles} {f4*1u} {en_level*toggles} {f4*1u + 100p} 0)
 renable enable en 1k
 
 vcode5 code5_drive 0 {b5*vddd}
@@ -69,6 +75,8 @@ xdut vdd 0 vddd vref en code5 code4 code3 code2 code1 code0 ph1 ph2 clk_trim ish
 .csparam supply = {vdd}
 .csparam vref_start = {vref_start_us}
 .csparam case = {vref_case}
+.csparam pulses = {en_low == 1 ? 0 : (toggles == 1 ? 5 : 1)}
+.csparam enable_high = {vddd}
 
 cph1 ph1 0 200f
 cph2 ph2 0 200f
@@ -83,10 +91,10 @@ ctrim clk_trim 0 10f
 * first ring edge after a quiet ramp (timestep too small), at step bounds of 5, 2 and 1 ns alike.
 cdecap vdd 0 100p
 
-* Step bound: 1 ns for the 1 us ramp, where 2 ns or 5 ns let the first ring edge stop the run as well;
-* 5 ns for the 100 us ramp, which ran through at 5 ns in every vref case (scratch runs at typ, 2026-12-24)
-* and took over 30 minutes at 1 ns.
-.tran 50p {tstop_us*1u} 0 {ramp_us > 10 ? 5e-9 : 1e-9}
+* Step bound: 1 ns for the 1 us ramp, where 2 ns or 5 ns let the first ring edge stop the run as well.
+* 20 ns for the 100 us ramp, where the ring stays parked until en: at 50 ns the run with vref late stopped
+* at 18 us (timestep too small on vdd, as the resampler clear took hold at 0.6 V of supply).
+.tran 50p {tstop_us*1u} 0 {ramp_us > 10 ? 20e-9 : 1e-9}
 .save v(ph1) v(ph2) v(en) v(xdut.vdd_int)
 
 .control
@@ -96,6 +104,8 @@ echo "vint_peak_v = $&vint_peak"
 echo "supply_v = $&supply"
 echo "vref_start_us = $&vref_start"
 echo "vref_case = $&case"
+echo "en_pulses = $&pulses"
+echo "enable_v = $&enable_high"
 wrdata power_up.dat v(ph1) v(ph2) v(en)
 .endc
 .end

@@ -13,15 +13,18 @@ from run_log import printed, run_folder  # noqa: E402
 STOP_ALLOWANCE = 100e-9
 
 
-def figures(time, phase1, phase2, enable, supply, enable_level, vref_case, vref_start):
-    """overlap_ns, idle_pct and run_cycles (None where the phases must not run) of one power_up run."""
+def figures(time, phase1, phase2, enable, supply, enable_level, vref_case, vref_start, pulses):
+    """overlap_ns, idle_pct and run_cycles (None where the phases must not run) of one power_up run.
+
+    pulses is the number of times the deck drives en high; with none, the whole run is idle.
+    """
     overlap = overlap_time(time, phase1, phase2, 0.1 * supply)
     windows = high_intervals(time, enable, enable_level / 2)
-    if len(windows) < 2:
-        raise MeasureError(f"en was high {len(windows)} times, the bench drives it five times")
+    if len(windows) != pulses:
+        raise MeasureError(f"en was high {len(windows)} times, the deck drives it {pulses} times")
 
-    # both phases must be low before en, between en windows, and throughout without vref
-    if vref_case == 2:
+    # both phases must be low before en, between en windows, and throughout without vref or en
+    if vref_case == 2 or pulses == 0:
         idle = [(time[0], time[-1])]
     else:
         idle = [(time[0], windows[0][0])]
@@ -33,7 +36,7 @@ def figures(time, phase1, phase2, enable, supply, enable_level, vref_case, vref_
     idle_pct = 100 * max(peak_within(time, phase1, idle), peak_within(time, phase2, idle)) / supply
 
     run_cycles = None
-    if vref_case != 2:
+    if vref_case != 2 and pulses > 0:
         start, end = windows[0]
         edges = crossings(time, phase1, supply / 2, 1)
         run_cycles = int(((edges > start) & (edges < end)).sum())
@@ -45,10 +48,11 @@ def main():
     supply = printed(folder, "supply_v")
     vref_case = int(printed(folder, "vref_case"))
     vref_start = printed(folder, "vref_start_us") * 1e-6
+    pulses = int(printed(folder, "en_pulses"))
+    enable_level = printed(folder, "enable_v")
     time, (phase1, phase2, enable) = read_wrdata(folder / "power_up.dat", 3)
-    enable_level = float(enable.max())
     overlap_ns, idle_pct, run_cycles = figures(time, phase1, phase2, enable, supply, enable_level,
-                                               vref_case, vref_start)
+                                               vref_case, vref_start, pulses)
     print(f"overlap_ns = {overlap_ns:.4f}")
     print(f"idle_pct = {idle_pct:.3f}")
     if run_cycles is not None:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The project's own table of the faults that the plan's design review (R1 to R17) and its second reading (C1 to C4) found in the plan, in our words. They were found by working each case through headroom, range, stability, start-up, logic sequences and CPU time, not by simulation, and the plan carries each fix. The last column names the run that covers a case; where that run is not built or not met yet, the item stands in the pending list.
+The project's own table of the faults that the plan's design review (R1 to R17, and R22 from its second round) and its second reading (C1 to C4) found in the plan, in our words. They were found by working each case through headroom, range, stability, start-up, logic sequences and CPU time, not by simulation, and the plan carries each fix. The last column names the run that covers a case; where that run is not built or not met yet, the item stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The project's own table of the faults that the plan's design review (R1 to R17) 
      - en falling mid-cycle leaves a runt phase shorter than the shifter's delay.
      - minor
      - en is resampled on the ring, so the phases stop after a whole ph2.
-     - ``power_up`` bench, en dropped in two half-periods
+     - ``power_up_overlap`` and ``power_up_idle`` rows: on the 1 us ramp en is dropped at four points of the cycle
    * - R15
      - Every node swings rail to rail, so vdd_int enters f one for one and a cascode on the starving devices does not remove it.
      - minor
@@ -97,11 +97,16 @@ The project's own table of the faults that the plan's design review (R1 to R17) 
      - minor
      - Steps of 1.14 to 1.18% with the reason stated in the README.
      - the README gives the reason for the steps; the clock bench prints ``step_pct`` at the code that the trim picks. A sweep of the whole ladder is not built yet
+   * - R22
+     - vref ramps with vdd and vdd_int follows vref, so a detector against a fraction of vref lets the power-up clear go near 0.44 V of vdd_int, where a clear through lv devices does nothing.
+     - serious
+     - bias_ok needs I_R above about 80% of nominal against a threshold that does not come from vref (an NMOS vgs over rhigh), and the latch hold, which waits for bias_ok and int_ok, also clears the en resampler.
+     - ``power_up_idle`` and ``power_up_hold`` rows at every corner; ``bias_trip`` bench prints the trip level of vref; at slow on the 100 us ramp the hold let go at 0.944 V of vdd_int (failure note "A phase pulse at power-up with en low")
    * - C1
      - The ring's NAND is gated by en itself, so when en falls the ring parks within half a period and the resampler never sees en low. A phase can then stay high for ever. At power-up with en low a resampler that wakes at 1 has no clock either.
      - serious
      - The ring runs on en OR the resampled enable until the resampler has stopped the phases, and the resampler starts at 0.
-     - ``power_up_idle`` row: en dropped in each half-period, and power-up with en low. Still open: a resampler forced to start at 1 by .ic runs one ph2 of about 21 ns before it stops (``power_up_idle`` in the pending list; failure note "A phase pulse at power-up with en low")
+     - ``power_up_idle`` row: en dropped at four points of the cycle, and power-up with en low and the resampler forced to start at 1 by .ic; ``power_up_hold`` row (en held low). The resampler is now cleared by the latch hold (failure note "A phase pulse at power-up with en low")
    * - C2
      - A level-sensitive set-reset latch fed from the two nodes of one cross-coupled shifter sees both nodes low at each edge, so one edge always waits for the shifter's slow rise.
      - serious

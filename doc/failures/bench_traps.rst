@@ -27,3 +27,21 @@ A deck that ignores the corner's supply
   signoff refused the pushing deck, which set its own 2.7 V and 3.6 V and never used the corner's
   vdd. The bench now also runs at the corner's own supply and prints that frequency beside the two
   ends of the range.
+
+A step bound too loose for the 100 us ramp
+  With the ring parked until en, the power_up deck's 100 us ramp was tried at a 50 ns step bound.
+  The run with vref late stopped at 18.2 us (timestep too small on vdd), at 0.6 V of supply, where
+  clear_n was falling and the lv logic on a 0.43 V vdd_int was switching (scratch run at typ,
+  2026-12-25). The same run went through at 5, 10 and 20 ns, in 166, 135 and 116 s of CPU; the
+  bench uses 20 ns, and every 100 us point at the three corners ran through with it.
+
+A first en window too short for a late vref
+  With vref rising 0.1 us after en, a 1.2 us first window gave 18 ph1 cycles at typ on the 100 us
+  ramp, under the 20 that power_up_runs needs (scratch run, 2026-12-25). I_R climbs from its
+  start-up level for about 0.5 us before bias_ok, and the LDO and int_ok add about 0.3 us, so the
+  first ph1 came 0.84 us (typ and fast) and 0.96 us (slow) after en. The window is now 1.7 us.
+
+signoff sim runs a bench's points side by side
+  ``signoff sim signoff/ishi_tick.toml power_up --corner typ`` started four ngspice runs at once.
+  To keep within a share of the machine's cores we start it under ``taskset -c``, and it then
+  runs as many at a time as it has cores.

@@ -39,6 +39,13 @@ at 63 (the ladder's top gives 45.4 MHz), a gap of 2.26 ns at -40 C and 2.7 V, dr
 trim of +0.05% at code 1 and drift from -2.61% to -0.30%; overlap 0 ns in all 18 power_up runs. The
 rows not met stand in the pending list with their figures.
 
+The power-up change of 2026-12-25 (bias_ok against a threshold that does not come from vref, and the
+latch hold clearing the en resampler) was followed by `signoff sim` of the power_up, bias_start,
+bias_loop and enable benches at all three corners, on commit f864f32. The rows of those benches below
+give the figures of those runs, with the slow and fast figures beside typ where they are the worst.
+The macro bench was not rerun; bias_gen's bias_ok detector now carries one unit (5 uA) of I_R where it
+carried half a unit, so the supply current figure is from before the change.
+
 | Row | Limit | Figure at typ | Bench |
 |---|---|---|---|
 | function_typ (code 32, untrimmed) | 47.5 to 52.5 MHz | 48.30 MHz | macro |
@@ -53,16 +60,17 @@ rows not met stand in the pending list with their figures.
 | duty (macro bench, code 32) | 39 to 47% | 41.3%, 42.1% | macro |
 | high_match (macro bench) | +-0.5 ns | 0.17 ns | macro |
 | gap (macro bench) | 1.0 to 2.0 ns | 1.72 ns, 1.73 ns | macro |
-| enable_settle | at most 2 us | 0.092 us (vdd_int dip 3.9%) | enable |
+| enable_settle | at most 2 us | 0.092 us (vdd_int dip 3.9%); slow 0.081 us | enable |
 | ldo_stability | at least 50 deg | 69.9 deg ring off, 90.6 deg ring running | ldo_loop |
-| bias_stability | at least 50 deg | 70.8 deg | bias_loop |
-| bias_startup | at most 10 us | 0.042 us (1 us ramp), 0 (100 us ramp) | bias_start |
+| bias_stability | at least 50 deg | 70.9 deg; slow 71.8, fast 70.6 | bias_loop |
+| bias_startup | at most 10 us | 0.042 us (1 us ramp), 0 (100 us ramp); slow 0.068 us | bias_start |
 | jitter (stretch) | at most 20 ps | 15.4 ps | noise |
 | pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | +0.022%/V (slow, -40 C: +2.03%/V, missed) | pushing |
 | power_up_overlap (own row) | 0 ns | 0 ns in all 6 runs (18 over the three corners) | power_up |
-| power_up_rail (own row) | at most 1.32 V | 1.255 V (1 us ramp); fast 1.289 V | power_up |
-| power_up_runs (own row) | at least 20 cycles | 38 (vref present), 62 (vref late), 1 us ramp; 38 and 63, 100 us ramp | power_up |
-| power_up_idle (own row) | at most 10% | 58.1% (1 us ramp), 0.89% (100 us ramp): missed (failure note "A phase pulse at power-up with en low") | power_up |
+| power_up_rail (own row) | at most 1.32 V | 1.249 V; fast 1.288 V | power_up |
+| power_up_runs (own row) | at least 20 cycles | 38 (vref present), 45 (vref late), 1 us ramp; 38 and 42, 100 us ramp; slow 24 to 26 | power_up |
+| power_up_idle (own row) | at most 10% | 0.94% (1 us ramp), 0.89% (100 us ramp); fast 2.13% | power_up |
+| power_up_hold (own row) | at most 10% | 0.94%; fast 2.13% | power_up |
 
 Figures that the review's serious cases need, printed beside the rows (the same CI run, phase_path apart):
 the resistor's own drift against 25 C, +1.68% at 125 C at the fast corner (bcs) and +2.26% at -40 C
@@ -107,6 +115,10 @@ everything that failed stands in the pending list (signoff/pending).
   I / (N C V) for a given C (failure note "Ring ran at 88 MHz instead of 49 MHz").
 - bias_ok also waits for a supply trip of about 1.2 V, and the phase latch's hold and q nodes carry MIM
   capacitors, so that both phases stay low through a fast ramp (failure note "Both phases followed vdd at power-up").
+- bias_ok compares a copy of I_R with an NMOS vgs over an rhigh resistor, not over the rsil and rhigh
+  composite: the composite's rsil part would need some 10,000 squares at a few microamperes. The
+  weak-inversion vgs falls with temperature about as fast as rhigh, and the resistor corners move the
+  trip level by -4% to +6% (failure note "bias_ok threshold at the resistor crossings").
 - The ldo_loop bench's ring-running case loads the rail with the measured running current of the lv
   blocks (75 uA, core bench at typ) as a DC sink, not by transient injection: the enabled ring's DC
   point is its metastable point, so the ring itself can't be the small-signal load.

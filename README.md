@@ -93,6 +93,16 @@ trials and a final run) took 37.5 minutes; power_up's 18 runs, with their 100 us
 minutes; macro 12.5 and pushing 22 minutes, alongside. A second CI run on a clean clone of commit
 3a69097 (README and pending list edits only) gave the same figures, SIGNOFF OPEN, in 68 min 28 s.
 
+The power_up bench now keeps the ring parked until en and runs it for about 4 us a corner: at fast,
+1.08 and 1.28 us on the 1 us ramp (vref present, late), 0.80 and 0.88 us on the 100 us ramp, none with
+vref absent or en held low (ph1 edges of `signoff sim signoff/ishi_tick.toml power_up --corner fast`,
+2026-12-25). The bench before the change ran its ring for 6.75 us at typ over its six runs, and its
+100 us ramps at a 5 ns step bound. Its 21 runs (the 18 of the rows shared by the power_up rows, and
+one a corner for power_up_hold) took 1229, 1396 and 1724 CPU seconds at typ, slow and fast in those
+`signoff sim` runs. The machine was shared with other simulations, so CPU seconds moved by up to a
+factor of 1.8 between runs: on one core under the same load, typ took 2197 s for the new bench's
+seven runs and 3150 s for the old bench's six.
+
 ## Use
 
 Tools the project needs, not installed by it: the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk),

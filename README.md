@@ -96,7 +96,8 @@ minutes; macro 12.5 and pushing 22 minutes, alongside. A second CI run on a clea
 The power_up bench now keeps the ring parked until en and runs it for about 4 us a corner: at fast,
 1.08 and 1.28 us on the 1 us ramp (vref present, late), 0.80 and 0.88 us on the 100 us ramp, none with
 vref absent or en held low (ph1 edges of `signoff sim signoff/ishi_tick.toml power_up --corner fast`,
-2026-12-25). The bench before the change ran its ring for 6.75 us at typ over its six runs, and its
+2026-12-25). The bench before the change ran its ring for 6.75 us at typ over its six runs (the same
+measure on a copy of commit d2c4594, `signoff sim ... power_up --corner typ`), and its
 100 us ramps at a 5 ns step bound. Its 21 runs (18 shared by the four older power_up rows, and
 one a corner for power_up_hold) took 1229, 1396 and 1724 CPU seconds at typ, slow and fast in those
 `signoff sim` runs. The machine was shared with other simulations, so CPU seconds moved by up to a

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Clock bench: trim search at 25 C and 3.3 V, then the final run at the row's temperature and supply."""
 
+import fcntl
+import hashlib
+import json
 import os
 import sys
 from pathlib import Path
@@ -19,7 +22,7 @@ RAMP_US = 1.0
 ENABLE_US = 1.5        # bias and rail settle within 0.1 us of the 1 us ramp at every corner
 FIRST_SETTLE_US = 0.2  # en to the first window, through the rail's dip at en
 SETTLE_US = 0.1        # after each code change; the DAC's bias lines settle with a time constant near 50 ns
-TRIAL_US = 0.12        # five cycles or more; edges are interpolated, so the frequency is exact to the solver
+TRIAL_US = 0.10        # five cycles; edges are interpolated, so the frequency is exact to the solver
 FINAL_US = 0.2         # ten cycles for the final frequency, duty and gaps
 RETRIES = 4            # windows that a trial may repeat while vdd_int still moves
 RAIL_DRIFT_V = 0.15e-3  # vdd_int moving less than this within one window, so within 0.6 mV of its final value
@@ -66,6 +69,7 @@ class Trials:
         self.now = (ENABLE_US + FIRST_SETTLE_US - SETTLE_US) * 1e-6
         self.frequencies = {}
         self.worst_drift = 0.0
+        self.log = []
 
     def window(self, length_us):
         start = self.now
@@ -94,12 +98,46 @@ class Trials:
         self.worst_drift = max(self.worst_drift, abs(drift))
         measured = frequency(self.session.vector("time"), self.session.vector("v(clk_trim)"), CORE_LEVEL, start, stop)
         self.frequencies[code] = measured
-        print(f"trial code {code}: {measured / 1e6:.4f} MHz, count {trim_search.window_count(measured)}, "
-              f"period settling {100 * settling:+.4f}%, vdd_int {1e3 * drift:+.4f} mV")
+        line = (f"trial code {code}: {measured / 1e6:.4f} MHz, count {trim_search.window_count(measured)}, "
+                f"period settling {100 * settling:+.4f}%, vdd_int {1e3 * drift:+.4f} mV")
+        self.log.append(line)
+        print(line)
         return measured
 
     def count_at(self, code, windows):
         return trim_search.window_count(self.measure(code), windows)
+
+
+def search_key(header, netlist):
+    """What sets the trim search: the header without its point (title, temperature, supply) and the cells.
+
+    The search runs at 25 C and 3.3 V whatever the row's point, so every point of a corner without
+    mismatch finds the same code from the same trials."""
+    point = ("*", ".temp", ".param vdd=")
+    corner = [line for line in header.read_text().splitlines() if not line.startswith(point)]
+    digest = hashlib.sha256("\n".join(corner).encode())
+    digest.update(netlist.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def shared_search(folder, key, search):
+    """Run search() once a corner: the first point's run searches, the others wait and read its result.
+
+    The record lives beside the run folders, which every signoff run empties first. A run that finds
+    no record after the lock (its searcher failed) searches itself."""
+    record = folder.parent / f"trim_search_{key}.json"
+    with open(folder.parent / f"trim_search_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if record.exists():
+            shared = json.loads(record.read_text())
+            print(f"trim search shared from the run in {shared['folder']}")
+            for line in shared["log"]:
+                print(line)
+            return shared
+        result = search()
+        result["folder"] = folder.name
+        record.write_text(json.dumps(result))
+        return result
 
 
 def main():
@@ -115,22 +153,37 @@ def main():
     # A sample keeps its draw only within one netlist, so its trials run on the whole macro. Without
     # mismatch the trials run on the frequency-setting blocks alone, at a fifth of the cost.
     session = Session(folder / "ngspice.log")
-    load(session, folder, "trials", "macro_dut.inc" if mismatch else "frequency_dut.inc", TRIM_SUPPLY, 32)
-    session.command("save v(clk_trim) v(xdut.vdd_int)" + (" v(ph1) v(ph2) v(xdut.p1) v(xdut.p2)" if mismatch else ""))
-    session.command(f"option temp = {TRIM_TEMP}")
-    session.new_transient()
-    trials = Trials(session, vddd, (ENABLE_US + FIRST_SETTLE_US + 12 * RETRIES * (SETTLE_US + TRIAL_US)) * 1e-6)
 
-    code, record = trim_search.search(trials.count_at)
+    def search():
+        load(session, folder, "trials", "macro_dut.inc" if mismatch else "frequency_dut.inc", TRIM_SUPPLY, 32)
+        session.command("save v(clk_trim) v(xdut.vdd_int)"
+                        + (" v(ph1) v(ph2) v(xdut.p1) v(xdut.p2)" if mismatch else ""))
+        session.command(f"option temp = {TRIM_TEMP}")
+        session.new_transient()
+        trials = Trials(session, vddd, (ENABLE_US + FIRST_SETTLE_US + 12 * RETRIES * (SETTLE_US + TRIAL_US)) * 1e-6)
+        code, _ = trim_search.search(trials.count_at)
+        step_code = min(code, trim_search.TOP_CODE - 1)
+        trials.measure(step_code)
+        trials.measure(step_code + 1)
+        return {"code": code, "step_code": step_code, "worst_drift": trials.worst_drift, "trials": trials,
+                "frequencies": {str(key): value for key, value in trials.frequencies.items()}, "log": trials.log}
+
+    if mismatch:
+        result = search()
+    else:
+        result = shared_search(folder, search_key(Path(os.environ["SIGNOFF_HEADER"]),
+                                                  Path(os.environ["SIGNOFF_NETLIST"])),
+                               lambda: {key: value for key, value in search().items() if key != "trials"})
+    code, step_code = result["code"], result["step_code"]
+    frequencies = {int(key): value for key, value in result["frequencies"].items()}
     print(f"code = {code}")
-    print(f"rail_drift_mv = {1e3 * trials.worst_drift:.4f}")
-    step_code = min(code, trim_search.TOP_CODE - 1)
-    low, high = trials.measure(step_code), trials.measure(step_code + 1)
-    print(f"step_pct = {100 * (high / low - 1):.4f}")
+    print(f"rail_drift_mv = {1e3 * result['worst_drift']:.4f}")
+    print(f"step_pct = {100 * (frequencies[step_code + 1] / frequencies[step_code] - 1):.4f}")
     print(f"step_code = {step_code}")
 
     # final run: go on in the sample's own transient, or start the whole macro at the row's point
     if mismatch:
+        trials = result["trials"]
         set_code(session, code, vddd)
         trials.window(FIRST_SETTLE_US)
         start, end = trials.window(FINAL_US)
@@ -155,7 +208,7 @@ def main():
             for inner, outer in ((core1, phase1), (core2, phase2))]
 
     print(f"freq_mhz = {final / 1e6:.5f}")
-    reference = trials.frequencies[code]
+    reference = frequencies[code]
     if at_trim_point:
         print(f"freq_err_pct = {100 * (final / trim_search.TARGET_HZ - 1):.4f}")
         print(f"trial_offset_pct = {100 * (final / reference - 1):.4f}")

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""settle_us of enable: from en rising until every cycle of ph1 stays within 2% of the final frequency."""
+"""settle_us of enable: from en rising until every cycle of ph1 stays within 2% of the final frequency,
+the mean of the last ten cycles."""
 
 import sys
 from pathlib import Path
@@ -14,7 +15,7 @@ try:
     enable = printed(folder, "enable_us") * 1e-6
     supply = printed(folder, "supply_v")
     time, (phase,) = read_wrdata(folder / "enable.dat", 1)
-    settle, final = frequency_settle(time, phase, supply / 2, enable)
+    settle, final = frequency_settle(time, phase, supply / 2, enable, final_cycles=10)
     print(f"settle_us = {1e6 * settle:.4f}")
     print(f"final_mhz = {final / 1e6:.4f}")
 except (MeasureError, OSError, ValueError) as error:

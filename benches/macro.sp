@@ -7,18 +7,19 @@
 .csparam half = {vdd/2}
 
 * The step bound is loose so that the parked start runs quickly; every edge sets its own step.
-.tran 20p 2.7u 0 0.5n
+.tran 20p 2.45u 0 0.5n
 .save v(ph1) v(ph2) i(vsupply) i(vdigital)
 
 .control
 run
-* window: from 0.5 us after en, 20 cycles
-meas tran ph1_max max v(ph1) from=2u to=2.7u
-meas tran ph1_min min v(ph1) from=2u to=2.7u
-meas tran ph2_max max v(ph2) from=2u to=2.7u
-meas tran ph2_min min v(ph2) from=2u to=2.7u
-meas tran first when v(ph1)=$&half rise=1 td=2u
-meas tran last when v(ph1)=$&half rise=21 td=2u
+* window: from 0.3 us after en (enable_settle is near 0.1 us at every corner), 20 cycles; at slow,
+* code 32 gives about 37.5 MHz, so the 21st rise comes by 2.39 us
+meas tran ph1_max max v(ph1) from=1.8u to=2.45u
+meas tran ph1_min min v(ph1) from=1.8u to=2.45u
+meas tran ph2_max max v(ph2) from=1.8u to=2.45u
+meas tran ph2_min min v(ph2) from=1.8u to=2.45u
+meas tran first when v(ph1)=$&half rise=1 td=1.8u
+meas tran last when v(ph1)=$&half rise=21 td=1.8u
 meas tran supply_avg avg i(vsupply) from=$&first to=$&last
 meas tran digital_avg avg i(vdigital) from=$&first to=$&last
 let swing1 = 100 * (ph1_max - ph1_min) / supply

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Duty, high-time difference and gaps of the macro bench's phases from 0.5 us after en."""
+"""Duty, high-time difference and gaps of the macro bench's phases from 0.3 us after en."""
 
 import sys
 from pathlib import Path
@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, phase_figures, read_wrdata  # noqa: E402
 from run_log import printed, run_folder  # noqa: E402
 
-WINDOW_START = 2.0e-6
+WINDOW_START = 1.8e-6
 
 try:
     folder = run_folder()

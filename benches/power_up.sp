@@ -16,8 +16,10 @@
 .param first_us = {vref_case == 1 ? 1.7 : 0.8}
 
 * four short runs whose lengths step by 5 ns, so that en falls at four points of the cycle
-* The toggles are driven on the 1 us ramp only; on the 100 us ramp en rises once.
-.param toggles = {ramp_us < 10 && en_low == 0 ? 1 : 0}
+* The toggles are driven on the 1 us ramp only, with vref present or absent; on the 100 us ramp en rises
+* once. With vref late they add nothing: by the first window's end vref has been up for 1.6 us and the
+* macro stands as it does with vref present, whose run has them.
+.param toggles = {ramp_us < 10 && en_low == 0 && vref_case != 1 ? 1 : 0}
 .param on_us = 0.06
 .param off_us = 0.15
 .param r1 = {ton_us + first_us + off_us}
@@ -95,6 +97,12 @@ cdecap vdd 0 100p
 * 20 ns for the 100 us ramp, where the ring stays parked until en: at 50 ns the run with vref late stopped
 * at 18 us (timestep too small on vdd, as the resampler clear took hold at 0.6 V of supply).
 .tran 50p {tstop_us*1u} 0 {ramp_us > 10 ? 20e-9 : 1e-9}
+
+
+* A 1 Tohm shunt from every node to ground, a thousandth of the junction leakage of one small device:
+* without it the run at slow with vref late stopped at 100.99 us (timestep too small on vdd), as I_R
+* rose through bias_ok's trip, at step bounds of 20 ns and 1 ns alike. gmin = 1e-11 passed that point too.
+.option rshunt=1e12
 .save v(ph1) v(ph2) v(en) v(xdut.vdd_int)
 
 .control

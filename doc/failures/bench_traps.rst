@@ -45,3 +45,16 @@ signoff sim runs a bench's points side by side
   ``signoff sim signoff/ishi_tick.toml power_up --corner typ`` started four ngspice runs at once.
   To keep within a share of the machine's cores we start it under ``taskset -c``, and it then
   runs as many at a time as it has cores.
+
+A stop at bias_ok's trip on the slow 100 us ramp
+  In the whole ``signoff run signoff/ishi_tick.toml`` of 2026-12-25 (12:34 UTC), with the ring
+  extracted, the power_up run at slow with vref late on the 100 us ramp stopped at 100.99 us
+  (timestep too small on vdd), 0.2 us after vref arrived, as I_R rose through bias_ok's trip and the
+  detector's first stage fell from 2.69 to 2.17 V within 80 ns. A pulse source with a corner every
+  1 ns from 0.1 us before en stopped the run at the same instant, so the step bound was not the
+  cause. Scratch copies of that run went through with ``.option rshunt=1e12`` (1 Tohm from every
+  node to ground) or with gmin raised to 1e-11, and stopped with 1 nF of decoupling, 0.1 ohm of
+  supply resistance or itl4 = 100. The power_up deck keeps the 1 Tohm shunt, a thousandth of one
+  small device's junction leakage; the same point then ran through (``signoff sim
+  signoff/ishi_tick.toml power_up --corner slow --at ramp_us=100 --at vref_case=1``: 27 cycles,
+  overlap 0, rail 1.236 V).

@@ -99,10 +99,11 @@ cdecap vdd 0 100p
 .tran 50p {tstop_us*1u} 0 {ramp_us > 10 ? 20e-9 : 1e-9}
 
 
-* A 1 Tohm shunt from every node to ground, a thousandth of the junction leakage of one small device:
-* without it the run at slow with vref late stopped at 100.99 us (timestep too small on vdd), as I_R
-* rose through bias_ok's trip, at step bounds of 20 ns and 1 ns alike. gmin = 1e-11 passed that point too.
-.option rshunt=1e12
+* gmin at 1e-11 S, 100 Gohm across every junction: at the default 1e-12 the run at slow with vref late
+* stopped at 100.99 us (timestep too small on vdd) as I_R rose through bias_ok's trip, at step bounds of
+* 20 ns and 1 ns alike. A 1 Tohm shunt from every node passed that point but stopped the run at fast on
+* the 100 us ramp at 74.5 us; with gmin at 1e-11 all 21 runs of the three corners went through.
+.option gmin=1e-11
 .save v(ph1) v(ph2) v(en) v(xdut.vdd_int)
 
 .control

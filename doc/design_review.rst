@@ -95,8 +95,8 @@ The project's own table of the faults that the plan's design review (R1 to R17),
    * - R17
      - Steps of about 0.8% can't span the corners in six bits.
      - minor
-     - Steps of 1.14 to 1.18% with the reason stated in the README.
-     - the README gives the reason for the steps; the clock bench prints ``step_pct`` at the code that the trim picks. A sweep of the whole ladder is not built yet
+     - Steps of 1.14 to 1.18% with the reason stated in the README; after R18's wider ladder, 1.19% at slow's code, 1.34% at typ's and 1.57% at fast's, with the steps largest at the low end.
+     - the clock bench prints ``step_pct`` at the code that the trim picks at each corner and sample; a sweep of the whole ladder is not built yet (it comes with the model)
    * - R22
      - vref ramps with vdd and vdd_int follows vref, so a detector against a fraction of vref lets the power-up clear go near 0.44 V of vdd_int, where a clear through lv devices does nothing.
      - serious
@@ -130,12 +130,12 @@ The project's own table of the faults that the plan's design review (R1 to R17),
    * - R19
      - Counted with every lever, the whole run comes to about 120 us of whole-macro transient, not 60 us, and a reduced netlist still costs half.
      - serious
-     - Trials on the frequency-setting blocks alone (a fifth of the cost, measured), short settle-checked trials, en toggles on the 1 us ramp only, the stretch rows on the frequency-setting blocks, faults aimed at short own rows.
-     - the README's count, bench by bench, and the CI run's wall and CPU time
+     - Trials on the frequency-setting blocks alone (a fifth of the cost, measured), short settle-checked trials, en toggles on the 1 us ramp only, the stretch rows on the frequency-setting blocks, faults aimed at short own rows. The whole run also does each corner's trim search once: the four drift points of a corner read the search of the first of its points to run.
+     - the README's count, bench by bench (about 40 us), and the CI run's wall and CPU time; tests of the shared search (one search for four points, a failed search run again, the key)
    * - R20
      - At slow, -40 C and 2.7 V the core's own gap is about 2.15 ns, because the gap delay ends at an ordinary inverter's threshold while each ring stage ends at a starved stage's trip point.
      - serious
-     - The gap delay is a scaled ring stage (the same starved stage at 1/2.5 of its current, a MIM load, and a starved stage as the next one).
+     - The gap delay is a scaled ring stage (the same starved stage at 1/2.5 of its current, a MIM load, and a starved stage as the next one). Its load is 3.7 um x 3.7 um, after 3.9 um left the slow, cold, low-supply gap at 1.995 ns on the extracted ring (failure note "Non-overlap gap of 0.87 ns", second part).
      - ``gap`` and ``duty`` rows at every corner and point; the clock bench prints ``core_gap_ns`` and ``path_skew_ns``
    * - R21
      - The supply step at slow and cold is not headroom, so raising saturation margins would not remove it.

@@ -54,7 +54,18 @@ A stop at bias_ok's trip on the slow 100 us ramp
   1 ns from 0.1 us before en stopped the run at the same instant, so the step bound was not the
   cause. Scratch copies of that run went through with ``.option rshunt=1e12`` (1 Tohm from every
   node to ground) or with gmin raised to 1e-11, and stopped with 1 nF of decoupling, 0.1 ohm of
-  supply resistance or itl4 = 100. The power_up deck keeps the 1 Tohm shunt, a thousandth of one
-  small device's junction leakage; the same point then ran through (``signoff sim
-  signoff/ishi_tick.toml power_up --corner slow --at ramp_us=100 --at vref_case=1``: 27 cycles,
-  overlap 0, rail 1.236 V).
+  supply resistance or itl4 = 100. With the shunt, the next whole run (13:43 UTC) stopped at fast
+  on the 100 us ramp with vref present, at 74.5 us (timestep too small on vdd). Of four scratch
+  variants of the two stopped runs, gmin at 1e-11 alone, and the shunt with 2 ohm of supply
+  resistance, took both through, and then all 21 power_up runs at the three corners (``signoff sim
+  signoff/ishi_tick.toml power_up`` in two worktrees, 2026-12-25, 14:38 UTC). The deck keeps gmin at
+  1e-11 S, 100 Gohm across each junction, as the single change. The two variants' figures agree to
+  0.3 mV of rail peak (1.2851 and 1.2854 V) and 0.01% of idle level (2.131 and 2.122%).
+
+A stop in a mismatch sample at fast
+  Run by hand (``signoff sim signoff/ishi_tick.toml clock --corner fast --at temp=25 --at vdd=3.3
+  --samples 5``, 2026-12-25), sample 2 stopped in its fifth trial window, at 3.12 us (timestep too
+  small on vdd). The bench's command, run again in a scratch folder on the header that signoff had
+  written for that sample with ``rshunt=1e12`` added to its ``.option`` line, ran through (code 11,
+  +0.22%). The clock bench does not carry the shunt: CI runs it at the typical samples and the
+  corner points, which ran through in every whole run of that day without it.

@@ -42,7 +42,9 @@
 
 * both supplies ramp together
 vsupply supply 0 pwl(0 0 {ramp_us*1u} {vdd})
-rsupply supply vdd 0.5
+* 2 ohm, not the other benches' 0.5 ohm: with the shunt below it takes every run through (failure note
+* "Bench traps met while building the benches"); at 0.3 mA it drops 0.6 mV
+rsupply supply vdd 2
 vdigital digital 0 pwl(0 0 {ramp_us*1u} {vddd})
 rdigital digital vddd 1
 
@@ -99,11 +101,13 @@ cdecap vdd 0 100p
 .tran 50p {tstop_us*1u} 0 {ramp_us > 10 ? 20e-9 : 1e-9}
 
 
-* gmin at 1e-11 S, 100 Gohm across every junction: at the default 1e-12 the run at slow with vref late
-* stopped at 100.99 us (timestep too small on vdd) as I_R rose through bias_ok's trip, at step bounds of
-* 20 ns and 1 ns alike. A 1 Tohm shunt from every node passed that point but stopped the run at fast on
-* the 100 us ramp at 74.5 us; with gmin at 1e-11 all 21 runs of the three corners went through.
-.option gmin=1e-11
+* A 1 Tohm shunt from every node to ground, a thousandth of one small device's junction leakage, and
+* 2 ohm in rsupply (numerical traps, failure note "Bench traps met while building the
+* benches"): without them the run at slow with vref late stopped at 100.99 us (timestep too small on
+* vdd) as I_R rose through bias_ok's trip, at step bounds of 20 ns and 1 ns alike. The shunt alone
+* stopped the run at fast on the 100 us ramp at 74.5 us, gmin at 1e-11 alone the latch-hold fault's run
+* at slow at 1.24 us; with both changes all 21 runs and the fault's three went through.
+.option rshunt=1e12
 .save v(ph1) v(ph2) v(en) v(xdut.vdd_int)
 
 .control

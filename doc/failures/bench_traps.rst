@@ -57,10 +57,13 @@ A stop at bias_ok's trip on the slow 100 us ramp
   supply resistance or itl4 = 100. With the shunt, the next whole run (13:43 UTC) stopped at fast
   on the 100 us ramp with vref present, at 74.5 us (timestep too small on vdd). Of four scratch
   variants of the two stopped runs, gmin at 1e-11 alone, and the shunt with 2 ohm of supply
-  resistance, took both through, and then all 21 power_up runs at the three corners (``signoff sim
-  signoff/ishi_tick.toml power_up`` in two worktrees, 2026-12-25, 14:38 UTC). The deck keeps gmin at
-  1e-11 S, 100 Gohm across each junction, as the single change. The two variants' figures agree to
-  0.3 mV of rail peak (1.2851 and 1.2854 V) and 0.01% of idle level (2.131 and 2.122%).
+  resistance in place of 0.5 ohm, took both through, and then all 21 power_up runs at the three
+  corners (``signoff sim signoff/ishi_tick.toml power_up`` in two worktrees, 2026-12-25, 14:38 UTC).
+  The CI run on a clean clone of commit 0cc5cce (15:16 UTC), with gmin at 1e-11, met every power_up
+  row, but the latch-hold fault's run at slow stopped at 1.24 us (timestep too small on vdd), so the
+  faults check failed. The shunt with 2 ohm took that fault run through at all three corners, and at
+  fast the fault still drove a phase to 99.99% of vdd (scratch runs of the fault's decks). The deck
+  keeps the 1 Tohm shunt and 2 ohm, which drop 0.6 mV at the macro's 0.3 mA.
 
 A stop in a mismatch sample at fast
   Run by hand (``signoff sim signoff/ishi_tick.toml clock --corner fast --at temp=25 --at vdd=3.3

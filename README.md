@@ -32,12 +32,14 @@ beside the device; the build netlists them into build/xschem/.
 
 ## Results
 
-The figures are from the whole `signoff run signoff/ishi_tick.toml` of 2026-12-25 (13:43 to 14:26
-UTC, on this machine) on the sources of commit 25c7a95, and for the power_up rows from `signoff sim
-signoff/ishi_tick.toml power_up` at the three corners (14:38 UTC) with the deck's gmin at 1e-11, as
-committed; that whole run's power_up bench stopped in one run, at fast on the 100 us ramp, under the
-shunt it then had (failure note "Bench traps met while building the benches"). The CI run below
-repeats them all. Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V,
+The figures are from the CI run of .ci/run on a clean clone of commit 0cc5cce with an empty HOME
+(2026-12-25, 15:16 to 15:41 UTC, this machine, 8 cores), whose spec check ended OPEN with every row
+met but the pending ones; an earlier whole run on the same sources (13:43 UTC) gave the same figures
+to the last digit. The power_up rows are from `signoff sim signoff/ishi_tick.toml power_up` at the
+three corners (14:38 UTC) on the deck as it is now, with a 1 Tohm shunt and 2 ohm of supply
+resistance; in that CI run the deck carried gmin at 1e-11 in their place, which met the same rows
+but stopped the latch-hold fault's run at slow, so its faults check failed (failure note "Bench traps
+met while building the benches"). Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V,
 -40 C; fast is ff with bcs passives, 3.6 V, 125 C, each with the row's own temperatures and supplies
 where it has them. Every bench of the macro (clock, macro, enable, power_up, pushing, noise) runs the
 ring's extracted netlist (capacitance only, from build/layout/ring.gds) with the other blocks on
@@ -64,10 +66,10 @@ and the LDO, which are schematics. No other block is drawn yet.
 | jitter (stretch) | at most 20 ps | 15.2 ps | | | noise |
 | pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | -0.002%/V | +0.013%/V | +0.010%/V | pushing |
 | power_up_overlap (own row) | 0 ns | 0 ns in all 6 runs | 0 ns | 0 ns | power_up |
-| power_up_rail (own row) | at most 1.32 V | 1.252 V | 1.236 V | 1.285 V | power_up |
+| power_up_rail (own row) | at most 1.32 V | 1.253 V | 1.236 V | 1.285 V | power_up |
 | power_up_runs (own row) | at least 20 cycles | 40 to 47 | 27 to 29 | 54 to 69 | power_up |
-| power_up_idle (own row) | at most 10% | 0.73% to 0.82% | 0.98% to 1.18% | 2.01% to 2.13% | power_up |
-| power_up_hold (own row) | at most 10% | 0.82% | 1.18% | 2.13% | power_up |
+| power_up_idle (own row) | at most 10% | 0.73% to 0.82% | 0.99% to 1.19% | 2.01% to 2.12% | power_up |
+| power_up_hold (own row) | at most 10% | 0.82% | 1.19% | 2.12% | power_up |
 
 The mismatch rows run five fixed-seed samples at typ, as the specification asks. The same five seeds
 were run once by hand at slow and fast ("Mismatch samples at the slow and fast corners", doc/): codes 53 to 55 and 10 to 11, trim
@@ -76,8 +78,9 @@ corner and sample trims at least four codes from either end of the ladder.
 
 Planted faults (each a patch in tests/faults/ whose first lines say it is a deliberate test bug, applied
 by signoff to a copy): latch_hold_tied_off ties the phase latch's hold off, and power_up_hold catches
-it: a phase reaches 99.999% of vdd at fast on the 1 us ramp with en held low, while at the other two
-corners the faulty latch still stays under 10% (least 1.07%; same whole run). ring_short joins s0 and s1 in the ring's
+it: a phase reaches 99.99% of vdd at fast on the 1 us ramp with en held low, while at typ and slow
+the faulty latch stays under 10% (1.07% and 1.26%; the fault's three decks run by hand on the deck as
+it is now; the whole run of 13:43 UTC caught it the same way, 99.999% at fast). ring_short joins s0 and s1 in the ring's
 layout, and signoff/ring.toml's LVS catches it.
 
 Figures that the review's cases need, printed beside the rows (same run):
@@ -125,7 +128,16 @@ parked parts of a run (ramps, and the 100 us ramps with the ring parked until en
 | ring.toml fault: ring_short | 1 | none (LVS) | 0 |
 | Whole run | | | about 40 us |
 
-@@CITIME@@
+The CI run of 15:16 UTC (commit 0cc5cce, clean clone, empty HOME, 8 cores) took 25 min 42 s of wall
+time for the whole .ci/run, 174 min 12 s of user CPU (`time`), against the 30 minutes and 230 CPU
+minutes aimed at; the spec check itself ran 23 min 9 s. By bench, in CPU minutes of its runs: clock
+83.3 (the five mismatch samples 50.5, the three trim points 10.5, the twelve drift points 22.3),
+power_up 55.6, macro 11.3, enable 9.8, pushing 8.1, the loop, start-up and noise benches 0.4, and
+signoff/ring.toml under 2. The clock bench's samples dominate: each is a whole trim on the whole
+macro, about 10 CPU minutes. A microsecond of the whole macro with the ring running costs about
+4.4 CPU minutes here (the macro bench at typ, 0.95 us running and 1.5 us parked, 4 min 32 s beside one other
+run on this machine), more than the 3.2 that the plan counted for the first cut, so the 40 us
+cost about 170 CPU minutes.
 
 The levers used: the trim search on the frequency-setting blocks alone in runs without mismatch; a
 corner's search shared by its points (the record lives beside the run folders, which every signoff

@@ -63,7 +63,9 @@ A stop at bias_ok's trip on the slow 100 us ramp
   row, but the latch-hold fault's run at slow stopped at 1.24 us (timestep too small on vdd), so the
   faults check failed. The shunt with 2 ohm took that fault run through at all three corners, and at
   fast the fault still drove a phase to 99.99% of vdd (scratch runs of the fault's decks). The deck
-  keeps the 1 Tohm shunt and 2 ohm, which drop 0.6 mV at the macro's 0.3 mA.
+  keeps the 1 Tohm shunt and 2 ohm, which drop 0.6 mV at the macro's 0.3 mA. The CI run on a clean
+  clone of commit bd3cc31 (15:51 UTC) then took all 21 power_up runs and the fault's three through,
+  and caught the fault (99.993% at fast).
 
 A stop in a mismatch sample at fast
   Run by hand (``signoff sim signoff/ishi_tick.toml clock --corner fast --at temp=25 --at vdd=3.3

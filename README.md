@@ -32,14 +32,13 @@ beside the device; the build netlists them into build/xschem/.
 
 ## Results
 
-The figures are from the CI run of .ci/run on a clean clone of commit 0cc5cce with an empty HOME
-(2026-12-25, 15:16 to 15:41 UTC, this machine, 8 cores), whose spec check ended OPEN with every row
-met but the pending ones; an earlier whole run on the same sources (13:43 UTC) gave the same figures
-to the last digit. The power_up rows are from `signoff sim signoff/ishi_tick.toml power_up` at the
-three corners (14:38 UTC) on the deck as it is now, with a 1 Tohm shunt and 2 ohm of supply
-resistance; in that CI run the deck carried gmin at 1e-11 in their place, which met the same rows
-but stopped the latch-hold fault's run at slow, so its faults check failed (failure note "Bench traps
-met while building the benches"). Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V,
+The figures are from the CI run of .ci/run on a clean clone of commit bd3cc31 with an empty HOME
+(2026-12-25, 15:51 to 16:17 UTC, this machine, 8 cores), which passed: signoff/ishi_tick.toml ended
+SIGNOFF OPEN, with every row met but those in the pending list and its fault caught, and
+signoff/ring.toml SIGNOFF PASS. Two earlier whole runs on the sources before the power_up deck's last
+change (13:43 UTC, and the CI run of commit 0cc5cce at 15:16 UTC) gave the same figures to the last
+digit for every row but power_up's; the power_up deck and its numerical traps are in the failure note
+"Bench traps met while building the benches". Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V,
 -40 C; fast is ff with bcs passives, 3.6 V, 125 C, each with the row's own temperatures and supplies
 where it has them. Every bench of the macro (clock, macro, enable, power_up, pushing, noise) runs the
 ring's extracted netlist (capacitance only, from build/layout/ring.gds) with the other blocks on
@@ -51,10 +50,10 @@ and the LDO, which are schematics. No other block is drawn yet.
 | trim (25 C, 3.3 V) | +-1% | +0.59% (code 31) | +0.08% (code 53) | +0.68% (code 10) | clock |
 | trim_mismatch, 5 samples at typ | +-1% | -0.60% to +0.14% (codes 31, 32) | | | clock |
 | drift (-40 and 125 C, 2.7 and 3.6 V) | +-4% | -1.25% to -0.04% | -2.11% to +1.35% | -2.29% to +0.40% | clock |
-| duty (each phase, the five points) | 39 to 47% | 41.78% to 43.48% | 40.48% to 42.44% | 42.76% to 44.19% | clock |
-| high_match | +-0.5 ns | -0.083 to +0.086 ns | -0.050 to +0.230 ns | -0.142 to -0.025 ns | clock |
+| duty (each phase; -40 and 125 C, 2.7 and 3.6 V) | 39 to 47% | 41.78% to 43.48% | 40.48% to 42.44% | 42.76% to 44.19% | clock |
+| high_match (the same four points) | +-0.5 ns | -0.083 to +0.086 ns | -0.050 to +0.230 ns | -0.060 to -0.025 ns | clock |
 | high_match_mismatch, 5 samples at typ | +-0.5 ns | -0.166 to +0.115 ns (sigma 0.115 ns) | | | clock |
-| gap (each edge, the five points) | 1.0 to 2.0 ns | 1.32 to 1.62 ns | 1.50 to 1.83 ns | 1.21 to 1.42 ns | clock |
+| gap (each edge, the same four points) | 1.0 to 2.0 ns | 1.32 to 1.62 ns | 1.50 to 1.83 ns | 1.21 to 1.42 ns | clock |
 | gap_mismatch, 5 samples at typ | 1.0 to 2.0 ns | 1.43 to 1.52 ns | | | clock |
 | function_typ (code 32, untrimmed) | 47.5 to 52.5 MHz | 50.96 MHz | | | macro |
 | supply_current | at most 450 uA | 322.7 uA | | | macro |
@@ -78,9 +77,8 @@ corner and sample trims at least four codes from either end of the ladder.
 
 Planted faults (each a patch in tests/faults/ whose first lines say it is a deliberate test bug, applied
 by signoff to a copy): latch_hold_tied_off ties the phase latch's hold off, and power_up_hold catches
-it: a phase reaches 99.99% of vdd at fast on the 1 us ramp with en held low, while at typ and slow
-the faulty latch stays under 10% (1.07% and 1.26%; the fault's three decks run by hand on the deck as
-it is now; the whole run of 13:43 UTC caught it the same way, 99.999% at fast). ring_short joins s0 and s1 in the ring's
+it: a phase reaches 99.993% of vdd at fast on the 1 us ramp with en held low, while at typ and slow
+the faulty latch stays under 10% (least 1.07%; same CI run). ring_short joins s0 and s1 in the ring's
 layout, and signoff/ring.toml's LVS catches it.
 
 Figures that the review's cases need, printed beside the rows (same run):
@@ -128,16 +126,19 @@ parked parts of a run (ramps, and the 100 us ramps with the ring parked until en
 | ring.toml fault: ring_short | 1 | none (LVS) | 0 |
 | Whole run | | | about 40 us |
 
-The CI run of 15:16 UTC (commit 0cc5cce, clean clone, empty HOME, 8 cores) took 25 min 42 s of wall
-time for the whole .ci/run, 174 min 12 s of user CPU (`time`), against the 30 minutes and 230 CPU
-minutes aimed at; the spec check itself ran 23 min 9 s. By bench, in CPU minutes of its runs: clock
-83.3 (the five mismatch samples 50.5, the three trim points 10.5, the twelve drift points 22.3),
-power_up 55.6, macro 11.3, enable 9.8, pushing 8.1, the loop, start-up and noise benches 0.4, and
+The CI run of 15:51 UTC (commit bd3cc31, clean clone, empty HOME, 8 cores) took 26 min 10 s of wall
+time for the whole .ci/run and 177 min 31 s of user CPU (`time`), against the 30 minutes and 230 CPU
+minutes aimed at; the spec check of ishi_tick itself ran 23 min 44 s. By bench, in minutes of its
+runs (each run one ngspice thread, from its folder's first file to its last): clock 84.4 (the five
+mismatch samples 50.8, the three trim points 10.8, the twelve drift points 22.8), power_up 57.3,
+macro 11.6, enable 10.0, pushing 8.2, the loop, start-up and noise benches 0.4, the fault 0.4, and
 signoff/ring.toml under 2. The clock bench's samples dominate: each is a whole trim on the whole
-macro, about 10 CPU minutes. A microsecond of the whole macro with the ring running costs about
+macro, about 10 CPU minutes. The CI run of 15:16 UTC (commit 0cc5cce) took 25 min 42 s and 174 CPU
+minutes. A microsecond of the whole macro with the ring running costs about
 4.4 CPU minutes here (the macro bench at typ, 0.95 us running and 1.5 us parked, 4 min 32 s beside one other
 run on this machine), more than the 3.2 that the plan counted for the first cut, so the 40 us
-cost about 170 CPU minutes.
+cost about 170 CPU minutes. On a machine of two cores the same work would take about 90 minutes,
+inside the 120-minute limit.
 
 The levers used: the trim search on the frequency-setting blocks alone in runs without mismatch; a
 corner's search shared by its points (the record lives beside the run folders, which every signoff

@@ -165,15 +165,16 @@ def main():
         step_code = min(code, trim_search.TOP_CODE - 1)
         trials.measure(step_code)
         trials.measure(step_code + 1)
-        return {"code": code, "step_code": step_code, "worst_drift": trials.worst_drift, "trials": trials,
-                "frequencies": {str(key): value for key, value in trials.frequencies.items()}, "log": trials.log}
+        record = {"code": code, "step_code": step_code, "worst_drift": trials.worst_drift,
+                  "frequencies": {str(key): value for key, value in trials.frequencies.items()}, "log": trials.log}
+        return record, trials
 
     if mismatch:
-        result = search()
+        result, trials = search()
     else:
         result = shared_search(folder, search_key(Path(os.environ["SIGNOFF_HEADER"]),
                                                   Path(os.environ["SIGNOFF_NETLIST"])),
-                               lambda: {key: value for key, value in search().items() if key != "trials"})
+                               lambda: search()[0])
     code, step_code = result["code"], result["step_code"]
     frequencies = {int(key): value for key, value in result["frequencies"].items()}
     print(f"code = {code}")
@@ -183,7 +184,6 @@ def main():
 
     # final run: go on in the sample's own transient, or start the whole macro at the row's point
     if mismatch:
-        trials = result["trials"]
         set_code(session, code, vddd)
         trials.window(FIRST_SETTLE_US)
         start, end = trials.window(FINAL_US)

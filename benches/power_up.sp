@@ -100,7 +100,6 @@ cdecap vdd 0 100p
 * at 18 us (timestep too small on vdd, as the resampler clear took hold at 0.6 V of supply).
 .tran 50p {tstop_us*1u} 0 {ramp_us > 10 ? 20e-9 : 1e-9}
 
-
 * A 1 Tohm shunt from every node to ground, a thousandth of one small device's junction leakage, and
 * 2 ohm in rsupply (numerical traps, failure note "Bench traps met while building the
 * benches"): without them the run at slow with vref late stopped at 100.99 us (timestep too small on

@@ -2,6 +2,8 @@
 
 import threading
 
+import pytest
+
 import clock
 
 HEADER = """* slow temp={temp} vdd={vdd}
@@ -66,9 +68,7 @@ def test_a_failed_search_is_run_again(tmp_path):
     def failing():
         raise ValueError("no count")
 
-    try:
+    with pytest.raises(ValueError):
         clock.shared_search(folder, "k", failing)
-    except ValueError:
-        pass
     result = clock.shared_search(folder, "k", lambda: {"code": 5, "log": []})
     assert result["code"] == 5

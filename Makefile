@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := bias_gen ldo trim_dac ring nonoverlap level_shifter phase_latch phase_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout picture test rules sim check signoff pending crossings clean
+.PHONY: all netlists layout picture test rules sim check signoff pending crossings laws model-sweep trim-sweep plots clean
 
 all: netlists
 
@@ -68,6 +68,24 @@ crossings: netlists
 	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$corner.$$bench.txt 2>&1 || status=1; \
 	  cat build/crossings/$$corner.$$bench.txt; \
 	done; done; exit $$status
+
+# the model's law at each corner, from the model bench, into the committed model/corner_laws.json
+laws: netlists layout
+	@for corner in typ slow fast; do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/laws/$$corner || exit 1; \
+	done
+	$(PYTHON) model/write_laws.py build/laws/typ/spec/model/typ build/laws/slow/spec/model/slow build/laws/fast/spec/model/fast
+
+# records too long for CI, on the model at the committed laws
+model-sweep:
+	$(PYTHON) model/records.py codes
+
+trim-sweep:
+	$(PYTHON) model/records.py trims
+
+# the datasheet's plots, from the last whole sign-off run
+plots:
+	$(PYTHON) doc/plots.py --run build/signoff/ishi_tick --out doc/plots
 
 check: netlists layout test rules signoff
 

@@ -64,8 +64,9 @@ def rail_drift(session, start, stop):
 class Trials:
     """One transient, one trial window after another; frequencies measured once per code."""
 
-    def __init__(self, session, vddd, end):
+    def __init__(self, session, vddd, end, trial_us=TRIAL_US, period_drift=PERIOD_DRIFT):
         self.session, self.vddd, self.end = session, vddd, end
+        self.trial_us, self.period_drift = trial_us, period_drift
         self.now = (ENABLE_US + FIRST_SETTLE_US - SETTLE_US) * 1e-6
         self.frequencies = {}
         self.worst_drift = 0.0
@@ -83,14 +84,14 @@ class Trials:
         set_code(self.session, code, self.vddd)
         self.window(SETTLE_US)
         for _ in range(RETRIES):
-            start, stop = self.window(TRIAL_US)
+            start, stop = self.window(self.trial_us)
             drift = rail_drift(self.session, start, stop)
             ends, periods = cycle_periods(self.session.vector("time"), self.session.vector("v(clk_trim)"), CORE_LEVEL)
             periods = periods[(ends - periods >= start) & (ends <= stop)]
             if periods.size < 2:
                 raise MeasureError(f"{periods.size} whole cycles in a window at code {code}")
             settling = periods[0] / periods[-1] - 1
-            if abs(drift) <= RAIL_DRIFT_V and abs(settling) <= PERIOD_DRIFT:
+            if abs(drift) <= RAIL_DRIFT_V and abs(settling) <= self.period_drift:
                 break
         else:
             raise MeasureError(f"code {code} still settling after {RETRIES} windows: vdd_int moved "

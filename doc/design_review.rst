@@ -51,7 +51,7 @@ The project's own table of the faults that the plan's design review (R1 to R17),
      - The logic's only clock is the ring, which en stops, so a stored code can't be loaded before en and the phases start at the reset code.
      - serious
      - The code reaching the DAC is ``load ? code_in : sar_code`` with no clock in the path; start needs en.
-     - trim logic bench, not built yet: marked for the trim logic (``trim_sar`` and ``logic_bench`` in the pending list)
+     - ``logic_bench`` row: the case that loads two codes with en low and no ring edge, then starts the ring on the loaded code
    * - R9
      - On a 100 us ramp the bias current settles before the ramp ends, so a settle time taken after the ramp finds no crossing.
      - serious
@@ -76,7 +76,7 @@ The project's own table of the faults that the plan's design review (R1 to R17),
      - At 63 the last compare's code+1 wraps to 0, and where every bit was dropped code 0 is never measured.
      - minor
      - Saturate at 63, signed distances, a window of its own for code 0.
-     - the trim search's pytest tests; the trim logic bench once built (pending)
+     - ``logic_bench`` row (laws that put the trimmed code on 0 and 1, on 63 from the last compare, and on 63 from the steps); the test that trim_sar and the clock bench's search choose alike, both ends included
    * - R14
      - en falling mid-cycle leaves a runt phase shorter than the shifter's delay.
      - minor
@@ -116,7 +116,7 @@ The project's own table of the faults that the plan's design review (R1 to R17),
      - A trim started while the window is already high takes the synchroniser's 0 to 1 as a window edge and counts a partial window as a full one, so bit 5 is kept wrongly.
      - serious
      - After start, the synchroniser must see the window low before the first rising edge is accepted.
-     - trim logic bench with start at several points of a high window, not built yet (``trim_sar`` and ``logic_bench`` in the pending list)
+     - ``logic_bench`` row, start inside a high window at each corner's law; the planted fault logic_window_high (the synchroniser restarted low) fails it
    * - C4
      - A generator stuck at zero current settles to its own leakage, so a band around the final value passes it, and the power-up bench checks only overlap and peak.
      - serious
@@ -151,7 +151,7 @@ The project's own table of the faults that the plan's design review (R1 to R17),
      - trim_sar's window is asynchronous to the ring, so a count can be one off (0.2%) and the last compare can pick the farther code.
      - minor
      - The last compare counts the code and code+1 over two windows each, 1024 target periods against 1024; the clock bench's search follows the same rule.
-     - the trim search's pytest tests (two-window compare, ties, both ends); the trim logic bench once built (pending)
+     - the trim search's pytest tests (two-window compare, ties, both ends); ``logic_bench`` row, with window edges 1 ps before and after a ring edge; the test that trim_sar and the clock bench's search choose alike, ties included
    * - R25
      - One common-centroid array of five starving devices round one diode stretches each stage's drain node across the array.
      - minor

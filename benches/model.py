@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+"""Model bench: the law fitted from block runs at this corner, the model run in Icarus, and its frequency compared with transistors."""
+
+import json
+import multiprocessing
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import clock  # noqa: E402
+import model_fit  # noqa: E402
+from measure import MeasureError, crossings, phase_figures  # noqa: E402
+from ngspice_session import Session, SimulationError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# One transient each: (temperature, netlist, [(supply, codes)]). The first code is the deck's own.
+RUNS = {
+    "t+25": (25.0, "model_dut.inc", [(3.3, [32, 0, 63, 10, 56, 8, 44])]),
+    "v+25": (25.0, "model_dut.inc", [(2.7, [32, 48]), (3.6, [32, 20])]),
+    "t-40": (-40.0, "model_dut.inc", [(3.3, [32, 10, 56, 44, 20])]),
+    "t+125": (125.0, "model_dut.inc", [(3.3, [32, 10, 56, 20, 44])]),
+    "t+85": (85.0, "model_dut.inc", [(3.0, [32, 24, 40])]),
+    "gap": (25.0, "model_gap_dut.inc", [(3.3, [32])]),
+}
+
+# the law's points: every other point is compared
+LADDER_CODES = (0, 10, 32, 56, 63)
+FITTED = ({(code, 25.0, 3.3) for code in LADDER_CODES} | {(32, 25.0, 2.7), (32, 25.0, 3.6)}
+          | {(code, temperature, 3.3) for code in model_fit.TEMPERATURE_CODES for temperature in (-40.0, 125.0)})
+
+TRIAL_US = 0.15          # three whole cycles at code 0 at slow, about 24 MHz
+PERIOD_DRIFT = 1e-3      # settled windows differ by up to 0.04% first to last period here; the model is held to 2%
+SUPPLY_STEPS = 6          # a supply change is ramped over six steps of 10 ns
+STEP_WINDOW_US = 0.01
+SUPPLY_SETTLE_US = 0.3    # the LDO and bias after a supply change, ahead of the trial's own settle check
+ICARUS_MINUTES = 2
+
+
+def step_supply(trials, session, deck_supply, start, stop):
+    for step in range(1, SUPPLY_STEPS + 1):
+        supply = start + (stop - start) * step / SUPPLY_STEPS
+        session.command(f"alter vstep dc = {deck_supply - supply:.6f}")
+        trials.window(STEP_WINDOW_US)
+    trials.window(SUPPLY_SETTLE_US)
+    trials.frequencies = {}
+
+
+def run_plan(folder, name, vddd):
+    """One transient through its plan; frequencies by (code, temperature, supply), and the phases on the gap run."""
+    temperature, dut, plan = RUNS[name]
+    session = Session(folder / f"ngspice_{name}.log")
+    supply = plan[0][0]
+    clock.load(session, folder, f"model_{name}", dut, supply, model_fit.MID_CODE)
+    session.command("save v(clk_trim) v(xdut.vdd_int) v(en)" + (" v(p1) v(p2)" if name == "gap" else ""))
+    session.command(f"option temp = {temperature}")
+    session.new_transient()
+
+    windows = sum(len(codes) for _, codes in plan)
+    end = (clock.ENABLE_US + clock.FIRST_SETTLE_US + len(plan) * (SUPPLY_SETTLE_US + 0.1)
+           + windows * clock.RETRIES * (clock.SETTLE_US + TRIAL_US)) * 1e-6
+    trials = clock.Trials(session, vddd, end, TRIAL_US, PERIOD_DRIFT)
+    frequencies = {}
+    for segment_supply, codes in plan:
+        if segment_supply != supply:
+            step_supply(trials, session, plan[0][0], supply, segment_supply)
+            supply = segment_supply
+        for code in codes:
+            frequencies[(code, temperature, supply)] = trials.measure(code)
+    if name == "gap":
+        return {"gap": frequencies, "phases": phase_block(session, trials.now - TRIAL_US * 1e-6, trials.now)}
+    return {"frequencies": frequencies}
+
+
+def phase_block(session, start, stop):
+    """The core's gap over a trial window, and the time from en to the first p1 edge."""
+    time = session.vector("time")
+    inside = (time >= start) & (time <= stop)
+    figures = phase_figures(time[inside], session.vector("v(p1)")[inside], session.vector("v(p2)")[inside],
+                            2 * clock.CORE_LEVEL)
+    enable = crossings(time, session.vector("v(en)"), float(os.environ["SIGNOFF_VDDD"]) / 2, 1)
+    first = crossings(time, session.vector("v(p1)"), clock.CORE_LEVEL, 1)
+    if enable.size != 1 or first.size < 1:
+        raise MeasureError(f"{enable.size} en edges and {first.size} p1 edges in the run")
+    first = first[first > enable[0]]
+    return {"gap_ns": (figures["gap12_ns"] + figures["gap21_ns"]) / 2, "start_ns": 1e9 * (first[0] - enable[0])}
+
+
+def fit(frequencies, phases):
+    f = frequencies
+    a, b = model_fit.fit_ladder({code: f[(code, 25.0, 3.3)] for code in LADDER_CODES})
+    law = {"F0_MHZ": f[(32, 25.0, 3.3)] / 1e6, "LADDER_A": a, "LADDER_B": b}
+    for code in model_fit.TEMPERATURE_CODES:
+        law[f"TC1_{code}"], law[f"TC2_{code}"] = model_fit.fit_temperature(
+            f[(code, -40.0, 3.3)], f[(code, 25.0, 3.3)], f[(code, 125.0, 3.3)], -40.0, 125.0)
+    law["SUPPLY_COEFF"] = model_fit.fit_supply({supply: f[(32, 25.0, supply)] for supply in (2.7, 3.3, 3.6)})
+    law["GAP_NS"], law["START_NS"] = phases["gap_ns"], phases["start_ns"]
+    return law
+
+
+RESULT_LINE = re.compile(r"^(\d+) (-?[\d.]+) ([\d.]+) ([\d.eE+-]+)$")
+
+
+def read_results(path):
+    results = {}
+    for line in path.read_text().splitlines():
+        match = RESULT_LINE.match(line)
+        if not match:
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        code, temperature, supply, value = match.groups()
+        results[(int(code), float(temperature), float(supply))] = float(value) * 1e6
+    return results
+
+
+def run_model(folder, law, points):
+    """The SystemVerilog model in Icarus at each point; ph1 frequencies by point."""
+    points_file, results_file = folder / "model_points.txt", folder / "model_results.txt"
+    points_file.write_text("".join(f"{code} {temperature} {supply}\n" for code, temperature, supply in points))
+    overrides = [argument for key, value in law.items() for argument in ("-P", f"model_points_tb.{key}={float(value):.12g}")]
+    compile_command = ["iverilog", "-g2012", *overrides, "-o", str(folder / "model.vvp"),
+                       str(ROOT / "benches/model_points_tb.sv"), str(ROOT / "model/ishi_tick_model.sv")]
+    run_command = ["vvp", "-n", str(folder / "model.vvp"), f"+points={points_file}", f"+results={results_file}"]
+    for command in (compile_command, run_command):
+        done = subprocess.run(command, capture_output=True, text=True, timeout=60 * ICARUS_MINUTES)
+        (folder / "icarus.log").open("a").write(" ".join(command) + "\n" + done.stdout + done.stderr)
+        # iverilog exits 0 on a parameter that it can't take, so its messages are read too
+        if done.returncode != 0 or re.search(r"\berror\b", done.stdout + done.stderr, re.I):
+            raise SimulationError(f"{command[0]} failed: {(done.stderr or done.stdout).strip()[:400]}")
+    if "model points done" not in done.stdout:
+        raise SimulationError("the model run did not finish its points")
+    results = read_results(results_file)
+    trim_point = (model_fit.MID_CODE, model_fit.TRIM_TEMP, model_fit.TRIM_SUPPLY)
+    if abs(results[trim_point] / (1e6 * law["F0_MHZ"]) - 1) > 1e-6:
+        raise SimulationError(f"the model reads {results[trim_point] / 1e6:.6f} MHz at its trim point, "
+                              f"not its F0 of {law['F0_MHZ']:.6f} MHz, so its parameters were not taken")
+    return results
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    if "_mismatch" in Path(os.environ["SIGNOFF_HEADER"]).read_text():
+        raise MeasureError("the model is fitted without mismatch")
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+
+    # block runs, one process each
+    context = multiprocessing.get_context("fork")
+    with context.Pool(len(RUNS)) as pool:
+        runs = dict(zip(RUNS, pool.starmap(run_plan, [(folder, name, vddd) for name in RUNS])))
+    frequencies = {}
+    for name, run in runs.items():
+        frequencies.update(run.get("frequencies", {}))
+    phases = runs["gap"]["phases"]
+    gap_offset = 100 * (runs["gap"]["gap"][(32, 25.0, 3.3)] / frequencies[(32, 25.0, 3.3)] - 1)
+
+    law = fit(frequencies, phases)
+    (folder / "law.json").write_text(json.dumps({"corner": os.environ["SIGNOFF_CORNER"], **law}, indent=1))
+    modelled = run_model(folder, law, sorted(frequencies))
+
+    compared = {point: value for point, value in frequencies.items() if point not in FITTED}
+    fitted = {point: value for point, value in frequencies.items() if point in FITTED}
+    errors = model_fit.errors_pct(modelled, compared)
+    residuals = model_fit.errors_pct(modelled, fitted)
+    (folder / "points.json").write_text(json.dumps([
+        {"code": code, "temperature": temperature, "supply": supply, "fitted": (code, temperature, supply) in FITTED,
+         "transistor_hz": value, "model_hz": modelled[(code, temperature, supply)]}
+        for (code, temperature, supply), value in sorted(frequencies.items())], indent=1))
+    for kind, table in (("fitted", residuals), ("compared", errors)):
+        for (code, temperature, supply), error in sorted(table.items()):
+            print(f"{kind} code {code} at {temperature:.0f} C and {supply:.1f} V: transistors "
+                  f"{frequencies[(code, temperature, supply)] / 1e6:.4f} MHz, model "
+                  f"{modelled[(code, temperature, supply)] / 1e6:.4f} MHz, error {error:+.3f}%")
+
+    print(f"f0_mhz = {law['F0_MHZ']:.4f}")
+    print(f"ladder_a = {law['LADDER_A']:.3f}")
+    print(f"ladder_b = {law['LADDER_B']:.3f}")
+    for code in model_fit.TEMPERATURE_CODES:
+        print(f"tc1_{code}_ppm = {1e6 * law[f'TC1_{code}']:.3f}")
+        print(f"tc2_{code}_ppm = {1e6 * law[f'TC2_{code}']:.5f}")
+    print(f"supply_pct_per_v = {100 * law['SUPPLY_COEFF']:.4f}")
+    print(f"gap_ns = {law['GAP_NS']:.4f}")
+    print(f"start_ns = {law['START_NS']:.3f}")
+    print(f"gap_run_offset_pct = {gap_offset:.4f}")
+    print(f"fit_residual_pct = {max(residuals.values(), key=abs):.4f}")
+    print(f"err_pct = {max(errors.values()):.4f}")
+    print(f"err_pct = {min(errors.values()):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError, model_fit.FitError, KeyError, ValueError, OSError,
+            subprocess.TimeoutExpired) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

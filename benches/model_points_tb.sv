@@ -1,0 +1,75 @@
+// Runs the real-number model at a list of points (code, temperature, supply) and writes the ph1
+// frequency of each, measured over whole cycles after the run has started.
+`timescale 1ns / 1fs
+
+module model_points_tb;
+
+    parameter real F0_MHZ = 50.0;
+    parameter real LADDER_A = 103.0;
+    parameter real LADDER_B = 166.0;
+    parameter real TC1_10 = 0.0;
+    parameter real TC1_32 = 0.0;
+    parameter real TC1_56 = 0.0;
+    parameter real TC2_10 = 0.0;
+    parameter real TC2_32 = 0.0;
+    parameter real TC2_56 = 0.0;
+    parameter real SUPPLY_COEFF = 0.0;
+    parameter real GAP_NS = 1.4;
+    parameter real START_NS = 20.0;
+
+    localparam int SKIPPED = 3;
+    localparam int MEASURED = 40;
+
+    real        vdd = 0.0;
+    real        vref = 1.2;
+    real        temperature = 25.0;
+    logic       en = 1'b0;
+    logic [5:0] code = 6'd32;
+    logic       ph1, ph2, clk_trim;
+
+    ishi_tick_model #(
+        .F0_MHZ(F0_MHZ), .LADDER_A(LADDER_A), .LADDER_B(LADDER_B),
+        .TC1_10(TC1_10), .TC1_32(TC1_32), .TC1_56(TC1_56), .TC2_10(TC2_10), .TC2_32(TC2_32), .TC2_56(TC2_56),
+        .SUPPLY_COEFF(SUPPLY_COEFF), .GAP_NS(GAP_NS), .START_NS(START_NS)
+    ) dut (
+        .vdd(vdd), .vref(vref), .temperature(temperature), .en(en), .code(code),
+        .ph1(ph1), .ph2(ph2), .clk_trim(clk_trim)
+    );
+
+    string   points_file, results_file;
+    int      points, results, fields, point_code;
+    real     point_temperature, point_supply;
+    realtime first_edge;
+
+    initial begin
+        if (!$value$plusargs("points=%s", points_file) || !$value$plusargs("results=%s", results_file))
+            $fatal(1, "needs +points=FILE and +results=FILE");
+        points = $fopen(points_file, "r");
+        results = $fopen(results_file, "w");
+        if (points == 0 || results == 0) $fatal(1, "can't open %s or %s", points_file, results_file);
+
+        while (!$feof(points)) begin
+            fields = $fscanf(points, "%d %f %f\n", point_code, point_temperature, point_supply);
+            if (fields != 3) $fatal(1, "unreadable point line in %s", points_file);
+
+            code = point_code[5:0];
+            temperature = point_temperature;
+            vdd = point_supply;
+            #100 en = 1'b1;
+            repeat (SKIPPED) @(posedge ph1);
+            first_edge = $realtime;
+            repeat (MEASURED) @(posedge ph1);
+            $fwrite(results, "%0d %.3f %.3f %.9e\n", point_code, point_temperature, point_supply,
+                    MEASURED * 1.0e3 / ($realtime - first_edge));
+
+            en = 1'b0;
+            @(negedge ph2);
+            #100;
+        end
+
+        $fclose(results);
+        $display("model points done");
+        $finish;
+    end
+
+endmodule

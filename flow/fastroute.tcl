@@ -1,0 +1,5 @@
+# Global routing
+# A 30% capacity reduction on every signal layer spreads the wires, so detailed routing has
+# less to repair.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Records too long for CI, run on the real-number model at each corner's law.
+
+usage: records.py codes     frequency at every code, 25 C and 3.3 V, and the ladder's steps
+       records.py trims     trim_sar on the model, with 50 MHz placed on every code and between every two
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model_fit import model_frequency  # noqa: E402
+
+LAWS = ROOT / "model" / "corner_laws.json"
+CORNERS = ("typ", "slow", "fast")
+TARGET_HZ = 50e6
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+TRIMMED = re.compile(r"^trimmed code (\d+) at ([\d.]+) MHz")
+
+
+def laws():
+    data = json.loads(LAWS.read_text())
+    return {corner: {key: value for key, value in data[corner].items() if key.isupper()} for corner in CORNERS}
+
+
+def codes():
+    print("corner  f(0) MHz  f(32) MHz  f(63) MHz  span  smallest step  largest step")
+    for corner, law in laws().items():
+        frequencies = [model_frequency(law, code, 25.0, 3.3) for code in range(64)]
+        steps = [100 * (high / low - 1) for low, high in zip(frequencies, frequencies[1:])]
+        if min(steps) <= 0:
+            print(f"{corner}: not monotonic, smallest step {min(steps):.3f}%")
+        print(f"{corner:6s}  {frequencies[0] / 1e6:8.3f}  {frequencies[32] / 1e6:9.3f}  {frequencies[63] / 1e6:9.3f}"
+              f"  x{frequencies[63] / frequencies[0]:.3f}  {min(steps):.3f}% (code {steps.index(min(steps))})"
+              f"  {max(steps):.3f}% (code {steps.index(max(steps))})")
+
+
+def trim(folder, law, phase_ns):
+    overrides = [argument for key, value in law.items() for argument in ("-P", f"trim_sweep_tb.{key}={value:.12g}")]
+    overrides += ["-P", f"trim_sweep_tb.WINDOW_PHASE_NS={phase_ns:.6g}"]
+    binary = folder / "sweep.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *overrides, str(ROOT / "model/trim_sweep_tb.sv"),
+                    str(ROOT / "model/ishi_tick_model.sv"), str(ROOT / "rtl/trim_sar.sv"),
+                    str(CELLS / "sg13g2_udp.v"), str(CELLS / "sg13g2_stdcell.v")],
+                   check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    for line in done.stdout.splitlines():
+        found = TRIMMED.match(line)
+        if found:
+            return int(found.group(1)), float(found.group(2)) * 1e6
+    raise SystemExit(f"no trim in the run: {done.stdout[-300:]}")
+
+
+def trims():
+    failures = 0
+    with tempfile.TemporaryDirectory() as scratch:
+        for corner, law in laws().items():
+            worst, misses = 0.0, []
+            for code in range(64):
+                for between in (False, True):
+                    if between and code == 63:
+                        continue
+                    # F0 placing 50 MHz on this code, or halfway (in ratio) to the next one
+                    here = model_frequency(law, code, 25.0, 3.3)
+                    there = model_frequency(law, min(code + 1, 63), 25.0, 3.3)
+                    centre = math.sqrt(here * there) if between else here
+                    scaled = dict(law, F0_MHZ=law["F0_MHZ"] * TARGET_HZ / centre)
+                    allowed = {code, code + 1} if between else {code}
+                    chosen, frequency = trim(Path(scratch), scaled, phase_ns=37.0 * code % 20.0)
+                    error = 100 * (frequency / TARGET_HZ - 1)
+                    worst = max(worst, abs(error))
+                    if chosen not in allowed:
+                        misses.append(f"{'between' if between else 'on'} code {code}: chose {chosen}, {error:+.3f}%")
+            failures += len(misses)
+            print(f"{corner}: 127 trims, worst error {worst:.3f}%, {len(misses)} off the expected code")
+            for miss in misses:
+                print(f"  {miss}")
+    return failures
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] == ["codes"]:
+        codes()
+    elif sys.argv[1:] == ["trims"]:
+        sys.exit(1 if trims() else 0)
+    else:
+        raise SystemExit(__doc__)

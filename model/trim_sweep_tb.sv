@@ -1,0 +1,73 @@
+// One trim by trim_sar on the real-number model at one law, with a free-running reference window.
+`timescale 1ns / 1fs
+
+module trim_sweep_tb;
+
+    parameter real F0_MHZ = 50.0;
+    parameter real LADDER_A = 103.0;
+    parameter real LADDER_B = 166.0;
+    parameter real TC1_10 = 0.0;
+    parameter real TC1_32 = 0.0;
+    parameter real TC1_56 = 0.0;
+    parameter real TC2_10 = 0.0;
+    parameter real TC2_32 = 0.0;
+    parameter real TC2_56 = 0.0;
+    parameter real SUPPLY_COEFF = 0.0;
+    parameter real GAP_NS = 1.4;
+    parameter real START_NS = 20.0;
+    parameter real WINDOW_PHASE_NS = 0.0;
+
+    localparam real WINDOW_NS = 10240.0;
+    localparam real LOW_NS = 1000.0;
+    localparam int WINDOW_LIMIT = 14;
+
+    real        vdd = 3.3;
+    real        vref = 1.2;
+    real        temperature = 25.0;
+    logic       rst_n = 1'b1;
+    logic       en = 1'b0;
+    logic       start = 1'b0;
+    logic       window = 1'b0;
+    logic [5:0] code;
+    logic       done, busy, clk_trim, ph1, ph2;
+
+    ishi_tick_model #(
+        .F0_MHZ(F0_MHZ), .LADDER_A(LADDER_A), .LADDER_B(LADDER_B),
+        .TC1_10(TC1_10), .TC1_32(TC1_32), .TC1_56(TC1_56), .TC2_10(TC2_10), .TC2_32(TC2_32), .TC2_56(TC2_56),
+        .SUPPLY_COEFF(SUPPLY_COEFF), .GAP_NS(GAP_NS), .START_NS(START_NS)
+    ) macro (
+        .vdd, .vref, .temperature, .en, .code, .ph1, .ph2, .clk_trim
+    );
+
+    trim_sar dut (
+        .clk_trim, .rst_n, .en, .start, .window, .load(1'b0), .code_in(6'd0), .code, .done, .busy
+    );
+
+    initial begin
+        #(LOW_NS + WINDOW_PHASE_NS);
+        repeat (WINDOW_LIMIT) begin
+            window = 1'b1;
+            #(WINDOW_NS) window = 1'b0;
+            #(LOW_NS);
+        end
+    end
+
+    initial begin
+        #10 rst_n = 1'b0;
+        #50 rst_n = 1'b1;
+        #50 en = 1'b1;
+        #200 start = 1'b1;
+        #200 start = 1'b0;
+        fork
+            wait (done);
+            #(WINDOW_LIMIT * (WINDOW_NS + LOW_NS));
+        join_any
+        if (done !== 1'b1) $fatal(1, "no trim after %0d windows", WINDOW_LIMIT);
+        $display("trimmed code %0d at %.6f MHz, neighbours %.6f and %.6f MHz", code,
+                 macro.frequency_mhz(code, 25.0, 3.3),
+                 code == 0 ? 0.0 : macro.frequency_mhz(code - 6'd1, 25.0, 3.3),
+                 code == 63 ? 0.0 : macro.frequency_mhz(code + 6'd1, 25.0, 3.3));
+        $finish;
+    end
+
+endmodule

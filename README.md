@@ -10,9 +10,10 @@ resistor's two materials are mixed so that the current rises with temperature ab
 ring slows.
 
 Every analog block is on transistors and the ring cell is drawn: its Magic script writes the GDS, and
-every bench of the macro simulates the ring's extracted netlist in place. Every binding row that the
-corners and mismatch cover is met at the three corners in the whole `signoff run`. The real-number
-model, the trim logic (trim_sar) with its flow, and the datasheet are the next piece of work.
+every bench of the macro simulates the ring's extracted netlist in place. A real-number SystemVerilog
+model (model/) fitted at each corner stands in for the transistors in chip simulations, and the trim
+logic trim_sar (rtl/) finds the code by successive approximation and goes through the kit's stock
+OpenROAD flow (flow/). The datasheet for a chip team using the macro is doc/datasheet.md.
 
 ## Block diagram
 
@@ -21,7 +22,8 @@ model, the trim logic (trim_sar) with its flow, and the datasheet are the next p
         │                    ▲ bias_ok                        │
         └─► bias_gen (hv op-amp, rsil+rhigh) ─ iref ─► trim_dac (lv) ─► ring (NAND + 4 starved, cmim; drawn)
                  │ bias_ok                       ▲ code[5:0]                 │ clk
-                 │                               │                           ├──► clk_trim ─► trim_sar (not built yet)
+                 │                               │                           ├──► clk_trim ─► trim_sar (vddd)
+                 │                               └──── code, or code_in on load ─────────────────┘
                  │                                                           ▼
                  └──────────────────────────► nonoverlap (lv) ─► 2 x level_shifter ─► 2 x phase_latch (hv) ─► 2 x phase_buffer ─► ph1, ph2
 ```
@@ -31,6 +33,9 @@ code0, ph1, ph2, clk_trim. Leaf blocks are xschem schematics in xschem/, each si
 beside the device; the build netlists them into build/xschem/.
 
 ## Results
+
+The datasheet (doc/datasheet.md) gives these figures for a chip team using the macro, with its pins,
+the trim sequence and plots of the main curves.
 
 The figures are from the CI run of .ci/run on a clean clone of commit bd3cc31 with an empty HOME
 (2026-12-25, 15:51 to 16:17 UTC, this machine, 8 cores), which passed: signoff/ishi_tick.toml ended
@@ -69,6 +74,18 @@ and the LDO, which are schematics. No other block is drawn yet.
 | power_up_runs (own row) | at least 20 cycles | 40 to 47 | 27 to 29 | 54 to 69 | power_up |
 | power_up_idle (own row) | at most 10% | 0.73% to 0.82% | 0.99% to 1.19% | 2.01% to 2.12% | power_up |
 | power_up_hold (own row) | at most 10% | 0.82% | 1.19% | 2.12% | power_up |
+| model_agreement (points not fitted) | +-2% | -0.26% to +0.21% | -0.14% to +0.10% | -0.43% to +0.41% | model |
+| logic_bench (153 checks over the three laws) | no failure | 0 | | | logic |
+| logic_reset (Icarus) | no unknown output | 0 | | | logic |
+| flow_setup (slow and fast Liberty, 5% derate) | at least 0 ns | 0.996 ns (slow 0.996, fast 1.433) | | | flow |
+| flow_hold (the same) | at least 0 ns | 0.140 ns (slow 0.404, fast 0.140) | | | flow |
+| flow_route | no violation | 0 | | | flow |
+
+The last six rows come from `signoff sim` runs of the model bench (2026-12-25, 18:23 UTC, each
+corner), the logic bench and the flow (18:50 UTC), not yet from a whole CI run. The model row is
+the model's frequency against the blocks that set the frequency on transistors, at points that its
+law was not fitted on ("Real-number model", doc/). The logic row is RTL in Icarus around the model,
+and the flow rows are trim_sar routed by the kit's stock OpenROAD flow (466 cells).
 
 The mismatch rows run five fixed-seed samples at typ, as the specification asks. The same five seeds
 were run once by hand at slow and fast ("Mismatch samples at the slow and fast corners", doc/): codes 53 to 55 and 10 to 11, trim
@@ -79,7 +96,12 @@ Planted faults (each a patch in tests/faults/ whose first lines say it is a deli
 by signoff to a copy): latch_hold_tied_off ties the phase latch's hold off, and power_up_hold catches
 it: a phase reaches 99.993% of vdd at fast on the 1 us ramp with en held low, while at typ and slow
 the faulty latch stays under 10% (least 1.07%; same CI run). ring_short joins s0 and s1 in the ring's
-layout, and signoff/ring.toml's LVS catches it.
+layout, and signoff/ring.toml's LVS catches it. ring_stage_load draws one stage capacitor of the ring
+6.0 um square in place of 7.2 um, and function_typ catches it (54.02 MHz at code 32 against 47.5 to
+52.5 MHz, `signoff sim` of the macro bench on a patched copy, 2026-12-25); the same copy moves the
+model's F0 from 50.91 to 53.96 MHz (model bench at typ). logic_window_high restarts trim_sar's window
+synchroniser low at start, so a trim started inside a high window counts a partial window, and
+logic_bench catches it (5 failed checks, all in that case).
 
 Figures that the review's cases need, printed beside the rows (same run):
 
@@ -195,9 +217,10 @@ about 1.8 fF to a lone cap_cmim's top plate, and the plates' coupling across the
 ## Use
 
 Tools the project needs, not installed by it: the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk),
-xschem, ngspice (with its shared library, for the clock bench), Magic, Python 3, KLayout (its Python
-module is installed from requirements.txt; the program is used by `make picture` only) and `signoff`,
-the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
+xschem, ngspice (with its shared library, for the clock and model benches), Magic, Icarus Verilog 13
+(iverilog and vvp), Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default
+/opt/orfs/flow), Python 3, KLayout (its Python module is installed from requirements.txt; the program
+is used by `make picture` only) and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed stands in the pending list (signoff/pending), and SIGNOFF FAIL
 that something else failed.
 
@@ -206,6 +229,10 @@ that something else failed.
     make rules      # our own measure of LU.b and wide-metal spacing on the ring's GDS
     make picture    # doc/ring_layout.png from the GDS (layout/ring_picture.py)
     make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
+    make laws       # the model bench at each corner, then model/corner_laws.json (model/write_laws.py)
+    make model-sweep  # the model's frequency at every code at each corner
+    make trim-sweep   # trim_sar on the model, 50 MHz placed on and between every code
+    make plots      # doc/plots/ from the last whole sign-off run (doc/plots.py)
     make check      # every test, the rule script, then the whole signoff run of each configuration
     make pending    # the open items
 
@@ -240,15 +267,26 @@ that something else failed.
   reads 0.09% to 0.14% low against the whole macro; the final figures are always from the whole macro.
 - The schematics give no junction areas (as, ad, ps, pd): the kit's device models compute them from w
   and ng when they are left at zero.
+- The model's temperature terms are fitted at codes 10, 32 and 56 and interpolated over the code,
+  not one pair for every code: the drift after trim depends on the code (failure note "Model missed
+  the transistors by 2.4% at code 56 and 125 C"). The model is fitted on the blocks that set the
+  frequency, about 0.1% below the whole macro.
+- The trim logic's register-to-output and input paths are timed against clk_trim with bounds of our
+  own (flow/trim_sar.sdc), since nothing on the chip captures code, done and busy on the ring clock.
 
 ## Repository
 
 - xschem/: leaf schematics. spice/: the top level. benches/: decks, post-scripts, the clock bench and
-  its trim search, and benches/crossings.toml (the crossings, run by `make crossings` only).
+  its trim search, the model bench and the logic bench with their testbenches, and
+  benches/crossings.toml (the crossings, run by `make crossings` only).
+- rtl/: trim_sar. model/: the real-number model, its corner laws (generated by model/write_laws.py)
+  and the records run on it. flow/: trim_sar's OpenROAD flow and timing.
 - layout/: the ring's Magic script, its picture script and our rule script.
 - signoff/: ishi_tick.toml (cells, benches, own rows), ishi_tick.limits.toml (the locked limits, a copy),
   ring.toml (the drawn ring alone), pending (open items).
 - tests/: pytest tests of the measurement code, the trim search and the rule script; tests/cases/:
   their inputs; tests/faults/: planted faults.
-- doc/: the review table, the drift split, the high-time analysis, the corner samples, the crossings,
-  the ring's layout picture (made by `make picture`), and failures/ with one note a design failure.
+- doc/: the datasheet and its plots (doc/plots/, made by doc/plots.py), the model's fitting and
+  records, the review table, the drift split, the high-time analysis, the corner samples, the
+  crossings, the ring's layout picture (made by `make picture`), and failures/ with one note a design
+  failure.

@@ -1,0 +1,160 @@
+# ishi-tick datasheet
+
+ishi-tick is a hard clock macro on IHP SG13G2 that drives the charge pumps and switched-capacitor
+converters of a power-management chip. It gives two non-overlapping phases, ph1 and ph2, at 50 MHz
+from the 2.7 to 3.6 V supply, each able to drive 200 fF. A 6-bit code trims the frequency once at
+25 C to within 1%, and the trimmed frequency then stays within 4% from -40 to 125 C over the whole
+supply range. The trim logic, trim_sar, is a small standard-cell block beside the macro that finds
+the code by counting ring cycles against a reference window.
+
+Inside, a current forced by the reference across a resistor of two materials starves a five-stage
+ring loaded with MIM capacitors, and the ring runs from its own 1.2 V LDO rail made from the same
+reference. The period then goes as R C, the reference drops out, and the resistor's two materials
+are mixed so that the current rises with temperature about as fast as the ring slows.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| vdd | supply | 2.7 to 3.6 V | main supply |
+| vss | ground | | |
+| vddd | supply | 1.08 to 1.32 V | digital supply of the inputs and of trim_sar |
+| vref | input | 1.2 V | reference from the chip's bandgap, high impedance (the benches drive it through 2 kohm) |
+| en | input | vddd | starts the ring and the phases; bias and LDO run whenever vdd is up |
+| code[5:0] | input | vddd | trim code (code5 to code0 on the macro), from trim_sar |
+| ph1, ph2 | output | vdd | non-overlapping phases, 200 fF each; both low until the macro is ready and while en is low |
+| clk_trim | output | 1.2 V internal rail | buffered ring clock for trim_sar, about 10 fF of load |
+
+trim_sar sits on vddd next to the macro:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk_trim | input | the macro's clk_trim |
+| rst_n | input | asynchronous reset, active low; code returns to 32, done and busy to 0 |
+| en | input | the macro's en; start is taken only while en is high |
+| start | input | a rising edge starts a trim (synchronised to clk_trim) |
+| window | input | reference window, high for 512 target periods (10.24 us), asynchronous to the ring |
+| load | input | selects code_in for the code output |
+| code_in[5:0] | input | a stored code, from fuses or a register |
+| code[5:0] | output | to the macro's code pins: load ? code_in : the search's code |
+| done | output | high once a trim has ended, until the next start or reset |
+| busy | output | high while a trim runs |
+
+## Operation
+
+At power-up both phases stay low while vdd ramps, until the bias current and the 1.2 V rail are up
+(bias_ok releases once vref is above about 0.92 to 0.97 V, depending on the corner). en can then be
+raised at any time. The ring starts at once, and the first ph1 comes about 30 ns after en (29.5 ns
+at typ, code 32, in the enable bench); the frequency is within 2% of its final value within
+0.11 us. A run always starts with a whole ph1, and when en falls the phases stop after a whole ph2,
+so no runt pulse reaches the pumps. Each phase is high for half a period less the gap, which is
+1.2 to 1.8 ns at every corner, so each phase's duty lies between 40% and 45%.
+
+![Both phases at typ, code 32](plots/phases.png)
+
+![The start from en at typ, code 32](plots/enable_start.png)
+
+### Trimming
+
+A trim runs once at 25 C and 3.3 V, with the macro's code pins driven by trim_sar and load low:
+
+1. Release rst_n and raise en. trim_sar's registers see clk_trim only while a trim runs, so the
+   logic is idle until start.
+2. Give the reference window: high for exactly 512 periods of the target (10.24 us at 50 MHz),
+   then low for at least 1 us, repeated. The low time lets the ring settle on each new trial code,
+   which takes about 0.2 us.
+3. Pulse start. The logic ignores a window that is already high and begins counting at the next
+   rising edge.
+4. busy falls and done rises after ten windows (six trial steps and two windows for each of the
+   two codes of the last compare), about 113 us with 1 us gaps. code then holds the trimmed code.
+
+The six steps keep a trial bit while one window counts at most 512 ring cycles. The last compare
+counts the code and the next code over two windows each and keeps the nearer to 1024, so the
+count's one-cycle uncertainty costs at most 0.1%. The trim error is then at most half a ladder
+step: the steps are 1.2% to 1.7%, largest at code 0.
+
+### Loading a stored code
+
+Once the code is stored, later power-ups set load high with code_in at the stored value before en
+rises. code follows code_in with no clock in the path, so the ring starts on the stored code. A
+trim needs load low.
+
+## Frequency and code
+
+![Frequency against code at 25 C and 3.3 V](plots/freq_vs_code.png)
+
+The ladder spans x2.2 to x2.4 in frequency from code 0 to 63, with steps of 1.2% to 1.7%. At code 32
+and 25 C the untrimmed macro runs at 50.96 MHz at typ, and the codes that trim it are 31 at typ, 53 at
+slow and 10 at fast, each at least four codes from either end of the ladder. Five fixed-seed
+mismatch samples at typ trimmed to codes 31 and 32.
+
+![Frequency against temperature after trim](plots/freq_vs_temperature.png)
+
+The curves are the real-number model's law of each corner at its trimmed code and 3.3 V, and the
+points are the whole macro on transistors at the trim point and at the four corners of temperature
+and supply.
+
+## Results
+
+Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V, -40 C; fast is ff with bcs
+passives, 3.6 V, 125 C; each row adds its own temperatures and supplies. "Macro" figures are the
+whole macro on transistors, with the ring's extracted netlist (from its drawn layout, capacitance
+only) and every other block on its schematic. Unless stated, figures come from the CI run of commit
+bd3cc31 (2026-12-25, 15:51 UTC); the circuits have not changed since.
+
+| Row | Limit | typ | slow | fast | Source |
+|---|---|---|---|---|---|
+| Frequency after trim, 25 C, 3.3 V | +-1% | +0.59% (code 31) | +0.08% (code 53) | +0.68% (code 10) | macro |
+| The same, 5 mismatch samples | +-1% | -0.60% to +0.14% | | | macro |
+| Drift after trim, -40 and 125 C, 2.7 and 3.6 V | +-4% | -1.25% to -0.04% | -2.11% to +1.35% | -2.29% to +0.40% | macro |
+| Duty of each phase | 39 to 47% | 41.8% to 43.5% | 40.5% to 42.4% | 42.8% to 44.2% | macro |
+| High-time difference of the phases | +-0.5 ns | -0.08 to +0.09 ns | -0.05 to +0.23 ns | -0.06 to -0.03 ns | macro |
+| The same, 5 mismatch samples | +-0.5 ns | -0.17 to +0.12 ns | | | macro |
+| Non-overlap gap, each edge | 1.0 to 2.0 ns | 1.32 to 1.62 ns | 1.50 to 1.83 ns | 1.21 to 1.42 ns | macro |
+| The same, 5 mismatch samples | 1.0 to 2.0 ns | 1.43 to 1.52 ns | | | macro |
+| Untrimmed frequency, code 32 | 47.5 to 52.5 MHz | 50.96 MHz | | | macro |
+| Swing of both phases | at least 95% | 101.5% | 101.8% | 101.2% | macro |
+| Settle from en to within 2% | at most 2 us | 0.106 us | 0.093 us | 0.106 us | macro |
+| Supply current, 3.3 V, 27 C, 200 fF loads, trim logic idle | at most 450 uA | 322.7 uA | | | macro |
+| LDO phase margin, ring off / running | at least 50 deg | 69.9 / 90.6 deg | 83.8 / 99.7 deg | 52.5 / 71.9 deg | schematic |
+| Current generator phase margin | at least 50 deg | 70.9 deg | 71.9 deg | 70.6 deg | schematic |
+| Bias settle after the supply ramp, 1 us / 100 us | at most 10 us | 0.041 / 0 us | 0.073 / 0 us | 0 / 0 us | schematic |
+| Period jitter (stretch), estimated from .noise | at most 20 ps | 15.2 ps | | | macro |
+| Supply pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | -0.002%/V | +0.013%/V | +0.010%/V | macro |
+| Peak of the 1.2 V rail at power-up | at most 1.32 V | 1.253 V | 1.236 V | 1.285 V | macro |
+| Overlap of the phases at power-up | none | none | none | none | macro |
+| Model against transistors | +-2% | -0.26% to +0.21% | -0.14% to +0.10% | -0.43% to +0.41% | model |
+| Trim logic bench failures | none | none of 153 checks | | | model and RTL |
+| Unknown outputs after reset | none | none | | | RTL |
+| Trim logic setup / hold slack, 5% derate | at least 0 ns | | 0.996 / 0.404 ns | 1.433 / 0.140 ns | routed |
+| Routing violations | none | none | | | routed |
+
+The model figures come from the model bench runs of 2026-12-25, 18:23 UTC, on the blocks that set
+the frequency (bias_gen, ldo and trim_dac on their schematics, the ring extracted) at points the law
+was not fitted on. The logic figures come from `signoff sim` of the logic bench (2026-12-25, 18:50
+UTC) and the flow's figures from its run of the same time (466 cells, 6536 um2 of cell area). The
+trim logic's slow corner is the kit's 1.08 V, 125 C library and its fast corner the 1.32 V, -40 C
+one.
+
+## Real-number model
+
+model/ishi_tick_model.sv replaces the macro in a chip simulation. Its ports are the macro's, with
+vdd, vref and the die temperature as real inputs, and model/corner_laws.json gives its parameters
+at each process corner. Its frequency is
+
+    f = F0 * r(code) / r(32) * (1 + tc1 (T - 25) + tc2 (T - 25)^2) * (1 + SUPPLY_COEFF (vdd - 3.3))
+
+with r(code) = (LADDER_A + code) / (LADDER_B - code) and tc1, tc2 each a parabola over the code
+through their fitted values at codes 10, 32 and 56. The model agrees with the transistors within
+0.43% at every point compared, and reads about 0.1% below the whole macro, since it is fitted on
+the blocks that set the frequency. It models no mismatch, noise, supply ripple or settling after a
+code change. The fitting, the points and the records run on it are in "Real-number model" (doc/).
+
+## Limits of this release
+
+- The high-time match at the crossings of process and passives (ss with bcs resistors) is not
+  known on the whole macro: a block bench reads +0.79 ns there, against +0.23 ns for the whole
+  macro at the slow corner.
+- The bias_ok trip at ss transistors with bcs resistors, 125 C and 2.7 V comes within 3% of the
+  1.2 V reference.
+- Only the ring is drawn; the other blocks are schematics.

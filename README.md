@@ -82,7 +82,7 @@ and the LDO, which are schematics. No other block is drawn yet.
 | flow_route | no violation | 0 | | | flow |
 
 The last six rows come from `signoff sim` runs of the model bench (2026-12-25, 18:23 UTC, each
-corner), the logic bench and the flow (18:50 UTC), not yet from a whole CI run. The model row is
+corner), the logic bench and the flow (18:45 UTC), not yet from a whole CI run. The model row is
 the model's frequency against the blocks that set the frequency on transistors, at points that its
 law was not fitted on ("Real-number model", doc/). The logic row is RTL in Icarus around the model,
 and the flow rows are trim_sar routed by the kit's stock OpenROAD flow (466 cells).

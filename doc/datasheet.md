@@ -131,7 +131,7 @@ bd3cc31 (2026-12-25, 15:51 UTC); the circuits have not changed since.
 
 The model figures come from the model bench runs of 2026-12-25, 18:23 UTC, on the blocks that set
 the frequency (bias_gen, ldo and trim_dac on their schematics, the ring extracted) at points the law
-was not fitted on. The logic figures come from `signoff sim` of the logic bench (2026-12-25, 18:50
+was not fitted on. The logic figures come from `signoff sim` of the logic bench (2026-12-25, 18:44
 UTC) and the flow's figures from its run of the same time (466 cells, 6536 um2 of cell area). The
 trim logic's slow corner is the kit's 1.08 V, 125 C library and its fast corner the 1.32 V, -40 C
 one.

@@ -9,6 +9,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import icarus  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 LAWS = ROOT / "model" / "corner_laws.json"
 CORNERS = ("typ", "slow", "fast")
@@ -16,8 +20,7 @@ LAW_KEYS = ("F0_MHZ", "LADDER_A", "LADDER_B", "TC1_10", "TC1_32", "TC1_56", "TC2
             "SUPPLY_COEFF", "GAP_NS", "START_NS")
 POINT_KEYS = {"vdd": "VDD", "temperature": "TEMPERATURE"}
 
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
-LIBRARY = [CELLS / "sg13g2_stdcell.v", CELLS / "sg13g2_udp.v"]
+LIBRARY = icarus.CELL_LIBRARY
 RTL = [ROOT / "rtl" / "trim_sar.sv"]
 MODEL = ROOT / "model" / "ishi_tick_model.sv"
 BENCH = ROOT / "benches" / "trim_sar_tb.sv"
@@ -61,7 +64,7 @@ def read_laws(path=LAWS):
 def parameters(law):
     """iverilog -P options for the bench at one law."""
     names = {key: key for key in LAW_KEYS} | POINT_KEYS
-    return [f"-Ptrim_sar_tb.{names[key]}={value!r}" for key, value in law.items()]
+    return icarus.parameters("trim_sar_tb", {names[key]: value for key, value in law.items()})
 
 
 def checks_in(text, summary):
@@ -109,25 +112,10 @@ def parse_reset(text):
 
 def simulate(folder, name, top, sources, options=()):
     """Compile and run one bench in Icarus; returns its log."""
-    for source in sources + LIBRARY:
-        if not source.is_file():
-            raise BenchError(f"missing source {source}")
-    binary = folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(binary), *options, *map(str, sources)]
-    for library in LIBRARY:
-        command += ["-l", str(library)]
-    compiled = subprocess.run(command, capture_output=True, text=True)
-    (folder / f"{name}.compile.log").write_text(" ".join(command) + "\n" + compiled.stdout + compiled.stderr)
-    # iverilog exits 0 on a -P value that it can't take, so its messages are read too
-    if compiled.returncode != 0 or re.search(r"\berror\b", compiled.stdout + compiled.stderr, re.I):
-        raise BenchError(f"iverilog failed on {name} (exit {compiled.returncode}), see {name}.compile.log")
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0:
-        raise BenchError(f"vvp failed on {name} (exit {ran.returncode}), see {name}.log")
-    if ran.stderr.strip():
-        raise BenchError(f"vvp wrote to stderr on {name}, see {name}.log")
-    return ran.stdout
+    try:
+        return icarus.simulate(folder, name, top, sources, options, LIBRARY)
+    except (icarus.IcarusError, subprocess.TimeoutExpired) as error:
+        raise BenchError(str(error)) from error
 
 
 def main():

@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import clock  # noqa: E402
+import icarus  # noqa: E402
 import model_fit  # noqa: E402
 from measure import MeasureError, crossings, phase_figures  # noqa: E402
 from ngspice_session import Session, SimulationError  # noqa: E402
@@ -120,17 +121,11 @@ def run_model(folder, law, points):
     """The SystemVerilog model in Icarus at each point; ph1 frequencies by point."""
     points_file, results_file = folder / "model_points.txt", folder / "model_results.txt"
     points_file.write_text("".join(f"{code} {temperature} {supply}\n" for code, temperature, supply in points))
-    overrides = [argument for key, value in law.items() for argument in ("-P", f"model_points_tb.{key}={float(value):.12g}")]
-    compile_command = ["iverilog", "-g2012", *overrides, "-o", str(folder / "model.vvp"),
-                       str(ROOT / "benches/model_points_tb.sv"), str(ROOT / "model/ishi_tick_model.sv")]
-    run_command = ["vvp", "-n", str(folder / "model.vvp"), f"+points={points_file}", f"+results={results_file}"]
-    for command in (compile_command, run_command):
-        done = subprocess.run(command, capture_output=True, text=True, timeout=60 * ICARUS_MINUTES)
-        (folder / "icarus.log").open("a").write(" ".join(command) + "\n" + done.stdout + done.stderr)
-        # iverilog exits 0 on a parameter that it can't take, so its messages are read too
-        if done.returncode != 0 or re.search(r"\berror\b", done.stdout + done.stderr, re.I):
-            raise SimulationError(f"{command[0]} failed: {(done.stderr or done.stdout).strip()[:400]}")
-    if "model points done" not in done.stdout:
+    output = icarus.simulate(folder, "model_points", "model_points_tb",
+                             [ROOT / "benches/model_points_tb.sv", ROOT / "model/ishi_tick_model.sv"],
+                             icarus.parameters("model_points_tb", law),
+                             plusargs=[f"+points={points_file}", f"+results={results_file}"], minutes=ICARUS_MINUTES)
+    if "model points done" not in output:
         raise SimulationError("the model run did not finish its points")
     results = read_results(results_file)
     trim_point = (model_fit.MID_CODE, model_fit.TRIM_TEMP, model_fit.TRIM_SUPPLY)
@@ -192,7 +187,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MeasureError, model_fit.FitError, KeyError, ValueError, OSError,
+    except (SimulationError, MeasureError, model_fit.FitError, icarus.IcarusError, KeyError, ValueError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,9 +7,7 @@ usage: records.py codes     frequency at every code, 25 C and 3.3 V, and the lad
 
 import json
 import math
-import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -17,12 +15,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import icarus  # noqa: E402
 from model_fit import model_frequency  # noqa: E402
 
 LAWS = ROOT / "model" / "corner_laws.json"
 CORNERS = ("typ", "slow", "fast")
 TARGET_HZ = 50e6
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 TRIMMED = re.compile(r"^trimmed code (\d+) at ([\d.]+) MHz")
 
 
@@ -44,19 +42,15 @@ def codes():
 
 
 def trim(folder, law, phase_ns):
-    overrides = [argument for key, value in law.items() for argument in ("-P", f"trim_sweep_tb.{key}={value:.12g}")]
-    overrides += ["-P", f"trim_sweep_tb.WINDOW_PHASE_NS={phase_ns:.6g}"]
-    binary = folder / "sweep.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *overrides, str(ROOT / "model/trim_sweep_tb.sv"),
-                    str(ROOT / "model/ishi_tick_model.sv"), str(ROOT / "rtl/trim_sar.sv"),
-                    str(CELLS / "sg13g2_udp.v"), str(CELLS / "sg13g2_stdcell.v")],
-                   check=True, capture_output=True, text=True)
-    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
-    for line in done.stdout.splitlines():
+    output = icarus.simulate(folder, "sweep", "trim_sweep_tb",
+                             [ROOT / "model/trim_sweep_tb.sv", ROOT / "model/ishi_tick_model.sv", ROOT / "rtl/trim_sar.sv"],
+                             icarus.parameters("trim_sweep_tb", dict(law, WINDOW_PHASE_NS=phase_ns)),
+                             libraries=icarus.CELL_LIBRARY)
+    for line in output.splitlines():
         found = TRIMMED.match(line)
         if found:
             return int(found.group(1)), float(found.group(2)) * 1e6
-    raise SystemExit(f"no trim in the run: {done.stdout[-300:]}")
+    raise SystemExit(f"no trim in the run: {output[-300:]}")
 
 
 def trims():

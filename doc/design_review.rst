@@ -131,7 +131,7 @@ The project's own table of the faults that the plan's design review (R1 to R17),
      - Counted with every lever, the whole run comes to about 120 us of whole-macro transient, not 60 us, and a reduced netlist still costs half.
      - serious
      - Trials on the frequency-setting blocks alone (a fifth of the cost, measured), short settle-checked trials, en toggles on the 1 us ramp only, the stretch rows on the frequency-setting blocks, faults aimed at short own rows. The whole run also does each corner's trim search once: the four drift points of a corner read the search of the first of its points to run.
-     - the README's count, bench by bench (about 40 us), and the CI run's wall and CPU time; tests of the shared search (one search for four points, a failed search run again, the key)
+     - the README's count, bench by bench (about 53 us with the model bench and the faults), and the CI run's wall and CPU time (33 min 15 s, 3 min 15 s over the aim, and 212.5 CPU minutes); tests of the shared search (one search for four points, a failed search run again, the key)
    * - R20
      - At slow, -40 C and 2.7 V the core's own gap is about 2.15 ns, because the gap delay ends at an ordinary inverter's threshold while each ring stage ends at a starved stage's trip point.
      - serious

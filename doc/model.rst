@@ -51,7 +51,9 @@ Results
 -------
 
 Model bench runs of 2026-12-25, 18:23 UTC (``signoff sim signoff/ishi_tick.toml model --corner
-CORNER``), whose laws are the committed ones (written by model/write_laws.py):
+CORNER``), whose laws are the committed ones (written by model/write_laws.py). The CI run of commit
+48bb984 (18:56 UTC), whose bench measures the two supplies at 25 C in a transient of their own, gave
+the same errors within 0.0001 percentage points:
 
 ======  ========  ==================  =====================  ==============  ========
 Corner  F0 (MHz)  LADDER_A, LADDER_B  error at compared pts  fitted residue  gap (ns)

@@ -37,13 +37,11 @@ beside the device; the build netlists them into build/xschem/.
 The datasheet (doc/datasheet.md) gives these figures for a chip team using the macro, with its pins,
 the trim sequence and plots of the main curves.
 
-The figures are from the CI run of .ci/run on a clean clone of commit bd3cc31 with an empty HOME
-(2026-12-25, 15:51 to 16:17 UTC, this machine, 8 cores), which passed: signoff/ishi_tick.toml ended
-SIGNOFF OPEN, with every row met but those in the pending list and its fault caught, and
-signoff/ring.toml SIGNOFF PASS. Two earlier whole runs on the sources before the power_up deck's last
-change (13:43 UTC, and the CI run of commit 0cc5cce at 15:16 UTC) gave the same figures to the last
-digit for every row but power_up's; the power_up deck and its numerical traps are in the failure note
-"Bench traps met while building the benches". Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V,
+The figures are from the CI run of .ci/run on a clean clone of commit 48bb984 with an empty HOME
+(2026-12-25, 18:56 to 19:29 UTC, this machine, 8 cores), which passed: signoff/ishi_tick.toml ended
+SIGNOFF PASS, with every row met and its three faults caught, and signoff/ring.toml SIGNOFF PASS. The
+rows that the previous CI run (commit bd3cc31, 15:51 UTC) also judged gave the same figures to the
+last digit, since no circuit changed between them. Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V,
 -40 C; fast is ff with bcs passives, 3.6 V, 125 C, each with the row's own temperatures and supplies
 where it has them. Every bench of the macro (clock, macro, enable, power_up, pushing, noise) runs the
 ring's extracted netlist (capacitance only, from build/layout/ring.gds) with the other blocks on
@@ -81,11 +79,10 @@ and the LDO, which are schematics. No other block is drawn yet.
 | flow_hold (the same) | at least 0 ns | 0.140 ns (slow 0.404, fast 0.140) | | | flow |
 | flow_route | no violation | 0 | | | flow |
 
-The last six rows come from `signoff sim` runs of the model bench (2026-12-25, 18:23 UTC, each
-corner), the logic bench and the flow (18:45 UTC), not yet from a whole CI run. The model row is
-the model's frequency against the blocks that set the frequency on transistors, at points that its
-law was not fitted on ("Real-number model", doc/). The logic row is RTL in Icarus around the model,
-and the flow rows are trim_sar routed by the kit's stock OpenROAD flow (466 cells).
+The model row is the model's frequency against the blocks that set the frequency on transistors, at
+points that its law was not fitted on ("Real-number model", doc/). The logic rows are RTL in Icarus
+around the model, and the flow rows are trim_sar routed by the kit's stock OpenROAD flow (466 cells,
+6536 um2 of cells).
 
 The mismatch rows run five fixed-seed samples at typ, as the specification asks. The same five seeds
 were run once by hand at slow and fast ("Mismatch samples at the slow and fast corners", doc/): codes 53 to 55 and 10 to 11, trim
@@ -93,15 +90,15 @@ errors -0.55% to +0.23% and -0.54% to +0.25%, and a high_diff sigma of 0.110 and
 corner and sample trims at least four codes from either end of the ladder.
 
 Planted faults (each a patch in tests/faults/ whose first lines say it is a deliberate test bug, applied
-by signoff to a copy): latch_hold_tied_off ties the phase latch's hold off, and power_up_hold catches
-it: a phase reaches 99.993% of vdd at fast on the 1 us ramp with en held low, while at typ and slow
-the faulty latch stays under 10% (least 1.07%; same CI run). ring_short joins s0 and s1 in the ring's
-layout, and signoff/ring.toml's LVS catches it. ring_stage_load draws one stage capacitor of the ring
-6.0 um square in place of 7.2 um, and function_typ catches it (54.02 MHz at code 32 against 47.5 to
-52.5 MHz, `signoff sim` of the macro bench on a patched copy, 2026-12-25); the same copy moves the
-model's F0 from 50.91 to 53.96 MHz (model bench at typ). logic_window_high restarts trim_sar's window
-synchroniser low at start, so a trim started inside a high window counts a partial window, and
-logic_bench catches it (5 failed checks, all in that case).
+by signoff to a copy; figures from the same CI run): latch_hold_tied_off ties the phase latch's hold
+off, and power_up_hold catches it, a phase reaching 99.993% of vdd at fast on the 1 us ramp with en
+held low (at typ and slow the faulty latch stays under 10%, least 1.07%). ring_stage_load draws one
+stage capacitor of the ring 6.0 um square in place of 7.2 um, and function_typ catches it at
+54.02 MHz against 47.5 to 52.5 MHz; the same patch moves the model's F0 at typ from 50.91 to
+53.96 MHz (model bench on a patched copy, `signoff sim`, 2026-12-25). logic_window_high restarts
+trim_sar's window synchroniser low at start, so a trim started inside a high window counts a partial
+window, and logic_bench catches it with 5 failed checks, all in that case. ring_short joins s0 and
+s1 in the ring's layout, and signoff/ring.toml's LVS catches it.
 
 Figures that the review's cases need, printed beside the rows (same run):
 
@@ -144,23 +141,28 @@ parked parts of a run (ramps, and the 100 us ramps with the ring parked until en
 | pushing | 3 | 1 us at each of three supplies, on the frequency-setting blocks | 4.5 us |
 | ring.toml, ring_alone | 3 | 1.1 us of the ring alone | under 1 us |
 | noise, ldo_loop, bias_loop, bias_start | 12 | none (AC, noise, or a ramp with no ring) | 0 |
-| faults: latch_hold_tied_off | 3 | none (en held low) | 0 |
+| model | 3 | six transients a corner in parallel: about 7.4 us of trial windows on the frequency-setting blocks, and 0.45 us of those blocks with the non-overlap generator and level shifters | 12 us |
+| logic, flow | 1 each | none (Icarus, and the OpenROAD flow on 3 threads for about 2 minutes) | 0 |
+| faults: latch_hold_tied_off, logic_window_high | 3, 1 | none (en held low; Icarus) | 0 |
+| fault: ring_stage_load | 1 | the macro bench at typ, 0.95 us | 1 us |
 | ring.toml fault: ring_short | 1 | none (LVS) | 0 |
-| Whole run | | | about 40 us |
+| Whole run | | | about 53 us |
 
-The CI run of 15:51 UTC (commit bd3cc31, clean clone, empty HOME, 8 cores) took 26 min 10 s of wall
-time for the whole .ci/run and 177 min 31 s of user CPU (`time`), against the 30 minutes and 230 CPU
-minutes aimed at; the spec check of ishi_tick itself ran 23 min 44 s. By bench, in minutes of its
-runs (each run one ngspice thread, from its folder's first file to its last): clock 84.4 (the five
-mismatch samples 50.8, the three trim points 10.8, the twelve drift points 22.8), power_up 57.3,
-macro 11.6, enable 10.0, pushing 8.2, the loop, start-up and noise benches 0.4, the fault 0.4, and
-signoff/ring.toml under 2. The clock bench's samples dominate: each is a whole trim on the whole
-macro, about 10 CPU minutes. The CI run of 15:16 UTC (commit 0cc5cce) took 25 min 42 s and 174 CPU
-minutes. A microsecond of the whole macro with the ring running costs about
-4.4 CPU minutes here (the macro bench at typ, 0.95 us running and 1.5 us parked, 4 min 32 s beside one other
-run on this machine), more than the 3.2 that the plan counted for the first cut, so the 40 us
-cost about 170 CPU minutes. On a machine of two cores the same work would take about 90 minutes,
-inside the 120-minute limit.
+The CI run of 18:56 UTC (commit 48bb984, clean clone, empty HOME, 8 cores) took 33 min 15 s of wall
+time for the whole .ci/run and 212 min 33 s of user CPU (`time`). That is inside the 230 CPU minutes
+aimed at, and 3 min 15 s over the 30-minute aim: the spec check of ishi_tick ran 27 min 13 s, its
+faults 4 min (ring_stage_load's macro run, after the spec), and signoff/ring.toml about 1 minute.
+The spec check is bound by the CPU it needs on 8 cores, not by its longest run, so the wall time
+follows the CPU total. By bench, in minutes of its runs (each run from its folder's first file to its
+last, so runs that shared the cores read longer than alone): clock 78.9 (the five mismatch samples
+about 10 each), power_up 56.5, macro 21.2, enable 17.9, model 14.0 (its six ngspice processes a
+corner took 63 minutes between them), pushing 11.1, flow 2.9, logic 0.1. The clock bench's samples
+dominate, each a whole trim on the whole macro. The model bench added about 35 CPU minutes. The CI
+run of 15:51 UTC (commit bd3cc31), without the model, logic, flow and two of the faults, took
+26 min 10 s and 177.5 CPU minutes. A microsecond of the whole macro with the ring running costs about
+4.4 CPU minutes here (the macro bench at typ, 0.95 us running and 1.5 us parked, 4 min 32 s beside
+one other run on this machine). On a machine of two cores the same work would take about
+110 minutes, inside the 120-minute limit but close to it.
 
 The levers used: the trim search on the frequency-setting blocks alone in runs without mismatch; a
 corner's search shared by its points (the record lives beside the run folders, which every signoff
@@ -168,7 +170,8 @@ run empties first, under a key made of the corner's header less its temperature 
 the cells, so a run under another netlist or corner never reads it; a point that finds no record
 searches itself); trials of five cycles once the settle check passes; en toggles on the 1 us ramp
 with vref present or absent only; the stretch rows on the smallest netlist that sets their figure;
-and the planted faults aimed at short own rows.
+the model's fits on the frequency-setting blocks, with the gap from one short run of the larger
+netlist; and the planted faults aimed at short own rows.
 
 ## Drawn core
 

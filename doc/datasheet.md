@@ -99,8 +99,8 @@ and supply.
 Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V, -40 C; fast is ff with bcs
 passives, 3.6 V, 125 C; each row adds its own temperatures and supplies. "Macro" figures are the
 whole macro on transistors, with the ring's extracted netlist (from its drawn layout, capacitance
-only) and every other block on its schematic. Unless stated, figures come from the CI run of commit
-bd3cc31 (2026-12-25, 15:51 UTC); the circuits have not changed since.
+only) and every other block on its schematic. Every figure comes from the whole sign-off run in CI
+on commit 48bb984 (2026-12-25, 18:56 UTC), which ended SIGNOFF PASS.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -129,12 +129,11 @@ bd3cc31 (2026-12-25, 15:51 UTC); the circuits have not changed since.
 | Trim logic setup / hold slack, 5% derate | at least 0 ns | | 0.996 / 0.404 ns | 1.433 / 0.140 ns | routed |
 | Routing violations | none | none | | | routed |
 
-The model figures come from the model bench runs of 2026-12-25, 18:23 UTC, on the blocks that set
-the frequency (bias_gen, ldo and trim_dac on their schematics, the ring extracted) at points the law
-was not fitted on. The logic figures come from `signoff sim` of the logic bench (2026-12-25, 18:44
-UTC) and the flow's figures from its run of the same time (466 cells, 6536 um2 of cell area). The
-trim logic's slow corner is the kit's 1.08 V, 125 C library and its fast corner the 1.32 V, -40 C
-one.
+"Model" is the real-number model against the blocks that set the frequency (bias_gen, ldo and
+trim_dac on their schematics, the ring extracted), at points its law was not fitted on. The trim
+logic's bench runs its RTL in Icarus around the model at each corner's law, and its slack is that of
+the routed block (466 cells, 6536 um2 of cells) at the kit's 1.08 V, 125 C library (slow) and
+1.32 V, -40 C library (fast).
 
 ## Real-number model
 

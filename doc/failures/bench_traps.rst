@@ -74,3 +74,20 @@ A stop in a mismatch sample at fast
   written for that sample with ``rshunt=1e12`` added to its ``.option`` line, ran through (code 11,
   +0.22%). The clock bench does not carry the shunt: CI runs it at the typical samples and the
   corner points, which ran through in every whole run of that day without it.
+
+A model parameter that Icarus dropped without failing
+  The first model bench run (``signoff sim signoff/ishi_tick.toml model --corner typ``, 2026-12-25,
+  17:43 UTC) passed its parameters to Icarus as ``-P`` values written as NumPy scalars
+  (``np.float64(50.909)``). iverilog printed "invalid value specified for defparam" and exited 0, so
+  the model ran at its defaults and read 50.000 MHz at every code 32 point. Every value is now
+  written as a plain float, every Icarus compile of the benches and records goes through one helper
+  (benches/icarus.py) that fails on any "error" in iverilog's messages, and the model bench fails
+  when the model does not reproduce F0 at its trim point.
+
+Trial windows too short at slow, and period noise in the settle check
+  The model bench's trials first used the clock bench's 0.1 us windows. At slow, code 0 runs near
+  25 MHz, and a window held one whole period, so the run stopped ("1 whole cycles in a window at
+  code 0", 18:13 UTC). With 0.15 us windows a typ run then stopped at code 8 ("still settling after
+  4 windows", the period moving -0.043% first to last) with vdd_int steady to 0.003 mV: the first and
+  last periods of settled windows differ by 0.02% to 0.04% in these runs. The model bench, which is
+  held to 2%, takes a trial once they agree to 0.1%; the clock bench keeps 0.03%.

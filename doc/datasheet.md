@@ -68,6 +68,10 @@ A trim runs once at 25 C and 3.3 V, with the macro's code pins driven by trim_sa
 4. busy falls and done rises after ten windows (six trial steps and two windows for each of the
    two codes of the last compare), about 113 us with 1 us gaps. code then holds the trimmed code.
 
+en must stay high through a trim, because the ring is the logic's only clock: with en low the
+search simply stops where it is. A start during a trim is ignored, and rst_n abandons a trim at
+any point.
+
 The six steps keep a trial bit while one window counts at most 512 ring cycles. The last compare
 counts the code and the next code over two windows each and keeps the nearer to 1024, so the
 count's one-cycle uncertainty costs at most 0.1%. The trim error is then at most half a ladder
@@ -135,6 +139,14 @@ logic's bench runs its RTL in Icarus around the model at each corner's law, and 
 the routed block (466 cells, 6536 um2 of cells) at the kit's 1.08 V, 125 C library (slow) and
 1.32 V, -40 C library (fast).
 
+## Layout
+
+Only the ring is drawn so far: the starved NAND, four starved inverters, their starving mirrors
+placed common-centroid with slices of the diode devices, and the five stage capacitors in one MIM
+array with a ring of dummies (6222 um2). Every bench of the macro simulates its extracted netlist.
+
+![The drawn ring](ring_layout.png)
+
 ## Real-number model
 
 model/ishi_tick_model.sv replaces the macro in a chip simulation. Its ports are the macro's, with
@@ -151,9 +163,10 @@ code change. The fitting, the points and the records run on it are in "Real-numb
 
 ## Limits of this release
 
-- The high-time match at the crossings of process and passives (ss with bcs resistors) is not
-  known on the whole macro: a block bench reads +0.79 ns there, against +0.23 ns for the whole
-  macro at the slow corner.
+- The high-time match at the crossings of the ranges is not known on the whole macro. A block bench
+  of the ring and non-overlap generator on ideal supplies reads +0.62 ns with ss transistors and bcs
+  passives and +0.79 ns at slow and cold, where the whole macro at the slow corner (the same
+  crossing as slow and cold) reads +0.23 ns at the pins.
 - The bias_ok trip at ss transistors with bcs resistors, 125 C and 2.7 V comes within 3% of the
   1.2 V reference.
 - Only the ring is drawn; the other blocks are schematics.

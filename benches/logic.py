@@ -12,12 +12,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import icarus  # noqa: E402
+import model_fit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LAWS = ROOT / "model" / "corner_laws.json"
 CORNERS = ("typ", "slow", "fast")
-LAW_KEYS = ("F0_MHZ", "LADDER_A", "LADDER_B", "TC1_10", "TC1_32", "TC1_56", "TC2_10", "TC2_32", "TC2_56",
-            "SUPPLY_COEFF", "GAP_NS", "START_NS")
+LAW_KEYS = model_fit.LAW_KEYS
 POINT_KEYS = {"vdd": "VDD", "temperature": "TEMPERATURE"}
 
 LIBRARY = icarus.CELL_LIBRARY

@@ -8,6 +8,10 @@ TEMPERATURE_CODES = (10, 32, 56)
 TRIM_TEMP = 25.0
 TRIM_SUPPLY = 3.3
 
+# the law's parameters, as the SystemVerilog model names them
+LAW_KEYS = ("F0_MHZ", "LADDER_A", "LADDER_B", "TC1_10", "TC1_32", "TC1_56", "TC2_10", "TC2_32", "TC2_56",
+            "SUPPLY_COEFF", "GAP_NS", "START_NS")
+
 
 class FitError(ValueError):
     """Frequencies that give no law."""

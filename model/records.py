@@ -5,7 +5,6 @@ usage: records.py codes     frequency at every code, 25 C and 3.3 V, and the lad
        records.py trims     trim_sar on the model, with 50 MHz placed on every code and between every two
 """
 
-import json
 import math
 import re
 import sys
@@ -16,17 +15,20 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import icarus  # noqa: E402
-from model_fit import model_frequency  # noqa: E402
+import logic  # noqa: E402
+from model_fit import LAW_KEYS, model_frequency  # noqa: E402
 
-LAWS = ROOT / "model" / "corner_laws.json"
-CORNERS = ("typ", "slow", "fast")
 TARGET_HZ = 50e6
 TRIMMED = re.compile(r"^trimmed code (\d+) at ([\d.]+) MHz")
 
 
 def laws():
-    data = json.loads(LAWS.read_text())
-    return {corner: {key: value for key, value in data[corner].items() if key.isupper()} for corner in CORNERS}
+    """The committed corner laws, read and checked as the logic bench reads them."""
+    try:
+        read = logic.read_laws()
+    except logic.BenchError as error:
+        raise SystemExit(str(error)) from error
+    return {corner: {key: law[key] for key in LAW_KEYS} for corner, law in read.items()}
 
 
 def codes():

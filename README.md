@@ -162,10 +162,13 @@ run of 15:51 UTC (commit bd3cc31), without the model, logic, flow and two of the
 26 min 10 s and 177.5 CPU minutes. A microsecond of the whole macro with the ring running costs about
 4.4 CPU minutes here (the macro bench at typ, 0.95 us running and 1.5 us parked, 4 min 32 s beside
 one other run on this machine). On a machine of two cores the same work would take about
-110 minutes, inside the 120-minute limit but close to it. The CI run of 19:36 UTC on commit 300f797, after
-which only documents had changed, passed the same way (both configurations SIGNOFF PASS, the same
-figures) in 34 min 47 s and 221.8 CPU minutes, so the wall time varies by a minute or two from run to
-run on this machine.
+110 to 120 minutes, at the 120-minute limit. Two later CI runs passed the same way (both configurations
+SIGNOFF PASS, every figure the same): commit 300f797 (19:36 UTC, only documents changed) in 34 min
+47 s and 221.8 CPU minutes, and commit 1c1cd5e (20:18 UTC, one list of the law's parameter names) in
+36 min 35 s and 238.5 CPU minutes. The same work thus took 212 to 239 CPU minutes on this machine,
+and the last run was over the 230 CPU minutes aimed at, by 8.5; the model bench's 35 CPU minutes are
+the part to win back first (its six transients a corner, of which the supply and 85 C runs could
+share a transient).
 
 The levers used: the trim search on the frequency-setting blocks alone in runs without mismatch; a
 corner's search shared by its points (the record lives beside the run folders, which every signoff

@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := bias_gen ldo trim_dac ring nonoverlap level_shifter phase_latch phase_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout picture test rules sim check signoff pending crossings laws model-sweep trim-sweep plots clean
+.PHONY: all netlists layout picture test rules sim check signoff pending crossings accuracy laws model-sweep trim-sweep plots clean
 
 all: netlists
 
@@ -68,6 +68,24 @@ crossings: netlists
 	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$corner.$$bench.txt 2>&1 || status=1; \
 	  cat build/crossings/$$corner.$$bench.txt; \
 	done; done; exit $$status
+
+# the frequency benches under the sign-off's solver settings and under converged ones, once, outside CI;
+# make -j3 accuracy runs the corners side by side
+ACCURACY_CORNERS := typ slow fast
+.PHONY: $(ACCURACY_CORNERS:%=accuracy-%)
+
+accuracy: $(ACCURACY_CORNERS:%=accuracy-%)
+
+$(ACCURACY_CORNERS:%=accuracy-%): accuracy-%: netlists layout
+	@for config in signoff/ishi_tick.toml benches/converged.toml; do \
+	  out=build/accuracy/$$(basename $$config .toml)/$*; \
+	  signoff sim $$config macro enable pushing --corner $* --out $$out/decks || exit 1; \
+	  signoff sim $$config clock --corner $* --at temp=25 --at vdd=3.3 --samples 0 --out $$out/clock || exit 1; \
+	  signoff sim $$config power_up --corner $* --at ramp_us=1 --at vref_case=0,1 --out $$out/power_up || exit 1; \
+	done
+	@for part in decks clock power_up; do \
+	  $(PYTHON) benches/accuracy.py build/accuracy/ishi_tick/$*/$$part/spec build/accuracy/converged/$*/$$part/spec || exit 1; \
+	done
 
 # the model's law at each corner, from the model bench, into the committed model/corner_laws.json
 laws: netlists layout

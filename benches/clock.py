@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Clock bench: trim search at 25 C and 3.3 V, then the final run at the row's temperature and supply."""
 
-import fcntl
-import hashlib
-import json
 import os
 import sys
 from pathlib import Path
@@ -12,14 +9,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, cycle_means, cycle_periods, frequency, path_skew, phase_figures  # noqa: E402
 from ngspice_session import Session, SimulationError  # noqa: E402
+import mismatch_draws  # noqa: E402
 import trim_search  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
 TRIM_TEMP = 25.0
 TRIM_SUPPLY = 3.3
-RAMP_US = 1.0
-ENABLE_US = 1.5        # 0.5 us after the 1 us ramp; at slow vdd_int averages 1.156 V from 1.2 to 1.5 us, 1.201 V after
+ENABLE_US = 0.05       # the run starts from the settled operating point
 FIRST_SETTLE_US = 0.2  # en to the first window, through the rail's dip at en
 SETTLE_US = 0.1        # after each code change; the DAC's bias lines settle with a time constant near 50 ns
 TRIAL_US = 0.10        # five cycles; edges are interpolated, so the frequency is exact to the solver
@@ -29,12 +26,14 @@ RAIL_DRIFT_V = 0.15e-3  # vdd_int moving less than this within one window, so wi
 PERIOD_DRIFT = 3e-4     # first and last period of a window this close, so within 0.02% of the final frequency
 STEP = 20e-12
 CORE_LEVEL = 0.6
+RAIL_LEVEL_V = 1.2
+RAIL_START_V = 0.05     # a settled start holds vdd_int this near the reference; a dead bias would not
 
 DECK = """* clock bench
 .include {header}
 .include {netlist}
 .include {root}/spice/ishi_tick.spice
-.param vsup = {supply} ramp_us = {ramp} vref_delay_us = 0 vref_on = 1 t_en_us = {enable} t_off_us = 1e6 code = {code}
+.param vsup = {supply} ramp_us = 0 t_en_us = {enable} code = {code}
 .include {root}/benches/macro_fixture.inc
 .include {root}/benches/{dut}
 .end
@@ -47,10 +46,22 @@ def set_code(session, code, vddd):
 
 
 def load(session, folder, name, dut, supply, code):
+    """Source a deck of dut at this supply and code; returns the solver settings that the header sets."""
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                root=ROOT, supply=supply, ramp=RAMP_US, enable=ENABLE_US, code=code, dut=dut))
+                                root=ROOT, supply=supply, enable=ENABLE_US, code=code, dut=dut))
     session.command(f"source {deck}")
+    return {name: float(session.vector(name)[0]) for name in ("step_bound", "trial_reltol")}
+
+
+def check_start(session, until):
+    """vdd_int from the operating point to en: flat, and near the reference."""
+    time = session.vector("time")
+    rail = session.vector("v(xdut.vdd_int)")[time <= until]
+    if rail.size < 2:
+        raise MeasureError("no vdd_int samples before en")
+    if rail.max() - rail.min() > RAIL_DRIFT_V or abs(rail.mean() - RAIL_LEVEL_V) > RAIL_START_V:
+        raise MeasureError(f"the start was not settled: vdd_int {rail.min():.4f} to {rail.max():.4f} V before en")
 
 
 def rail_drift(session, start, stop):
@@ -64,18 +75,22 @@ def rail_drift(session, start, stop):
 class Trials:
     """One transient, one trial window after another; frequencies measured once per code."""
 
-    def __init__(self, session, vddd, end, trial_us=TRIAL_US, period_drift=PERIOD_DRIFT):
-        self.session, self.vddd, self.end = session, vddd, end
+    def __init__(self, session, vddd, end, solver, trial_us=TRIAL_US, period_drift=PERIOD_DRIFT):
+        self.session, self.vddd, self.end, self.bound = session, vddd, end, solver["step_bound"]
         self.trial_us, self.period_drift = trial_us, period_drift
-        self.now = (ENABLE_US + FIRST_SETTLE_US - SETTLE_US) * 1e-6
+        self.now = 0.0
         self.frequencies = {}
         self.worst_drift = 0.0
         self.log = []
+        session.command(f"option reltol={solver['trial_reltol']:g}")
+        self.window(ENABLE_US)
+        check_start(session, self.now)
+        self.window(FIRST_SETTLE_US - SETTLE_US)
 
     def window(self, length_us):
         start = self.now
         self.now = start + length_us * 1e-6
-        self.session.run_to(self.now, STEP, self.end)
+        self.session.run_to(self.now, STEP, self.end, self.bound)
         return start, self.now
 
     def measure(self, code):
@@ -109,38 +124,6 @@ class Trials:
         return trim_search.window_count(self.measure(code), windows)
 
 
-def search_key(header, netlist):
-    """What sets the trim search: the header without its point (title, temperature, supply) and the cells.
-
-    The search runs at 25 C and 3.3 V whatever the row's point, so every point of a corner without
-    mismatch finds the same code from the same trials."""
-    point = ("*", ".temp", ".param vdd=")
-    corner = [line for line in header.read_text().splitlines() if not line.startswith(point)]
-    digest = hashlib.sha256("\n".join(corner).encode())
-    digest.update(netlist.read_bytes())
-    return digest.hexdigest()[:16]
-
-
-def shared_search(folder, key, search):
-    """Run search() once a corner: the first point's run searches, the others wait and read its result.
-
-    The record lives beside the run folders, which every signoff run empties first. A run that finds
-    no record after the lock (its searcher failed) searches itself."""
-    record = folder.parent / f"trim_search_{key}.json"
-    with open(folder.parent / f"trim_search_{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if record.exists():
-            shared = json.loads(record.read_text())
-            print(f"trim search shared from the run in {shared['folder']}")
-            for line in shared["log"]:
-                print(line)
-            return shared
-        result = search()
-        result["folder"] = folder.name
-        record.write_text(json.dumps(result))
-        return result
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     row_temp = float(os.environ["SIGNOFF_TEMP"])
@@ -151,51 +134,41 @@ def main():
     if mismatch and not at_trim_point:
         raise MeasureError("a mismatch sample is one draw, so it runs at the trim point only")
 
-    # A sample keeps its draw only within one netlist, so its trials run on the whole macro. Without
-    # mismatch the trials run on the frequency-setting blocks alone, at a fifth of the cost.
+    # trim search on the frequency-setting blocks alone
     session = Session(folder / "ngspice.log")
-
-    def search():
-        load(session, folder, "trials", "macro_dut.inc" if mismatch else "frequency_dut.inc", TRIM_SUPPLY, 32)
-        session.command("save v(clk_trim) v(xdut.vdd_int)"
-                        + (" v(ph1) v(ph2) v(xdut.p1) v(xdut.p2)" if mismatch else ""))
-        session.command(f"option temp = {TRIM_TEMP}")
-        session.new_transient()
-        trials = Trials(session, vddd, (ENABLE_US + FIRST_SETTLE_US + 12 * RETRIES * (SETTLE_US + TRIAL_US)) * 1e-6)
-        code, _ = trim_search.search(trials.count_at)
-        step_code = min(code, trim_search.TOP_CODE - 1)
-        trials.measure(step_code)
-        trials.measure(step_code + 1)
-        record = {"code": code, "step_code": step_code, "worst_drift": trials.worst_drift,
-                  "frequencies": {str(key): value for key, value in trials.frequencies.items()}, "log": trials.log}
-        return record, trials
-
+    solver = load(session, folder, "trials", "frequency_dut.inc", TRIM_SUPPLY, 32)
     if mismatch:
-        result, trials = search()
-    else:
-        result = shared_search(folder, search_key(Path(os.environ["SIGNOFF_HEADER"]),
-                                                  Path(os.environ["SIGNOFF_NETLIST"])),
-                               lambda: search()[0])
-    code, step_code = result["code"], result["step_code"]
-    frequencies = {int(key): value for key, value in result["frequencies"].items()}
+        names = mismatch_draws.draw_names(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        draws = mismatch_draws.read_draws(session, names)
+    session.command("save v(clk_trim) v(xdut.vdd_int)")
+    session.command(f"option temp = {TRIM_TEMP}")
+    session.new_transient()
+    trials = Trials(session, vddd, (ENABLE_US + FIRST_SETTLE_US + 12 * RETRIES * (SETTLE_US + TRIAL_US)) * 1e-6,
+                    solver)
+    code, _ = trim_search.search(trials.count_at)
+    step_code = min(code, trim_search.TOP_CODE - 1)
+    trials.measure(step_code)
+    trials.measure(step_code + 1)
+    frequencies = trials.frequencies
     print(f"code = {code}")
-    print(f"rail_drift_mv = {1e3 * result['worst_drift']:.4f}")
+    print(f"rail_drift_mv = {1e3 * trials.worst_drift:.4f}")
     print(f"step_pct = {100 * (frequencies[step_code + 1] / frequencies[step_code] - 1):.4f}")
     print(f"step_code = {step_code}")
 
-    # final run: go on in the sample's own transient, or start the whole macro at the row's point
+    # final run: the whole macro at the row's point, from its own settled start
+    load(session, folder, "final", "macro_dut.inc", row_supply, code)
     if mismatch:
-        set_code(session, code, vddd)
-        trials.window(FIRST_SETTLE_US)
-        start, end = trials.window(FINAL_US)
-    else:
-        load(session, folder, "final", "macro_dut.inc", row_supply, code)
-        session.command("save v(clk_trim) v(ph1) v(ph2) v(xdut.p1) v(xdut.p2)")
-        session.command(f"option temp = {row_temp}")
-        end = (ENABLE_US + FIRST_SETTLE_US + FINAL_US) * 1e-6
-        start = end - FINAL_US * 1e-6
-        session.new_transient()
-        session.run_to(end, STEP, end)
+        mismatch_draws.same_draws(draws, mismatch_draws.read_draws(session, names),
+                                  "the whole macro and the trials")
+        print(f"draws_checked = {len(draws)}")
+    session.command("save v(clk_trim) v(xdut.vdd_int) v(ph1) v(ph2) v(xdut.p1) v(xdut.p2)")
+    session.command(f"option temp = {row_temp}")
+    start = (ENABLE_US + FIRST_SETTLE_US) * 1e-6
+    end = start + FINAL_US * 1e-6
+    session.new_transient()
+    session.run_to(ENABLE_US * 1e-6, STEP, end, solver["step_bound"])
+    check_start(session, ENABLE_US * 1e-6)
+    session.run_to(end, STEP, end, solver["step_bound"])
 
     time = session.vector("time")
     keep = time >= start
@@ -228,6 +201,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MeasureError, KeyError, ValueError, OSError) as error:
+    except (SimulationError, MeasureError, mismatch_draws.DrawError, KeyError, ValueError, OSError) as error:
         print(f"clock bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,13 +1,12 @@
 * macro: power-up, en, mid code, 200 fF on each phase
 .include spice/ishi_tick.spice
-.param vsup = {vdd} ramp_us = 1 vref_delay_us = 0 vref_on = 1 t_en_us = 1.5 t_off_us = 1e6 code = 32
+.param vsup = {vdd} ramp_us = 1 t_en_us = 1.5 code = 32
 .include benches/macro_fixture.inc
 .include benches/macro_dut.inc
 .csparam supply = {vdd}
 .csparam half = {vdd/2}
 
-* The step bound is loose so that the parked start runs quickly; every edge sets its own step.
-.tran 20p 2.45u 0 0.5n
+.tran 20p 2.45u 0 {step_bound}
 .save v(ph1) v(ph2) i(vsupply) i(vdigital)
 
 .control

@@ -1,5 +1,5 @@
 * supplies, reference, enable and code of the macro benches
-* needs .param vsup ramp_us vref_delay_us vref_on t_en_us t_off_us code
+* needs .param vsup ramp_us t_en_us code; ramp_us = 0 starts from the settled operating point
 
 .param b5 = {floor(code/32)}
 .param b4 = {floor(code/16) - 2*floor(code/32)}
@@ -7,19 +7,21 @@
 .param b2 = {floor(code/4) - 2*floor(code/8)}
 .param b1 = {floor(code/2) - 2*floor(code/4)}
 .param b0 = {code - 2*floor(code/2)}
+.param settled = {ramp_us > 0 ? 0 : 1}
+.param rise_us = {max(ramp_us, 1e-3)}
 
 * supply through package and grid
-vsupply supply 0 pwl(0 0 {ramp_us*1u} {vsup})
+vsupply supply 0 pwl(0 {settled*vsup} {rise_us*1u} {vsup})
 rsupply supply vdd 0.5
-vdigital digital 0 pwl(0 0 {ramp_us*1u} {vddd})
+vdigital digital 0 pwl(0 {settled*vddd} {rise_us*1u} {vddd})
 rdigital digital vddd 1
 
-* bandgap output, late or absent on request
-vreference reference 0 pwl(0 0 {vref_delay_us*1u} 0 {vref_delay_us*1u + ramp_us*1u} {1.2*vref_on})
+* bandgap output
+vreference reference 0 pwl(0 {settled*1.2} {rise_us*1u} 1.2)
 rreference reference vref 2k
 
 * enable and code from vddd gates
-venable enable 0 pwl(0 0 {t_en_us*1u} 0 {t_en_us*1u + 100p} {vddd} {t_off_us*1u} {vddd} {t_off_us*1u + 100p} 0)
+venable enable 0 pwl(0 0 {t_en_us*1u} 0 {t_en_us*1u + 100p} {vddd})
 renable enable en 1k
 vcode5 code5_drive 0 {b5*vddd}
 vcode4 code4_drive 0 {b4*vddd}

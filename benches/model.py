@@ -56,7 +56,7 @@ def run_plan(folder, name, vddd):
     temperature, dut, plan = RUNS[name]
     session = Session(folder / f"ngspice_{name}.log")
     supply = plan[0][0]
-    clock.load(session, folder, f"model_{name}", dut, supply, model_fit.MID_CODE)
+    solver = clock.load(session, folder, f"model_{name}", dut, supply, model_fit.MID_CODE)
     session.command("save v(clk_trim) v(xdut.vdd_int) v(en)" + (" v(p1) v(p2)" if name == "gap" else ""))
     session.command(f"option temp = {temperature}")
     session.new_transient()
@@ -64,7 +64,7 @@ def run_plan(folder, name, vddd):
     windows = sum(len(codes) for _, codes in plan)
     end = (clock.ENABLE_US + clock.FIRST_SETTLE_US + len(plan) * (SUPPLY_SETTLE_US + 0.1)
            + windows * clock.RETRIES * (clock.SETTLE_US + TRIAL_US)) * 1e-6
-    trials = clock.Trials(session, vddd, end, TRIAL_US, PERIOD_DRIFT)
+    trials = clock.Trials(session, vddd, end, solver, TRIAL_US, PERIOD_DRIFT)
     frequencies = {}
     for segment_supply, codes in plan:
         if segment_supply != supply:

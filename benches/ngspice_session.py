@@ -83,11 +83,8 @@ class Session:
             raise SimulationError(f"no vector {name}")
         return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
 
-    def run_to(self, stop_time, step, end_time, max_step=0.5e-9):
-        """Run (or resume) the transient to stop_time, inside a transient that ends at end_time.
-
-        The step bound is that of the macro deck: a looser one let a quiet ramp grow the step until
-        the first ring edge stopped the run (timestep too small)."""
+    def run_to(self, stop_time, step, end_time, max_step):
+        """Run (or resume) the transient to stop_time, inside a transient that ends at end_time."""
         self.command("delete all")
         if stop_time < end_time:
             self.command(f"stop when time > {stop_time:.6e}")

@@ -95,10 +95,11 @@ ctrim clk_trim 0 10f
 * first ring edge after a quiet ramp (timestep too small), at step bounds of 5, 2 and 1 ns alike.
 cdecap vdd 0 100p
 
-* Step bound: 1 ns for the 1 us ramp, where 2 ns or 5 ns let the first ring edge stop the run as well.
-* 20 ns for the 100 us ramp, where the ring stays parked until en: at 50 ns the run with vref late stopped
-* at 18 us (timestep too small on vdd, as the resampler clear took hold at 0.6 V of supply).
-.tran 50p {tstop_us*1u} 0 {ramp_us > 10 ? 20e-9 : 1e-9}
+* Step bound: twice the frequency benches' bound for the 1 us ramp, since this bench's figures are
+* levels, overlaps and cycle counts. 20 ns for the 100 us ramp, where the ring stays parked until en: at
+* 50 ns the run with vref late stopped at 18 us (timestep too small on vdd, as the resampler clear took
+* hold at 0.6 V of supply).
+.tran 50p {tstop_us*1u} 0 {ramp_us > 10 ? 20e-9 : 2*step_bound}
 
 * A 1 Tohm shunt from every node to ground, a thousandth of one small device's junction leakage, and
 * 2 ohm in rsupply (numerical traps, failure note "Bench traps met while building the
@@ -106,10 +107,17 @@ cdecap vdd 0 100p
 * vdd) as I_R rose through bias_ok's trip, at step bounds of 20 ns and 1 ns alike. The shunt alone
 * stopped the run at fast on the 100 us ramp at 74.5 us, gmin at 1e-11 alone the latch-hold fault's run
 * at slow at 1.24 us; with both changes all 21 runs and the fault's three went through.
-.option rshunt=1e12
+* xmu damps the trapezoidal rule, which rang on the stiff vdd node at the first ring edge and stopped the
+* 1 us ramp's run at typ (failure note "Trapezoidal integration on the power-up bench").
+.option rshunt=1e12 xmu=0.4
+.csparam slow_ramp = {ramp_us > 10 ? 1 : 0}
 .save v(ph1) v(ph2) v(en) v(xdut.vdd_int)
 
 .control
+* The 100 us ramp's long steps stopped every trapezoidal run on vdd, damped or not, so it keeps gear.
+if $&slow_ramp
+  option method=gear reltol=1e-4
+end
 run
 meas tran vint_peak max v(xdut.vdd_int)
 echo "vint_peak_v = $&vint_peak"

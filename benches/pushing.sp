@@ -1,11 +1,12 @@
 * pushing: frequency at the mid code at the corner's own supply, at 2.7 V and at 3.6 V
-.param vsup = {vdd} ramp_us = 1 vref_delay_us = 0 vref_on = 1 t_en_us = 1.5 t_off_us = 1e6 code = 32
+.param vsup = {vdd} ramp_us = 0 t_en_us = 0.05 code = 32
 .include benches/macro_fixture.inc
 .include benches/frequency_dut.inc
 .csparam supply = {vdd}
 
-* The figure is set by the frequency-setting blocks alone, so the phase path is left out.
-.tran 20p 2.5u 0 0.5n
+* The figure is set by the frequency-setting blocks alone, so the phase path is left out. Each
+* supply's run starts from its own settled operating point.
+.tran 20p 1u 0 {step_bound}
 .save v(clk_trim) v(xdut.vdd_int) v(xdut.pbias)
 
 .control
@@ -19,7 +20,7 @@ foreach volts $own 2.7 3.6
   * three windows of seven cycles from 0.1 us after en, to show any settling
   let k = 0
   while k < 3
-    let from = 1.6e-6 + k * 0.25e-6
+    let from = 0.15e-6 + k * 0.25e-6
     meas tran first when v(clk_trim)=0.6 rise=1 td=$&from
     meas tran last when v(clk_trim)=0.6 rise=8 td=$&from
     let window = 7 / (last - first) / 1e6

@@ -1,0 +1,4 @@
+* Converged settings for the accuracy runs (make accuracy), in place of solver.inc
+.param step_bound = 0.05n
+.csparam step_bound = {step_bound}
+.csparam trial_reltol = 2e-5

@@ -14,10 +14,11 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# xschem exits 0 on a missing symbol, so the netlist is checked for one
+# xschem exits 0 on a missing symbol, so the netlist is checked for one. The kit's xschemrc takes the kit's
+# name from PDK in the environment, so it is set here.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $<
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $<
 	@test -s $@
 	@! grep -n "NOT FOUND\|symbol not found\|ERROR" $@
 
@@ -70,7 +71,8 @@ crossings: netlists
 	done; done; exit $$status
 
 # the frequency benches under the sign-off's solver settings and under converged ones, once, outside CI;
-# make -j3 accuracy runs the corners side by side
+# make -j3 accuracy runs the corners side by side. signoff sim's status is not read, since the sign-off's
+# rows at one corner miss off it; accuracy.py fails on a run that printed nothing.
 ACCURACY_CORNERS := typ slow fast
 .PHONY: $(ACCURACY_CORNERS:%=accuracy-%)
 
@@ -79,9 +81,9 @@ accuracy: $(ACCURACY_CORNERS:%=accuracy-%)
 $(ACCURACY_CORNERS:%=accuracy-%): accuracy-%: netlists layout
 	@for config in signoff/ishi_tick.toml benches/converged.toml; do \
 	  out=build/accuracy/$$(basename $$config .toml)/$*; \
-	  signoff sim $$config macro enable pushing --corner $* --out $$out/decks || exit 1; \
-	  signoff sim $$config clock --corner $* --at temp=25 --at vdd=3.3 --samples 0 --out $$out/clock || exit 1; \
-	  signoff sim $$config power_up --corner $* --at ramp_us=1 --at vref_case=0,1 --out $$out/power_up || exit 1; \
+	  signoff sim $$config macro enable pushing --corner $* --out $$out/decks; \
+	  signoff sim $$config clock --corner $* --at temp=25 --at vdd=3.3 --samples 0 --out $$out/clock; \
+	  signoff sim $$config power_up --corner $* --at ramp_us=1 --at vref_case=0,1 --out $$out/power_up; \
 	done
 	@for part in decks clock power_up; do \
 	  $(PYTHON) benches/accuracy.py build/accuracy/ishi_tick/$*/$$part/spec build/accuracy/converged/$*/$$part/spec || exit 1; \

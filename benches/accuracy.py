@@ -54,6 +54,8 @@ def compare(ours_root, converged_root):
             if not other.is_dir():
                 continue
             ours, theirs = printed(folder), printed(other)
+            if not any(name in ours or name in theirs for name in names):
+                raise AccuracyError(f"{bench} {folder.name}: neither run printed a figure")
             for name in names:
                 if name not in ours and name not in theirs:
                     continue

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The project's own table of the faults that the plan's design review (R1 to R17), its second reading (C1 to C4) and the review of the corner and layout plan (R18 to R25) found, in our words. They were found by working each case through headroom, range, stability, start-up, logic sequences and CPU time, not by simulation, and the plan carries each fix. The last column names the run that covers a case; where that run is not built or not met yet, the item stands in the pending list.
+The project's own table of the faults that the plan's design review (R1 to R17), its second reading (C1 to C4), the review of the corner and layout plan (R18 to R25) and the review of the sign-off's cost (R26, R31) found, in our words. The same review's cases on the fine ladder, the spread mode and the drawn macro (R27 to R30, R32, R33) enter the table with those parts. They were found by working each case through headroom, range, stability, start-up, logic sequences and CPU time, not by simulation, and the plan carries each fix. The last column names the run that covers a case; where that run is not built or not met yet, the item stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +130,8 @@ The project's own table of the faults that the plan's design review (R1 to R17),
    * - R19
      - Counted with every lever, the whole run comes to about 120 us of whole-macro transient, not 60 us, and a reduced netlist still costs half.
      - serious
-     - Trials on the frequency-setting blocks alone (a fifth of the cost, measured), short settle-checked trials, en toggles on the 1 us ramp only, the stretch rows on the frequency-setting blocks, faults aimed at short own rows. The whole run also does each corner's trim search once: the four drift points of a corner read the search of the first of its points to run.
-     - the README's count, bench by bench (about 53 us with the model bench and the faults), and the CI run's wall and CPU time (33 min 15 s, 3 min 15 s over the aim, and 212.5 CPU minutes); tests of the shared search (one search for four points, a failed search run again, the key)
+     - Trials on the frequency-setting blocks alone (a fifth of the cost, measured), short settle-checked trials, en toggles on the 1 us ramp only, the stretch rows on the frequency-setting blocks, faults aimed at short own rows. A shared trim search for the four drift points of a corner was used for a while and is gone (R26).
+     - the README's count, bench by bench, and the final CI run's CPU time
    * - R20
      - At slow, -40 C and 2.7 V the core's own gap is about 2.15 ns, because the gap delay ends at an ordinary inverter's threshold while each ring stage ends at a starved stage's trip point.
      - serious
@@ -157,3 +157,13 @@ The project's own table of the faults that the plan's design review (R1 to R17),
      - minor
      - The bias diodes are split into slices, one set beside each stage's devices.
      - LVS of the drawn ring (``signoff/ring.toml``) and the extracted capacitance of each stage node, printed by the ring's own bench
+   * - R26
+     - Each drift point running its own trim search, and the range's two more windows in every search, bring the run to about 70 us of whole-macro transient, near 300 CPU minutes, against 180.
+     - serious
+     - Trapezoidal integration at reltol 1e-3 with a 0.15 ns step bound, which also removes a 0.25% low reading of every frequency; runs that start from the settled operating point instead of a parked 1.5 us ramp, except the macro and power-up benches; the trials of mismatch samples on the frequency-setting blocks, with every mismatch draw of those blocks read back and compared with the whole macro's in the same run; every clock run searches for itself.
+     - the README's count and the final CI run's CPU time; ``make accuracy`` (each frequency bench at three corners against converged settings, "Numerical accuracy"); the clock bench's ``draws_checked`` on every sample; the draw comparison's and the start check's pytest tests
+   * - R31
+     - Trials on the frequency-setting blocks read 0.09 to 0.14% below the whole macro, against 0.05% budgeted.
+     - minor
+     - 0.15% in the trim budget. Under the trapezoidal settings the offset reads 0.03% at typ, 0.07% at slow and 0.12% at fast, and -0.01 to 0.03% over the five samples.
+     - ``trial_offset_pct`` of the clock bench at three corners and on every sample

@@ -46,3 +46,10 @@ def test_no_common_run_or_no_log_fails(tmp_path):
     (tmp_path / "converged" / "macro" / "typ").mkdir()
     with pytest.raises(accuracy.AccuracyError, match="no run.log"):
         accuracy.compare(tmp_path / "ours", tmp_path / "converged")
+
+
+def test_a_run_pair_with_no_figure_fails(tmp_path):
+    write_run(tmp_path / "ours", "macro", "typ", "clock bench failed\n")
+    write_run(tmp_path / "converged", "macro", "typ", "timestep too small\n")
+    with pytest.raises(accuracy.AccuracyError, match="neither run"):
+        accuracy.compare(tmp_path / "ours", tmp_path / "converged")

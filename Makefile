@@ -83,9 +83,11 @@ $(ACCURACY_CORNERS:%=accuracy-%): accuracy-%: netlists layout
 	  out=build/accuracy/$$(basename $$config .toml)/$*; \
 	  signoff sim $$config macro enable pushing --corner $* --out $$out/decks; \
 	  signoff sim $$config clock --corner $* --at temp=25 --at vdd=3.3 --samples 0 --out $$out/clock; \
+	  signoff sim $$config clock --corner $* --at temp=-40 --at vdd=2.7 --samples 0 --out $$out/cold; \
+	  signoff sim $$config clock --corner $* --at temp=125 --at vdd=3.6 --samples 0 --out $$out/hot; \
 	  signoff sim $$config power_up --corner $* --at ramp_us=1 --at vref_case=0,1 --out $$out/power_up; \
 	done
-	@for part in decks clock power_up; do \
+	@for part in decks clock cold hot power_up; do \
 	  $(PYTHON) benches/accuracy.py build/accuracy/ishi_tick/$*/$$part/spec build/accuracy/converged/$*/$$part/spec || exit 1; \
 	done
 

@@ -12,7 +12,7 @@ FIGURES = {
     "macro": ("freq_mhz", "idd_ua", "duty_pct", "high_diff_ns", "gap_ns"),
     "enable": ("final_mhz", "settle_us"),
     "pushing": ("freq_mhz", "pct_per_v"),
-    "clock": ("code", "freq_mhz", "freq_err_pct", "trial_offset_pct", "duty_pct", "high_diff_ns", "gap_ns"),
+    "clock": ("code", "freq_mhz", "freq_err_pct", "drift_pct", "trial_offset_pct", "duty_pct", "high_diff_ns", "gap_ns"),
     "power_up": ("run_cycles", "vint_peak_v", "idle_pct", "overlap_ns"),
 }
 LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -24,9 +24,9 @@ class AccuracyError(ValueError):
 
 def printed(folder):
     """{name: [values]} of every 'name = number' line a run printed, in order."""
-    logs = [path for path in (folder / "run.log", folder / "command.log") if path.is_file()]
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
     if not logs:
-        raise AccuracyError(f"{folder} holds no run.log or command.log")
+        raise AccuracyError(f"{folder} holds no run.log, post.log or command.log")
     values = {}
     for log in logs:
         for line in log.read_text(errors="replace").splitlines():

@@ -17,11 +17,14 @@ ROOT = Path(__file__).resolve().parent.parent
 TRIM_TEMP = 25.0
 TRIM_SUPPLY = 3.3
 ENABLE_US = 0.05       # the run starts from the settled operating point
-FIRST_SETTLE_US = 0.2  # en to the first window, through the rail's dip at en
+FIRST_SETTLE_US = 0.2  # en to the first trial window, through the rail's dip at en; the settle checks follow
+FINAL_SETTLE_US = 0.35  # en to the final window: from 0.2 us the frequency still read 0.02% high, converged
 SETTLE_US = 0.1        # after each code change; the DAC's bias lines settle with a time constant near 50 ns
 TRIAL_US = 0.10        # five cycles; edges are interpolated, so the frequency is exact to the solver
 FINAL_US = 0.2         # ten cycles for the final frequency, duty and gaps
 RETRIES = 4            # windows that a trial may repeat while vdd_int still moves
+SHORT_US = 0.08        # four cycles at 50 MHz, enough for a step of the search that is not close
+SHORT_MARGIN = 0.005   # a short window decides once this far from the step's threshold beyond its settling
 RAIL_DRIFT_V = 0.15e-3  # vdd_int moving less than this within one window, so within 0.6 mV of its final value
 PERIOD_DRIFT = 3e-4     # first and last period of a window this close, so within 0.02% of the final frequency
 STEP = 20e-12
@@ -51,7 +54,7 @@ def load(session, folder, name, dut, supply, code):
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 root=ROOT, supply=supply, enable=ENABLE_US, code=code, dut=dut))
     session.command(f"source {deck}")
-    return {name: float(session.vector(name)[0]) for name in ("step_bound", "trial_reltol")}
+    return {name: float(session.vector(name)[0]) for name in ("session_bound", "trial_reltol", "final_reltol")}
 
 
 def check_start(session, until):
@@ -76,13 +79,13 @@ class Trials:
     """One transient, one trial window after another; frequencies measured once per code."""
 
     def __init__(self, session, vddd, end, solver, trial_us=TRIAL_US, period_drift=PERIOD_DRIFT):
-        self.session, self.vddd, self.end, self.bound = session, vddd, end, solver["step_bound"]
+        self.session, self.vddd, self.end, self.bound = session, vddd, end, solver["session_bound"]
         self.trial_us, self.period_drift = trial_us, period_drift
         self.now = 0.0
         self.frequencies = {}
         self.worst_drift = 0.0
         self.log = []
-        session.command(f"option reltol={solver['trial_reltol']:g}")
+        session.command(f"option reltol = {solver['trial_reltol']:g}")
         self.window(ENABLE_US)
         check_start(session, self.now)
         self.window(FIRST_SETTLE_US - SETTLE_US)
@@ -93,18 +96,40 @@ class Trials:
         self.session.run_to(self.now, STEP, self.end, self.bound)
         return start, self.now
 
-    def measure(self, code):
+    def periods(self, start, stop, need=2):
+        """Periods of the whole cycles inside [start, stop]; fewer than need is an error."""
+        ends, periods = cycle_periods(self.session.vector("time"), self.session.vector("v(clk_trim)"), CORE_LEVEL)
+        periods = periods[(ends - periods >= start) & (ends <= stop)]
+        if periods.size < need:
+            raise MeasureError(f"{periods.size} whole cycles in a window")
+        return periods
+
+    def report(self, code, measured, text):
+        line = f"trial code {code}: {measured / 1e6:.4f} MHz, count {trim_search.window_count(measured)}, {text}"
+        self.log.append(line)
+        print(line)
+
+    def measure(self, code, threshold=None):
+        """Settled frequency at code. Given the search step's threshold, a short window answers first
+        where it lies clearly to one side; such a reading is not kept for later use."""
         if code in self.frequencies:
             return self.frequencies[code]
         set_code(self.session, code, self.vddd)
         self.window(SETTLE_US)
+        if threshold is not None:
+            start, stop = self.window(SHORT_US)
+            periods = self.periods(start, stop, need=0)
+            if periods.size >= 2:
+                settling = periods[0] / periods[-1] - 1
+                short = frequency(self.session.vector("time"), self.session.vector("v(clk_trim)"), CORE_LEVEL,
+                                  start, stop)
+                if clear_of(short, threshold, settling):
+                    self.report(code, short, f"short window, period settling {100 * settling:+.4f}%")
+                    return short
         for _ in range(RETRIES):
             start, stop = self.window(self.trial_us)
             drift = rail_drift(self.session, start, stop)
-            ends, periods = cycle_periods(self.session.vector("time"), self.session.vector("v(clk_trim)"), CORE_LEVEL)
-            periods = periods[(ends - periods >= start) & (ends <= stop)]
-            if periods.size < 2:
-                raise MeasureError(f"{periods.size} whole cycles in a window at code {code}")
+            periods = self.periods(start, stop)
             settling = periods[0] / periods[-1] - 1
             if abs(drift) <= RAIL_DRIFT_V and abs(settling) <= self.period_drift:
                 break
@@ -114,14 +139,22 @@ class Trials:
         self.worst_drift = max(self.worst_drift, abs(drift))
         measured = frequency(self.session.vector("time"), self.session.vector("v(clk_trim)"), CORE_LEVEL, start, stop)
         self.frequencies[code] = measured
-        line = (f"trial code {code}: {measured / 1e6:.4f} MHz, count {trim_search.window_count(measured)}, "
-                f"period settling {100 * settling:+.4f}%, vdd_int {1e3 * drift:+.4f} mV")
-        self.log.append(line)
-        print(line)
+        self.report(code, measured, f"period settling {100 * settling:+.4f}%, vdd_int {1e3 * drift:+.4f} mV")
         return measured
 
     def count_at(self, code, windows):
-        return trim_search.window_count(self.measure(code), windows)
+        threshold = (trim_search.WINDOW_PERIODS + 1) / trim_search.WINDOW_S if windows == 1 else None
+        return trim_search.window_count(self.measure(code, threshold), windows)
+
+
+def clear_of(measured, threshold, settling):
+    """Whether a short window's frequency lies on one side of threshold by more than it can still move.
+
+    The period settles exponentially with a time constant near 35 ns, so after a 60 ns window it has
+    less than a quarter of the window's own first-to-last change left; three times that is allowed."""
+    if not (measured > 0 and threshold > 0):
+        raise MeasureError(f"no decision from {measured} Hz against {threshold} Hz")
+    return abs(measured / threshold - 1) > SHORT_MARGIN + 3 * abs(settling)
 
 
 def main():
@@ -163,12 +196,13 @@ def main():
         print(f"draws_checked = {len(draws)}")
     session.command("save v(clk_trim) v(xdut.vdd_int) v(ph1) v(ph2) v(xdut.p1) v(xdut.p2)")
     session.command(f"option temp = {row_temp}")
-    start = (ENABLE_US + FIRST_SETTLE_US) * 1e-6
+    session.command(f"option reltol = {solver['final_reltol']:g}")
+    start = (ENABLE_US + FINAL_SETTLE_US) * 1e-6
     end = start + FINAL_US * 1e-6
     session.new_transient()
-    session.run_to(ENABLE_US * 1e-6, STEP, end, solver["step_bound"])
+    session.run_to(ENABLE_US * 1e-6, STEP, end, solver["session_bound"])
     check_start(session, ENABLE_US * 1e-6)
-    session.run_to(end, STEP, end, solver["step_bound"])
+    session.run_to(end, STEP, end, solver["session_bound"])
 
     time = session.vector("time")
     keep = time >= start

@@ -19,12 +19,13 @@ from ngspice_session import Session, SimulationError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# One transient each: (temperature, netlist, [(supply, codes)]). The first code is the deck's own.
+# One transient each: (temperature, netlist, [(supply, codes)]). The first code is the deck's own, and
+# the codes climb before they fall, since a large step costs the trial after it more settling.
 RUNS = {
-    "t+25": (25.0, "model_dut.inc", [(3.3, [32, 0, 63, 10, 56, 8, 44])]),
+    "t+25": (25.0, "model_dut.inc", [(3.3, [32, 44, 56, 63, 10, 8, 0])]),
     "v+25": (25.0, "model_dut.inc", [(2.7, [32, 48]), (3.6, [32, 20])]),
-    "t-40": (-40.0, "model_dut.inc", [(3.3, [32, 10, 56, 44, 20])]),
-    "t+125": (125.0, "model_dut.inc", [(3.3, [32, 10, 56, 20, 44])]),
+    "t-40": (-40.0, "model_dut.inc", [(3.3, [32, 44, 56, 20, 10])]),
+    "t+125": (125.0, "model_dut.inc", [(3.3, [32, 44, 56, 20, 10])]),
     "t+85": (85.0, "model_dut.inc", [(3.0, [32, 24, 40])]),
     "gap": (25.0, "model_gap_dut.inc", [(3.3, [32])]),
 }

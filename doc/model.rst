@@ -50,52 +50,51 @@ compared points, printed as the worst of each sign.
 Results
 -------
 
-Model bench runs of 2026-12-25, 18:23 UTC (``signoff sim signoff/ishi_tick.toml model --corner
-CORNER``), whose laws are the committed ones (written by model/write_laws.py). The CI run of commit
-48bb984 (18:56 UTC), whose bench measures the two supplies at 25 C in a transient of their own, gave
-the same errors within 0.0001 percentage points:
+Model bench runs of 2026-12-26, 02:20 to 02:39 UTC (``make laws``, at commit 24b5800, under the
+sign-off's trapezoidal solver settings), whose laws are the committed ones (written by
+model/write_laws.py):
 
 ======  ========  ==================  =====================  ==============  ========
 Corner  F0 (MHz)  LADDER_A, LADDER_B  error at compared pts  fitted residue  gap (ns)
 ======  ========  ==================  =====================  ==============  ========
-typ     50.907    86.15, 247.65       -0.26% to +0.21%       0.10%           1.32
-slow    38.710    98.69, 240.30       -0.14% to +0.10%       0.03%           1.93
-fast    69.555    73.51, 270.67       -0.43% to +0.41%       0.27%           0.85
+typ     51.092    85.59, 249.30       -0.28% to +0.23%       0.12%           1.32
+slow    38.824    98.26, 241.09       -0.13% to +0.11%       0.04%           1.93
+fast    69.803    72.89, 274.62       -0.45% to +0.44%       0.31%           0.86
 ======  ========  ==================  =====================  ==============  ========
 
 The largest errors sit at the fast corner, between the ladder's fitted codes, where the ladder's
 real curve bends away from (a + code) / (b - code) by up to 0.3%. The gap column is at code 32,
-where the slow corner runs at 38.7 MHz; scaled to the trimmed code it gives 1.34, 1.50 and
-1.18 ns, beside the clock bench's core gap of 1.21 to 1.47, 1.32 to 1.63 and 1.13 to 1.31 ns over
+where the slow corner runs at 38.8 MHz; scaled to the trimmed code it gives 1.36, 1.50 and
+1.20 ns, beside the clock bench's core gap of 1.22 to 1.48, 1.30 to 1.62 and 1.12 to 1.33 ns over
 each corner's points.
 
-The blocks' transistors read 0.05% to 0.09% below the same blocks with the non-overlap generator
-and level shifters as load (gap_run_offset_pct), and the clock bench reads its trials 0.09% to 0.14%
-below the whole macro, so the model, fitted on the blocks, reads about 0.1% low against the macro's
-pins.
+The blocks' transistors read 0.01% to 0.03% below the same blocks with the non-overlap generator
+and level shifters as load (gap_run_offset_pct), and the clock bench reads its trials 0.03% (typ)
+to 0.12% (fast) below the whole macro, so the model, fitted on the blocks, reads that much low
+against the macro's pins.
 
 Records on the model
 --------------------
 
 These run on the committed laws, outside CI.
 
-``make model-sweep`` (model/records.py codes, 2026-12-25, 18:34 UTC): the model's frequency at every
+``make model-sweep`` (model/records.py codes, 2026-12-26, 02:44 UTC): the model's frequency at every
 code at 25 C and 3.3 V.
 
 ======  ========  =========  =========  ======  ==================  ==================
 Corner  code 0    code 32    code 63    span    smallest step       largest step
 ======  ========  =========  =========  ======  ==================  ==================
-typ     32.32     50.91      75.05      x2.32   1.22% (62 to 63)    1.57% (0 to 1)
-slow    25.34     38.71      56.27      x2.22   1.19% (62 to 63)    1.44% (0 to 1)
-fast    42.73     69.56      103.43     x2.42   1.22% (62 to 63)    1.74% (0 to 1)
+typ     32.42     51.09      75.30      x2.32   1.22% (62 to 63)    1.58% (0 to 1)
+slow    25.40     38.82      56.43      x2.22   1.19% (62 to 63)    1.44% (0 to 1)
+fast    42.86     69.80      103.68     x2.42   1.22% (62 to 63)    1.74% (0 to 1)
 ======  ========  =========  =========  ======  ==================  ==================
 
 Every step is positive, so the ladder is monotonic in the model. The model has no mismatch, so it
 says nothing of DNL.
 
-``make trim-sweep`` (model/records.py trims, 2026-12-25, 18:35 UTC): trim_sar on the model at each
+``make trim-sweep`` (model/records.py trims, 2026-12-26, 02:44 UTC): trim_sar on the model at each
 corner's law, with F0 moved so that 50 MHz falls exactly on each code and, in a second run, halfway
 (in ratio) between each code and the next, the window's phase to the ring changing from run to run.
 Of the 127 trims a corner, none ended off the expected code (the code itself, or either neighbour
-for a target halfway between). The worst trim error was 0.78% at typ, 0.71% at slow and 0.86% at
+for a target halfway between). The worst trim error was 0.78% at typ, 0.72% at slow and 0.86% at
 fast, each half of the ladder's step at code 0, where the steps are largest.

@@ -31,6 +31,15 @@ def test_a_command_bench_reads_its_command_log(tmp_path):
     assert accuracy.compare(tmp_path / "ours", tmp_path / "converged")[0][5] == pytest.approx(-1)
 
 
+def test_a_post_script_adds_its_figures(tmp_path):
+    write_run(tmp_path / "ours", "enable", "slow", "dip_pct = 2.8\n")
+    write_run(tmp_path / "converged", "enable", "slow", "dip_pct = 2.9\n")
+    (tmp_path / "ours" / "enable" / "slow" / "post.log").write_text("settle_us = 0.0931\n")
+    (tmp_path / "converged" / "enable" / "slow" / "post.log").write_text("settle_us = 0.0930\n")
+    rows = accuracy.compare(tmp_path / "ours", tmp_path / "converged")
+    assert [row[2] for row in rows] == ["settle_us"] and rows[0][5] == pytest.approx(1e-4)
+
+
 def test_a_figure_printed_by_one_run_only_fails(tmp_path):
     write_run(tmp_path / "ours", "macro", "typ", "freq_mhz = 50.5\n")
     write_run(tmp_path / "converged", "macro", "typ", "idd_ua = 300\n")
@@ -44,7 +53,7 @@ def test_no_common_run_or_no_log_fails(tmp_path):
     with pytest.raises(accuracy.AccuracyError, match="no run"):
         accuracy.compare(tmp_path / "ours", tmp_path / "converged")
     (tmp_path / "converged" / "macro" / "typ").mkdir()
-    with pytest.raises(accuracy.AccuracyError, match="no run.log"):
+    with pytest.raises(accuracy.AccuracyError, match="no run.log, post.log"):
         accuracy.compare(tmp_path / "ours", tmp_path / "converged")
 
 

@@ -40,3 +40,27 @@ def test_a_rail_away_from_the_reference_fails(level):
 def test_no_sample_before_en_fails():
     with pytest.raises(MeasureError, match="no vdd_int"):
         clock.check_start(FakeSession(TIME + 1e-6, np.full(11, 1.2)), 50e-9)
+
+
+THRESHOLD = 513 / 10.24e-6
+
+
+@pytest.mark.parametrize("measured", [49.0e6, 51.2e6])
+def test_a_short_window_well_to_either_side_decides(measured):
+    assert clock.clear_of(measured, THRESHOLD, 0.0005)
+
+
+@pytest.mark.parametrize("measured", [49.9e6, 50.3e6])
+def test_a_short_window_near_the_threshold_does_not(measured):
+    assert not clock.clear_of(measured, THRESHOLD, 0.0)
+
+
+@pytest.mark.parametrize("settling", [0.007, -0.007])
+def test_a_short_window_still_settling_does_not(settling):
+    assert clock.clear_of(48.9e6, THRESHOLD, 0.0)
+    assert not clock.clear_of(48.9e6, THRESHOLD, settling)
+
+
+def test_no_decision_from_a_missing_frequency():
+    with pytest.raises(MeasureError):
+        clock.clear_of(float("nan"), THRESHOLD, 0.0)

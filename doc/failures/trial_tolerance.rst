@@ -17,4 +17,13 @@ Cause
 Fix
   The trials set reltol 1e-4 for their own circuit (``trial_reltol`` in benches/solver.inc), where
   the scatter falls to 1.2 ps, and the settle checks keep their limits. The trial netlist costs
-  40% more at 1e-4; the whole macro, which would cost 2.3 times as much, stays at 1e-3.
+  40% more at 1e-4; the whole macro, which would cost 2.3 times as much, stays at 1e-3 in the decks.
+
+Second part
+  The first accuracy runs (``make accuracy``, commit ad58054, 2026-12-26) put the trials at 0.15 ns
+  and reltol 1e-4 up to 0.075% below a converged run at fast, code 32, near 70 MHz, and the clock
+  bench's final run at reltol 1e-3 0.048% above one at fast, code 9 (window runs of the same decks,
+  compared over 0.35 to 1.25 us). The trim search's sessions now run at a 0.12 ns bound, the trials
+  at reltol 1e-4 and the final run at 2e-4 (``session_bound`` and ``final_reltol``), which gave
+  -0.029% (70 MHz) and +0.008% at fast, and less at typ and slow. The decks keep 0.15 ns and 1e-3,
+  where the errors were 0.04% or less.

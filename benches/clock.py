@@ -54,7 +54,7 @@ def load(session, folder, name, dut, supply, code):
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 root=ROOT, supply=supply, enable=ENABLE_US, code=code, dut=dut))
     session.command(f"source {deck}")
-    return {name: float(session.vector(name)[0]) for name in ("session_bound", "trial_reltol", "final_reltol")}
+    return {name: float(session.vector(name)[0]) for name in ("session_bound", "session_reltol")}
 
 
 def check_start(session, until):
@@ -85,7 +85,7 @@ class Trials:
         self.frequencies = {}
         self.worst_drift = 0.0
         self.log = []
-        session.command(f"option reltol = {solver['trial_reltol']:g}")
+        session.command(f"option reltol = {solver['session_reltol']:g}")
         self.window(ENABLE_US)
         check_start(session, self.now)
         self.window(FIRST_SETTLE_US - SETTLE_US)
@@ -196,7 +196,7 @@ def main():
         print(f"draws_checked = {len(draws)}")
     session.command("save v(clk_trim) v(xdut.vdd_int) v(ph1) v(ph2) v(xdut.p1) v(xdut.p2)")
     session.command(f"option temp = {row_temp}")
-    session.command(f"option reltol = {solver['final_reltol']:g}")
+    session.command(f"option reltol = {solver['session_reltol']:g}")
     start = (ENABLE_US + FINAL_SETTLE_US) * 1e-6
     end = start + FINAL_US * 1e-6
     session.new_transient()

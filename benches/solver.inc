@@ -6,8 +6,7 @@
 .csparam step_bound = {step_bound}
 
 * The trim search and the model's fits judge frequencies to a few hundredths of a percent, so their
-* sessions run at a tighter bound. The trials also tighten reltol: at 1e-3 single periods scatter by
-* 0.09% and cycle means of vdd_int by 0.05 mV, as wide as the trials' settle checks.
+* sessions run at a tighter bound and reltol. At 1e-3 single periods also scatter by 0.09% and cycle
+* means of vdd_int by 0.05 mV, as wide as the trials' settle checks.
 .csparam session_bound = 0.12n
-.csparam trial_reltol = 1e-4
-.csparam final_reltol = 2e-4
+.csparam session_reltol = 1e-4

@@ -2,5 +2,4 @@
 .param step_bound = 0.05n
 .csparam step_bound = {step_bound}
 .csparam session_bound = 0.05n
-.csparam trial_reltol = 2e-5
-.csparam final_reltol = 2e-5
+.csparam session_reltol = 2e-5

@@ -45,7 +45,7 @@ rules:
 	$(PYTHON) layout/check_rules.py $(RING_GDS)
 
 # the macro at typical, mid code
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) macro --corner typ
 
 # every configuration in signoff/, each run whole even when one before it fails
@@ -79,17 +79,21 @@ ACCURACY_CORNERS := typ slow fast
 accuracy: $(ACCURACY_CORNERS:%=accuracy-%)
 
 $(ACCURACY_CORNERS:%=accuracy-%): accuracy-%: netlists layout
+	@mkdir -p build/accuracy; rm -f build/accuracy/cpu_$*.txt
 	@for config in signoff/ishi_tick.toml benches/converged.toml; do \
-	  out=build/accuracy/$$(basename $$config .toml)/$*; \
-	  signoff sim $$config macro enable pushing --corner $* --out $$out/decks; \
-	  signoff sim $$config clock --corner $* --at temp=25 --at vdd=3.3 --samples 0 --out $$out/clock; \
-	  signoff sim $$config clock --corner $* --at temp=-40 --at vdd=2.7 --samples 0 --out $$out/cold; \
-	  signoff sim $$config clock --corner $* --at temp=125 --at vdd=3.6 --samples 0 --out $$out/hot; \
-	  signoff sim $$config power_up --corner $* --at ramp_us=1 --at vref_case=0,1 --out $$out/power_up; \
+	  name=$$(basename $$config .toml); out=build/accuracy/$$name/$*; \
+	  time="/usr/bin/time -a -o build/accuracy/cpu_$*.txt -f $$name:%C:%U:%S"; \
+	  $$time signoff sim $$config macro enable pushing --corner $* --out $$out/decks; \
+	  $$time signoff sim $$config clock --corner $* --at temp=25 --at vdd=3.3 --samples 0 --out $$out/clock; \
+	  $$time signoff sim $$config clock --corner $* --at temp=-40 --at vdd=2.7 --samples 0 --out $$out/cold; \
+	  $$time signoff sim $$config clock --corner $* --at temp=125 --at vdd=3.6 --samples 0 --out $$out/hot; \
+	  $$time signoff sim $$config power_up --corner $* --at ramp_us=1 --at vref_case=0,1 --out $$out/power_up; \
+	  $$time signoff sim $$config model --corner $* --out $$out/model; \
 	done
-	@for part in decks clock cold hot power_up; do \
+	@for part in decks clock cold hot power_up model; do \
 	  $(PYTHON) benches/accuracy.py build/accuracy/ishi_tick/$*/$$part/spec build/accuracy/converged/$*/$$part/spec || exit 1; \
 	done
+	@cat build/accuracy/cpu_$*.txt
 
 # the model's law at each corner, from the model bench, into the committed model/corner_laws.json
 laws: netlists layout

@@ -4,6 +4,7 @@
 usage: accuracy.py SIGNOFF_RUNS CONVERGED_RUNS   (each the spec/ folder that signoff sim leaves)
 """
 
+import json
 import re
 import sys
 from pathlib import Path
@@ -14,6 +15,7 @@ FIGURES = {
     "pushing": ("freq_mhz", "pct_per_v"),
     "clock": ("code", "freq_mhz", "freq_err_pct", "drift_pct", "trial_offset_pct", "duty_pct", "high_diff_ns", "gap_ns"),
     "power_up": ("run_cycles", "vint_peak_v", "idle_pct", "overlap_ns"),
+    "model": ("f0_mhz", "gap_ns"),
 }
 LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -45,6 +47,18 @@ def difference(name, ours, converged):
     return ours - converged, ""
 
 
+def model_points(folder):
+    """{point name: transistor frequency in MHz} from the model bench's points.json, where there is one."""
+    path = folder / "points.json"
+    if not path.is_file():
+        return {}
+    points = {}
+    for point in json.loads(path.read_text()):
+        name = f"point_{point['code']}_{point['temperature']:g}C_{point['supply']:g}V_mhz"
+        points[name] = [point["transistor_hz"] / 1e6]
+    return points
+
+
 def compare(ours_root, converged_root):
     """Rows (bench, point, figure, ours, converged, difference, unit) for every run in both roots."""
     rows = []
@@ -56,7 +70,11 @@ def compare(ours_root, converged_root):
             ours, theirs = printed(folder), printed(other)
             if not any(name in ours or name in theirs for name in names):
                 raise AccuracyError(f"{bench} {folder.name}: neither run printed a figure")
-            for name in names:
+            points, other_points = model_points(folder), model_points(other)
+            if points.keys() != other_points.keys():
+                raise AccuracyError(f"{bench} {folder.name}: the two runs hold different block points")
+            ours, theirs = {**ours, **points}, {**theirs, **other_points}
+            for name in list(names) + sorted(points):
                 if name not in ours and name not in theirs:
                     continue
                 if name not in ours or name not in theirs or len(ours[name]) != len(theirs[name]):

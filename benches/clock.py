@@ -5,9 +5,11 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, cycle_means, cycle_periods, frequency, path_skew, phase_figures  # noqa: E402
+from measure import MeasureError, crossings, cycle_means, cycle_periods, frequency, path_skew, phase_figures  # noqa: E402
 from ngspice_session import Session, SimulationError  # noqa: E402
 import mismatch_draws  # noqa: E402
 import trim_search  # noqa: E402
@@ -22,11 +24,16 @@ FINAL_SETTLE_US = 0.35  # en to the final window: from 0.2 us the frequency stil
 SETTLE_US = 0.1        # after each code change; the DAC's bias lines settle with a time constant near 50 ns
 TRIAL_US = 0.10        # five cycles; edges are interpolated, so the frequency is exact to the solver
 FINAL_US = 0.2         # ten cycles for the final frequency, duty and gaps
-RETRIES = 4            # windows that a trial may repeat while vdd_int still moves
+GAP_US = 1.0           # trim_sar's low time between windows, in which the ring settles on a new code
+RETRIES = round((GAP_US - SETTLE_US) / TRIAL_US)  # a trial waits no longer than trim_sar does
 SHORT_US = 0.08        # four cycles at 50 MHz, enough for a step of the search that is not close
 SHORT_MARGIN = 0.005   # a short window decides once this far from the step's threshold beyond its settling
 RAIL_DRIFT_V = 0.15e-3  # vdd_int moving less than this within one window, so within 0.6 mV of its final value
 PERIOD_DRIFT = 3e-4     # first and last period of a window this close, so within 0.02% of the final frequency
+STEP_BAND = 5e-4       # a trial's budget against the final run, 0.05%
+STEP_WATCH_US = 0.6    # the first step of the search, watched for its settling
+STEP_TAIL_US = 0.1     # the watch's last cycles, taken as the settled period
+TRIAL_WINDOWS = 12     # trials a search can make: six steps, two codes of two windows, two step codes
 STEP = 20e-12
 CORE_LEVEL = 0.6
 RAIL_LEVEL_V = 1.2
@@ -96,13 +103,9 @@ class Trials:
         self.session.run_to(self.now, STEP, self.end, self.bound)
         return start, self.now
 
-    def periods(self, start, stop, need=2):
-        """Periods of the whole cycles inside [start, stop]; fewer than need is an error."""
-        ends, periods = cycle_periods(self.session.vector("time"), self.session.vector("v(clk_trim)"), CORE_LEVEL)
-        periods = periods[(ends - periods >= start) & (ends <= stop)]
-        if periods.size < need:
-            raise MeasureError(f"{periods.size} whole cycles in a window")
-        return periods
+    def edges(self, start, stop):
+        return window_edges(crossings(self.session.vector("time"), self.session.vector("v(clk_trim)"), CORE_LEVEL, 1),
+                            start, stop)
 
     def report(self, code, measured, text):
         line = f"trial code {code}: {measured / 1e6:.4f} MHz, count {trim_search.window_count(measured)}, {text}"
@@ -117,19 +120,21 @@ class Trials:
         set_code(self.session, code, self.vddd)
         self.window(SETTLE_US)
         if threshold is not None:
-            start, stop = self.window(SHORT_US)
-            periods = self.periods(start, stop, need=0)
-            if periods.size >= 2:
+            edges = self.edges(*self.window(SHORT_US))
+            if edges.size >= 3:
+                periods = np.diff(edges)
                 settling = periods[0] / periods[-1] - 1
-                short = frequency(self.session.vector("time"), self.session.vector("v(clk_trim)"), CORE_LEVEL,
-                                  start, stop)
+                short = (edges.size - 1) / (edges[-1] - edges[0])
                 if clear_of(short, threshold, settling):
                     self.report(code, short, f"short window, period settling {100 * settling:+.4f}%")
                     return short
         for _ in range(RETRIES):
             start, stop = self.window(self.trial_us)
             drift = rail_drift(self.session, start, stop)
-            periods = self.periods(start, stop)
+            edges = self.edges(start, stop)
+            if edges.size < 3:
+                raise MeasureError(f"{edges.size - 1} whole cycles in a {self.trial_us} us window at code {code}")
+            periods = np.diff(edges)
             settling = periods[0] / periods[-1] - 1
             if abs(drift) <= RAIL_DRIFT_V and abs(settling) <= self.period_drift:
                 break
@@ -137,14 +142,45 @@ class Trials:
             raise MeasureError(f"code {code} still settling after {RETRIES} windows: vdd_int moved "
                                f"{1e3 * drift:.3f} mV, the period {100 * settling:.3f}%")
         self.worst_drift = max(self.worst_drift, abs(drift))
-        measured = frequency(self.session.vector("time"), self.session.vector("v(clk_trim)"), CORE_LEVEL, start, stop)
+        measured = (edges.size - 1) / (edges[-1] - edges[0])
         self.frequencies[code] = measured
         self.report(code, measured, f"period settling {100 * settling:+.4f}%, vdd_int {1e3 * drift:+.4f} mV")
         return measured
 
+    def step_settling(self, code):
+        """Settling time of the step from the present code to code, over one watch."""
+        set_code(self.session, code, self.vddd)
+        step, stop = self.window(STEP_WATCH_US)
+        ends, periods = cycle_periods(self.session.vector("time"), self.session.vector("v(clk_trim)"), CORE_LEVEL)
+        return settling_time(ends, periods, step, stop)
+
     def count_at(self, code, windows):
         threshold = (trim_search.WINDOW_PERIODS + 1) / trim_search.WINDOW_S if windows == 1 else None
         return trim_search.window_count(self.measure(code, threshold), windows)
+
+
+def window_edges(edges, start, stop):
+    """Rising edges inside [start, stop], less the first where four or more remain. The solver restarts
+    at every stop of the transient, and the whole cycle after it can read up to 7 ps long."""
+    edges = edges[(edges >= start) & (edges <= stop)]
+    return edges[1:] if edges.size >= 5 else edges
+
+
+def settling_time(ends, periods, step, stop):
+    """Time from step to the end of the last cycle whose period lies outside STEP_BAND of the settled
+    period, the mean over the last STEP_TAIL_US before stop. A cycle that began before step is left out."""
+    keep = (ends - periods >= step) & (ends <= stop)
+    ends, periods = ends[keep], periods[keep]
+    tail = ends - periods >= stop - STEP_TAIL_US * 1e-6
+    if tail.sum() < 2 or (~tail).sum() < 2:
+        raise MeasureError(f"{periods.size} whole cycles in the watch after the step")
+    settled = periods[tail].mean()
+    outside = np.abs(periods / settled - 1) > STEP_BAND
+    if outside[tail].any():
+        raise MeasureError(f"the period is still {100 * STEP_BAND:g}% off in the watch's last {STEP_TAIL_US} us")
+    if not outside.any():
+        return float(ends[0] - periods[0] - step)
+    return float(ends[outside][-1] - step)
 
 
 def clear_of(measured, threshold, settling):
@@ -176,8 +212,18 @@ def main():
     session.command("save v(clk_trim) v(xdut.vdd_int)")
     session.command(f"option temp = {TRIM_TEMP}")
     session.new_transient()
-    trials = Trials(session, vddd, (ENABLE_US + FIRST_SETTLE_US + 12 * RETRIES * (SETTLE_US + TRIAL_US)) * 1e-6,
-                    solver)
+    length_us = ENABLE_US + FIRST_SETTLE_US + STEP_WATCH_US + TRIAL_WINDOWS * (SETTLE_US + RETRIES * TRIAL_US)
+    trials = Trials(session, vddd, length_us * 1e-6, solver)
+
+    # the search's first step, watched at the trim point without mismatch
+    if at_trim_point and not mismatch:
+        first = trim_search.TOP_CODE // 2 + 1
+        kept = trim_search.window_count(trials.measure(first)) <= trim_search.WINDOW_PERIODS
+        second = first + first // 2 if kept else first // 2
+        settle_us = 1e6 * trials.step_settling(second)
+        print(f"step_settle_us = {settle_us:.4f}")
+        print(f"step_settle_from = {first}")
+        print(f"step_settle_to = {second}")
     code, _ = trim_search.search(trials.count_at)
     step_code = min(code, trim_search.TOP_CODE - 1)
     trials.measure(step_code)

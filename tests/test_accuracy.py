@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 import accuracy
@@ -61,4 +63,30 @@ def test_a_run_pair_with_no_figure_fails(tmp_path):
     write_run(tmp_path / "ours", "macro", "typ", "clock bench failed\n")
     write_run(tmp_path / "converged", "macro", "typ", "timestep too small\n")
     with pytest.raises(accuracy.AccuracyError, match="neither run"):
+        accuracy.compare(tmp_path / "ours", tmp_path / "converged")
+
+
+def write_points(root, point, frequencies):
+    folder = root / "model" / point
+    (folder / "points.json").write_text(json.dumps([
+        {"code": code, "temperature": 25.0, "supply": 3.3, "fitted": True, "transistor_hz": value, "model_hz": value}
+        for code, value in frequencies.items()]))
+
+
+def test_the_model_benchs_block_points_compare_in_percent(tmp_path):
+    write_run(tmp_path / "ours", "model", "fast", "f0_mhz = 69.80\n", "command.log")
+    write_run(tmp_path / "converged", "model", "fast", "f0_mhz = 69.83\n", "command.log")
+    write_points(tmp_path / "ours", "fast", {32: 69.80e6, 0: 40.4e6})
+    write_points(tmp_path / "converged", "fast", {32: 69.83e6, 0: 40.0e6})
+    rows = {row[2]: row for row in accuracy.compare(tmp_path / "ours", tmp_path / "converged")}
+    assert rows["point_0_25C_3.3V_mhz"][5] == pytest.approx(1.0)
+    assert rows["point_32_25C_3.3V_mhz"][5] == pytest.approx(100 * (69.80 / 69.83 - 1))
+
+
+def test_block_points_missing_from_one_run_fail(tmp_path):
+    write_run(tmp_path / "ours", "model", "typ", "f0_mhz = 51.1\n", "command.log")
+    write_run(tmp_path / "converged", "model", "typ", "f0_mhz = 51.1\n", "command.log")
+    write_points(tmp_path / "ours", "typ", {32: 51.1e6, 0: 30e6})
+    write_points(tmp_path / "converged", "typ", {32: 51.1e6})
+    with pytest.raises(accuracy.AccuracyError, match="different block points"):
         accuracy.compare(tmp_path / "ours", tmp_path / "converged")

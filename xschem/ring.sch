@@ -49,7 +49,7 @@ T {starve, 2.5x nbias} 70 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=C1 model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1730 0 1 {name=l41 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 0 1790 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {stage load, 78 fF: with 13 to 17 fF of drawn wiring, 50.7 MHz at code 32} 40 1750 0 0 0.2 0.2 {}
+T {stage load, 78 fF: with 13 to 17 fF of drawn wiring, 51 MHz at code 32} 40 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 480 0 0 {name=M10 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 450 0 1 {name=l49 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 240 480 0 0 {name=l50 sig_type=std_logic lab=pbias}
@@ -77,7 +77,7 @@ T {starve, 2.5x nbias} 330 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 1120 0 0 {name=C2 model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1090 0 1 {name=l65 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 260 1150 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {stage load, 98 fF at 25 uA gives 49 MHz} 300 1110 0 0 0.2 0.2 {}
+T {stage load, as C1} 300 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1760 0 0 {name=M14 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1730 0 1 {name=l73 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 240 1760 0 0 {name=l74 sig_type=std_logic lab=pbias}
@@ -105,7 +105,7 @@ T {starve, 2.5x nbias} 590 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=C3 model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 450 0 1 {name=l89 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 520 510 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {stage load, 98 fF at 25 uA gives 49 MHz} 560 470 0 0 0.2 0.2 {}
+T {stage load, as C1} 560 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1120 0 0 {name=M18 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1090 0 1 {name=l97 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 500 1120 0 0 {name=l98 sig_type=std_logic lab=pbias}
@@ -133,7 +133,7 @@ T {starve, 2.5x nbias} 590 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 1760 0 0 {name=C4 model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1730 0 1 {name=l113 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 520 1790 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {stage load, 98 fF at 25 uA gives 49 MHz} 560 1750 0 0 0.2 0.2 {}
+T {stage load, as C1} 560 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 480 0 0 {name=M22 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 450 0 1 {name=l121 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 760 480 0 0 {name=l122 sig_type=std_logic lab=pbias}
@@ -161,7 +161,7 @@ T {starve, 2.5x nbias} 850 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 1120 0 0 {name=C5 model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1090 0 1 {name=l137 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 780 1150 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {stage load} 820 1110 0 0 0.2 0.2 {}
+T {stage load, as C1} 820 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 1760 0 0 {name=M26 l=0.52u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1730 0 1 {name=l145 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 760 1760 0 0 {name=l146 sig_type=std_logic lab=s4}

@@ -1,5 +1,5 @@
 Extracted ring ran at 37.6 MHz at the slow corner
-================================================
+=================================================
 
 Seen
   ``signoff sim signoff/ring.toml ring_alone --corner slow`` on the first drawn ring (2026-12-25):

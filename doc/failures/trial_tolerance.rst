@@ -23,7 +23,9 @@ Second part
   The first accuracy runs (``make accuracy``, commit ad58054, 2026-12-26) put the trials at 0.15 ns
   and reltol 1e-4 up to 0.075% below a converged run at fast, code 32, near 70 MHz, and the clock
   bench's final run at reltol 1e-3 0.048% above one at fast, code 9 (window runs of the same decks,
-  compared over 0.35 to 1.25 us). The trim search's sessions now run at a 0.12 ns bound, the trials
-  at reltol 1e-4 and the final run at 2e-4 (``session_bound`` and ``final_reltol``), which gave
-  -0.029% (70 MHz) and +0.008% at fast, and less at typ and slow. The decks keep 0.15 ns and 1e-3,
-  where the errors were 0.04% or less.
+  compared over 0.35 to 1.25 us). The trim search's sessions then ran at a 0.12 ns bound, the trials
+  at reltol 1e-4 and the final run at 2e-4, which gave -0.029% (70 MHz) and +0.008% at fast, code 9.
+  The next accuracy run (commit 5d0f133) found the final run at 2e-4 reading 0.054% high at fast,
+  125 C and 3.6 V, so the trials and the final run now share one reltol of 1e-4
+  (``session_reltol``), and that point reads +0.041% (commit 31a1a6f). The decks keep 0.15 ns and
+  1e-3, where the errors were 0.04% or less.

@@ -63,7 +63,7 @@ pending:
 CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := bias_loop bias_start ldo_loop core phase_path
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$corner.$$bench.txt 2>&1 || status=1; \

@@ -11,11 +11,16 @@ does not run; each result in build/crossings/):
 - ss_bcs: ss transistors with bcs passives, 2.7 V, -40 C;
 - ff_wcs: ff transistors with wcs passives, 3.6 V, 125 C.
 
+The same configuration holds a fifth corner, ss_bcs_hot (ss transistors with bcs passives, 2.7 V,
+125 C), where bias_ok's trip is highest (failure note "bias_ok threshold at the resistor
+crossings"), and the clock, macro and bias_trip benches, which ``make crossings`` does not run.
+
 The benches are bias_loop (bias_gen's loop and its saturation margins), bias_start (bias_gen on a
 1 us ramp), ldo_loop (the LDO's loop with the ring off), phase_path (level shifter, latch and
 buffer from ideal core phases) and core (ladder, ring and splitter on an ideal 10 uA and an ideal
 1.2 V rail, code 32, no trim). The first four ran on 2026-12-25 from 12:35 UTC on the sources of
-commit b1debf6; the core bench ran again, after the gap loads went from 3.9 um to 3.7 um, on the sources of commit 25c7a95 (2026-12-25, 15:00 UTC), with the core bench at typ from the main configuration beside them (``signoff sim signoff/ishi_tick.toml core --corner typ``).
+commit b1debf6. They hold no ring, so the drawn ring's extraction, which this configuration has
+simulated since 2026-12-26 as the sign-off does, leaves them as they were.
 
 bias_gen, the LDO and the phase path
 ------------------------------------
@@ -105,7 +110,11 @@ The core
 --------
 
 The core bench runs the ladder at code 32 on an ideal 10 uA, so its frequency is untrimmed, and its
-figures are read on one cycle (the twentieth after en) at the splitter's outputs.
+figures are read on one cycle (the twentieth after en) at the splitter's outputs. The crossings were
+run on the extracted ring with ``signoff sim benches/crossings.toml core --corner NAME``
+(2026-12-26, sources of commit 31a1a6f, whose circuits are those of 25c7a95). The typ column is
+``signoff sim signoff/ishi_tick.toml core --corner typ`` on the sources of commit 25c7a95
+(2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -118,50 +127,159 @@ figures are read on one cycle (the twentieth after en) at the splitter's outputs
      - ff_wcs
    * - frequency, code 32, 10 uA
      - 50.77 MHz
-     - 49.99 MHz
-     - 59.10 MHz
-     - 61.61 MHz
-     - 48.28 MHz
+     - 45.64 MHz
+     - 53.58 MHz
+     - 54.49 MHz
+     - 45.04 MHz
    * - core gaps
      - 1.33, 1.35 ns
-     - 1.78, 1.76 ns
-     - 1.07, 1.07 ns
-     - 1.45, 1.43 ns
-     - 1.37, 1.37 ns
+     - 1.76, 1.75 ns
+     - 1.04, 1.05 ns
+     - 1.43, 1.43 ns
+     - 1.33, 1.34 ns
    * - core duty, p1 and p2
      - 43.0, 43.4%
-     - 43.1, 39.2%
-     - 44.6, 42.8%
-     - 43.0, 39.2%
-     - 44.3, 42.5%
+     - 42.6, 41.3%
+     - 44.1, 44.7%
+     - 42.8, 41.6%
+     - 43.8, 44.2%
    * - core high_diff
      - -0.082 ns
-     - +0.789 ns
-     - +0.312 ns
-     - +0.623 ns
-     - +0.366 ns
+     - +0.286 ns
+     - -0.121 ns
+     - +0.207 ns
+     - -0.094 ns
    * - vdd_int current
      - 80.7 uA
-     - 71.9 uA
-     - 96.0 uA
-     - 76.3 uA
-     - 90.2 uA
+     - 72.0 uA
+     - 95.1 uA
+     - 75.4 uA
+     - 90.7 uA
 
 The core starts with a whole p1, stops after a whole p2 and leaves both phases and the clock low at
-every crossing. At fast_hot_low signoff took no figure from the run, because the clock's
-peak-to-peak after the stop was exactly zero, which it reads as a window outside the run; the
-figures in that column are read from the run's log, where every measure printed.
+every crossing.
 
-The gaps stay within 1.0 to 2.0 ns. At fast_hot_low the untrimmed ring runs at 59 MHz, 18% fast, and
-the gap is 1.07 ns; trimmed to 50 MHz the gap delay's current falls with the ring's, so the gap there
-would be longer (the fast corner's trimmed gaps are 1.21 to 1.42 ns).
+The gaps stay within 1.0 to 2.0 ns. At fast_hot_low the untrimmed ring runs at 53.6 MHz, 7% fast,
+and the gap is 1.04 ns. Trimmed to 50 MHz the gap delay's current falls with the ring's, so the gap
+there would be longer (the fast corner's trimmed gaps are 1.21 to 1.42 ns).
 
-The high-time difference is the open finding. At typ the core bench's -0.082 ns agrees with the
-whole macro's -0.078 ns at the splitter (``core_high_diff_ns`` of the clock bench). At slow_cold,
-which is the slow corner itself, the core bench reads +0.789 ns and a p2 duty of 39.2%, where the whole
-macro at slow, -40 C, 2.7 V reads +0.227 ns at the splitter and +0.226 ns at the pins, duty 40.5% or
-more. The two runs differ in the fixture (an ideal current and rail, code 32, inverter loads on the
-phases, the splitter's clear tied off) and in where they read (one cycle 0.4 us after en, against
-ten cycles after the trim's windows), and we have not found which of these moves the ring clock's duty
-by 0.56 ns at ss and not at tt. The whole macro was not run at the other crossings, so the pins'
-high-time match at ss_bcs (core bench +0.623 ns) is not known; it stands in the pending list.
+The whole macro at the ss crossings
+-----------------------------------
+
+The macro bench runs the whole macro at code 32 with no trim and reads the phases at the pins from
+0.3 us after en to the end of the run, 0.65 us later. The clock bench trims at 25 C and 3.3 V and reads ten cycles at the crossing's own
+temperature and supply, as the high_match row does at each corner. Both ran on 2026-12-26 on the
+sources of commit 31a1a6f, at the crossings configuration's gear method and reltol of 1e-4, with
+``signoff sim benches/crossings.toml macro --corner NAME`` and ``signoff sim benches/crossings.toml
+clock --corner NAME``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Code
+     - Frequency
+     - high_diff at the pins
+     - Gaps
+     - Duty
+   * - macro, slow_cold
+     - 32
+     - 37.84 MHz
+     - +0.478 ns
+     - 2.33, 2.34 ns
+     - 40.3, 42.1%
+   * - macro, ss_bcs
+     - 32
+     - 64.75 MHz
+     - +0.100 ns
+     - 1.37, 1.38 ns
+     - 40.8, 41.4%
+   * - clock, slow_cold
+     - 53
+     - 49.01 MHz
+     - +0.237 ns
+     - 1.83, 1.83 ns
+     - 40.4, 41.6%
+   * - clock, ss_bcs
+     - 10
+     - 49.58 MHz
+     - +0.282 ns
+     - 1.76, 1.76 ns
+     - 40.6, 42.0%
+
+The clock bench at slow_cold reads within 0.011 ns of the sign-off's +0.226 ns at the slow corner's
+-40 C and 2.7 V, which runs the trapezoidal method, so the solver does not move the figure. At
+ss_bcs the pins' high-time difference after trim is +0.282 ns, inside the 0.5 ns limit, and at the
+splitter it is +0.282 ns as well. The macro bench's gaps at slow_cold lie above 2.0 ns only because
+code 32 leaves the ring at 38 MHz there. The trimmed ring's gaps are 1.83 ns. Mismatch was not run at the
+crossings, and the clock bench ran at the crossings' own point only (-40 C, 2.7 V).
+
+Where the core bench's offset came from
+---------------------------------------
+
+The core bench's earlier crossing figures (+0.789 ns at slow_cold, +0.623 ns at ss_bcs) were taken
+while this configuration still simulated the ring's schematic, beside a typ figure from the sign-off
+on the extracted ring. The schematic reads about 0.5 ns more at typ as well, so the offset was never
+a property of ss. Scratch copies of the core deck (2026-12-26, code 32, one cycle) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring netlist, change
+     - Corner
+     - Frequency
+     - high_diff
+   * - schematic
+     - typ
+     - 56.62 MHz
+     - +0.389 ns
+   * - extracted
+     - typ
+     - 50.77 MHz
+     - -0.082 ns
+   * - schematic
+     - slow_cold
+     - 49.99 MHz
+     - +0.789 ns
+   * - schematic, stage nodes' wiring added as capacitance to ground
+     - slow_cold
+     - 42.66 MHz
+     - +0.995 ns
+   * - schematic, starving and copy devices in the drawn fingers
+     - slow_cold
+     - 50.21 MHz
+     - +0.287 ns
+   * - extracted
+     - slow_cold
+     - 45.64 MHz
+     - +0.286 ns
+   * - extracted, wiring capacitance removed
+     - slow_cold
+     - 52.66 MHz
+     - +0.213 ns
+   * - extracted, 8.3 uA
+     - slow_cold
+     - 39.19 MHz
+     - +0.435 ns
+   * - extracted, 11 uA
+     - slow_cold
+     - 49.27 MHz
+     - +0.236 ns
+
+The layout draws each starving PMOS as four 5 um fingers, each starving NMOS as two and each slice
+of the nbias copy PMOS as two 0.8 um fingers, where the schematic gives them as single devices of
+the whole width (ng=1). The model then sees narrower devices with other currents, and with them the
+balance of the ring's rising and falling halves changes. The schematic with the drawn finger counts
+reads as the extraction does. Which of the three groups carries most of it was not run. The wiring
+does not explain it, nor do the diffusion areas (+0.278 ns without them) or the pre_layout flag of
+the long devices (+0.251 ns). The schematic's own ring is therefore not a stand-in for the drawn one
+in duty. Every sign-off bench simulates the extracted ring.
+
+The other differences between the core bench and the whole macro are small. On the extracted ring at
+11 uA, where the ring runs near the trimmed 50 MHz, the core bench reads +0.236 ns against the whole
+macro's +0.237 ns (clock bench, slow_cold), so the ideal current and rail change nothing that shows.
+The twentieth cycle reads within 0.001 ns of the mean over a 0.2 us window from 0.35 us after en,
+and the splitter's outputs within 0.001 ns of the pins. What remains is the frequency at which code
+32 puts the ring. The high-time difference grows as the ring slows (+0.435 ns at 39 MHz, +0.236 ns
+at 49 MHz), and the macro bench at code 32 reads +0.478 ns at 38 MHz and +0.100 ns at 65 MHz. Only
+the trimmed figure of the clock bench is judged against the limit.

@@ -15,7 +15,7 @@ where tc1 and tc2 are each a parabola over the code through their values at code
 The gap and the time from en to the first ph1 edge are measured at code 32, 25 C and 3.3 V and
 scaled with the period, since the gap delay is a scaled ring stage. A run starts with a whole ph1
 and stops after a whole ph2, as the en resampler makes it, and both phases are low while vdd is
-under 2.7 V or vref under 1.0 V (bias_ok releases between 0.92 and 0.97 V at the three corners,
+under 2.7 V or vref under 1.0 V (bias_ok releases between 0.88 and 0.99 V at the three corners,
 bias_trip bench).
 
 The model is only as good as its corner. model/corner_laws.json holds one law for each of typ,

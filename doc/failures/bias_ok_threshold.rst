@@ -20,20 +20,54 @@ Cause
 
 Fix
   M28 20 um / 1 um (two fingers) at the same 0.6 uA load, so it sits deeper in weak inversion, and
-  R3 93 um long. ``signoff sim signoff/ishi_tick.toml bias_trip`` (2026-12-25) gives the trip at
-  0.954 V (typ), 0.968 V (slow) and 0.916 V (fast). At the crossings (scratch runs of the same
-  deck, 2026-12-25):
+  R3 93 um long. The first figures for this sizing (0.954 V at typ, 1.167 V with ss transistors and
+  bcs resistors at 125 C) were taken before the composite resistor went from Rsil/Rhigh 0.69 to 0.56.
+  A scratch copy of the crossing's deck with the old lengths gives 1.167 V again. With the present
+  composite the trip comes out as follows (2026-12-26). The three corners come from ``signoff sim
+  signoff/ishi_tick.toml bias_trip --corner typ`` (slow, fast), the crossings from ``signoff sim
+  benches/crossings.toml bias_trip --corner NAME``, and the points off a named corner from the same
+  commands with ``--at temp=`` or ``--at vdd=``.
 
-  ============================  =========
-  Transistors, resistors, T, V  Trip vref
-  ============================  =========
-  ss, bcs, -40 C, 2.7 V         1.072 V
-  ss, bcs, 125 C, 2.7 V         1.167 V
-  ff, wcs, -40 C, 3.6 V         0.822 V
-  ff, wcs, 125 C, 3.6 V         0.749 V
-  ff, bcs, 125 C, 2.7 V         0.923 V
-  tt, -40 C, 2.7 V              0.937 V
-  ============================  =========
+  ============================  ==============  =========  =============
+  Transistors, resistors, T, V  Corner          Trip vref  Share of 1.2 V
+  ============================  ==============  =========  =============
+  tt, typ, 27 C, 3.3 V          typ             0.953 V    79%
+  ss, wcs, -40 C, 2.7 V         slow            0.993 V    83%
+  ff, bcs, 125 C, 3.6 V         fast            0.879 V    73%
+  ss, bcs, -40 C, 2.7 V         ss_bcs          1.087 V    91%
+  ss, bcs, 125 C, 2.7 V         ss_bcs_hot      1.119 V    93%
+  ss, bcs, 125 C, 3.6 V         ss_bcs_hot      1.113 V    93%
+  ff, wcs, -40 C, 3.6 V         ff_wcs          0.843 V    70%
+  ff, wcs, 125 C, 3.6 V         ff_wcs          0.732 V    61%
+  ff, bcs, 125 C, 2.7 V         fast_hot_low    0.887 V    74%
+  tt, typ, -40 C, 2.7 V         typ             0.957 V    80%
+  ============================  ==============  =========  =============
 
-  ss with bcs at 125 C still leaves only 3% below the 1.2 V reference, and mismatch has not been
-  run on the detector. That crossing is listed in the pending list.
+  I_R follows vref at a given corner, so the last column is also the share of that corner's own I_R
+  at which bias_ok rises.
+
+Mismatch at ss with bcs resistors, 125 C
+  Five fixed-seed mismatch samples of bias_gen at that crossing, ``signoff sim
+  benches/crossings.toml bias_trip --corner ss_bcs_hot --samples 5`` (2026-12-26):
+
+  ======  =========
+  Sample  Trip vref
+  ======  =========
+  1       1.110 V
+  2       1.107 V
+  3       1.102 V
+  4       1.114 V
+  5       1.128 V
+  ======  =========
+
+  The five give a sigma of 9.7 mV about a mean of 1.112 V. The highest sample leaves 72 mV (6.0%)
+  under the 1.2 V reference, and the nominal trip plus three of these sigmas (1.148 V) leaves 52 mV
+  (4.3%). That margin is what the bandgap's own error may take, which the specification does not
+  give. The supply moves the trip by 6 mV from 2.7 V to 3.6 V, as expected for a threshold that does
+  not come from the supply.
+
+  At the other end the trip falls to 0.732 V with ff transistors and wcs resistors at 125 C, so
+  bias_ok can rise with I_R at 61% of its value there, well under the 80% of the typical corner.
+  The latch hold waits for int_ok as well, which trips at 0.79 to 1.09 V of vdd_int (failure note
+  "A phase pulse at power-up with en low"). The power_up bench was not run at the crossings, and
+  mismatch was run at ss_bcs_hot only.

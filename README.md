@@ -121,8 +121,9 @@ Figures that the review's cases need, printed beside the rows (same run):
   difference comes from" (doc/).
 
 Each block's shortest bench was also run once at the crossings of the ranges (slow and cold; fast
-and hot at 2.7 V; ss with bcs passives; ff with wcs passives), outside CI, by `make crossings`:
-"Block benches at the crossings of the ranges" (doc/).
+and hot at 2.7 V; ss with bcs passives; ff with wcs passives), outside CI, by `make crossings`, and
+the whole macro at the two ss crossings by hand: "Block benches at the crossings of the ranges"
+(doc/).
 
 ## Run time (R5, R19)
 

@@ -43,7 +43,7 @@ trim_sar sits on vddd next to the macro:
 ## Operation
 
 At power-up both phases stay low while vdd ramps, until the bias current and the 1.2 V rail are up
-(bias_ok releases once vref is above about 0.92 to 0.97 V, depending on the corner). en can then be
+(bias_ok releases once vref is above about 0.88 to 0.99 V, depending on the corner). en can then be
 raised at any time. The ring starts at once, and the first ph1 comes about 30 ns after en (29.5 ns
 at typ, code 32, in the enable bench); the frequency is within 2% of its final value within
 0.11 us. A run always starts with a whole ph1, and when en falls the phases stop after a whole ph2,
@@ -163,10 +163,9 @@ code change. The fitting, the points and the records run on it are in "Real-numb
 
 ## Limits of this release
 
-- The high-time match at the crossings of the ranges is not known on the whole macro. A block bench
-  of the ring and non-overlap generator on ideal supplies reads +0.62 ns with ss transistors and bcs
-  passives and +0.79 ns at slow and cold, where the whole macro at the slow corner (the same
-  crossing as slow and cold) reads +0.23 ns at the pins.
-- The bias_ok trip at ss transistors with bcs resistors, 125 C and 2.7 V comes within 3% of the
-  1.2 V reference.
+- At the crossings of the ranges the whole macro was run after trim at -40 C and 2.7 V only, with ss
+  transistors and either passive corner, and with no mismatch. The high-time difference at the pins
+  reads +0.24 ns with wcs passives and +0.28 ns with bcs passives.
+- With ss transistors and bcs resistors at 125 C, bias_ok rises at vref = 1.12 V (1.13 V on the
+  highest of five mismatch samples), so vref must reach that level for the phases to run.
 - Only the ring is drawn; the other blocks are schematics.

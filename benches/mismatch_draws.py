@@ -17,6 +17,7 @@ DRAWN = {
     "sg13_hv_pmos": ("n", "nsg13_hv_pmos", MOS),
     "rsil": ("n", "nr1", RESISTOR),
     "rhigh": ("n", "nr1", RESISTOR),
+    "rppd": ("n", "nr1", RESISTOR),
     "cap_cmim": ("c", "c1", ("scale",)),
 }
 

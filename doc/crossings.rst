@@ -12,10 +12,10 @@ does not run; each result in build/crossings/):
 - ff_wcs: ff transistors with wcs passives, 3.6 V, 125 C.
 
 The benches are bias_loop (bias_gen's loop and its saturation margins), bias_start (bias_gen on a
-1 us ramp), ldo_loop (the LDO's loop with the ring off), phase_path (level shifter, latch and
-buffer from ideal core phases) and core (ladder, ring and splitter on an ideal 10 uA and an ideal
-1.2 V rail, code 32, no trim). The first four ran on 2026-12-25 from 12:35 UTC on the sources of
-commit b1debf6; the core bench ran again, after the gap loads went from 3.9 um to 3.7 um, on the sources of commit 25c7a95 (2026-12-25, 15:00 UTC), with the core bench at typ from the main configuration beside them (``signoff sim signoff/ishi_tick.toml core --corner typ``).
+1 us ramp), ldo_loop (the LDO's loop with the ring off, and running for the phase margin),
+phase_path (level shifter, latch and buffer from ideal core phases) and core (ladder, ring and
+splitter on an ideal 10 uA and an ideal 1.2 V rail, code 32, no trim). The first four ran on
+2026-12-25 from 12:35 UTC on the sources of commit b1debf6; the core bench ran again, after the gap loads went from 3.9 um to 3.7 um, on the sources of commit 25c7a95 (2026-12-25, 15:00 UTC), with the core bench at typ from the main configuration beside them (``signoff sim signoff/ishi_tick.toml core --corner typ``).
 
 bias_gen, the LDO and the phase path
 ------------------------------------
@@ -59,12 +59,12 @@ bias_gen, the LDO and the phase path
      - 0.58 us
      - 0.69 us
      - 0.44 us
-   * - LDO loop phase margin, ring off
+   * - LDO loop phase margin, ring off / running
      - at least 50 deg
-     - 83.8 deg
-     - 52.5 deg
-     - 69.5 deg
-     - 65.0 deg
+     - 86.9 / 98.3 deg
+     - 76.5 / 93.2 deg
+     - 82.1 / 92.1 deg
+     - 81.3 / 99.9 deg
    * - LDO output
      -
      - 1.201 V
@@ -97,8 +97,13 @@ bias_gen, the LDO and the phase path
      - 1.52 ns
 
 Every block works at every crossing, and each loop keeps its phase margin above 50 deg. The LDO's
-is smallest at fast and hot, 52.5 deg at 2.7 V as at the fast corner's 3.6 V (52.5 deg in the whole
-run), so the supply does not move it: the crossing adds nothing to the fast corner's row. The resistor
+is smallest at fast and hot with the ring off, 76.5 deg at 2.7 V against 76.6 deg at the fast
+corner's 3.6 V, so the supply does not move it and the crossing adds nothing to the fast corner's
+row. The LDO's phase-margin row is newer than the rest of the table. It was read with the nulling
+resistor in rppd and the decap's 5 ohm series resistance in the cell
+(doc/failures/ldo_phase_margin.rst), by ``signoff sim benches/crossings.toml ldo_loop --corner NAME
+--at ring_running=0,1`` on 2026-12-26 at 06:06 UTC. Those runs read the same LDO output and
+saturation margins as the rows above them, because the change moves no DC point. The resistor
 corners move I_R by -21% to +29% about its typical 40 uA, which the trim takes up.
 
 The core

@@ -13,7 +13,8 @@ does not run; each result in build/crossings/):
 
 The same configuration holds a fifth corner, ss_bcs_hot (ss transistors with bcs passives, 2.7 V,
 125 C), where bias_ok's trip is highest (failure note "bias_ok threshold at the resistor
-crossings"), and the clock, macro and bias_trip benches, which ``make crossings`` does not run.
+crossings"), and the clock, macro, bias_trip and power_up benches, which ``make crossings`` does
+not run.
 
 The benches are bias_loop (bias_gen's loop and its saturation margins), bias_start (bias_gen on a
 1 us ramp), ldo_loop (the LDO's loop with the ring off), phase_path (level shifter, latch and

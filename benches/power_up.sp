@@ -108,16 +108,18 @@ cdecap vdd 0 100p
 * vdd) as I_R rose through bias_ok's trip, at step bounds of 20 ns and 1 ns alike. The shunt alone
 * stopped the run at fast on the 100 us ramp at 74.5 us, gmin at 1e-11 alone the latch-hold fault's run
 * at slow at 1.24 us; with both changes all 21 runs and the fault's three went through.
-* xmu damps the trapezoidal rule, which rang on the stiff vdd node at the first ring edge and stopped the
-* 1 us ramp's run at typ (failure note "Trapezoidal integration on the power-up bench").
-.option rshunt=1e12 xmu=0.4
+.option rshunt=1e12
 .csparam slow_ramp = {ramp_us > 10 ? 1 : 0}
 .save v(ph1) v(ph2) v(en) v(xdut.vdd_int)
 
 .control
-* The 100 us ramp's long steps stopped every trapezoidal run on vdd, damped or not, so it keeps gear.
+* Gear for every run: the trapezoidal rule, damped or not, stopped runs on the stiff vdd node, and
+* on the 100 us ramp gear needs a tight trtol through bias_ok's release (failure note "Trapezoidal
+* integration on the power-up bench").
 if $&slow_ramp
-  option method=gear reltol=1e-4
+  option method=gear reltol=1e-4 trtol=1
+else
+  option method=gear
 end
 run
 meas tran vint_peak max v(xdut.vdd_int)

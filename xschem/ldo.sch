@@ -71,9 +71,7 @@ T {Miller capacitor, about 2 pF} 1040 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 500 0 0 {name=R1 w=1e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 470 0 1 {name=l39 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 1000 530 0 1 {name=l40 sig_type=std_logic lab=vout}
-T {zero nulling, about 18 kohm. rppd, not rhigh: rhigh fell to 7.2 kohm at fast and 125 C, which put
-the zero near 23 MHz, far above the output pole. rppd stays within 10% over the corners, so the zero
-holds at 4 to 7 MHz, near the output pole at the lightest load (3.7 to 6.4 MHz with the ring off)} 1040 440 0 0 0.2 0.2 {}
+T {zero nulling, about 18 kohm; rppd, since rhigh fell to 7.2 kohm at fast and moved the zero to 23 MHz} 1040 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 300 0 0 {name=C2 model=cap_cmim w=70e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 270 0 1 {name=l41 sig_type=std_logic lab=vdecap}
 C {lab_pin.sym} 1300 330 0 1 {name=l42 sig_type=std_logic lab=vss}
@@ -85,11 +83,7 @@ T {decap half} 1640 240 0 0 0.2 0.2 {}
 C {res.sym} 1300 600 0 0 {name=R2 value="5 tc1=3.53e-3" m=1}
 C {lab_pin.sym} 1300 570 0 1 {name=l57 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 1300 630 0 1 {name=l58 sig_type=std_logic lab=vdecap}
-T {decap wiring, 4.3 ohm for the pair rounded up to 5 ohm: the via stack from the pass drain to
-TopMetal1 about 1.9 ohm (Via1 to Via4 at 9 ohm a via, 20 vias a level), the vss return in Metal2 about
-1.8 ohm (100 um x 5 um), and the TopMetal1 strap, plate vias and plates about 0.6 ohm. It is an ideal
-resistor with the aluminium TC of the kit's Rparasitic, since signoff does not read Rparasitic as a
-device. Remove it once the cell is drawn and extracted} 1340 540 0 0 0.2 0.2 {}
+T {decap wiring estimate: vias to TopMetal1, vss return and plates, 4.3 ohm rounded up; ideal, with aluminium's TC} 1340 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 0 870 0 1 {name=l45 sig_type=std_logic lab=og}
 C {lab_pin.sym} 0 930 0 1 {name=l46 sig_type=std_logic lab=vss}

@@ -32,6 +32,22 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
 _HARMLESS = re.compile(r"pause requested|simulation interrupted|condition met|^Note:|^Warning: .*(renamed|ignored)", re.I)
 _FATAL = re.compile(r"error|singular matrix|timestep too small|aborted|not parsed|could not|unable to", re.I)
 
+# A singular matrix in the operating point's first Newton steps is recovered by gmin or source
+# stepping, and ngspice says so.
+_SINGULAR = re.compile(r"singular matrix", re.I)
+_RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
+
+
+def screen(errors, line):
+    """errors after one line of ngspice's output: a fatal line is added, and a recovered operating
+    point clears the singular-matrix warnings before it."""
+    body = re.sub(r"^(stdout|stderr) ", "", line)
+    if line.startswith("stderr") and _FATAL.search(body) and not _HARMLESS.search(body):
+        return errors + [body]
+    if _RECOVERED.search(body):
+        return [error for error in errors if not _SINGULAR.search(error)]
+    return errors
+
 
 class Session:
     def __init__(self, log_path, library=None):
@@ -50,9 +66,7 @@ class Session:
     def _on_text(self, text, _ident, _user):
         line = text.decode(errors="replace")
         self._log.write(line + "\n")
-        body = re.sub(r"^(stdout|stderr) ", "", line)
-        if line.startswith("stderr") and _FATAL.search(body) and not _HARMLESS.search(body):
-            self._errors.append(body)
+        self._errors = screen(self._errors, line)
         return 0
 
     def _on_exit(self, status, _unload, _quit, _ident, _user):
@@ -69,7 +83,7 @@ class Session:
                 self.command(line)
 
     def command(self, text):
-        self._errors.clear()
+        self._errors = []
         self._log.write(f"> {text}\n")
         self._lib.ngSpice_Command(text.encode())
         if self._exited is not None:

@@ -6,71 +6,89 @@ the step is bounded. Under the first sign-off settings (gear, reltol 1e-4, a 0.5
 read 0.26% low at typ, 0.18% at slow and 0.31% at fast against a converged run. The settings now
 are:
 
-=========================================  =========  ======  ==========
-Runs                                       Method     reltol  Step bound
-=========================================  =========  ======  ==========
-Decks: macro, enable, pushing              trap       1e-3    0.15 ns
-Clock bench (trials and final run), model  trap       1e-4    0.12 ns
-power_up, 1 us ramp                        trap, xmu  1e-3    0.3 ns, 1 ns without the ring
-power_up, 100 us ramp                      gear       1e-4    20 ns
-=========================================  =========  ======  ==========
+=========================================  ==========  ======  ==========
+Runs                                       Method      reltol  Step bound
+=========================================  ==========  ======  ==========
+Decks: macro, enable, pushing              trap        1e-3    0.15 ns
+Clock bench (trials and final run), model  trap        1e-4    0.12 ns
+power_up, 1 us ramp                        gear        1e-3    0.3 ns, 1 ns without the ring
+power_up, 100 us ramp                      gear        1e-4    20 ns, trtol 1
+ring_alone (signoff/ring.toml)             gear        1e-4    20 ps
+=========================================  ==========  ======  ==========
 
 The method and the decks' reltol are signoff/ishi_tick.toml's [spice] options, and the bounds and the
 sessions' reltol come from benches/solver.inc, which every bench includes through the header. The
 clock and model benches run tighter than the decks because they judge frequencies to a few
 hundredths of a percent, and because at reltol 1e-3 single periods scatter by 0.09%, more than the
 trials' settle checks allow (failure note "Trim trials at the sign-off's tolerance"). The power_up
-bench keeps its own settings for the stiff supply node (failure note "Trapezoidal integration on the
-power-up bench").
+bench's figures are levels, overlaps and cycle counts, and its settings are the cheapest that took
+every run through (failure note "Trapezoidal integration on the power-up bench").
 
 The converged reference is the trapezoidal rule at reltol 2e-5 with a 0.05 ns bound for every
 transient (benches/converged.toml with benches/solver_converged.inc). On the macro bench at typ it
 reads 51.0924 MHz, against 51.0925 MHz at reltol 1e-3 with the same bound and 51.086 MHz under
 gear at reltol 2e-5, so it has stopped moving by 0.02%.
 
-How each figure compares
-------------------------
+How each frequency compares
+---------------------------
 
-``make accuracy`` runs the frequency benches at each corner under both settings and prints each
-figure beside its converged value (benches/accuracy.py). The runs here: the decks and power_up at
-commit 5d0f133, the clock bench at commit 31a1a6f (its settings changed in that commit, the decks'
-did not), 2026-12-26.
+``make accuracy`` runs the frequency benches at each corner under both settings, prints each figure
+beside its converged value (benches/accuracy.py) and records the CPU time of each ``signoff sim``.
+The figures below are from ``make -j3 accuracy`` on the sources of commit 3254531 (2026-12-26, 06:26
+to 07:20 UTC, beside other runs on the same machine, so the CPU times read somewhat high). The
+LDO's nulling resistor changed after that commit. It moves no DC point, and the frequencies of the
+final CI run agree with the ones here to within 0.01%.
 
-=================================  ================  ================  ================
-Figure, against the converged run  typ               slow              fast
-=================================  ================  ================  ================
-macro.freq_mhz (code 32)           +0.018%           +0.002%           +0.016%
-macro.idd_ua                       +0.76%            +0.30%            +0.89%
-macro gap, high-time difference    -0.03, +0.01 ns   +0.01, -0.03 ns   -0.01, +0.02 ns
-enable.final_mhz                   +0.031%           -0.005%           +0.041%
-enable.settle_us                   0.0000 us         +0.0001 us        +0.0001 us
-pushing.freq_mhz, three supplies   +0.020 to 0.026%  +0.019 to 0.039%  +0.021 to 0.026%
-pushing.pct_per_v                  -0.002 %/V        -0.022 %/V        -0.005 %/V
-clock code at 25 C                 same (30)         same (53)         same (9)
-clock.freq_err_pct (25 C, 3.3 V)   -0.0005           -0.0007           -0.0018
-clock.drift_pct at -40 C, 2.7 V    -0.0068           -0.0023           -0.0044
-clock.drift_pct at 125 C, 3.6 V    +0.0261           +0.0078           +0.0413
-clock gap, high-time difference    0.004 ns or less  0.004 ns or less  0.003 ns or less
-power_up.run_cycles                0 and +1          +1                +1
-power_up.vint_peak_v               +0.8 mV           +0.3 mV           +2.5 mV
-power_up.overlap_ns                0                 0                 0
-=================================  ================  ================  ================
+======================================  ======  ==========  =========  ========  ===============
+Figure                                  Corner  Sign-off    Converged  Error     CPU s, ours /
+                                                                                 converged
+======================================  ======  ==========  =========  ========  ===============
+macro.freq_mhz (code 32)                typ     51.1018     51.0924    +0.018%   266 / 973 (a)
+\                                       slow    37.8576     37.8567    +0.002%   268 / 946 (a)
+\                                       fast    68.3805     68.3695    +0.016%   280 / 979 (a)
+enable.final_mhz                        typ     51.1078     51.0918    +0.031%   (a)
+\                                       slow    37.8544     37.8561    -0.005%   (a)
+\                                       fast    68.3971     68.3688    +0.041%   (a)
+pushing.freq_mhz, highest error         typ     51.1266     51.1132    +0.026%   (a)
+\                                       slow    37.9088     37.8941    +0.039%   (a)
+\                                       fast    68.4066     68.3890    +0.026%   (a)
+clock.freq_mhz, 25 C, 3.3 V             typ     49.7456     49.7458    -0.0005%  200 / 331
+\                                       slow    50.1448     50.1451    -0.0007%  203 / 345
+\                                       fast    49.6498     49.6507    -0.0019%  225 / 356
+clock.freq_mhz, -40 C, 2.7 V            typ     49.0562     49.0620    -0.012%   202 / 315
+\                                       slow    49.0225     49.0290    -0.013%   194 / 326
+\                                       fast    49.7587     49.7669    -0.017%   199 / 323
+clock.freq_mhz, 125 C, 3.6 V            typ     49.6601     49.6495    +0.021%   156 / 268
+\                                       slow    50.7420     50.7435    -0.003%   176 / 291
+\                                       fast    48.4437     48.4291    +0.030%   169 / 282
+ring_alone.freq_mhz (b)                 typ     47.7780     47.7777    +0.001%   95 / 174
+\                                       slow    44.1164     44.1175    -0.002%   86 / 180
+\                                       fast    48.0620     48.0512    +0.022%   87 / 171
+======================================  ======  ==========  =========  ========  ===============
 
-The errors of the clock bench's percentages are in percentage points. Every frequency figure is
-within 0.05% of its converged value. The supply current reads up to 0.9% high under the decks'
-reltol of 1e-3; its row's limit (450 uA) lies 38% above it at typ.
+(a) One ``signoff sim`` ran the macro, enable and pushing decks of a corner together, so their CPU
+time is given once, on the macro row. (b) The ring's own deck, taken from
+``signoff sim signoff/ring.toml ring_alone --corner NAME`` and run again by hand with trap, reltol
+2e-5 and a 10 ps bound (2026-12-26).
+
+The clock bench's percentages, against their converged values, differ by at most 0.002 points in
+the trim error (the same code at every corner: 30, 53 and 9), 0.008 points in the drift at -40 C
+and 0.043 points in the drift at 125 C (fast). The trials on the frequency-setting blocks read
+between 0.003% below and 0.033% above their converged values (the difference between the two
+runs' ``trial_offset_pct``, since the final frequencies agree). Every frequency is within 0.05% of
+its converged value. The supply current reads up to 0.9% high under the decks' reltol of 1e-3
+(macro.idd_ua, 325.4 against 322.9 uA at typ); its limit of 450 uA lies 38% above it.
 
 What was not compared
 ---------------------
 
+- The model bench. Its transistor frequencies are trial windows under the clock bench's session
+  settings, which read within 0.033% of a converged run at the trimmed codes (above) and 0.029%
+  below one at code 32 at fast, near 70 MHz (a window run of the trial netlist, commit 5d0f133).
+  Its converged run was started with the others and stopped unfinished to free the machine for
+  CI. Its error against the transistors, up to 0.45%, is the law's, not the solver's.
 - The drift points at -40 C with 3.6 V and at 125 C with 2.7 V, and the five mismatch samples: they
   run the same netlists under the same settings as the points in the table.
-- The model bench: its transistor frequencies are trial windows under the clock bench's session
-  settings, which read 0.005% (typ) to 0.012% (fast) below a converged run at the trimmed code (from
-  the clock bench's final frequencies and trial offsets above) and 0.029% below at code 32 at fast,
-  near 70 MHz (a window run of the trial netlist). Its error against the transistors, up to 0.45%,
-  is the law's, not the solver's.
-- power_up's 100 us ramp runs, which keep the gear settings that they had, and its runs without the
-  ring, whose figures are levels.
-- The ring alone (signoff/ring.toml), whose deck runs gear at reltol 1e-4 with a 20 ps bound.
+- The power_up bench under its gear settings: its figures are levels and cycle counts, and what its
+  settings must do is take every run through.
 - The jitter, which comes from .noise, not from a transient.

@@ -70,4 +70,5 @@ Power-up runs
   too, and the slow case ran through with rppd alone and with R2 alone (scratch runs of the same
   decks). The stops follow small changes anywhere in the LDO, so they are the bench's numerical
   traps and not the loop. Under gear at reltol 1e-4 the fast case runs through with a peak of
-  1.265 V. These three runs remain open.
+  1.265 V. The bench's settings were changed for them (failure note "Trapezoidal integration on the
+  power-up bench", second part).

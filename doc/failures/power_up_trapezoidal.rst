@@ -24,3 +24,19 @@ Fix
   within one and peak vdd_int within 3 mV of the earlier gear runs. The 100 us ramp's runs set
   gear at reltol 1e-4 in the deck's control block, the settings they had before, which ran through
   at every corner.
+
+Second part
+  The LDO's new nulling resistor (failure note "LDO phase margin of 52.5 deg at the fast corner")
+  stopped one run a corner with "timestep too small" on vdd (``signoff sim signoff/ishi_tick.toml
+  power_up``, 2026-12-26): at fast the 1 us ramp with vref present at 1.51 us, the first ring edge
+  after en (2.89 us without the decap's 5 ohm), and on gear at reltol 1e-4 the 100 us ramp at typ
+  with vref present at 80.59 us and at slow with vref late at 100.99 us, both at bias_ok's release.
+  More Newton iterations (itl4 100) and gmin 1e-11 stopped at the same points. On the typ case,
+  run by hand to 82 us, a 10 ns bound, first-order gear and trtol 1 all went through, at 46, 42 and
+  33 CPU seconds against 32 for the run that stopped.
+
+  The 1 us ramp's runs now use gear at the decks' reltol of 1e-3, which took the fast case through
+  (1.266 V peak, 54 cycles, as under the damped trapezoidal rule on the earlier LDO) in 193 CPU
+  seconds, and the 100 us ramp's runs gear at reltol 1e-4 with trtol 1, which took the typ and slow
+  cases through. trtol 1 on the 1 us ramp cost 307 CPU seconds on the same case, so it is kept to
+  the slow ramp. These CPU times were read while other runs shared the machine.

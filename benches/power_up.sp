@@ -97,10 +97,11 @@ cdecap vdd 0 100p
 
 * Step bound: twice the frequency benches' bound for the 1 us ramp, since this bench's figures are
 * levels, overlaps and cycle counts, and 1 ns where the ring never runs (vref absent, or en held low).
-* 20 ns for the 100 us ramp, where the ring stays parked until en: at 50 ns the run with vref late
-* stopped at 18 us (timestep too small on vdd, as the resampler clear took hold at 0.6 V of supply).
+* 10 ns for the 100 us ramp, where the ring stays parked until en: at 50 ns the run with vref late
+* stopped at 18 us (timestep too small on vdd, as the resampler clear took hold at 0.6 V of supply),
+* and at 20 ns two runs stopped at bias_ok's release.
 .param ring_runs = {vref_case != 2 && en_low == 0 ? 1 : 0}
-.tran 50p {tstop_us*1u} 0 {ramp_us > 10 ? 20e-9 : (ring_runs == 1 ? 2*step_bound : 1e-9)}
+.tran 50p {tstop_us*1u} 0 {ramp_us > 10 ? 10e-9 : (ring_runs == 1 ? 2*step_bound : 1e-9)}
 
 * A 1 Tohm shunt from every node to ground, a thousandth of one small device's junction leakage, and
 * 2 ohm in rsupply (numerical traps, failure note "Bench traps met while building the
@@ -113,11 +114,10 @@ cdecap vdd 0 100p
 .save v(ph1) v(ph2) v(en) v(xdut.vdd_int)
 
 .control
-* Gear for every run: the trapezoidal rule, damped or not, stopped runs on the stiff vdd node, and
-* on the 100 us ramp gear needs a tight trtol through bias_ok's release (failure note "Trapezoidal
-* integration on the power-up bench").
+* Gear for every run: the trapezoidal rule, damped or not, stopped runs on the stiff vdd node
+* (failure note "Trapezoidal integration on the power-up bench").
 if $&slow_ramp
-  option method=gear reltol=1e-4 trtol=1
+  option method=gear reltol=1e-4
 else
   option method=gear
 end

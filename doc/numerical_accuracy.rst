@@ -12,7 +12,7 @@ Runs                                       Method      reltol  Step bound
 Decks: macro, enable, pushing              trap        1e-3    0.15 ns
 Clock bench (trials and final run), model  trap        1e-4    0.12 ns
 power_up, 1 us ramp                        gear        1e-3    0.3 ns, 1 ns without the ring
-power_up, 100 us ramp                      gear        1e-4    20 ns, trtol 1
+power_up, 100 us ramp                      gear        1e-4    10 ns
 ring_alone (signoff/ring.toml)             gear        1e-4    20 ps
 =========================================  ==========  ======  ==========
 

@@ -32,11 +32,11 @@ Second part
   after en (2.89 us without the decap's 5 ohm), and on gear at reltol 1e-4 the 100 us ramp at typ
   with vref present at 80.59 us and at slow with vref late at 100.99 us, both at bias_ok's release.
   More Newton iterations (itl4 100) and gmin 1e-11 stopped at the same points. On the typ case,
-  run by hand to 82 us, a 10 ns bound, first-order gear and trtol 1 all went through, at 46, 42 and
-  33 CPU seconds against 32 for the run that stopped.
+  run by hand to 82 us, a 10 ns bound, first-order gear and trtol 1 all went through.
 
   The 1 us ramp's runs now use gear at the decks' reltol of 1e-3, which took the fast case through
-  (1.266 V peak, 54 cycles, as under the damped trapezoidal rule on the earlier LDO) in 193 CPU
-  seconds, and the 100 us ramp's runs gear at reltol 1e-4 with trtol 1, which took the typ and slow
-  cases through. trtol 1 on the 1 us ramp cost 307 CPU seconds on the same case, so it is kept to
-  the slow ramp. These CPU times were read while other runs shared the machine.
+  (1.266 V peak, 54 cycles, as under the damped trapezoidal rule on the earlier LDO). The 100 us
+  ramp's runs first took trtol 1, and in the CI run of commit a3f2aa3 every power_up run went
+  through, but the six 100 us runs with the ring took 590 to 680 s each, against about 230 s with a
+  10 ns bound and the default trtol (both failing cases run whole by hand from that CI run's decks:
+  213 s at slow with vref late, 236 s at typ with vref present). They now run at the 10 ns bound.

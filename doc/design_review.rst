@@ -160,10 +160,50 @@ The project's own table of the faults that the plan's design review (R1 to R17),
    * - R26
      - Each drift point running its own trim search, and the range's two more windows in every search, bring the run to about 70 us of whole-macro transient, near 300 CPU minutes, against 180.
      - serious
-     - Trapezoidal integration at reltol 1e-3 with a 0.15 ns step bound, which also removes a 0.25% low reading of every frequency; runs that start from the settled operating point instead of a parked 1.5 us ramp, except the macro and power-up benches; the trials of mismatch samples on the frequency-setting blocks, with every mismatch draw of those blocks read back and compared with the whole macro's in the same run; every clock run searches for itself.
+     - Trapezoidal integration at reltol 1e-3 with a 0.15 ns step bound, which also removes a 0.25% low reading of every frequency; runs that start from the settled operating point instead of a parked 1.5 us ramp, except the macro and power-up benches; the trials of mismatch samples on the frequency-setting blocks, with every mismatch draw of those blocks read back and compared with the whole macro's in the same run; every clock run searches for itself; short windows for search steps that are clear of their threshold; power-up runs without the ring at a 1 ns bound.
      - the README's count and the final CI run's CPU time; ``make accuracy`` (each frequency bench at three corners against converged settings, "Numerical accuracy"); the clock bench's ``draws_checked`` on every sample; the draw comparison's and the start check's pytest tests
    * - R31
      - Trials on the frequency-setting blocks read 0.09 to 0.14% below the whole macro, against 0.05% budgeted.
      - minor
-     - 0.15% in the trim budget. Under the trapezoidal settings the offset reads 0.03% at typ, 0.07% at slow and 0.12% at fast, and -0.01 to 0.03% over the five samples.
+     - 0.15% in the trim budget. Most of the offset was the solver: under the trapezoidal settings, and with the first cycle after each stop of the transient left out of the trials, the whole macro reads -0.021% against its trials at typ, -0.027% at slow and +0.015% at fast, and -0.053 to -0.027% over the five samples (CI run of commit 8bf0fc3).
      - ``trial_offset_pct`` of the clock bench at three corners and on every sample
+
+Faults found in the built design
+--------------------------------
+
+A review of the built macro and its sign-off found these, each with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - ``make sim``, the first command of the README, fails on a fresh clone, because the ring's GDS is not built before ``signoff sim``.
+     - minor
+     - ``make sim`` depends on ``make layout``, as ``make laws``, ``make accuracy`` and ``make signoff`` do.
+     - the pytest test that every target simulating the macro builds the ring's GDS first (a dry run of make)
+   * - B2
+     - A mismatch sample stops the clock bench with "code 16 still settling after 4 windows", and its rows have no value.
+     - serious
+     - The settled circuit was read as still settling: the first cycle after each stop of the transient reads up to 7 ps long, and trials now leave it out. A trial waits at most as long as trim_sar's 1 us between windows, and each corner's trim point prints how long the search's first step takes to settle within 0.05% (failure note "Two mismatch samples stopped the clock bench").
+     - ``trim_mismatch``, ``high_match_mismatch`` and ``gap_mismatch`` rows; the own row ``trim_step_settle`` at three corners; the pytest tests of the kept edges and of the settling time
+   * - B3
+     - The LDO's phase margin is 52.5 deg at fast with the ring off, 2.5 deg above the limit before the LDO is drawn.
+     - serious
+     - The nulling resistor is rppd, about 18 kohm, whose value holds over the corners, and the decap's 5 ohm of wiring sits in the cell (failure note "LDO phase margin of 52.5 deg at the fast corner").
+     - ``ldo_stability`` row at three corners, ring off and running; ``make crossings`` with the ldo_loop bench at the four crossings, ring off and running
+   * - B4
+     - Four stage loads in the ring's schematic are labelled with a load and frequency of an earlier ring.
+     - minor
+     - Labels corrected.
+     - none (labels only)
+   * - B5
+     - Two open items of our own: the whole macro was not run at ss with bcs passives, and bias_ok's detector had no mismatch run at the resistor crossing.
+     - minor
+     - The crossings configuration now simulates the extracted ring, which explains the core bench's high-time offset; the whole macro and five detector samples were run ("Block benches at the crossings of the ranges", failure note "bias_ok threshold at the resistor crossings").
+     - ``make crossings`` and the crossing runs named there; the pending rows bias_ok_crossing, bias_ok_early_pulse and ring_schematic_fingers

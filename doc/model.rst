@@ -50,51 +50,52 @@ compared points, printed as the worst of each sign.
 Results
 -------
 
-Model bench runs of 2026-12-26, 03:52 to 04:11 UTC (``make laws`` at commit 5d0f133, under the
-sign-off's trapezoidal solver settings), whose laws are the committed ones (written by
-model/write_laws.py):
+Model bench runs of 2026-12-26, 07:47 to 08:03 UTC (``signoff sim signoff/ishi_tick.toml model
+--corner NAME`` at each corner, the steps of ``make laws``, on the sources of commit 504897c with the
+LDO's rppd nulling resistor), whose laws are the committed ones (written by model/write_laws.py):
 
 ======  ========  ==================  =====================  ==============  ========
 Corner  F0 (MHz)  LADDER_A, LADDER_B  error at compared pts  fitted residue  gap (ns)
 ======  ========  ==================  =====================  ==============  ========
-typ     51.102    85.59, 249.15       -0.29% to +0.22%       0.12%           1.32
-slow    38.828    98.27, 240.97       -0.13% to +0.11%       0.04%           1.93
-fast    69.836    72.82, 274.64       -0.45% to +0.45%       0.31%           0.85
+typ     51.091    85.74, 248.53       -0.28% to +0.22%       0.12%           1.32
+slow    38.824    98.33, 240.77       -0.15% to +0.10%       0.04%           1.93
+fast    69.836    72.77, 274.83       -0.46% to +0.45%       0.33%           0.85
 ======  ========  ==================  =====================  ==============  ========
 
 The largest errors sit at the fast corner, between the ladder's fitted codes, where the ladder's
 real curve bends away from (a + code) / (b - code) by up to 0.3%. The gap column is at code 32,
 where the slow corner runs at 38.8 MHz; scaled to the trimmed code it gives 1.36, 1.50 and
-1.20 ns, beside the clock bench's core gap of 1.22 to 1.48, 1.30 to 1.62 and 1.12 to 1.33 ns over
-each corner's points.
+1.20 ns, beside the clock bench's core gap of 1.23 to 1.49, 1.32 to 1.62 and 1.16 to 1.34 ns over
+each corner's points (CI run of commit 8bf0fc3).
 
-The blocks' transistors read 0.03% to 0.05% below the same blocks with the non-overlap generator
-and level shifters as load (gap_run_offset_pct), and the clock bench reads its trials 0.03% (typ)
-to 0.12% (fast) below the whole macro, so the model, fitted on the blocks, reads that much low
-against the macro's pins.
+The blocks' transistors read 0.04% below the same blocks with the non-overlap generator and level
+shifters as load (gap_run_offset_pct), and in the same CI run the clock bench's trials on the
+blocks read within 0.03% of the whole macro at the trimmed code (trial_offset_pct -0.021% at typ,
+-0.027% at slow, +0.015% at fast), so the model, fitted on the blocks, reads the macro's pins
+within about 0.05%.
 
 Records on the model
 --------------------
 
 These run on the committed laws, outside CI.
 
-``make model-sweep`` (model/records.py codes, 2026-12-26, 04:14 UTC): the model's frequency at every
+``make model-sweep`` (model/records.py codes, 2026-12-26, 08:05 UTC): the model's frequency at every
 code at 25 C and 3.3 V.
 
 ======  ========  =========  =========  ======  ==================  ==================
 Corner  code 0    code 32    code 63    span    smallest step       largest step
 ======  ========  =========  =========  ======  ==================  ==================
-typ     32.42     51.10      75.33      x2.32   1.22% (62 to 63)    1.58% (0 to 1)
-slow    25.40     38.83      56.44      x2.22   1.19% (62 to 63)    1.44% (0 to 1)
-fast    42.86     69.84      103.75     x2.42   1.22% (62 to 63)    1.74% (0 to 1)
+typ     32.42     51.09      75.33      x2.32   1.22% (62 to 63)    1.58% (0 to 1)
+slow    25.40     38.82      56.44      x2.22   1.19% (62 to 63)    1.44% (0 to 1)
+fast    42.86     69.84      103.74     x2.42   1.22% (62 to 63)    1.74% (0 to 1)
 ======  ========  =========  =========  ======  ==================  ==================
 
 Every step is positive, so the ladder is monotonic in the model. The model has no mismatch, so it
 says nothing of DNL.
 
-``make trim-sweep`` (model/records.py trims, 2026-12-26, 04:14 UTC): trim_sar on the model at each
+``make trim-sweep`` (model/records.py trims, 2026-12-26, 08:05 UTC): trim_sar on the model at each
 corner's law, with F0 moved so that 50 MHz falls exactly on each code and, in a second run, halfway
 (in ratio) between each code and the next, the window's phase to the ring changing from run to run.
 Of the 127 trims a corner, none ended off the expected code (the code itself, or either neighbour
-for a target halfway between). The worst trim error was 0.78% at typ, 0.72% at slow and 0.86% at
+for a target halfway between). The worst trim error was 0.78% at typ, 0.72% at slow and 0.87% at
 fast, each half of the ladder's step at code 0, where the steps are largest.

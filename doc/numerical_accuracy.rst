@@ -36,8 +36,11 @@ How each frequency compares
 beside its converged value (benches/accuracy.py) and records the CPU time of each ``signoff sim``.
 The figures below are from ``make -j3 accuracy`` on the sources of commit 3254531 (2026-12-26, 06:26
 to 07:20 UTC, beside other runs on the same machine, so the CPU times read somewhat high). The
-LDO's nulling resistor changed after that commit. It moves no DC point, and the frequencies of the
-final CI run agree with the ones here to within 0.01%.
+LDO's nulling resistor changed after that commit. It moves no DC point, but the rail recovers from
+en along another path, and the CI run of commit 8bf0fc3 reads the macro bench at typ 0.040% higher
+(51.1224 MHz), the clock bench at fast, 125 C and 3.6 V 0.021% lower, and the other frequencies
+within 0.016% of the ones here. The solver's error, the difference between the two columns, was
+not measured again on that netlist.
 
 ======================================  ======  ==========  =========  ========  ===============
 Figure                                  Corner  Sign-off    Converged  Error     CPU s, ours /

@@ -37,46 +37,52 @@ beside the device; the build netlists them into build/xschem/.
 The datasheet (doc/datasheet.md) gives these figures for a chip team using the macro, with its pins,
 the trim sequence and plots of the main curves.
 
-The figures are from the CI run of .ci/run on a clean clone of commit 48bb984 with an empty HOME
-(2026-12-25, 18:56 to 19:29 UTC, this machine, 8 cores), which passed: signoff/ishi_tick.toml ended
-SIGNOFF PASS, with every row met and its three faults caught, and signoff/ring.toml SIGNOFF PASS. The
-rows that the previous CI run (commit bd3cc31, 15:51 UTC) also judged gave the same figures to the
-last digit, since no circuit changed between them. Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V,
--40 C; fast is ff with bcs passives, 3.6 V, 125 C, each with the row's own temperatures and supplies
-where it has them. Every bench of the macro (clock, macro, enable, power_up, pushing, noise) runs the
-ring's extracted netlist (capacitance only, from build/layout/ring.gds) with the other blocks on
-their schematics; the loop and start-up benches (ldo_loop, bias_loop, bias_start) hold only bias_gen
-and the LDO, which are schematics. No other block is drawn yet.
+The figures are from the CI run of .ci/run on a clean clone of commit 8bf0fc3 with an empty HOME
+(2026-12-26, 08:14 to 08:41 UTC, this machine, 8 cores), which passed: signoff/ishi_tick.toml ended
+SIGNOFF PASS, with every row met and its three faults caught, and signoff/ring.toml SIGNOFF PASS.
+Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V, -40 C; fast is ff with bcs
+passives, 3.6 V, 125 C, each with the row's own temperatures and supplies where it has them. Every
+bench of the macro (clock, macro, enable, power_up, pushing, noise) runs the ring's extracted netlist
+(capacitance only, from build/layout/ring.gds) with the other blocks on their schematics; the loop
+and start-up benches (ldo_loop, bias_loop, bias_start) hold only bias_gen and the LDO, which are
+schematics. No other block is drawn yet.
+
+Numerical error: every frequency figure read within 0.05% of a converged run of the same bench, and
+every drift and trim error within 0.05 percentage points (`make accuracy` on commit 3254531, whose
+netlists differ from these only in the LDO's nulling resistor; "Numerical accuracy", doc/). The
+largest errors were +0.041% on enable's final frequency at fast, +0.043 points on the drift at
+fast, 125 C and 3.6 V, and +0.018% on function_typ; the supply current reads up to 0.9% high.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| trim (25 C, 3.3 V) | +-1% | +0.59% (code 31) | +0.08% (code 53) | +0.68% (code 10) | clock |
-| trim_mismatch, 5 samples at typ | +-1% | -0.60% to +0.14% (codes 31, 32) | | | clock |
-| drift (-40 and 125 C, 2.7 and 3.6 V) | +-4% | -1.25% to -0.04% | -2.11% to +1.35% | -2.29% to +0.40% | clock |
-| duty (each phase; -40 and 125 C, 2.7 and 3.6 V) | 39 to 47% | 41.78% to 43.48% | 40.48% to 42.44% | 42.76% to 44.19% | clock |
-| high_match (the same four points) | +-0.5 ns | -0.083 to +0.086 ns | -0.050 to +0.230 ns | -0.060 to -0.025 ns | clock |
-| high_match_mismatch, 5 samples at typ | +-0.5 ns | -0.166 to +0.115 ns (sigma 0.115 ns) | | | clock |
-| gap (each edge, the same four points) | 1.0 to 2.0 ns | 1.32 to 1.62 ns | 1.50 to 1.83 ns | 1.21 to 1.42 ns | clock |
+| trim (25 C, 3.3 V) | +-1% | -0.51% (code 30) | +0.28% (code 53) | -0.71% (code 9) | clock |
+| trim_mismatch, 5 samples at typ | +-1% | -0.32% to +0.39% (codes 31, 32) | | | clock |
+| drift (-40 and 125 C, 2.7 and 3.6 V) | +-4% | -1.42% to -0.22% | -2.25% to +1.19% | -2.44% to +0.24% | clock |
+| duty (each phase; -40 and 125 C, 2.7 and 3.6 V) | 39 to 47% | 41.71% to 43.45% | 40.46% to 42.43% | 42.80% to 44.11% | clock |
+| high_match (the same four points) | +-0.5 ns | -0.065 to +0.106 ns | -0.045 to +0.232 ns | -0.039 to -0.006 ns | clock |
+| high_match_mismatch, 5 samples at typ | +-0.5 ns | -0.149 to +0.121 ns (sigma 0.112 ns) | | | clock |
+| gap (each edge, the same four points) | 1.0 to 2.0 ns | 1.34 to 1.64 ns | 1.50 to 1.83 ns | 1.23 to 1.45 ns | clock |
 | gap_mismatch, 5 samples at typ | 1.0 to 2.0 ns | 1.43 to 1.52 ns | | | clock |
-| function_typ (code 32, untrimmed) | 47.5 to 52.5 MHz | 50.96 MHz | | | macro |
-| supply_current | at most 450 uA | 322.7 uA | | | macro |
-| function (swing) | at least 95% | 101.5% | 101.8% | 101.2% | macro |
+| function_typ (code 32, untrimmed) | 47.5 to 52.5 MHz | 51.12 MHz | | | macro |
+| supply_current | at most 450 uA | 324.6 uA | | | macro |
+| function (swing) | at least 95% | 101.2% | 101.5% | 101.0% | macro |
 | enable_settle | at most 2 us | 0.106 us | 0.093 us | 0.106 us | enable |
-| ldo_stability, ring off / running | at least 50 deg | 69.9 / 90.6 deg | 83.8 / 99.7 deg | 52.5 / 71.9 deg | ldo_loop |
+| ldo_stability, ring off / running | at least 50 deg | 82.6 / 96.4 deg | 86.9 / 98.3 deg | 76.6 / 93.3 deg | ldo_loop |
 | bias_stability | at least 50 deg | 70.9 deg | 71.9 deg | 70.6 deg | bias_loop |
 | bias_startup, 1 us / 100 us ramp | at most 10 us | 0.041 / 0 us | 0.073 / 0 us | 0 / 0 us | bias_start |
-| jitter (stretch) | at most 20 ps | 15.2 ps | | | noise |
-| pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | -0.002%/V | +0.013%/V | +0.010%/V | pushing |
+| jitter (stretch) | at most 20 ps | 15.3 ps | | | noise |
+| pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | +0.048%/V | +0.003%/V | +0.030%/V | pushing |
 | power_up_overlap (own row) | 0 ns | 0 ns in all 6 runs | 0 ns | 0 ns | power_up |
-| power_up_rail (own row) | at most 1.32 V | 1.253 V | 1.236 V | 1.285 V | power_up |
-| power_up_runs (own row) | at least 20 cycles | 40 to 47 | 27 to 29 | 54 to 69 | power_up |
-| power_up_idle (own row) | at most 10% | 0.73% to 0.82% | 0.99% to 1.19% | 2.01% to 2.12% | power_up |
-| power_up_hold (own row) | at most 10% | 0.82% | 1.19% | 2.12% | power_up |
-| model_agreement (points not fitted) | +-2% | -0.26% to +0.21% | -0.14% to +0.10% | -0.43% to +0.41% | model |
+| power_up_rail (own row) | at most 1.32 V | 1.245 V | 1.234 V | 1.266 V | power_up |
+| power_up_runs (own row) | at least 20 cycles | 40 to 48 | 27 to 30 | 54 to 70 | power_up |
+| power_up_idle (own row) | at most 10% | 0.73% to 0.83% | 0.99% to 1.20% | 2.01% to 2.17% | power_up |
+| power_up_hold (own row) | at most 10% | 0.81% | 1.17% | 2.12% | power_up |
+| trim_step_settle (own row) | at most 1 us | 0.212 us (32 to 16) | 0.228 us (32 to 48) | 0.200 us (32 to 16) | clock |
+| model_agreement (points not fitted) | +-2% | -0.28% to +0.22% | -0.15% to +0.10% | -0.46% to +0.45% | model |
 | logic_bench (153 checks over the three laws) | no failure | 0 | | | logic |
 | logic_reset (Icarus) | no unknown output | 0 | | | logic |
-| flow_setup (slow and fast Liberty, 5% derate) | at least 0 ns | 0.996 ns (slow 0.996, fast 1.433) | | | flow |
-| flow_hold (the same) | at least 0 ns | 0.140 ns (slow 0.404, fast 0.140) | | | flow |
+| flow_setup (slow and fast Liberty, 5% derate) | at least 0 ns | 0.996 ns | | | flow |
+| flow_hold (the same) | at least 0 ns | 0.140 ns | | | flow |
 | flow_route | no violation | 0 | | | flow |
 
 The model row is the model's frequency against the blocks that set the frequency on transistors, at
@@ -84,101 +90,108 @@ points that its law was not fitted on ("Real-number model", doc/). The logic row
 around the model, and the flow rows are trim_sar routed by the kit's stock OpenROAD flow (466 cells,
 6536 um2 of cells).
 
-The mismatch rows run five fixed-seed samples at typ, as the specification asks. The same five seeds
-were run once by hand at slow and fast ("Mismatch samples at the slow and fast corners", doc/): codes 53 to 55 and 10 to 11, trim
-errors -0.55% to +0.23% and -0.54% to +0.25%, and a high_diff sigma of 0.110 and 0.112 ns. Every
-corner and sample trims at least four codes from either end of the ladder.
+The mismatch rows run five fixed-seed samples at typ, as the specification asks. Each sample's
+trials run on the frequency-setting blocks, and the bench reads all 552 mismatch draws of those
+blocks back and finds them equal to the whole macro's in the same run (`draws_checked`). The same
+five seeds were run once by hand at slow and fast on an earlier netlist ("Mismatch samples at the
+slow and fast corners", doc/). Every corner and sample trims at least four codes from either end of
+the ladder.
 
 Planted faults (each a patch in tests/faults/ whose first lines say it is a deliberate test bug, applied
 by signoff to a copy; figures from the same CI run): latch_hold_tied_off ties the phase latch's hold
-off, and power_up_hold catches it, a phase reaching 99.993% of vdd at fast on the 1 us ramp with en
-held low (at typ and slow the faulty latch stays under 10%, least 1.07%). ring_stage_load draws one
-stage capacitor of the ring 6.0 um square in place of 7.2 um, and function_typ catches it at
-54.02 MHz against 47.5 to 52.5 MHz; the same patch moves the model's F0 at typ from 50.91 to
-53.96 MHz (model bench on a patched copy, `signoff sim`, 2026-12-25). logic_window_high restarts
-trim_sar's window synchroniser low at start, so a trim started inside a high window counts a partial
-window, and logic_bench catches it with 5 failed checks, all in that case. ring_short joins s0 and
-s1 in the ring's layout, and signoff/ring.toml's LVS catches it.
+off, and power_up_hold catches it, a phase reaching 99.993% of vdd at typ and at fast on the 1 us
+ramp with en held low (at slow the faulty latch stays at 1.26%). ring_stage_load draws one stage
+capacitor of the ring 6.0 um square in place of 7.2 um, and function_typ catches it at 54.16 MHz
+against 47.5 to 52.5 MHz; the same patch moved the model's F0 at typ from 51.09 to 54.14 MHz (model
+bench on a patched copy, `signoff sim`, 2026-12-26, before the LDO's new nulling resistor).
+logic_window_high restarts trim_sar's window synchroniser low at start, so a trim started inside a
+high window counts a partial window, and logic_bench catches it with 5 failed checks, all in that
+case. ring_short joins s0 and s1 in the ring's layout, and signoff/ring.toml's LVS catches it.
 
 Figures that the review's cases need, printed beside the rows (same run):
 
-- Ladder step at the trimmed code (R4, R17): 1.34% at typ (code 31 to 32), 1.19% at slow (53 to
-  54), 1.57% at fast (10 to 11); `step_pct` of the clock bench. The ladder (103 + code) / (166 -
+- Ladder step at the trimmed code (R4, R17): 1.35% at typ (code 30 to 31), 1.16% at slow (53 to
+  54), 1.58% at fast (9 to 10); `step_pct` of the clock bench. The ladder (103 + code) / (166 -
   code) makes its steps largest at the low end, where the fast corner trims.
-- Trial to final offset: the trials run on the frequency-setting blocks alone and read 0.09% to 0.14%
-  below the whole macro at the same code (`trial_offset_pct`); the samples, whose trials run on the
-  whole macro, read within 0.005%.
-- The core's own gap beside the pins' (R20): `core_gap_ns` 1.21 to 1.47 ns at typ, 1.32 to 1.63 ns at
-  slow, 1.13 to 1.31 ns at fast, and the hv path's rise-fall skew, `path_skew_ns`, 0.07 to 0.21 ns.
+- Trial to final offset (R31): the trials on the frequency-setting blocks read the whole macro's
+  final frequency within 0.03% (`trial_offset_pct`: -0.021% at typ, -0.027% at slow, +0.015% at
+  fast, -0.053% to -0.027% over the samples).
+- Settling of the search's first step (B2): the frequency-setting blocks come within 0.05% of their
+  settled frequency 0.200 to 0.228 us after the step from code 32, well inside trim_sar's 1 us
+  between windows (`step_settle_us`, own row trim_step_settle).
+- The core's own gap beside the pins' (R20): `core_gap_ns` 1.23 to 1.49 ns at typ, 1.32 to 1.62 ns at
+  slow, 1.16 to 1.34 ns at fast, and the hv path's rise-fall skew, `path_skew_ns`, 0.07 to 0.21 ns.
 - The resistor's own drift against 25 C (R1): -3.13% at 125 C and +3.62% at -40 C at typ, which
   the ring's slowing cancels; the split of the drift into I_R, ladder, ring and rail at each corner
   is in "Drift split by block" (doc/).
 - Saturation margins (R3), smallest: 159 mV (bias_gen's I_R source, slow) and 241 mV (the LDO load
   mirror's output, fast), `sat_mv_*` of ldo_loop and bias_loop.
-- Supply step at slow and cold (R21): the frequency in three windows after en and `step_pct`, 0.012%
-  at slow from 2.7 to 3.6 V, held to 0.5% (pushing bench; failure note "Supply pushing at the slow corner").
+- Supply step at slow and cold (R21): the frequency in three windows after en and `step_pct`,
+  0.003% at slow from 2.7 to 3.6 V, held to 0.5% (pushing bench; failure note "Supply pushing at
+  the slow corner").
 - Where the high-time difference comes from, and why its sigma is near 0.11 ns: "Where the high-time
   difference comes from" (doc/).
 
 Each block's shortest bench was also run once at the crossings of the ranges (slow and cold; fast
 and hot at 2.7 V; ss with bcs passives; ff with wcs passives), outside CI, by `make crossings`, and
-the whole macro at the two ss crossings by hand: "Block benches at the crossings of the ranges"
-(doc/).
+the whole macro at the two ss crossings and the power-up bench at the two ff crossings by hand:
+"Block benches at the crossings of the ranges" (doc/).
 
-## Run time (R5, R19)
+## Run time (R5, R19, R26)
 
 CI's cost is counted in microseconds of whole-macro transient with the ring running, a microsecond
 on the frequency-setting blocks alone (bias_gen, ldo, trim_dac and the ring) counting as half. The
 parked parts of a run (ramps, and the 100 us ramps with the ring parked until en) cost seconds.
+Every clock run makes its own trim search at 25 C and 3.3 V; no run reads another's results.
 
 | Bench | Runs | Ring running in each | Count |
 |---|---|---|---|
-| clock, trim points | 3 | about 1.5 us of trials on the frequency-setting blocks, then 0.4 us of the whole macro | 3.5 us |
-| clock, drift points | 12 | 0.4 us: each corner's search is run once and read by its other four points | 4.8 us |
-| clock, mismatch samples | 5 | about 1.9 us of the whole macro (trials and the final window in one transient) | 9.5 us |
+| clock, trim points | 3 | about 2.4 us of trials on the frequency-setting blocks, the 0.6 us watch of the first step among them, then 0.55 us of the whole macro | 5 us |
+| clock, drift points | 12 | about 1.8 us of trials on the frequency-setting blocks, then 0.55 us of the whole macro | 17 us |
+| clock, mismatch samples | 5 | the same as a drift point | 7 us |
 | macro | 3 | 0.95 us (en at 1.5 us, window from 1.8 us) | 2.9 us |
-| enable | 3 | 0.8 us | 2.4 us |
-| power_up | 21 | about 1.1, 0.95, 0.8 and 0.9 us in the four runs a corner that start the ring; none with vref absent or en held low | 11.1 us |
+| enable | 3 | 0.8 us from a settled start | 2.4 us |
+| power_up | 21 | about 1.1, 0.95, 0.8 and 0.9 us in the four runs a corner that start the ring; none with vref absent or en held low | 11 us |
 | pushing | 3 | 1 us at each of three supplies, on the frequency-setting blocks | 4.5 us |
+| model | 3 | six transients a corner in parallel: about 7.4 us of trial windows on the frequency-setting blocks, and 0.45 us of those blocks with the non-overlap generator and level shifters | 12 us |
 | ring.toml, ring_alone | 3 | 1.1 us of the ring alone | under 1 us |
 | noise, ldo_loop, bias_loop, bias_start | 12 | none (AC, noise, or a ramp with no ring) | 0 |
-| model | 3 | six transients a corner in parallel: about 7.4 us of trial windows on the frequency-setting blocks, and 0.45 us of those blocks with the non-overlap generator and level shifters | 12 us |
-| logic, flow | 1 each | none (Icarus, and the OpenROAD flow on 3 threads for about 2 minutes) | 0 |
+| logic, flow | 1 each | none (Icarus, and the OpenROAD flow on 3 threads for about 4 minutes) | 0 |
 | faults: latch_hold_tied_off, logic_window_high | 3, 1 | none (en held low; Icarus) | 0 |
 | fault: ring_stage_load | 1 | the macro bench at typ, 0.95 us | 1 us |
 | ring.toml fault: ring_short | 1 | none (LVS) | 0 |
-| Whole run | | | about 53 us |
+| Whole run | | | about 64 us |
 
-The CI run of 18:56 UTC (commit 48bb984, clean clone, empty HOME, 8 cores) took 33 min 15 s of wall
-time for the whole .ci/run and 212 min 33 s of user CPU (`time`). That is inside the 230 CPU minutes
-aimed at, and 3 min 15 s over the 30-minute aim: the spec check of ishi_tick ran 27 min 13 s, its
-faults 4 min (ring_stage_load's macro run, after the spec), and signoff/ring.toml about 1 minute.
-The spec check is bound by the CPU it needs on 8 cores, not by its longest run, so the wall time
-follows the CPU total. By bench, in minutes of its runs (each run from its folder's first file to its
-last, so runs that shared the cores read longer than alone): clock 78.9 (the five mismatch samples
-about 10 each), power_up 56.5, macro 21.2, enable 17.9, model 14.0 (its six ngspice processes a
-corner took 63 minutes between them), pushing 11.1, flow 2.9, logic 0.1. The clock bench's samples
-dominate, each a whole trim on the whole macro. The model bench added about 35 CPU minutes. The CI
-run of 15:51 UTC (commit bd3cc31), without the model, logic, flow and two of the faults, took
-26 min 10 s and 177.5 CPU minutes. A microsecond of the whole macro with the ring running costs about
-4.4 CPU minutes here (the macro bench at typ, 0.95 us running and 1.5 us parked, 4 min 32 s beside
-one other run on this machine). On a machine of two cores the same work would take about
-110 to 120 minutes, at the 120-minute limit. Two later CI runs passed the same way (both configurations
-SIGNOFF PASS, every figure the same): commit 300f797 (19:36 UTC, only documents changed) in 34 min
-47 s and 221.8 CPU minutes, and commit 1c1cd5e (20:18 UTC, one list of the law's parameter names) in
-36 min 35 s and 238.5 CPU minutes. The same work thus took 212 to 239 CPU minutes on this machine,
-and the last run was over the 230 CPU minutes aimed at, by 8.5; the model bench's 35 CPU minutes are
-the part to win back first (its six transients a corner, of which the supply and 85 C runs could
-share a transient).
+The CI run of 08:14 UTC (commit 8bf0fc3, clean clone, empty HOME, 8 cores) took 26 min 5 s of wall
+time for the whole .ci/run and 166.4 CPU minutes (9938.6 s user and 47.7 s system, from `time`),
+under the 180 CPU minutes that a machine of two cores allows within 120 minutes, and 16.4 over the
+150 aimed at. A microsecond of the count thus costs about 2.6 CPU minutes with all else the run does, against 4.4 under the
+former gear settings. By bench, in minutes of its runs (each run from its folder's first file to
+its last; one process a run, except the model's six a corner): clock 62.0, power_up 51.5 (its six
+100 us ramps that start the ring 4 to 5 each), model 15.1 (about 30 CPU minutes), macro 13.1,
+pushing 8.9, flow 3.9, enable 3.4. The clock bench dominates, at 2.5 to 4.7 minutes a run: each of
+its twenty runs searches on the frequency-setting blocks and then runs the whole macro. The faults
+took 2 minutes and signoff/ring.toml about 1.5.
 
-The levers used: the trim search on the frequency-setting blocks alone in runs without mismatch; a
-corner's search shared by its points (the record lives beside the run folders, which every signoff
-run empties first, under a key made of the corner's header less its temperature and supply, and of
-the cells, so a run under another netlist or corner never reads it; a point that finds no record
-searches itself); trials of five cycles once the settle check passes; en toggles on the 1 us ramp
-with vref present or absent only; the stretch rows on the smallest netlist that sets their figure;
-the model's fits on the frequency-setting blocks, with the gap from one short run of the larger
-netlist; and the planted faults aimed at short own rows.
+The CI runs before this one, on the way to it: commit 31a1a6f failed at 30 min 52 s (two mismatch
+samples stopped, failure note "Two mismatch samples stopped the clock bench") after 151.6 CPU
+minutes, and commit a3f2aa3 failed at 32 min 17 s (the model bench at typ stopped on a singular
+matrix that gmin stepping had recovered) after 175.5 CPU minutes, where the six 100 us power-up
+runs with the ring, at trtol 1, took about 36 minutes more than now (failure note "Trapezoidal
+integration on the power-up bench"). Both ran beside other simulations on the same machine.
+
+The levers used: the trapezoidal rule at reltol 1e-3 with a 0.15 ns bound for the decks, which
+costs less than the former gear settings and reads within 0.05% of a converged run; runs that
+start from the settled operating point, except the macro and power-up benches; the trim search on
+the frequency-setting blocks alone in every run, the mismatch samples' too, with their draws
+compared; short windows for search steps that lie clear of their threshold, and full windows of
+five cycles once the settle check passes; en toggles on the 1 us ramp with vref present or absent
+only; power-up runs without the ring at a 1 ns bound; the stretch rows on the smallest netlist that
+sets their figure; the model's fits on the frequency-setting blocks; and the planted faults aimed
+at short own rows. Two levers of the plan were not taken, and not measured: the macro and enable
+benches as one deck (the macro bench keeps its 1 us ramp for the supply current and swing after a
+real power-up, where enable starts settled), and a shared transient for the model's supply and
+85 C runs.
 
 ## Drawn core
 
@@ -201,8 +214,8 @@ TopMetal2. Well and substrate ties run along both ends of each well and above ev
 
 signoff/ring.toml judges the ring alone, extracted with capacitance only, on 10 uA into pbias and a
 1.2 V rail (benches/ring_alone.py, loads as in the macro). It has limits of its own, since no locked
-file covers it. The figures below come from `signoff run signoff/ring.toml` (2026-12-25, 14:40 UTC,
-SIGNOFF PASS) and `make rules` on the same GDS.
+file covers it. The figures below come from `signoff run signoff/ring.toml` and `make rules` in the
+CI run of commit 8bf0fc3 (2026-12-26, 08:40 UTC, SIGNOFF PASS).
 
 | Check or row | Limit | Figure |
 |---|---|---|
@@ -211,7 +224,7 @@ SIGNOFF PASS) and `make rules` on the same GDS.
 | Area (ring.area_um2) | (own goal: the macro under 0.03 mm2) | 6222 um2 |
 | LU.b, our script | at most 20 um | 6.1 um |
 | Wide-metal spacing, our script | no violation | none |
-| ring_frequency, typ / slow / fast | 40 to 60 MHz | 48.06 / 44.12 / 47.78 MHz |
+| ring_frequency, typ / slow / fast | 40 to 60 MHz | 47.78 / 44.12 / 48.06 MHz |
 | Planted short between s0 and s1 (tests/faults/ring_short.patch) | LVS fails | fails, s0 and s1 merged |
 
 The extracted wiring on the stage nodes, the same at every corner:
@@ -284,7 +297,7 @@ that something else failed.
 - The model's temperature terms are fitted at codes 10, 32 and 56 and interpolated over the code,
   not one pair for every code: the drift after trim depends on the code (failure note "Model missed
   the transistors by 2.4% at code 56 and 125 C"). The model is fitted on the blocks that set the
-  frequency, about 0.1% below the whole macro.
+  frequency, which read within 0.05% of the whole macro.
 - The trim logic's register-to-output and input paths are timed against clk_trim with bounds of our
   own (flow/trim_sar.sdc), since nothing on the chip captures code, done and busy on the ring clock.
 

@@ -44,9 +44,9 @@ trim_sar sits on vddd next to the macro:
 
 At power-up both phases stay low while vdd ramps, until the bias current and the 1.2 V rail are up
 (bias_ok releases once vref is above about 0.88 to 0.99 V, depending on the corner). en can then be
-raised at any time. The ring starts at once, and the first ph1 comes about 30 ns after en (29.5 ns
-at typ, code 32, in the enable bench); the frequency is within 2% of its final value within
-0.11 us. A run always starts with a whole ph1, and when en falls the phases stop after a whole ph2,
+raised at any time. The ring starts at once, and the core's first phase edge comes 20 to 37 ns
+after en (28 ns at typ, code 32, in the model bench's run with the phase generator); the frequency
+is within 2% of its final value within 0.11 us. A run always starts with a whole ph1, and when en falls the phases stop after a whole ph2,
 so no runt pulse reaches the pumps. Each phase is high for half a period less the gap, which is
 1.2 to 1.8 ns at every corner, so each phase's duty lies between 40% and 45%.
 
@@ -61,8 +61,9 @@ A trim runs once at 25 C and 3.3 V, with the macro's code pins driven by trim_sa
 1. Release rst_n and raise en. trim_sar's registers see clk_trim only while a trim runs, so the
    logic is idle until start.
 2. Give the reference window: high for exactly 512 periods of the target (10.24 us at 50 MHz),
-   then low for at least 1 us, repeated. The low time lets the ring settle on each new trial code,
-   which takes about 0.2 us.
+   then low for at least 1 us, repeated. The low time lets the ring settle on each new trial code:
+   after the search's largest step, from code 32 to 16 or 48, the frequency is within 0.05% of its
+   settled value in 0.200 to 0.228 us.
 3. Pulse start. The logic ignores a window that is already high and begins counting at the next
    rising edge.
 4. busy falls and done rises after ten windows (six trial steps and two windows for each of the
@@ -88,8 +89,8 @@ trim needs load low.
 ![Frequency against code at 25 C and 3.3 V](plots/freq_vs_code.png)
 
 The ladder spans x2.2 to x2.4 in frequency from code 0 to 63, with steps of 1.2% to 1.7%. At code 32
-and 25 C the untrimmed macro runs at 50.96 MHz at typ, and the codes that trim it are 31 at typ, 53 at
-slow and 10 at fast, each at least four codes from either end of the ladder. Five fixed-seed
+and 25 C the untrimmed macro runs at 51.12 MHz at typ, and the codes that trim it are 30 at typ, 53 at
+slow and 9 at fast, each at least four codes from either end of the ladder. Five fixed-seed
 mismatch samples at typ trimmed to codes 31 and 32.
 
 ![Frequency against temperature after trim](plots/freq_vs_temperature.png)
@@ -104,30 +105,34 @@ Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V, -40 C; fas
 passives, 3.6 V, 125 C; each row adds its own temperatures and supplies. "Macro" figures are the
 whole macro on transistors, with the ring's extracted netlist (from its drawn layout, capacitance
 only) and every other block on its schematic. Every figure comes from the whole sign-off run in CI
-on commit 48bb984 (2026-12-25, 18:56 UTC), which ended SIGNOFF PASS.
+on commit 8bf0fc3 (2026-12-26, 08:14 UTC), which ended SIGNOFF PASS. The simulator's own error on
+each frequency is at most 0.05%, and on each trim error and drift at most 0.05 percentage points,
+against converged runs of the same benches on a netlist that differs only in the LDO's nulling
+resistor ("Numerical accuracy" in the design documents).
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Frequency after trim, 25 C, 3.3 V | +-1% | +0.59% (code 31) | +0.08% (code 53) | +0.68% (code 10) | macro |
-| The same, 5 mismatch samples | +-1% | -0.60% to +0.14% | | | macro |
-| Drift after trim, -40 and 125 C, 2.7 and 3.6 V | +-4% | -1.25% to -0.04% | -2.11% to +1.35% | -2.29% to +0.40% | macro |
-| Duty of each phase | 39 to 47% | 41.8% to 43.5% | 40.5% to 42.4% | 42.8% to 44.2% | macro |
-| High-time difference of the phases | +-0.5 ns | -0.08 to +0.09 ns | -0.05 to +0.23 ns | -0.06 to -0.03 ns | macro |
-| The same, 5 mismatch samples | +-0.5 ns | -0.17 to +0.12 ns | | | macro |
-| Non-overlap gap, each edge | 1.0 to 2.0 ns | 1.32 to 1.62 ns | 1.50 to 1.83 ns | 1.21 to 1.42 ns | macro |
+| Frequency after trim, 25 C, 3.3 V | +-1% | -0.51% (code 30) | +0.28% (code 53) | -0.71% (code 9) | macro |
+| The same, 5 mismatch samples | +-1% | -0.32% to +0.39% | | | macro |
+| Drift after trim, -40 and 125 C, 2.7 and 3.6 V | +-4% | -1.42% to -0.22% | -2.25% to +1.19% | -2.44% to +0.24% | macro |
+| Duty of each phase | 39 to 47% | 41.7% to 43.5% | 40.5% to 42.4% | 42.8% to 44.1% | macro |
+| High-time difference of the phases | +-0.5 ns | -0.07 to +0.11 ns | -0.05 to +0.23 ns | -0.04 to -0.01 ns | macro |
+| The same, 5 mismatch samples | +-0.5 ns | -0.15 to +0.12 ns | | | macro |
+| Non-overlap gap, each edge | 1.0 to 2.0 ns | 1.34 to 1.64 ns | 1.50 to 1.83 ns | 1.23 to 1.45 ns | macro |
 | The same, 5 mismatch samples | 1.0 to 2.0 ns | 1.43 to 1.52 ns | | | macro |
-| Untrimmed frequency, code 32 | 47.5 to 52.5 MHz | 50.96 MHz | | | macro |
-| Swing of both phases | at least 95% | 101.5% | 101.8% | 101.2% | macro |
+| Untrimmed frequency, code 32 | 47.5 to 52.5 MHz | 51.12 MHz | | | macro |
+| Swing of both phases | at least 95% | 101.2% | 101.5% | 101.0% | macro |
 | Settle from en to within 2% | at most 2 us | 0.106 us | 0.093 us | 0.106 us | macro |
-| Supply current, 3.3 V, 27 C, 200 fF loads, trim logic idle | at most 450 uA | 322.7 uA | | | macro |
-| LDO phase margin, ring off / running | at least 50 deg | 69.9 / 90.6 deg | 83.8 / 99.7 deg | 52.5 / 71.9 deg | schematic |
+| Supply current, 3.3 V, 27 C, 200 fF loads, trim logic idle | at most 450 uA | 324.6 uA | | | macro |
+| LDO phase margin, ring off / running | at least 50 deg | 82.6 / 96.4 deg | 86.9 / 98.3 deg | 76.6 / 93.3 deg | schematic |
 | Current generator phase margin | at least 50 deg | 70.9 deg | 71.9 deg | 70.6 deg | schematic |
 | Bias settle after the supply ramp, 1 us / 100 us | at most 10 us | 0.041 / 0 us | 0.073 / 0 us | 0 / 0 us | schematic |
-| Period jitter (stretch), estimated from .noise | at most 20 ps | 15.2 ps | | | macro |
-| Supply pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | -0.002%/V | +0.013%/V | +0.010%/V | macro |
-| Peak of the 1.2 V rail at power-up | at most 1.32 V | 1.253 V | 1.236 V | 1.285 V | macro |
+| Period jitter (stretch), estimated from .noise | at most 20 ps | 15.3 ps | | | macro |
+| Supply pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | +0.048%/V | +0.003%/V | +0.030%/V | macro |
+| Peak of the 1.2 V rail at power-up | at most 1.32 V | 1.245 V | 1.234 V | 1.266 V | macro |
 | Overlap of the phases at power-up | none | none | none | none | macro |
-| Model against transistors | +-2% | -0.26% to +0.21% | -0.14% to +0.10% | -0.43% to +0.41% | model |
+| Settling after the trim search's largest step, to 0.05% | at most 1 us | 0.212 us | 0.228 us | 0.200 us | blocks that set the frequency |
+| Model against transistors | +-2% | -0.28% to +0.22% | -0.15% to +0.10% | -0.46% to +0.45% | model |
 | Trim logic bench failures | none | none of 153 checks | | | model and RTL |
 | Unknown outputs after reset | none | none | | | RTL |
 | Trim logic setup / hold slack, 5% derate | at least 0 ns | | 0.996 / 0.404 ns | 1.433 / 0.140 ns | routed |
@@ -157,8 +162,8 @@ at each process corner. Its frequency is
 
 with r(code) = (LADDER_A + code) / (LADDER_B - code) and tc1, tc2 each a parabola over the code
 through their fitted values at codes 10, 32 and 56. The model agrees with the transistors within
-0.43% at every point compared, and reads about 0.1% below the whole macro, since it is fitted on
-the blocks that set the frequency. It models no mismatch, noise, supply ripple or settling after a
+0.46% at every point compared. It is fitted on the blocks that set the frequency, which read within
+about 0.05% of the whole macro. It models no mismatch, noise, supply ripple or settling after a
 code change. The fitting, the points and the records run on it are in "Real-number model" (doc/).
 
 ## Limits of this release
@@ -168,4 +173,8 @@ code change. The fitting, the points and the records run on it are in "Real-numb
   reads +0.24 ns with wcs passives and +0.28 ns with bcs passives.
 - With ss transistors and bcs resistors at 125 C, bias_ok rises at vref = 1.12 V (1.13 V on the
   highest of five mismatch samples), so vref must reach that level for the phases to run.
+- With ff transistors and wcs resistors at 125 C, on a 100 us supply ramp, bias_ok rises with the
+  bias current at 62% of its final value and the phases' power-up clear lets go at 0.75 V of the
+  internal rail. With hot ff transistors on a 1 us ramp bias_ok pulses for about 30 ns at 0.7 to
+  0.85 V of supply. Every power-up row is met at those crossings, with both phases low throughout.
 - Only the ring is drawn; the other blocks are schematics.

@@ -279,8 +279,11 @@ the whole width (ng=1). The model then sees narrower devices with other currents
 balance of the ring's rising and falling halves changes. The schematic with the drawn finger counts
 reads as the extraction does. Which of the three groups carries most of it was not run. The wiring
 does not explain it, nor do the diffusion areas (+0.278 ns without them) or the pre_layout flag of
-the long devices (+0.251 ns). The schematic's own ring is therefore not a stand-in for the drawn one
-in duty. Every sign-off bench simulates the extracted ring.
+the long devices (+0.251 ns). The ring's schematic now gives those devices the drawn finger counts
+(ng=4, 2 and 2), and its LVS against the layout still matches (``signoff run signoff/ring.toml``,
+2026-12-26, 08:57 UTC, SIGNOFF PASS). Run again on the schematic (``signoff sim ... core
+--schematic``, the same time), the core bench reads +0.287 ns at slow_cold and -0.042 ns at typ,
+beside the extracted ring's +0.286 and -0.082 ns. Every sign-off bench simulates the extracted ring.
 
 The other differences between the core bench and the whole macro are small. On the extracted ring at
 11 uA, where the ring runs near the trimmed 50 MHz, the core bench reads +0.236 ns against the whole

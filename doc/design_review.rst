@@ -206,4 +206,4 @@ A review of the built macro and its sign-off found these, each with its failing 
      - Two open items of our own: the whole macro was not run at ss with bcs passives, and bias_ok's detector had no mismatch run at the resistor crossing.
      - minor
      - The crossings configuration now simulates the extracted ring, which explains the core bench's high-time offset; the whole macro and five detector samples were run ("Block benches at the crossings of the ranges", failure note "bias_ok threshold at the resistor crossings").
-     - ``make crossings`` and the crossing runs named there; the pending rows bias_ok_crossing, bias_ok_early_pulse and ring_schematic_fingers
+     - ``make crossings`` and the crossing runs named there; the pending rows bias_ok_crossing and bias_ok_early_pulse; the ring schematic's finger counts, found on the way, now match the layout (LVS of ``signoff/ring.toml``)

@@ -11,7 +11,7 @@ C {opin.sym} -400 120 0 0 {name=p4 lab=nbias}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=en}
 C {opin.sym} -400 200 0 0 {name=p6 lab=clk}
 C {opin.sym} -400 240 0 0 {name=p7 lab=clk_trim}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M4 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M4 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l17 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} -20 800 0 0 {name=l18 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 830 0 1 {name=l19 sig_type=std_logic lab=s0_p}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 1410 0 1 {name=l33 sig_type=std_logic lab=s0_m}
 C {lab_pin.sym} -20 1440 0 0 {name=l34 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 1470 0 1 {name=l35 sig_type=std_logic lab=s0_n}
 C {lab_pin.sym} 20 1440 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M9 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M9 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l37 sig_type=std_logic lab=s0_n}
 C {lab_pin.sym} -20 1600 0 0 {name=l38 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 1630 0 1 {name=l39 sig_type=std_logic lab=vss}
@@ -50,7 +50,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=C1 model=cap_cmim w=7.2u l=7.2u m=1 
 C {lab_pin.sym} 0 1730 0 1 {name=l41 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 0 1790 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {stage load, 78 fF: with 13 to 17 fF of drawn wiring, 51 MHz at code 32} 40 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 480 0 0 {name=M10 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 480 0 0 {name=M10 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 450 0 1 {name=l49 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 240 480 0 0 {name=l50 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 280 510 0 1 {name=l51 sig_type=std_logic lab=s1_p}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 240 800 0 0 {name=l58 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 280 830 0 1 {name=l59 sig_type=std_logic lab=s1_n}
 C {lab_pin.sym} 280 800 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {switch} 330 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 960 0 0 {name=M13 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 960 0 0 {name=M13 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 930 0 1 {name=l61 sig_type=std_logic lab=s1_n}
 C {lab_pin.sym} 240 960 0 0 {name=l62 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 280 990 0 1 {name=l63 sig_type=std_logic lab=vss}
@@ -78,7 +78,7 @@ C {sg13g2_pr/cap_cmim.sym} 260 1120 0 0 {name=C2 model=cap_cmim w=7.2u l=7.2u m=
 C {lab_pin.sym} 260 1090 0 1 {name=l65 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 260 1150 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {stage load, as C1} 300 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1760 0 0 {name=M14 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1760 0 0 {name=M14 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1730 0 1 {name=l73 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 240 1760 0 0 {name=l74 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 280 1790 0 1 {name=l75 sig_type=std_logic lab=s2_p}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 500 160 0 0 {name=l82 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 540 190 0 1 {name=l83 sig_type=std_logic lab=s2_n}
 C {lab_pin.sym} 540 160 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {switch} 590 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 320 0 0 {name=M17 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 320 0 0 {name=M17 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 290 0 1 {name=l85 sig_type=std_logic lab=s2_n}
 C {lab_pin.sym} 500 320 0 0 {name=l86 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 540 350 0 1 {name=l87 sig_type=std_logic lab=vss}
@@ -106,7 +106,7 @@ C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=C3 model=cap_cmim w=7.2u l=7.2u m=1
 C {lab_pin.sym} 520 450 0 1 {name=l89 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 520 510 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {stage load, as C1} 560 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1120 0 0 {name=M18 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1120 0 0 {name=M18 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1090 0 1 {name=l97 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 500 1120 0 0 {name=l98 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 540 1150 0 1 {name=l99 sig_type=std_logic lab=s3_p}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 500 1440 0 0 {name=l106 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 540 1470 0 1 {name=l107 sig_type=std_logic lab=s3_n}
 C {lab_pin.sym} 540 1440 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {switch} 590 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1600 0 0 {name=M21 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1600 0 0 {name=M21 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1570 0 1 {name=l109 sig_type=std_logic lab=s3_n}
 C {lab_pin.sym} 500 1600 0 0 {name=l110 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 540 1630 0 1 {name=l111 sig_type=std_logic lab=vss}
@@ -134,7 +134,7 @@ C {sg13g2_pr/cap_cmim.sym} 520 1760 0 0 {name=C4 model=cap_cmim w=7.2u l=7.2u m=
 C {lab_pin.sym} 520 1730 0 1 {name=l113 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 520 1790 0 1 {name=l114 sig_type=std_logic lab=vss}
 T {stage load, as C1} 560 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 480 0 0 {name=M22 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 480 0 0 {name=M22 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 450 0 1 {name=l121 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 760 480 0 0 {name=l122 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 800 510 0 1 {name=l123 sig_type=std_logic lab=s4_p}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 760 800 0 0 {name=l130 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 800 830 0 1 {name=l131 sig_type=std_logic lab=s4_n}
 C {lab_pin.sym} 800 800 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {switch} 850 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 960 0 0 {name=M25 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 960 0 0 {name=M25 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 930 0 1 {name=l133 sig_type=std_logic lab=s4_n}
 C {lab_pin.sym} 760 960 0 0 {name=l134 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 800 990 0 1 {name=l135 sig_type=std_logic lab=vss}
@@ -232,7 +232,7 @@ C {lab_pin.sym} -820 0 0 0 {name=l204 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -780 30 0 1 {name=l205 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -780 0 0 1 {name=l206 sig_type=std_logic lab=vdd_int}
 T {diode slice beside its stage, 5 x 1.6 um for 10 uA} -730 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 160 0 0 {name=M2a l=2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 160 0 0 {name=M2a l=2u w=1.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 130 0 1 {name=l207 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} -820 160 0 0 {name=l208 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -780 190 0 1 {name=l209 sig_type=std_logic lab=nbias}
@@ -250,7 +250,7 @@ C {lab_pin.sym} -820 480 0 0 {name=l216 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -780 510 0 1 {name=l217 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -780 480 0 1 {name=l218 sig_type=std_logic lab=vdd_int}
 T {diode slice} -730 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 640 0 0 {name=M2b l=2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 640 0 0 {name=M2b l=2u w=1.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 610 0 1 {name=l219 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} -820 640 0 0 {name=l220 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -780 670 0 1 {name=l221 sig_type=std_logic lab=nbias}
@@ -268,7 +268,7 @@ C {lab_pin.sym} -820 960 0 0 {name=l228 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -780 990 0 1 {name=l229 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -780 960 0 1 {name=l230 sig_type=std_logic lab=vdd_int}
 T {diode slice} -730 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 1120 0 0 {name=M2c l=2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 1120 0 0 {name=M2c l=2u w=1.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 1090 0 1 {name=l231 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} -820 1120 0 0 {name=l232 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -780 1150 0 1 {name=l233 sig_type=std_logic lab=nbias}
@@ -286,7 +286,7 @@ C {lab_pin.sym} -820 1440 0 0 {name=l240 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -780 1470 0 1 {name=l241 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -780 1440 0 1 {name=l242 sig_type=std_logic lab=vdd_int}
 T {diode slice} -730 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 1600 0 0 {name=M2d l=2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 1600 0 0 {name=M2d l=2u w=1.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 1570 0 1 {name=l243 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} -820 1600 0 0 {name=l244 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -780 1630 0 1 {name=l245 sig_type=std_logic lab=nbias}
@@ -304,7 +304,7 @@ C {lab_pin.sym} -820 1920 0 0 {name=l252 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -780 1950 0 1 {name=l253 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -780 1920 0 1 {name=l254 sig_type=std_logic lab=vdd_int}
 T {diode slice} -730 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 2080 0 0 {name=M2e l=2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 2080 0 0 {name=M2e l=2u w=1.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 2050 0 1 {name=l255 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} -820 2080 0 0 {name=l256 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -780 2110 0 1 {name=l257 sig_type=std_logic lab=nbias}

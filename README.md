@@ -37,9 +37,11 @@ beside the device; the build netlists them into build/xschem/.
 The datasheet (doc/datasheet.md) gives these figures for a chip team using the macro, with its pins,
 the trim sequence and plots of the main curves.
 
-The figures are from the CI run of .ci/run on a clean clone of commit 8bf0fc3 with an empty HOME
-(2026-12-26, 08:14 to 08:41 UTC, this machine, 8 cores), which passed: signoff/ishi_tick.toml ended
+The figures are from the CI run of .ci/run on a clean clone of commit 8115478 with an empty HOME
+(2026-12-26, 08:49 to 09:14 UTC, this machine, 8 cores), which passed: signoff/ishi_tick.toml ended
 SIGNOFF PASS, with every row met and its three faults caught, and signoff/ring.toml SIGNOFF PASS.
+The CI run of commit 8bf0fc3 (08:14 UTC), before the ring schematic took the drawn finger counts,
+passed the same way with every figure the same.
 Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V, -40 C; fast is ff with bcs
 passives, 3.6 V, 125 C, each with the row's own temperatures and supplies where it has them. Every
 bench of the macro (clock, macro, enable, power_up, pushing, noise) runs the ring's extracted netlist
@@ -162,18 +164,20 @@ Every clock run makes its own trim search at 25 C and 3.3 V; no run reads anothe
 | ring.toml fault: ring_short | 1 | none (LVS) | 0 |
 | Whole run | | | about 64 us |
 
-The CI run of 08:14 UTC (commit 8bf0fc3, clean clone, empty HOME, 8 cores) took 26 min 5 s of wall
-time for the whole .ci/run and 166.4 CPU minutes (9938.6 s user and 47.7 s system, from `time`),
-under the 180 CPU minutes that a machine of two cores allows within 120 minutes, and 16.4 over the
-150 aimed at. A microsecond of the count thus costs about 2.6 CPU minutes with all else the run does, against 4.4 under the
-former gear settings. By bench, in minutes of its runs (each run from its folder's first file to
-its last; one process a run, except the model's six a corner): clock 62.0, power_up 51.5 (its six
-100 us ramps that start the ring 4 to 5 each), model 15.1 (about 30 CPU minutes), macro 13.1,
-pushing 8.9, flow 3.9, enable 3.4. The clock bench dominates, at 2.5 to 4.7 minutes a run: each of
-its twenty runs searches on the frequency-setting blocks and then runs the whole macro. The faults
-took 2 minutes and signoff/ring.toml about 1.5.
+The final CI run, of 08:49 UTC on commit 8115478 (clean clone, empty HOME, 8 cores, nothing else
+running), took 25 min 1 s of wall time for the whole .ci/run and 159.0 CPU minutes (9495.1 s user
+and 45.6 s system, from `time`), under the 180 CPU minutes that a machine of two cores allows
+within 120 minutes, and 9.0 over the 150 aimed at. The run before it (commit 8bf0fc3, the same
+work) took 26 min 5 s and 166.4 CPU minutes. A microsecond of the count
+thus costs about 2.5 CPU minutes with all else the run does, against 4.4 under the former gear
+settings. By bench, in minutes of its runs (each run from its folder's first file to its last; one
+process a run, except the model's six a corner): clock 61.9, power_up 46.5 (its six 100 us ramps
+that start the ring 3.5 to 4.7 each), model 14.8 (about 30 CPU minutes), macro 12.0, pushing 7.8,
+flow 4.0, enable 3.5. The clock bench dominates, at 2.4 to 5.0 minutes a run: each of its twenty
+runs searches on the frequency-setting blocks and then runs the whole macro. The faults took
+2 minutes and signoff/ring.toml about 1.5.
 
-The CI runs before this one, on the way to it: commit 31a1a6f failed at 30 min 52 s (two mismatch
+The CI runs before those two, on the way to them: commit 31a1a6f failed at 30 min 52 s (two mismatch
 samples stopped, failure note "Two mismatch samples stopped the clock bench") after 151.6 CPU
 minutes, and commit a3f2aa3 failed at 32 min 17 s (the model bench at typ stopped on a singular
 matrix that gmin stepping had recovered) after 175.5 CPU minutes, where the six 100 us power-up

@@ -105,7 +105,7 @@ Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V, -40 C; fas
 passives, 3.6 V, 125 C; each row adds its own temperatures and supplies. "Macro" figures are the
 whole macro on transistors, with the ring's extracted netlist (from its drawn layout, capacitance
 only) and every other block on its schematic. Every figure comes from the whole sign-off run in CI
-on commit 8bf0fc3 (2026-12-26, 08:14 UTC), which ended SIGNOFF PASS. The simulator's own error on
+on commit 8115478 (2026-12-26, 08:49 UTC), which ended SIGNOFF PASS. The simulator's own error on
 each frequency is at most 0.05%, and on each trim error and drift at most 0.05 percentage points,
 against converged runs of the same benches on a netlist that differs only in the LDO's nulling
 resistor ("Numerical accuracy" in the design documents).

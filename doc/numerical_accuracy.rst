@@ -78,18 +78,35 @@ The clock bench's percentages, against their converged values, differ by at most
 the trim error (the same code at every corner: 30, 53 and 9), 0.008 points in the drift at -40 C
 and 0.043 points in the drift at 125 C (fast). The trials on the frequency-setting blocks read
 between 0.003% below and 0.033% above their converged values (the difference between the two
-runs' ``trial_offset_pct``, since the final frequencies agree). Every frequency is within 0.05% of
-its converged value. The supply current reads up to 0.9% high under the decks' reltol of 1e-3
+runs' ``trial_offset_pct``, since the final frequencies agree). Every frequency in the table is
+within 0.05% of its converged value. The supply current reads up to 0.9% high under the decks' reltol of 1e-3
 (macro.idd_ua, 325.4 against 322.9 uA at typ); its limit of 450 uA lies 38% above it.
+
+The model's block runs
+----------------------
+
+The model bench's transistor frequencies are trial windows under the clock bench's session
+settings, at 24 points a corner from 25 to 104 MHz. ``signoff sim benches/converged.toml model
+--corner NAME`` (2026-12-26, 09:18 UTC, on the sources of commit 5783d1b, whose circuits are those
+of 8115478) was compared point by point with the model runs of the final CI run of commit 8115478:
+
+======  ===================  ==================  =====================  ===============
+Corner  F0 (code 32), error  Points, least       Points, greatest       CPU s, converged
+======  ===================  ==================  =====================  ===============
+typ     -0.016%              -0.035% (code 63)   +0.006%                1252
+slow    -0.003%              -0.015%             +0.009%                1256
+fast    -0.025%              -0.081% (code 63)   +0.003%                1247
+======  ===================  ==================  =====================  ===============
+
+Every point under 90 MHz is within 0.05%. At the fast corner the four points above 90 MHz (codes
+56 and 63, 91 to 104 MHz) read 0.049% to 0.081% low, since a step bound of 0.12 ns is a larger
+share of a shorter period. They stand in the pending list: a tighter bound for the model's sessions
+alone would cost about half the model bench's 30 CPU minutes again, and the law's own error
+against the transistors, at most 0.46%, is held to 2%.
 
 What was not compared
 ---------------------
 
-- The model bench. Its transistor frequencies are trial windows under the clock bench's session
-  settings, which read within 0.033% of a converged run at the trimmed codes (above) and 0.029%
-  below one at code 32 at fast, near 70 MHz (a window run of the trial netlist, commit 5d0f133).
-  Its converged run was started with the others and stopped unfinished to free the machine for
-  CI. Its error against the transistors, up to 0.45%, is the law's, not the solver's.
 - The drift points at -40 C with 3.6 V and at 125 C with 2.7 V, and the five mismatch samples: they
   run the same netlists under the same settings as the points in the table.
 - The power_up bench under its gear settings: its figures are levels and cycle counts, and what its

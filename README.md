@@ -53,7 +53,10 @@ Numerical error: every frequency figure read within 0.05% of a converged run of 
 every drift and trim error within 0.05 percentage points (`make accuracy` on commit 3254531, whose
 netlists differ from these only in the LDO's nulling resistor; "Numerical accuracy", doc/). The
 largest errors were +0.041% on enable's final frequency at fast, +0.043 points on the drift at
-fast, 125 C and 3.6 V, and +0.018% on function_typ; the supply current reads up to 0.9% high.
+fast, 125 C and 3.6 V, and +0.018% on function_typ; the supply current reads up to 0.9% high. The
+model bench's block runs, compared on this commit's circuits, are within 0.05% except the fast
+corner's four points above 90 MHz, up to -0.081% (code 63, 104 MHz), which stand in the pending
+list.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|

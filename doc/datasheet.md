@@ -108,7 +108,8 @@ only) and every other block on its schematic. Every figure comes from the whole 
 on commit 8115478 (2026-12-26, 08:49 UTC), which ended SIGNOFF PASS. The simulator's own error on
 each frequency is at most 0.05%, and on each trim error and drift at most 0.05 percentage points,
 against converged runs of the same benches on a netlist that differs only in the LDO's nulling
-resistor ("Numerical accuracy" in the design documents).
+resistor ("Numerical accuracy" in the design documents). The model's transistor points read within
+0.05% too, except four at the fast corner above 90 MHz, up to 0.08% low.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|

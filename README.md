@@ -323,5 +323,5 @@ that something else failed.
   their inputs; tests/faults/: planted faults.
 - doc/: the datasheet and its plots (doc/plots/, made by doc/plots.py), the model's fitting and
   records, the review table, the drift split, the high-time analysis, the corner samples, the
-  crossings, the ring's layout picture (made by `make picture`), and failures/ with one note a design
+  crossings, the solver's numerical accuracy, the ring's layout picture (made by `make picture`), and failures/ with one note a design
   failure.

@@ -167,20 +167,22 @@ Every clock run makes its own trim search at 25 C and 3.3 V; no run reads anothe
 | ring.toml fault: ring_short | 1 | none (LVS) | 0 |
 | Whole run | | | about 64 us |
 
-The final CI run, of 08:49 UTC on commit 8115478 (clean clone, empty HOME, 8 cores, nothing else
-running), took 25 min 1 s of wall time for the whole .ci/run and 159.0 CPU minutes (9495.1 s user
-and 45.6 s system, from `time`), under the 180 CPU minutes that a machine of two cores allows
-within 120 minutes, and 9.0 over the 150 aimed at. The run before it (commit 8bf0fc3, the same
-work) took 26 min 5 s and 166.4 CPU minutes. A microsecond of the count
-thus costs about 2.5 CPU minutes with all else the run does, against 4.4 under the former gear
-settings. By bench, in minutes of its runs (each run from its folder's first file to its last; one
+The final CI run, of 09:35 UTC on commit 2618384 (clean clone, empty HOME, 8 cores, nothing else
+running), took 26 min 53 s of wall time for the whole .ci/run and 168.2 CPU minutes (10036.5 s user
+and 55.0 s system, from `time`), under the 180 CPU minutes that a machine of two cores allows
+within 120 minutes, and 18.2 over the 150 aimed at. The two runs before it did the same work, with
+every figure the same: commit 8115478 (08:49 UTC) in 25 min 1 s and 159.0 CPU minutes, and commit
+8bf0fc3 (08:14 UTC) in 26 min 5 s and 166.4, so the same run varies by about 5% here. The
+figures in Results are from the run of 8115478; after it only documents and the pending list
+changed. A microsecond of the count thus costs about 2.6 CPU minutes with all else the run does,
+against 4.4 under the former gear settings. By bench, in minutes of its runs in the run of 8115478 (each run from its folder's first file to its last; one
 process a run, except the model's six a corner): clock 61.9, power_up 46.5 (its six 100 us ramps
 that start the ring 3.5 to 4.7 each), model 14.8 (about 30 CPU minutes), macro 12.0, pushing 7.8,
 flow 4.0, enable 3.5. The clock bench dominates, at 2.4 to 5.0 minutes a run: each of its twenty
 runs searches on the frequency-setting blocks and then runs the whole macro. The faults took
 2 minutes and signoff/ring.toml about 1.5.
 
-The CI runs before those two, on the way to them: commit 31a1a6f failed at 30 min 52 s (two mismatch
+The CI runs before those three, on the way to them: commit 31a1a6f failed at 30 min 52 s (two mismatch
 samples stopped, failure note "Two mismatch samples stopped the clock bench") after 151.6 CPU
 minutes, and commit a3f2aa3 failed at 32 min 17 s (the model bench at typ stopped on a singular
 matrix that gmin stepping had recovered) after 175.5 CPU minutes, where the six 100 us power-up

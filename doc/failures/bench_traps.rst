@@ -91,3 +91,14 @@ Trial windows too short at slow, and period noise in the settle check
   4 windows", the period moving -0.043% first to last) with vdd_int steady to 0.003 mV: the first and
   last periods of settled windows differ by 0.02% to 0.04% in these runs. The model bench, which is
   held to 2%, takes a trial once they agree to 0.1%; the clock bench keeps 0.03%.
+
+A singular matrix that gmin stepping recovered
+  In the CI run of commit a3f2aa3 the model bench stopped at typ on its -40 C transient: "Warning:
+  singular matrix: check node n.xdut.xldo.xr1.nr1#i1", the internal node of the LDO's new rppd
+  nulling resistor, in the operating point's first Newton steps. ngspice went on with dynamic gmin
+  stepping, which completed, and the run was sound, but the bench's session treated every singular
+  matrix as fatal. The session now drops a singular-matrix warning once ngspice reports that gmin
+  or source stepping completed after it, and keeps every other error (benches/ngspice_session.py,
+  with its own pytest tests). The same transient then ran through (``signoff sim
+  signoff/ishi_tick.toml model --corner typ``, 2026-12-26). The trials' start check still fails a
+  start whose vdd_int is not flat at the reference.

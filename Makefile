@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := bias_gen ldo trim_dac ring nonoverlap level_shifter phase_latch phase_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout picture test rules sim check signoff pending crossings accuracy laws model-sweep trim-sweep plots clean
+.PHONY: all netlists layout picture test rules sim check signoff pending crossings ladder-sweep accuracy laws model-sweep trim-sweep plots clean
 
 all: netlists
 
@@ -61,7 +61,7 @@ pending:
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI
 CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
-CROSSING_BENCHES := bias_loop bias_start ldo_loop core phase_path
+CROSSING_BENCHES := bias_loop bias_start ldo_loop core ladder phase_path
 
 crossings: netlists layout
 	@mkdir -p build/crossings
@@ -69,6 +69,14 @@ crossings: netlists layout
 	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$corner.$$bench.txt 2>&1 || status=1; \
 	  cat build/crossings/$$corner.$$bench.txt; \
 	done; done; exit $$status
+
+# the ladder's current at every code at the sign-off's three corners, outside CI
+ladder-sweep: netlists layout
+	@mkdir -p build/crossings
+	@for corner in typ slow fast; do \
+	  signoff sim benches/crossings.toml ladder --corner $$corner > build/crossings/$$corner.ladder.txt 2>&1 || exit 1; \
+	  cat build/crossings/$$corner.ladder.txt; \
+	done
 
 # the frequency benches under the sign-off's solver settings and under converged ones, once, outside CI;
 # make -j3 accuracy runs the corners side by side. signoff sim's status is not read, since the sign-off's

@@ -33,7 +33,7 @@ PERIOD_DRIFT = 3e-4     # first and last period this close: the window's mean wi
 STEP_BAND = 5e-4       # a trial's budget against the final run, 0.05%
 STEP_WATCH_US = 0.6    # the first step of the search, watched for its settling
 STEP_TAIL_US = 0.1     # the watch's last cycles, taken as the settled period
-TRIAL_WINDOWS = 12     # trials a search can make: six steps, two codes of two windows, two step codes
+TRIAL_WINDOWS = 14     # trials a search can make: two range and six fine steps, two last codes, two step codes
 STEP = 20e-12
 CORE_LEVEL = 0.6
 RAIL_LEVEL_V = 1.2
@@ -51,8 +51,11 @@ DECK = """* clock bench
 
 
 def set_code(session, code, vddd):
+    range_code, fine = trim_search.split(code)
     for bit in range(6):
-        session.command(f"alter vcode{bit} dc = {vddd if code >> bit & 1 else 0.0}")
+        session.command(f"alter vcode{bit} dc = {vddd if fine >> bit & 1 else 0.0}")
+    for bit in range(2):
+        session.command(f"alter vrange{bit} dc = {vddd if range_code >> bit & 1 else 0.0}")
 
 
 def load(session, folder, name, dut, supply, code):
@@ -90,6 +93,7 @@ class Trials:
         self.trial_us, self.period_drift = trial_us, period_drift
         self.now = 0.0
         self.frequencies = {}
+        self.decided = {}
         self.worst_drift = 0.0
         self.log = []
         session.command(f"option reltol = {solver['session_reltol']:g}")
@@ -114,9 +118,13 @@ class Trials:
 
     def measure(self, code, threshold=None):
         """Settled frequency at code. Given the search step's threshold, a short window answers first
-        where it lies clearly to one side; such a reading is not kept for later use."""
+        where it lies clearly to one side; such a reading answers the same threshold again at the same
+        code (the fine search tries the range steps' codes once more), and nothing else."""
         if code in self.frequencies:
             return self.frequencies[code]
+        if (code, threshold) in self.decided:
+            self.report(code, self.decided[(code, threshold)], "short window, taken again")
+            return self.decided[(code, threshold)]
         set_code(self.session, code, self.vddd)
         self.window(SETTLE_US)
         if threshold is not None:
@@ -127,6 +135,7 @@ class Trials:
                 short = (edges.size - 1) / (edges[-1] - edges[0])
                 if clear_of(short, threshold, settling):
                     self.report(code, short, f"short window, period settling {100 * settling:+.4f}%")
+                    self.decided[(code, threshold)] = short
                     return short
         for _ in range(RETRIES):
             start, stop = self.window(self.trial_us)
@@ -205,7 +214,7 @@ def main():
 
     # trim search on the frequency-setting blocks alone
     session = Session(folder / "ngspice.log")
-    solver = load(session, folder, "trials", "frequency_dut.inc", TRIM_SUPPLY, 32)
+    solver = load(session, folder, "trials", "frequency_dut.inc", TRIM_SUPPLY, trim_search.RESET_CODE)
     if mismatch:
         names = mismatch_draws.draw_names(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
         draws = mismatch_draws.read_draws(session, names)
@@ -215,21 +224,25 @@ def main():
     length_us = ENABLE_US + FIRST_SETTLE_US + STEP_WATCH_US + TRIAL_WINDOWS * (SETTLE_US + RETRIES * TRIAL_US)
     trials = Trials(session, vddd, length_us * 1e-6, solver)
 
-    # the search's first step, watched at the trim point without mismatch
+    # the search's first step, from the first range trial to the second, watched at the trim point without mismatch
     if at_trim_point and not mismatch:
-        first = trim_search.TOP_CODE // 2 + 1
+        first = trim_search.code_of(2, trim_search.RANGE_FINE)
         kept = trim_search.window_count(trials.measure(first)) <= trim_search.WINDOW_PERIODS
-        second = first + first // 2 if kept else first // 2
+        second = trim_search.code_of(3 if kept else 1, trim_search.RANGE_FINE)
         settle_us = 1e6 * trials.step_settling(second)
         print(f"step_settle_us = {settle_us:.4f}")
         print(f"step_settle_from = {first}")
         print(f"step_settle_to = {second}")
     code, _ = trim_search.search(trials.count_at)
-    step_code = min(code, trim_search.TOP_CODE - 1)
+    range_code, fine = trim_search.split(code)
+    step_code = trim_search.code_of(range_code, min(fine, trim_search.TOP_FINE - 1))
     trials.measure(step_code)
     trials.measure(step_code + 1)
     frequencies = trials.frequencies
     print(f"code = {code}")
+    print(f"range = {range_code}")
+    print(f"fine_code = {fine}")
+    print(f"position = {trim_search.position(code)}")
     print(f"rail_drift_mv = {1e3 * trials.worst_drift:.4f}")
     print(f"step_pct = {100 * (frequencies[step_code + 1] / frequencies[step_code] - 1):.4f}")
     print(f"step_code = {step_code}")

@@ -1,7 +1,7 @@
 * core: trim_dac, ring and nonoverlap on an ideal vdd_int
 
 .param vint = 1.2
-.param code = 32
+.param code = 96
 .param ton = 100n
 .param toff = 1.2u
 .param tstop = 1.5u
@@ -17,18 +17,24 @@ cbias iin_src 0 20f
 vsense iin_src iin 0
 
 * code bits at vddd level
+.param range0 = {floor(code/64) - 2*floor(code/128)}
+.param range1 = {floor(code/128)}
 .param bit0 = {floor(code/1) - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit2 = {floor(code/4) - 2*floor(code/8)}
 .param bit3 = {floor(code/8) - 2*floor(code/16)}
 .param bit4 = {floor(code/16) - 2*floor(code/32)}
 .param bit5 = {floor(code/32) - 2*floor(code/64)}
+vrange0 r0s 0 {vddd*range0}
+vrange1 r1s 0 {vddd*range1}
 vcode0 c0s 0 {vddd*bit0}
 vcode1 c1s 0 {vddd*bit1}
 vcode2 c2s 0 {vddd*bit2}
 vcode3 c3s 0 {vddd*bit3}
 vcode4 c4s 0 {vddd*bit4}
 vcode5 c5s 0 {vddd*bit5}
+rrange0 r0s range0 1k
+rrange1 r1s range1 1k
 rcode0 c0s code0 1k
 rcode1 c1s code1 1k
 rcode2 c2s code2 1k
@@ -41,7 +47,7 @@ ven en_src 0 pwl(0 0 {ton} 0 {ton+100p} {vddd} {toff} {vddd} {toff+100p} 0)
 ren en_src en 1k
 
 * the core
-xdac vdd_int 0 iin code0 code1 code2 code3 code4 code5 pbias trim_dac
+xdac vdd_int 0 iin code0 code1 code2 code3 code4 code5 range0 range1 pbias trim_dac
 xring vdd_int 0 pbias nbias ring_en clk clk_trim ring
 xsplit vdd_int 0 clk en pbias nbias ring_en p1 p2 0 nonoverlap
 

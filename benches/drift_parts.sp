@@ -1,5 +1,5 @@
 * drift parts: bias current, ladder ratio and rail at the run's temperature, and the ring alone on a fixed current and rail
-.param code = 32
+.param code = 96
 .param iring = 10u
 
 * supply and reference
@@ -12,24 +12,30 @@ rreference reference vref 2k
 xbias vdd 0 vref ibias_dac ibias_ldo bias_ok bias_gen
 xldo vdd 0 vref ibias_ldo bias_ok vdd_int ldo
 vsense_in ibias_dac dac_in 0
-xdac vdd_int 0 dac_in code0 code1 code2 code3 code4 code5 dac_out trim_dac
+xdac vdd_int 0 dac_in code0 code1 code2 code3 code4 code5 range0 range1 dac_out trim_dac
 vsense_out dac_out pbias 0
 xring vdd_int 0 pbias nbias 0 clk clk_trim ring
 * The running lv blocks draw about 60 uA from the rail; a sink stands in for them.
 iload vdd_int 0 60u
 
+.param range0 = {floor(code/64) - 2*floor(code/128)}
+.param range1 = {floor(code/128)}
 .param bit0 = {floor(code/1) - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit2 = {floor(code/4) - 2*floor(code/8)}
 .param bit3 = {floor(code/8) - 2*floor(code/16)}
 .param bit4 = {floor(code/16) - 2*floor(code/32)}
 .param bit5 = {floor(code/32) - 2*floor(code/64)}
+vrange0 r0s 0 {vddd*range0}
+vrange1 r1s 0 {vddd*range1}
 vcode0 c0s 0 {vddd*bit0}
 vcode1 c1s 0 {vddd*bit1}
 vcode2 c2s 0 {vddd*bit2}
 vcode3 c3s 0 {vddd*bit3}
 vcode4 c4s 0 {vddd*bit4}
 vcode5 c5s 0 {vddd*bit5}
+rrange0 r0s range0 1k
+rrange1 r1s range1 1k
 rcode0 c0s code0 1k
 rcode1 c1s code1 1k
 rcode2 c2s code2 1k

@@ -1,6 +1,6 @@
 * macro: power-up, en, mid code, 200 fF on each phase
 .include spice/ishi_tick.spice
-.param vsup = {vdd} ramp_us = 1 t_en_us = 1.5 code = 32
+.param vsup = {vdd} ramp_us = 1 t_en_us = 1.5 code = 96
 .include benches/macro_fixture.inc
 .include benches/macro_dut.inc
 .csparam supply = {vdd}
@@ -12,7 +12,7 @@
 .control
 run
 * window: from 0.3 us after en (enable_settle is near 0.1 us at every corner), 20 cycles; at slow,
-* code 32 gives about 37.5 MHz, so the 21st rise comes by 2.39 us
+* the reset code gives about 37.5 MHz, so the 21st rise comes by 2.39 us
 meas tran ph1_max max v(ph1) from=1.8u to=2.45u
 meas tran ph1_min min v(ph1) from=1.8u to=2.45u
 meas tran ph2_max max v(ph2) from=1.8u to=2.45u

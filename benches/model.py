@@ -14,28 +14,41 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import clock  # noqa: E402
 import icarus  # noqa: E402
 import model_fit  # noqa: E402
+import trim_search  # noqa: E402
 from measure import MeasureError, crossings, phase_figures  # noqa: E402
 from ngspice_session import Session, SimulationError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# 8-bit codes by (range, fine code), at ladder positions 0 to 159
+RESET = model_fit.MID_CODE
+BOTTOM = trim_search.code_of(0, 0)
+FAST_TRIM = trim_search.code_of(0, 20)
+SLOW_TRIM = trim_search.code_of(2, 44)
+TOP = trim_search.code_of(3, 63)
+
 # One transient each: (temperature, netlist, [(supply, codes)]). The first code is the deck's own, and
 # the codes climb before they fall, since a large step costs the trial after it more settling.
+# Positions: 64, 88, 108, 159, 40, 20, 0 at 25 C; 64, 88, 108, 48, 20 at -40 and 125 C.
 RUNS = {
-    "t+25": (25.0, "model_dut.inc", [(3.3, [32, 44, 56, 63, 10, 8, 0])]),
-    "v+25": (25.0, "model_dut.inc", [(2.7, [32, 48]), (3.6, [32, 20])]),
-    "t-40": (-40.0, "model_dut.inc", [(3.3, [32, 44, 56, 20, 10])]),
-    "t+125": (125.0, "model_dut.inc", [(3.3, [32, 44, 56, 20, 10])]),
-    "t+85": (85.0, "model_dut.inc", [(3.0, [32, 24, 40])]),
-    "gap": (25.0, "model_gap_dut.inc", [(3.3, [32])]),
+    "t+25": (25.0, "model_dut.inc", [(3.3, [RESET, trim_search.code_of(1, 56), SLOW_TRIM, TOP,
+                                           trim_search.code_of(0, 40), FAST_TRIM, BOTTOM])]),
+    "v+25": (25.0, "model_dut.inc", [(2.7, [RESET, trim_search.code_of(2, 16)]), (3.6, [RESET, FAST_TRIM])]),
+    "t-40": (-40.0, "model_dut.inc", [(3.3, [RESET, trim_search.code_of(2, 24), SLOW_TRIM,
+                                            trim_search.code_of(1, 16), FAST_TRIM])]),
+    "t+125": (125.0, "model_dut.inc", [(3.3, [RESET, trim_search.code_of(2, 24), SLOW_TRIM,
+                                             trim_search.code_of(1, 16), FAST_TRIM])]),
+    "t+85": (85.0, "model_dut.inc", [(3.0, [RESET, trim_search.code_of(1, 12), trim_search.code_of(2, 12)])]),
+    "gap": (25.0, "model_gap_dut.inc", [(3.3, [RESET])]),
 }
 
 # the law's points: every other point is compared
-LADDER_CODES = (0, 10, 32, 56, 63)
-FITTED = ({(code, 25.0, 3.3) for code in LADDER_CODES} | {(32, 25.0, 2.7), (32, 25.0, 3.6)}
-          | {(code, temperature, 3.3) for code in model_fit.TEMPERATURE_CODES for temperature in (-40.0, 125.0)})
+LADDER_CODES = (BOTTOM, FAST_TRIM, RESET, SLOW_TRIM, TOP)
+TEMPERATURE_CODES = (FAST_TRIM, RESET, SLOW_TRIM)
+FITTED = ({(code, 25.0, 3.3) for code in LADDER_CODES} | {(RESET, 25.0, 2.7), (RESET, 25.0, 3.6)}
+          | {(code, temperature, 3.3) for code in TEMPERATURE_CODES for temperature in (-40.0, 125.0)})
 
-TRIAL_US = 0.15          # three whole cycles at code 0 at slow, about 24 MHz
+TRIAL_US = 0.15          # three whole cycles at code 0 at slow, about 26 MHz
 PERIOD_DRIFT = 1e-3      # settled windows differ by up to 0.04% first to last period here; the model is held to 2%
 SUPPLY_STEPS = 6          # a supply change is ramped over six steps of 10 ns
 STEP_WINDOW_US = 0.01
@@ -94,12 +107,13 @@ def phase_block(session, start, stop):
 
 def fit(frequencies, phases):
     f = frequencies
-    a, b = model_fit.fit_ladder({code: f[(code, 25.0, 3.3)] for code in LADDER_CODES})
-    law = {"F0_MHZ": f[(32, 25.0, 3.3)] / 1e6, "LADDER_A": a, "LADDER_B": b}
-    for code in model_fit.TEMPERATURE_CODES:
-        law[f"TC1_{code}"], law[f"TC2_{code}"] = model_fit.fit_temperature(
+    slope, curve = model_fit.fit_ladder({trim_search.position(code): f[(code, 25.0, 3.3)] for code in LADDER_CODES})
+    law = {"F0_MHZ": f[(RESET, 25.0, 3.3)] / 1e6, "LADDER_SLOPE": slope, "LADDER_CURVE": curve}
+    for code in TEMPERATURE_CODES:
+        node = trim_search.position(code)
+        law[f"TC1_{node}"], law[f"TC2_{node}"] = model_fit.fit_temperature(
             f[(code, -40.0, 3.3)], f[(code, 25.0, 3.3)], f[(code, 125.0, 3.3)], -40.0, 125.0)
-    law["SUPPLY_COEFF"] = model_fit.fit_supply({supply: f[(32, 25.0, supply)] for supply in (2.7, 3.3, 3.6)})
+    law["SUPPLY_COEFF"] = model_fit.fit_supply({supply: f[(RESET, 25.0, supply)] for supply in (2.7, 3.3, 3.6)})
     law["GAP_NS"], law["START_NS"] = phases["gap_ns"], phases["start_ns"]
     return law
 
@@ -150,7 +164,7 @@ def main():
     for name, run in runs.items():
         frequencies.update(run.get("frequencies", {}))
     phases = runs["gap"]["phases"]
-    gap_offset = 100 * (runs["gap"]["gap"][(32, 25.0, 3.3)] / frequencies[(32, 25.0, 3.3)] - 1)
+    gap_offset = 100 * (runs["gap"]["gap"][(RESET, 25.0, 3.3)] / frequencies[(RESET, 25.0, 3.3)] - 1)
 
     law = fit(frequencies, phases)
     (folder / "law.json").write_text(json.dumps({"corner": os.environ["SIGNOFF_CORNER"], **law}, indent=1))
@@ -171,11 +185,11 @@ def main():
                   f"{modelled[(code, temperature, supply)] / 1e6:.4f} MHz, error {error:+.3f}%")
 
     print(f"f0_mhz = {law['F0_MHZ']:.4f}")
-    print(f"ladder_a = {law['LADDER_A']:.3f}")
-    print(f"ladder_b = {law['LADDER_B']:.3f}")
-    for code in model_fit.TEMPERATURE_CODES:
-        print(f"tc1_{code}_ppm = {1e6 * law[f'TC1_{code}']:.3f}")
-        print(f"tc2_{code}_ppm = {1e6 * law[f'TC2_{code}']:.5f}")
+    print(f"ladder_slope_pct = {100 * law['LADDER_SLOPE']:.5f}")
+    print(f"ladder_curve_ppm = {1e6 * law['LADDER_CURVE']:.4f}")
+    for node in model_fit.TEMPERATURE_POSITIONS:
+        print(f"tc1_{node}_ppm = {1e6 * law[f'TC1_{node}']:.3f}")
+        print(f"tc2_{node}_ppm = {1e6 * law[f'TC2_{node}']:.5f}")
     print(f"supply_pct_per_v = {100 * law['SUPPLY_COEFF']:.4f}")
     print(f"gap_ns = {law['GAP_NS']:.4f}")
     print(f"start_ns = {law['START_NS']:.3f}")

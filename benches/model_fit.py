@@ -2,14 +2,19 @@
 
 import math
 
-MID_CODE = 32
-TOP_CODE = 63
-TEMPERATURE_CODES = (10, 32, 56)
+from trim_search import RESET_CODE, position
+
+# The law runs on the ladder position, 32 times the range plus the fine code (0 to 159), and is
+# normalised at the reset code, range 1 and fine code 32.
+MID_CODE = RESET_CODE
+MID_POSITION = position(RESET_CODE)
+TOP_POSITION = 159
+TEMPERATURE_POSITIONS = (20, 64, 108)
 TRIM_TEMP = 25.0
 TRIM_SUPPLY = 3.3
 
 # the law's parameters, as the SystemVerilog model names them
-LAW_KEYS = ("F0_MHZ", "LADDER_A", "LADDER_B", "TC1_10", "TC1_32", "TC1_56", "TC2_10", "TC2_32", "TC2_56",
+LAW_KEYS = ("F0_MHZ", "LADDER_SLOPE", "LADDER_CURVE", "TC1_20", "TC1_64", "TC1_108", "TC2_20", "TC2_64", "TC2_108",
             "SUPPLY_COEFF", "GAP_NS", "START_NS")
 
 
@@ -17,8 +22,10 @@ class FitError(ValueError):
     """Frequencies that give no law."""
 
 
-def ladder_ratio(a, b, code):
-    return (a + code) / (b - code)
+def ladder_factor(slope, curve, place):
+    """exp(slope x + curve x^2) with x the distance from position 64: the frequency against the reset code's."""
+    offset = place - MID_POSITION
+    return math.exp(slope * offset + curve * offset * offset)
 
 
 def _checked(*frequencies):
@@ -27,42 +34,36 @@ def _checked(*frequencies):
             raise FitError(f"frequency {value!r} is not a positive number")
 
 
-def fit_ladder(by_code, start=(103.0, 166.0), iterations=100):
-    """(a, b) of r(code) = (a + code) / (b - code) from {code: frequency}, by Gauss-Newton.
+def fit_ladder(by_position):
+    """(slope, curve) of ln(f / f(64)) = slope x + curve x^2, x = n - 64, from {ladder position: frequency}.
 
-    The ratios to code 32 are fitted in logarithms, least squares over every other code, so two
-    codes beside 32 give the exact solution."""
-    if MID_CODE not in by_code or len(by_code) < 3:
-        raise FitError("the ladder fit needs code 32 and two other codes")
-    _checked(*by_code.values())
-    codes = sorted(code for code in by_code if code != MID_CODE)
-    frequencies = [by_code[code] for code in sorted(by_code)]
+    Least squares over every position but 64, so two positions beside 64 give the exact solution. The
+    ring's gain falls as its current rises, so the slope falls along the ladder; a law that falls
+    anywhere on the ladder is refused."""
+    if MID_POSITION not in by_position or len(by_position) < 3:
+        raise FitError(f"the ladder fit needs position {MID_POSITION} and two other positions")
+    _checked(*by_position.values())
+    frequencies = [by_position[place] for place in sorted(by_position)]
     if any(low >= high for low, high in zip(frequencies, frequencies[1:])):
-        raise FitError(f"frequencies don't rise with the code: {by_code}")
-    targets = [math.log(by_code[code] / by_code[MID_CODE]) for code in codes]
+        raise FitError(f"frequencies don't rise with the ladder position: {by_position}")
+    offsets = [place - MID_POSITION for place in by_position if place != MID_POSITION]
+    targets = [math.log(by_position[place] / by_position[MID_POSITION]) for place in by_position
+               if place != MID_POSITION]
 
-    def residuals(a, b):
-        reference = ladder_ratio(a, b, MID_CODE)
-        return [math.log(ladder_ratio(a, b, code) / reference) - target for code, target in zip(codes, targets)]
-
-    a, b = start
-    for _ in range(iterations):
-        base = residuals(a, b)
-        step = 1e-6 * max(abs(a), abs(b))
-        da = [(value - r) / step for value, r in zip(residuals(a + step, b), base)]
-        db = [(value - r) / step for value, r in zip(residuals(a, b + step), base)]
-        aa, ab, bb = (sum(x * y for x, y in zip(u, v)) for u, v in ((da, da), (da, db), (db, db)))
-        ga, gb = sum(x * r for x, r in zip(da, base)), sum(x * r for x, r in zip(db, base))
-        determinant = aa * bb - ab * ab
-        if determinant == 0:
-            raise FitError("the ladder fit is singular")
-        move_a, move_b = (ga * bb - gb * ab) / determinant, (aa * gb - ab * ga) / determinant
-        a, b = a - move_a, b - move_b
-        if not (a > 0 and b > TOP_CODE):
-            raise FitError(f"the ladder fit left its range: a = {a}, b = {b}")
-        if abs(move_a) < 1e-10 * a and abs(move_b) < 1e-10 * b:
-            return a, b
-    raise FitError("the ladder fit did not converge")
+    xx = sum(x * x for x in offsets)
+    xxx = sum(x ** 3 for x in offsets)
+    xxxx = sum(x ** 4 for x in offsets)
+    xy = sum(x * y for x, y in zip(offsets, targets))
+    xxy = sum(x * x * y for x, y in zip(offsets, targets))
+    determinant = xx * xxxx - xxx * xxx
+    if determinant <= 0:
+        raise FitError("the ladder fit is singular")
+    slope = (xy * xxxx - xxy * xxx) / determinant
+    curve = (xx * xxy - xxx * xy) / determinant
+    for offset in (-MID_POSITION, TOP_POSITION - MID_POSITION):
+        if slope + 2 * curve * offset <= 0:
+            raise FitError(f"the fitted law falls at position {MID_POSITION + offset}: slope {slope}, curve {curve}")
+    return slope, curve
 
 
 def fit_temperature(cold, trim, hot, cold_temp, hot_temp):
@@ -87,23 +88,24 @@ def fit_supply(by_supply):
     return sum(x * y for x, y in pairs) / sum(x * x for x, _ in pairs)
 
 
-def across_code(code, values):
-    """The parabola through values at codes 10, 32 and 56, at this code."""
+def across_position(place, values):
+    """The parabola through values at positions 20, 64 and 108, at this position."""
     total = 0.0
-    for index, (node, value) in enumerate(zip(TEMPERATURE_CODES, values)):
+    for index, (node, value) in enumerate(zip(TEMPERATURE_POSITIONS, values)):
         weight = value
-        for other_index, other in enumerate(TEMPERATURE_CODES):
+        for other_index, other in enumerate(TEMPERATURE_POSITIONS):
             if other_index != index:
-                weight *= (code - other) / (node - other)
+                weight *= (place - other) / (node - other)
         total += weight
     return total
 
 
 def model_frequency(law, code, temperature, supply):
-    """The model's equation, as written in the SystemVerilog model, in Hz."""
-    ratio = ladder_ratio(law["LADDER_A"], law["LADDER_B"], code) / ladder_ratio(law["LADDER_A"], law["LADDER_B"], MID_CODE)
-    tc1 = across_code(code, [law[f"TC1_{node}"] for node in TEMPERATURE_CODES])
-    tc2 = across_code(code, [law[f"TC2_{node}"] for node in TEMPERATURE_CODES])
+    """The model's equation at an 8-bit code, as written in the SystemVerilog model, in Hz."""
+    place = position(code)
+    ratio = ladder_factor(law["LADDER_SLOPE"], law["LADDER_CURVE"], place)
+    tc1 = across_position(place, [law[f"TC1_{node}"] for node in TEMPERATURE_POSITIONS])
+    tc2 = across_position(place, [law[f"TC2_{node}"] for node in TEMPERATURE_POSITIONS])
     offset = temperature - TRIM_TEMP
     return (law["F0_MHZ"] * 1e6 * ratio * (1 + tc1 * offset + tc2 * offset * offset)
             * (1 + law["SUPPLY_COEFF"] * (supply - TRIM_SUPPLY)))

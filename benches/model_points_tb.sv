@@ -5,14 +5,14 @@
 module model_points_tb;
 
     parameter real F0_MHZ = 50.0;
-    parameter real LADDER_A = 103.0;
-    parameter real LADDER_B = 166.0;
-    parameter real TC1_10 = 0.0;
-    parameter real TC1_32 = 0.0;
-    parameter real TC1_56 = 0.0;
-    parameter real TC2_10 = 0.0;
-    parameter real TC2_32 = 0.0;
-    parameter real TC2_56 = 0.0;
+    parameter real LADDER_SLOPE = 0.008;
+    parameter real LADDER_CURVE = 0.0;
+    parameter real TC1_20 = 0.0;
+    parameter real TC1_64 = 0.0;
+    parameter real TC1_108 = 0.0;
+    parameter real TC2_20 = 0.0;
+    parameter real TC2_64 = 0.0;
+    parameter real TC2_108 = 0.0;
     parameter real SUPPLY_COEFF = 0.0;
     parameter real GAP_NS = 1.4;
     parameter real START_NS = 20.0;
@@ -24,12 +24,12 @@ module model_points_tb;
     real        vref = 1.2;
     real        temperature = 25.0;
     logic       en = 1'b0;
-    logic [5:0] code = 6'd32;
+    logic [7:0] code = 8'd96;
     logic       ph1, ph2, clk_trim;
 
     ishi_tick_model #(
-        .F0_MHZ(F0_MHZ), .LADDER_A(LADDER_A), .LADDER_B(LADDER_B),
-        .TC1_10(TC1_10), .TC1_32(TC1_32), .TC1_56(TC1_56), .TC2_10(TC2_10), .TC2_32(TC2_32), .TC2_56(TC2_56),
+        .F0_MHZ(F0_MHZ), .LADDER_SLOPE(LADDER_SLOPE), .LADDER_CURVE(LADDER_CURVE),
+        .TC1_20(TC1_20), .TC1_64(TC1_64), .TC1_108(TC1_108), .TC2_20(TC2_20), .TC2_64(TC2_64), .TC2_108(TC2_108),
         .SUPPLY_COEFF(SUPPLY_COEFF), .GAP_NS(GAP_NS), .START_NS(START_NS)
     ) dut (
         .vdd(vdd), .vref(vref), .temperature(temperature), .en(en), .code(code),
@@ -51,8 +51,10 @@ module model_points_tb;
         while (!$feof(points)) begin
             fields = $fscanf(points, "%d %f %f\n", point_code, point_temperature, point_supply);
             if (fields != 3) $fatal(1, "unreadable point line in %s", points_file);
+            if (point_code < 0 || point_code > 255)
+                $fatal(1, "code %0d in %s is not an 8-bit code", point_code, points_file);
 
-            code = point_code[5:0];
+            code = point_code[7:0];
             temperature = point_temperature;
             vdd = point_supply;
             #100 en = 1'b1;

@@ -4,7 +4,7 @@
 .param ramp_us = 1
 .param vref_case = 0
 .param en_low = 0
-.param code = 32
+.param code = 96
 
 * en first rises 0.5 us after the ramp; a late vref starts 0.1 us after that and rises in 0.2 us.
 * With vref late the first en window is longer: I_R climbs from its start-up level for about 0.5 us
@@ -33,7 +33,9 @@
 .param en_level = {en_low == 1 ? 0 : vddd}
 .param tstop_us = {en_low == 1 ? ramp_us + 1 : (toggles == 1 ? f4 + 0.2 : ton_us + first_us + 0.2)}
 
-.param b5 = {floor(code/32)}
+.param b7 = {floor(code/128)}
+.param b6 = {floor(code/64) - 2*floor(code/128)}
+.param b5 = {floor(code/32) - 2*floor(code/64)}
 .param b4 = {floor(code/16) - 2*floor(code/32)}
 .param b3 = {floor(code/8) - 2*floor(code/16)}
 .param b2 = {floor(code/4) - 2*floor(code/8)}
@@ -61,12 +63,16 @@ venable enable 0 pwl(0 0 {ton_us*1u} 0 {ton_us*1u + 100p} {en_level}
 + {r4*1u} 0 {r4*1u + 100p} {en_level*toggles} {f4*1u} {en_level*toggles} {f4*1u + 100p} 0)
 renable enable en 1k
 
+vrange1 range1_drive 0 {b7*vddd}
+vrange0 range0_drive 0 {b6*vddd}
 vcode5 code5_drive 0 {b5*vddd}
 vcode4 code4_drive 0 {b4*vddd}
 vcode3 code3_drive 0 {b3*vddd}
 vcode2 code2_drive 0 {b2*vddd}
 vcode1 code1_drive 0 {b1*vddd}
 vcode0 code0_drive 0 {b0*vddd}
+rrange1 range1_drive range1 1k
+rrange0 range0_drive range0 1k
 rcode5 code5_drive code5 1k
 rcode4 code4_drive code4 1k
 rcode3 code3_drive code3 1k
@@ -74,7 +80,7 @@ rcode2 code2_drive code2 1k
 rcode1 code1_drive code1 1k
 rcode0 code0_drive code0 1k
 
-xdut vdd 0 vddd vref en code5 code4 code3 code2 code1 code0 ph1 ph2 clk_trim ishi_tick
+xdut vdd 0 vddd vref en range1 range0 code5 code4 code3 code2 code1 code0 ph1 ph2 clk_trim ishi_tick
 
 .csparam supply = {vdd}
 .csparam vref_start = {vref_start_us}

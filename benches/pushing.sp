@@ -1,5 +1,5 @@
-* pushing: frequency at the mid code at the corner's own supply, at 2.7 V and at 3.6 V
-.param vsup = {vdd} ramp_us = 0 t_en_us = 0.05 code = 32
+* pushing: frequency at the reset code at the corner's own supply, at 2.7 V and at 3.6 V
+.param vsup = {vdd} ramp_us = 0 t_en_us = 0.05 code = 96
 .include benches/macro_fixture.inc
 .include benches/frequency_dut.inc
 .csparam supply = {vdd}

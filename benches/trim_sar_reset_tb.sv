@@ -12,7 +12,7 @@ module trim_sar_reset_tb;
     logic       start = 1'b0;
     logic       window = 1'b0;
     logic       load = 1'b0;
-    logic [5:0] code_in = 6'd0;
+    logic [7:0] code_in = 8'd0;
 
     // clk_trim is low whenever en is low
     logic clk_stopped = 1'b0;
@@ -20,7 +20,7 @@ module trim_sar_reset_tb;
 
     always #(HALF_PERIOD_NS) clk_running = !clk_running;
 
-    logic [5:0] code_stopped, code_running;
+    logic [7:0] code_stopped, code_running;
     logic       done_stopped, done_running;
     logic       busy_stopped, busy_running;
 
@@ -37,14 +37,14 @@ module trim_sar_reset_tb;
     int checks = 0;
     int unknowns = 0;
 
-    function automatic int unknown_bits(input logic [7:0] outputs);
+    function automatic int unknown_bits(input logic [9:0] outputs);
         int bits = 0;
-        for (int index = 0; index < 8; index++)
+        for (int index = 0; index < 10; index++)
             if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) bits++;
         return bits;
     endfunction
 
-    task automatic check(input string name, input logic [5:0] code, input logic done, input logic busy);
+    task automatic check(input string name, input logic [7:0] code, input logic done, input logic busy);
         int bits;
         bits = unknown_bits({code, done, busy});
         checks++;
@@ -69,7 +69,7 @@ module trim_sar_reset_tb;
         check_both("after the release");
 
         load = 1'b1;
-        code_in = 6'd45;
+        code_in = 8'd173;
         #(1.0);
         check_both("load high");
         load = 1'b0;

@@ -4,15 +4,15 @@
 module trim_sar_tb;
 
     // corner law and trim point, from the corner laws file
-    parameter real F0_MHZ = 50.9;
-    parameter real LADDER_A = 103.0;
-    parameter real LADDER_B = 166.0;
-    parameter real TC1_10 = 0.0;
-    parameter real TC1_32 = 0.0;
-    parameter real TC1_56 = 0.0;
-    parameter real TC2_10 = 0.0;
-    parameter real TC2_32 = 0.0;
-    parameter real TC2_56 = 0.0;
+    parameter real F0_MHZ = 51.0;
+    parameter real LADDER_SLOPE = 0.008;
+    parameter real LADDER_CURVE = 0.0;
+    parameter real TC1_20 = 0.0;
+    parameter real TC1_64 = 0.0;
+    parameter real TC1_108 = 0.0;
+    parameter real TC2_20 = 0.0;
+    parameter real TC2_64 = 0.0;
+    parameter real TC2_108 = 0.0;
     parameter real SUPPLY_COEFF = 0.0;
     parameter real GAP_NS = 1.35;
     parameter real START_NS = 20.0;
@@ -23,33 +23,131 @@ module trim_sar_tb;
     localparam real WINDOW_NS = 10240.0;
     localparam int WINDOW_TARGET = 512;
     localparam int FINAL_TARGET = 1024;
-    localparam int RESET_CODE = 32;
+    localparam int CODES = 256;
+    localparam int FINE_CODES = 64;
+    localparam int TOP_FINE = 63;
+    localparam int RANGE_FINE = 16;
+    localparam int RESET_CODE = 96;
+    localparam int STEP_WINDOWS = 8;
+    localparam int TRIM_WINDOWS = 12;
 
     // bench timing
     localparam real LOW_NS = 1000.0;
     localparam real START_PULSE_NS = 200.0;
     localparam real EDGE_MARGIN_NS = 0.001;
     localparam real COUNT_SLACK = 1.0e-3;
-    localparam int WINDOW_LIMIT = 14;
+    localparam int WINDOW_LIMIT = TRIM_WINDOWS + 4;
     localparam real SIMULATION_LIMIT_NS = 2.0e7;
 
-    // Laws near the ends of the ladder keep the corner's ladder and drift, and move F0 so that
-    // an end code runs at the frequency given (at the trim point the temperature terms are 1).
-    localparam real DRIFT = (1.0 + TC1_32 * (TEMPERATURE - 25.0) + TC2_32 * (TEMPERATURE - 25.0) * (TEMPERATURE - 25.0))
-                          * (1.0 + SUPPLY_COEFF * (VDD - 3.3));
-    localparam real RATIO_32 = (LADDER_A + 32.0) / (LADDER_B - 32.0);
-    localparam real RATIO_0 = LADDER_A / LADDER_B / RATIO_32;
-    localparam real RATIO_63 = (LADDER_A + 63.0) / (LADDER_B - 63.0) / RATIO_32;
-    localparam real BOTTOM_F0 = 50.2 / RATIO_0 / DRIFT;
-    localparam real ABOVE_BOTTOM_F0 = 49.5 / RATIO_0 / DRIFT;
-    localparam real BELOW_TOP_F0 = 50.15 / RATIO_63 / DRIFT;
-    localparam real TOP_F0 = 45.0 / RATIO_63 / DRIFT;
-
+    // laws
+    // Every law but the corner's keeps the corner's ladder and drift and moves F0, so that the
+    // ladder position given (a fraction places it between two codes) runs at the frequency given.
+    localparam int LAWS = 16;
     localparam int LAW_CORNER = 0;
     localparam int LAW_BOTTOM = 1;
     localparam int LAW_ABOVE_BOTTOM = 2;
     localparam int LAW_BELOW_TOP = 3;
     localparam int LAW_TOP = 4;
+    localparam int LAW_RANGE_0 = 5;
+    localparam int LAW_RANGE_1 = 6;
+    localparam int LAW_RANGE_2 = 7;
+    localparam int LAW_RANGE_3 = 8;
+    localparam int LAW_FAST_AT_48 = 9;
+    localparam int LAW_SLOW_AT_48 = 10;
+    localparam int LAW_FAST_AT_80 = 11;
+    localparam int LAW_SLOW_AT_80 = 12;
+    localparam int LAW_FAST_AT_112 = 13;
+    localparam int LAW_SLOW_AT_112 = 14;
+    localparam int LAW_ON_80 = 15;
+
+    // Just fast or just slow at a range trial is a count of 513.5 or 510.5 periods, one clear
+    // count from the keep rule's 512 either way.
+    localparam real JUST_FAST_MHZ = 50.15;
+    localparam real JUST_SLOW_MHZ = 49.85;
+
+    function automatic real law_place(input int index);
+        case (index)
+            LAW_BOTTOM, LAW_ABOVE_BOTTOM: return 0.0;
+            LAW_BELOW_TOP, LAW_TOP: return 159.0;
+            LAW_RANGE_0: return 24.5;
+            LAW_RANGE_1: return 64.5;
+            LAW_RANGE_2: return 96.5;
+            LAW_RANGE_3: return 136.5;
+            LAW_FAST_AT_48, LAW_SLOW_AT_48: return 48.0;
+            LAW_FAST_AT_80, LAW_SLOW_AT_80, LAW_ON_80: return 80.0;
+            LAW_FAST_AT_112, LAW_SLOW_AT_112: return 112.0;
+            default: return 64.0;
+        endcase
+    endfunction
+
+    function automatic real law_place_mhz(input int index);
+        case (index)
+            LAW_BOTTOM: return 50.2;
+            LAW_ABOVE_BOTTOM: return 49.5;
+            LAW_BELOW_TOP: return 50.15;
+            LAW_TOP: return 45.0;
+            LAW_FAST_AT_48, LAW_FAST_AT_80, LAW_FAST_AT_112: return JUST_FAST_MHZ;
+            LAW_SLOW_AT_48, LAW_SLOW_AT_80, LAW_SLOW_AT_112: return JUST_SLOW_MHZ;
+            default: return 50.0;
+        endcase
+    endfunction
+
+    function automatic string law_name(input int index);
+        string kind;
+        case (index)
+            LAW_CORNER: return "corner law";
+            LAW_BOTTOM: kind = "bottom law";
+            LAW_ABOVE_BOTTOM: kind = "above-bottom law";
+            LAW_BELOW_TOP: kind = "below-top law";
+            LAW_TOP: kind = "top law";
+            LAW_RANGE_0, LAW_RANGE_1, LAW_RANGE_2, LAW_RANGE_3: kind = $sformatf("range %0d law", law_range(index));
+            LAW_FAST_AT_48, LAW_FAST_AT_80, LAW_FAST_AT_112: kind = "just fast at a range trial";
+            LAW_SLOW_AT_48, LAW_SLOW_AT_80, LAW_SLOW_AT_112: kind = "just slow at a range trial";
+            default: kind = "on a range trial";
+        endcase
+        return $sformatf("%s (%.2f MHz at position %0.1f)", kind, law_place_mhz(index), law_place(index));
+    endfunction
+
+    // the range that the law must trim to, or -1 where either side of a boundary is right
+    function automatic int law_range(input int index);
+        case (index)
+            LAW_BOTTOM, LAW_ABOVE_BOTTOM, LAW_RANGE_0, LAW_FAST_AT_48: return 0;
+            LAW_RANGE_1, LAW_SLOW_AT_48, LAW_FAST_AT_80: return 1;
+            LAW_RANGE_2, LAW_SLOW_AT_80, LAW_FAST_AT_112: return 2;
+            LAW_BELOW_TOP, LAW_TOP, LAW_RANGE_3, LAW_SLOW_AT_112: return 3;
+            default: return -1;
+        endcase
+    endfunction
+
+    // the code that the law must trim to, or -1 where the rule's choice is judged alone
+    function automatic int law_code(input int index);
+        case (index)
+            LAW_BOTTOM: return 0;
+            LAW_TOP: return CODES - 1;
+            default: return -1;
+        endcase
+    endfunction
+
+    function automatic real ladder_factor(input real place);
+        return $exp(LADDER_SLOPE * (place - 64.0) + LADDER_CURVE * (place - 64.0) * (place - 64.0));
+    endfunction
+
+    function automatic real across_position(input real place, input real at20, input real at64, input real at108);
+        return at20 * (place - 64.0) * (place - 108.0) / ((20.0 - 64.0) * (20.0 - 108.0))
+             + at64 * (place - 20.0) * (place - 108.0) / ((64.0 - 20.0) * (64.0 - 108.0))
+             + at108 * (place - 20.0) * (place - 64.0) / ((108.0 - 20.0) * (108.0 - 64.0));
+    endfunction
+
+    function automatic real law_f0(input int index);
+        real place, offset, drift;
+        if (index == LAW_CORNER) return F0_MHZ;
+        place = law_place(index);
+        offset = TEMPERATURE - 25.0;
+        drift = (1.0 + across_position(place, TC1_20, TC1_64, TC1_108) * offset
+                     + across_position(place, TC2_20, TC2_64, TC2_108) * offset * offset)
+              * (1.0 + SUPPLY_COEFF * (VDD - 3.3));
+        return law_place_mhz(index) / ladder_factor(place) / drift;
+    endfunction
 
     localparam int PHASE_FREE = 0;
     localparam int PHASE_RISE_BEFORE = 1;
@@ -70,68 +168,41 @@ module trim_sar_tb;
     logic       start = 1'b0;
     logic       window = 1'b0;
     logic       load = 1'b0;
-    logic [5:0] code_in = 6'd0;
-    logic [5:0] code;
+    logic [7:0] code_in = 8'd0;
+    logic [7:0] code;
     logic       done;
     logic       busy;
     logic       clk_trim;
 
-    int         law = LAW_CORNER;
-    logic [4:0] law_en;
-    logic [4:0] law_clk;
-    logic [4:0] law_ph1;
-    logic [4:0] law_ph2;
+    int              law = LAW_CORNER;
+    logic [LAWS-1:0] law_en;
+    logic [LAWS-1:0] law_clk;
+    logic [LAWS-1:0] law_ph1;
+    logic [LAWS-1:0] law_ph2;
+
+    // model frequency of every law and code at the trim point, filled at time 0
+    real law_table[LAWS * CODES];
 
     // one model for each law; only the selected one runs
     always_comb
-        for (int index = 0; index < 5; index++) law_en[index] = en && law == index;
+        for (int index = 0; index < LAWS; index++) law_en[index] = en && law == index;
 
     assign clk_trim = law_clk[law];
 
-    ishi_tick_model #(
-        .F0_MHZ(F0_MHZ), .LADDER_A(LADDER_A), .LADDER_B(LADDER_B), .TC1_10(TC1_10), .TC1_32(TC1_32), .TC1_56(TC1_56),
-        .TC2_10(TC2_10), .TC2_32(TC2_32), .TC2_56(TC2_56),
-        .SUPPLY_COEFF(SUPPLY_COEFF), .GAP_NS(GAP_NS), .START_NS(START_NS)
-    ) corner_law (
-        .vdd, .vref, .temperature, .en(law_en[LAW_CORNER]), .code,
-        .ph1(law_ph1[LAW_CORNER]), .ph2(law_ph2[LAW_CORNER]), .clk_trim(law_clk[LAW_CORNER])
-    );
+    for (genvar index = 0; index < LAWS; index++) begin : laws
+        ishi_tick_model #(
+            .F0_MHZ(law_f0(index)), .LADDER_SLOPE(LADDER_SLOPE), .LADDER_CURVE(LADDER_CURVE),
+            .TC1_20(TC1_20), .TC1_64(TC1_64), .TC1_108(TC1_108), .TC2_20(TC2_20), .TC2_64(TC2_64), .TC2_108(TC2_108),
+            .SUPPLY_COEFF(SUPPLY_COEFF), .GAP_NS(GAP_NS), .START_NS(START_NS)
+        ) model (
+            .vdd, .vref, .temperature, .en(law_en[index]), .code,
+            .ph1(law_ph1[index]), .ph2(law_ph2[index]), .clk_trim(law_clk[index])
+        );
 
-    ishi_tick_model #(
-        .F0_MHZ(BOTTOM_F0), .LADDER_A(LADDER_A), .LADDER_B(LADDER_B), .TC1_10(TC1_10), .TC1_32(TC1_32), .TC1_56(TC1_56),
-        .TC2_10(TC2_10), .TC2_32(TC2_32), .TC2_56(TC2_56),
-        .SUPPLY_COEFF(SUPPLY_COEFF), .GAP_NS(GAP_NS), .START_NS(START_NS)
-    ) bottom_law (
-        .vdd, .vref, .temperature, .en(law_en[LAW_BOTTOM]), .code,
-        .ph1(law_ph1[LAW_BOTTOM]), .ph2(law_ph2[LAW_BOTTOM]), .clk_trim(law_clk[LAW_BOTTOM])
-    );
-
-    ishi_tick_model #(
-        .F0_MHZ(ABOVE_BOTTOM_F0), .LADDER_A(LADDER_A), .LADDER_B(LADDER_B), .TC1_10(TC1_10), .TC1_32(TC1_32), .TC1_56(TC1_56),
-        .TC2_10(TC2_10), .TC2_32(TC2_32), .TC2_56(TC2_56),
-        .SUPPLY_COEFF(SUPPLY_COEFF), .GAP_NS(GAP_NS), .START_NS(START_NS)
-    ) above_bottom_law (
-        .vdd, .vref, .temperature, .en(law_en[LAW_ABOVE_BOTTOM]), .code,
-        .ph1(law_ph1[LAW_ABOVE_BOTTOM]), .ph2(law_ph2[LAW_ABOVE_BOTTOM]), .clk_trim(law_clk[LAW_ABOVE_BOTTOM])
-    );
-
-    ishi_tick_model #(
-        .F0_MHZ(BELOW_TOP_F0), .LADDER_A(LADDER_A), .LADDER_B(LADDER_B), .TC1_10(TC1_10), .TC1_32(TC1_32), .TC1_56(TC1_56),
-        .TC2_10(TC2_10), .TC2_32(TC2_32), .TC2_56(TC2_56),
-        .SUPPLY_COEFF(SUPPLY_COEFF), .GAP_NS(GAP_NS), .START_NS(START_NS)
-    ) below_top_law (
-        .vdd, .vref, .temperature, .en(law_en[LAW_BELOW_TOP]), .code,
-        .ph1(law_ph1[LAW_BELOW_TOP]), .ph2(law_ph2[LAW_BELOW_TOP]), .clk_trim(law_clk[LAW_BELOW_TOP])
-    );
-
-    ishi_tick_model #(
-        .F0_MHZ(TOP_F0), .LADDER_A(LADDER_A), .LADDER_B(LADDER_B), .TC1_10(TC1_10), .TC1_32(TC1_32), .TC1_56(TC1_56),
-        .TC2_10(TC2_10), .TC2_32(TC2_32), .TC2_56(TC2_56),
-        .SUPPLY_COEFF(SUPPLY_COEFF), .GAP_NS(GAP_NS), .START_NS(START_NS)
-    ) top_law (
-        .vdd, .vref, .temperature, .en(law_en[LAW_TOP]), .code,
-        .ph1(law_ph1[LAW_TOP]), .ph2(law_ph2[LAW_TOP]), .clk_trim(law_clk[LAW_TOP])
-    );
+        initial
+            for (int value = 0; value < CODES; value++)
+                law_table[index * CODES + value] = model.frequency_mhz(8'(value), TEMPERATURE, VDD);
+    end
 
     trim_sar dut (
         .clk_trim, .rst_n, .en, .start, .window, .load, .code_in, .code, .done, .busy
@@ -140,23 +211,11 @@ module trim_sar_tb;
     // model frequencies and the counts a window can see
 
     function automatic real law_mhz(input int index, input int value);
-        case (index)
-            LAW_BOTTOM: return bottom_law.frequency_mhz(6'(value), TEMPERATURE, VDD);
-            LAW_ABOVE_BOTTOM: return above_bottom_law.frequency_mhz(6'(value), TEMPERATURE, VDD);
-            LAW_BELOW_TOP: return below_top_law.frequency_mhz(6'(value), TEMPERATURE, VDD);
-            LAW_TOP: return top_law.frequency_mhz(6'(value), TEMPERATURE, VDD);
-            default: return corner_law.frequency_mhz(6'(value), TEMPERATURE, VDD);
-        endcase
+        return law_table[index * CODES + value];
     endfunction
 
-    function automatic string law_name(input int index);
-        case (index)
-            LAW_BOTTOM: return "bottom law";
-            LAW_ABOVE_BOTTOM: return "above-bottom law";
-            LAW_BELOW_TOP: return "below-top law";
-            LAW_TOP: return "top law";
-            default: return "corner law";
-        endcase
+    function automatic string code_name(input int value);
+        return $sformatf("%0d (%0d/%0d)", value, value / FINE_CODES, value % FINE_CODES);
     endfunction
 
     // An asynchronous window of x ring periods holds floor(x) or floor(x) + 1 rising edges. Within
@@ -179,17 +238,40 @@ module trim_sar_tb;
     endtask
 
     // every code that the architecture's rule can choose from the model's counts
-    function automatic logic [63:0] rule_choices(input int index, input real high_ns);
-        logic [63:0] kept;
-        logic [63:0] next;
-        logic [63:0] choices;
+    function automatic logic [CODES-1:0] rule_choices(input int index, input real high_ns);
+        logic [3:0]       ranges;
+        logic [3:0]       next_ranges;
+        logic [CODES-1:0] kept;
+        logic [CODES-1:0] next;
+        logic [CODES-1:0] choices;
         int trial, low, high;
         int lower_near, lower_far, upper_near, upper_far;
 
-        kept = 64'd1;
+        // range steps, fine code 16
+        ranges = 4'b0001;
+        for (int bit_index = 1; bit_index >= 0; bit_index--) begin
+            next_ranges = '0;
+            for (int value = 0; value < 4; value++)
+                if (ranges[value]) begin
+                    trial = value | 1 << bit_index;
+                    count_range(index, trial * FINE_CODES + RANGE_FINE, high_ns, low, high);
+                    if (high <= WINDOW_TARGET) next_ranges[trial] = 1'b1;
+                    else if (low > WINDOW_TARGET) next_ranges[value] = 1'b1;
+                    else begin
+                        next_ranges[trial] = 1'b1;
+                        next_ranges[value] = 1'b1;
+                    end
+                end
+            ranges = next_ranges;
+        end
+
+        // fine steps within each range kept
+        kept = '0;
+        for (int value = 0; value < 4; value++)
+            if (ranges[value]) kept[value * FINE_CODES] = 1'b1;
         for (int bit_index = 5; bit_index >= 0; bit_index--) begin
             next = '0;
-            for (int value = 0; value < 64; value++)
+            for (int value = 0; value < CODES; value++)
                 if (kept[value]) begin
                     trial = value | 1 << bit_index;
                     count_range(index, trial, high_ns, low, high);
@@ -203,10 +285,11 @@ module trim_sar_tb;
             kept = next;
         end
 
+        // last compare
         choices = '0;
-        for (int value = 0; value < 64; value++)
+        for (int value = 0; value < CODES; value++)
             if (kept[value]) begin
-                if (value == 63) choices[63] = 1'b1;
+                if (value % FINE_CODES == TOP_FINE) choices[value] = 1'b1;
                 else begin
                     count_range(index, value, high_ns, low, high);
                     distance_range(2 * low - FINAL_TARGET, 2 * high - FINAL_TARGET, lower_near, lower_far);
@@ -223,13 +306,19 @@ module trim_sar_tb;
         return choices;
     endfunction
 
-    function automatic string code_list(input logic [63:0] choices);
+    function automatic string code_list(input logic [CODES-1:0] choices);
         string text;
         text = "";
-        for (int value = 0; value < 64; value++)
-            if (choices[value] && text == "") text = $sformatf("%0d", value);
-            else if (choices[value]) text = $sformatf("%s or %0d", text, value);
+        for (int value = 0; value < CODES; value++)
+            if (choices[value] && text == "") text = code_name(value);
+            else if (choices[value]) text = $sformatf("%s or %s", text, code_name(value));
         return text;
+    endfunction
+
+    function automatic int first_choice(input logic [CODES-1:0] choices);
+        for (int value = 0; value < CODES; value++)
+            if (choices[value]) return value;
+        return -1;
     endfunction
 
     // results
@@ -301,7 +390,7 @@ module trim_sar_tb;
         if (window_open) begin
             window_open = 1'b0;
             window_count[windows_seen] = edges;
-            window_steady[windows_seen] = window_steady[windows_seen] && code === 6'(window_code[windows_seen]);
+            window_steady[windows_seen] = window_steady[windows_seen] && code === 8'(window_code[windows_seen]);
             windows_seen++;
         end
 
@@ -354,8 +443,8 @@ module trim_sar_tb;
 
     // the rule replayed on the counts that the windows saw, and the checks of one trim
     task automatic check_trim(input string name, input int index, input real high_ns);
-        logic [63:0] choices;
-        int    kept, trial, expected_windows, lower, upper, chosen, low, high, done_windows;
+        logic [CODES-1:0] choices;
+        int    range_code, fine, kept, trial, step, expected_windows, lower, upper, chosen, low, high, done_windows;
         logic  steps_ok, counts_ok;
         string why, trials;
 
@@ -366,38 +455,45 @@ module trim_sar_tb;
         steps_ok = 1'b1;
         why = "";
         trials = "";
-        kept = 0;
-        for (int step = 0; step < 6 && steps_ok; step++) begin
-            trial = kept | 1 << (5 - step);
+
+        // range steps, then fine steps
+        range_code = 0;
+        fine = 0;
+        for (step = 0; step < STEP_WINDOWS && steps_ok; step++) begin
+            if (step < 2) trial = (range_code | 1 << (1 - step)) * FINE_CODES + RANGE_FINE;
+            else trial = range_code * FINE_CODES + (fine | 1 << (STEP_WINDOWS - 1 - step));
             if (step >= done_windows) begin
                 steps_ok = 1'b0;
                 why = $sformatf("done after %0d windows, inside the steps", done_windows);
             end else if (window_code[step] != trial || !window_steady[step]) begin
                 steps_ok = 1'b0;
-                why = $sformatf("window %0d: DAC code %0d (busy and steady %b), the rule tries %0d",
-                                step + 1, window_code[step], window_steady[step], trial);
+                why = $sformatf("window %0d: DAC code %s (busy and steady %b), the rule tries %s",
+                                step + 1, code_name(window_code[step]), window_steady[step], code_name(trial));
             end else begin
                 trials = $sformatf("%s %0d (%0d)", trials, trial, window_count[step]);
-                if (window_count[step] <= WINDOW_TARGET) kept = trial;
+                if (window_count[step] <= WINDOW_TARGET && step < 2) range_code = trial / FINE_CODES;
+                else if (window_count[step] <= WINDOW_TARGET) fine = trial % FINE_CODES;
             end
         end
 
+        kept = range_code * FINE_CODES + fine;
         chosen = kept;
-        expected_windows = 6;
-        if (steps_ok && kept != 63) begin
-            expected_windows = 10;
-            for (int step = 6; step < 10 && steps_ok; step++)
+        expected_windows = STEP_WINDOWS;
+        if (steps_ok && fine != TOP_FINE) begin
+            expected_windows = TRIM_WINDOWS;
+            for (step = STEP_WINDOWS; step < TRIM_WINDOWS && steps_ok; step++)
                 if (step >= done_windows) begin
                     steps_ok = 1'b0;
                     why = $sformatf("done after %0d windows, inside the last compare", done_windows);
-                end else if (window_code[step] != kept + (step >= 8) || !window_steady[step]) begin
+                end else if (window_code[step] != kept + (step >= STEP_WINDOWS + 2) || !window_steady[step]) begin
                     steps_ok = 1'b0;
-                    why = $sformatf("window %0d: DAC code %0d (busy and steady %b), the last compare measures %0d",
-                                    step + 1, window_code[step], window_steady[step], kept + (step >= 8));
+                    why = $sformatf("window %0d: DAC code %s (busy and steady %b), the last compare measures %s",
+                                    step + 1, code_name(window_code[step]), window_steady[step],
+                                    code_name(kept + (step >= STEP_WINDOWS + 2)));
                 end
             if (steps_ok) begin
-                lower = window_count[6] + window_count[7];
-                upper = window_count[8] + window_count[9];
+                lower = window_count[STEP_WINDOWS] + window_count[STEP_WINDOWS + 1];
+                upper = window_count[STEP_WINDOWS + 2] + window_count[STEP_WINDOWS + 3];
                 if (magnitude(upper - FINAL_TARGET) < magnitude(lower - FINAL_TARGET)) chosen = kept + 1;
                 trials = $sformatf("%s, then %0d (%0d) against %0d (%0d) over two windows each",
                                    trials, kept, lower, kept + 1, upper);
@@ -413,23 +509,23 @@ module trim_sar_tb;
         end else if (steps_ok && busy !== 1'b0) begin
             steps_ok = 1'b0;
             why = "busy still high with done";
-        end else if (steps_ok && code !== 6'(chosen)) begin
+        end else if (steps_ok && code !== 8'(chosen)) begin
             steps_ok = 1'b0;
-            why = $sformatf("code %0d, the rule picks %0d from these counts", code, chosen);
+            why = $sformatf("code %0d, the rule picks %s from these counts", code, code_name(chosen));
         end
-        if (steps_ok) why = $sformatf("code %0d after %0d windows, trials%s", code, done_windows, trials);
+        if (steps_ok) why = $sformatf("code %s after %0d windows, trials%s", code_name(code), done_windows, trials);
         report(steps_ok, $sformatf("%s, sequence", name), why);
 
         // every counted window against the model's frequency
         counts_ok = 1'b1;
         why = $sformatf("%0d windows each within one count of the model's frequency times %.3f us",
                         done_windows, high_ns / 1000.0);
-        for (int step = 0; step < done_windows && step < WINDOW_LIMIT; step++) begin
+        for (step = 0; step < done_windows && step < WINDOW_LIMIT; step++) begin
             count_range(index, window_code[step], high_ns, low, high);
             if (counts_ok && (window_count[step] < low || window_count[step] > high)) begin
                 counts_ok = 1'b0;
-                why = $sformatf("window %0d at code %0d counted %0d edges, the model gives %0d to %0d",
-                                step + 1, window_code[step], window_count[step], low, high);
+                why = $sformatf("window %0d at code %s counted %0d edges, the model gives %0d to %0d",
+                                step + 1, code_name(window_code[step]), window_count[step], low, high);
             end
         end
         report(counts_ok, $sformatf("%s, counts", name), why);
@@ -439,14 +535,26 @@ module trim_sar_tb;
         if (high_ns != WINDOW_NS) why = "count-based choice, ";
         else why = "";
         if ($countones(choices) == 1)
-            why = $sformatf("%sthe rule picks %s from the model (%.3f MHz at code %s) over %.3f us windows",
-                            why, code_list(choices), law_mhz(index, $clog2(choices)), code_list(choices),
-                            high_ns / 1000.0);
+            why = $sformatf("%sthe rule picks %s from the model (%.3f MHz) over %.3f us windows",
+                            why, code_list(choices), law_mhz(index, first_choice(choices)), high_ns / 1000.0);
         else
             why = $sformatf("%sthe rule picks %s from the model over %.3f us windows, one count from a boundary",
                             why, code_list(choices), high_ns / 1000.0);
-        report(code < 64 && choices[code] === 1'b1 && done === 1'b1,
+        report(!$isunknown(code) && choices[code] === 1'b1 && done === 1'b1,
                $sformatf("%s, choice", name), $sformatf("code %0d, %s", code, why));
+    endtask
+
+    // the range, or the code, where the law places the target, checked apart from the rule
+    task automatic check_place(input string name, input int index);
+        int expected_range, expected_code;
+        expected_range = law_range(index);
+        expected_code = law_code(index);
+        if (expected_code >= 0)
+            report(code === 8'(expected_code), $sformatf("%s, place", name),
+                   $sformatf("code %s, the law places 50 MHz beyond that end of the ladder", code_name(code)));
+        else if (expected_range >= 0)
+            report(!$isunknown(code) && code[7:6] == expected_range, $sformatf("%s, place", name),
+                   $sformatf("code %s, the law places 50 MHz in range %0d", code_name(code), expected_range));
     endtask
 
     task automatic trim_case(input string name, input int index, input real high_ns, input int phase,
@@ -454,7 +562,12 @@ module trim_sar_tb;
         select_law(index);
         begin_trim(high_ns, phase, start_mode);
         check_trim(name, index, high_ns);
+        if (high_ns == WINDOW_NS) check_place(name, index);
         end_trim();
+    endtask
+
+    task automatic law_case(input int index);
+        trim_case(law_name(index), index, WINDOW_NS, PHASE_FREE, START_IN_LOW);
     endtask
 
     // cases
@@ -469,21 +582,21 @@ module trim_sar_tb;
         previous = code;
         edges_before = law_edges;
         load = 1'b1;
-        code_in = 6'd45;
+        code_in = 8'd173;
         #(10.0);
-        held = code === 6'd45;
-        code_in = 6'd19;
+        held = code === 8'd173;
+        code_in = 8'd211;
         #(10.0);
-        held = held && code === 6'd19 && law_edges == edges_before;
+        held = held && code === 8'd211 && law_edges == edges_before;
         report(held, "load with en low, code", $sformatf(
-               "code follows code_in (45, then 19) within 10 ns with en low and %0d ring edges", law_edges - edges_before));
+               "code follows code_in (173, then 211) within 10 ns with en low and %0d ring edges", law_edges - edges_before));
 
         en = 1'b1;
         @(posedge clk_trim) edge_time = $realtime;
         @(posedge clk_trim) measured = 1000.0 / ($realtime - edge_time);
-        expected = law_mhz(law, 19);
+        expected = law_mhz(law, 211);
         report(measured > expected * 0.9999 && measured < expected * 1.0001, "load with en low, ring",
-               $sformatf("the ring starts at %.4f MHz, the model's %.4f MHz at code 19", measured, expected));
+               $sformatf("the ring starts at %.4f MHz, the model's %.4f MHz at code 211", measured, expected));
 
         load = 1'b0;
         #(10.0);
@@ -499,14 +612,14 @@ module trim_sar_tb;
         #(LOW_NS + WINDOW_NS / 2.0);
         rst_n = 1'b0;
         #(1.0);
-        cleared = code === 6'(RESET_CODE) && busy === 1'b0 && done === 1'b0;
+        cleared = code === 8'(RESET_CODE) && busy === 1'b0 && done === 1'b0;
         report(cleared, "reset in a search", $sformatf(
                "inside window 4 at code %0d: code %0d, busy %b, done %b at once", window_code[3], code, busy, done));
         #(100.0);
         end_trim();
         rst_n = 1'b1;
         #(500.0);
-        report(code === 6'(RESET_CODE) && busy === 1'b0 && done === 1'b0 && !window_open, "reset in a search, held",
+        report(code === 8'(RESET_CODE) && busy === 1'b0 && done === 1'b0 && !window_open, "reset in a search, held",
                $sformatf("code %0d, busy %b, done %b after the release", code, busy, done));
         begin_trim(WINDOW_NS, PHASE_FREE, START_IN_LOW);
         check_trim("new start after the reset", LAW_CORNER, WINDOW_NS);
@@ -558,10 +671,11 @@ module trim_sar_tb;
         trim_case("corner law, 5.12 us window (half)", LAW_CORNER, 5120.0, PHASE_FREE, START_IN_LOW);
         trim_case("corner law, 20.48 us window (double)", LAW_CORNER, 20480.0, PHASE_FREE, START_IN_LOW);
 
-        trim_case("bottom law (50.2 MHz at code 0)", LAW_BOTTOM, WINDOW_NS, PHASE_FREE, START_IN_LOW);
-        trim_case("above-bottom law (49.5 MHz at code 0)", LAW_ABOVE_BOTTOM, WINDOW_NS, PHASE_FREE, START_IN_LOW);
-        trim_case("below-top law (50.15 MHz at code 63)", LAW_BELOW_TOP, WINDOW_NS, PHASE_FREE, START_IN_LOW);
-        trim_case("top law (45 MHz at code 63)", LAW_TOP, WINDOW_NS, PHASE_FREE, START_IN_LOW);
+        // every code too fast or too slow, and the ends of the ladder
+        for (int index = LAW_BOTTOM; index <= LAW_TOP; index++) law_case(index);
+
+        // a target in each range, then either side of each range trial and on one
+        for (int index = LAW_RANGE_0; index < LAWS; index++) law_case(index);
 
         reset_in_search();
         start_with_en_low();

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The project's own table of the faults that the plan's design review (R1 to R17), its second reading (C1 to C4), the review of the corner and layout plan (R18 to R25) and the review of the sign-off's cost (R26, R31) found, in our words. The same review's cases on the fine ladder, the spread mode and the drawn macro (R27 to R30, R32, R33) enter the table with those parts. They were found by working each case through headroom, range, stability, start-up, logic sequences and CPU time, not by simulation, and the plan carries each fix. The last column names the run that covers a case; where that run is not built or not met yet, the item stands in the pending list.
+The project's own table of the faults that the plan's design review (R1 to R17), its second reading (C1 to C4), the review of the corner and layout plan (R18 to R25), the review of the sign-off's cost and the fine ladder (R26, R28, R31, R33) and the review of the ladder as built (R41 to R46) found, in our words. The same review's cases on the spread mode and the drawn macro (R27, R29, R30, R32) enter the table with those parts. They were found by working each case through headroom, range, stability, start-up, logic sequences and CPU time, not by simulation, and the plan carries each fix. The last column names the run that covers a case; where that run is not built or not met yet, the item stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -162,11 +162,72 @@ The project's own table of the faults that the plan's design review (R1 to R17),
      - serious
      - Trapezoidal integration at reltol 1e-3 with a 0.15 ns step bound, which also removes a 0.25% low reading of every frequency; runs that start from the settled operating point instead of a parked 1.5 us ramp, except the macro and power-up benches; the trials of mismatch samples on the frequency-setting blocks, with every mismatch draw of those blocks read back and compared with the whole macro's in the same run; every clock run searches for itself; short windows for search steps that are clear of their threshold; power-up runs without the ring at a 1 ns bound.
      - the README's count and the final CI run's CPU time; ``make accuracy`` (each frequency bench at three corners against converged settings, "Numerical accuracy"); the clock bench's ``draws_checked`` on every sample; the draw comparison's and the start check's pytest tests
+   * - R28
+     - The ring follows its current with a sensitivity of 0.77 at slow and 1.02 at fast, so a fine ladder of 0.8% current steps gives frequency steps near 0.62% at slow and above 0.8% at fast.
+     - serious
+     - The fine-step band is judged in frequency at each corner's trimmed code. The ladder as built steps 0.71% at slow and 0.94% at fast there (R42), so our own row holds it to 0.6 to 1.0%, which keeps half a step under 0.5% of the 1% trim window.
+     - own row ``trim_step`` (``step_pct`` of the clock bench) at three corners
    * - R31
      - Trials on the frequency-setting blocks read 0.09 to 0.14% below the whole macro, against 0.05% budgeted.
      - minor
      - 0.15% in the trim budget. Most of the offset was the solver: under the trapezoidal settings, and with the first cycle after each stop of the transient left out of the trials, the whole macro reads -0.021% against its trials at typ, -0.027% at slow and +0.015% at fast, and -0.053 to -0.027% over the five samples (CI run of commit 8bf0fc3).
      - ``trial_offset_pct`` of the clock bench at three corners and on every sample
+   * - R33
+     - Four ranges x1.3 apart on a ladder of x1.66 span x3.65, not x2.8, and 31 steps of 0.125% about spread code 16 span -2.0% to +1.875%, not +-2%.
+     - minor
+     - Ranges x1.25 apart in the plan. As built a range step is worth 32 fine codes, x1.31 to x1.33 in current, and the four ranges span x4.2 (R41 to R46); the spread figure enters with the spread mode.
+     - ``range_step_pct`` of the ladder bench at three corners
+
+Review of the ranged ladder
+---------------------------
+
+The range was built differently from the plan, which multiplied one of the ladder's mirrors: the
+range steers two more groups of the same units, 32 and 64, in the same array, so a range step is
+worth 32 fine codes. One reviewer who had no part in it read the specification, the plan and a
+short account of the ladder as built with its first measured figures, and worked each case by
+reading and arithmetic. It found no failing case in the range search at the range boundaries and
+both ends, in codes of equal position made from different units, in the total span with mismatch
+at the worst corner, or in the settling of the DAC's gate line within trim_sar's 1 us gaps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R41
+     - The sign-off stood at 168 of 180 CPU minutes, so the range's two windows in every search and a 256-code ladder sweep at three corners leave almost nothing, and the drawn leaves and the assembled macro of later steps (about 18 and 13 CPU minutes) cannot follow without a cut.
+     - serious
+     - The ladder's CI bench measures the 32 codes that set its figures, both ends and the middle carry of each range (7 s a corner), and the every-code sweep is ``make ladder-sweep``. The fine search takes a short window's answer again where it tries a range trial's code once more. The cut for the later steps is still to be found before the spread mode is built.
+     - the README's count and the final CI run's CPU time
+   * - R42
+     - The trim budget books half a step at 0.41%, but the fast corner steps 0.94% at its trimmed code, and a mismatch sample lower on the ladder about 0.95%.
+     - minor
+     - Restated with the measured terms: half a step 0.47%, count 0.10%, trial-to-final offset 0.05% (now measured within 0.03%), DNL 0.15%, 0.77% in the worst case.
+     - ``trim`` and ``trim_mismatch`` rows, ``trial_offset_pct``, own row ``trim_step``
+   * - R43
+     - The steps run 0.83 to 1.04% over every code of the three corners, larger than the specification's "about 0.8%" toward the ladder's ends, while a span of +-25% in 63 steps needs at least 0.81% on average.
+     - minor
+     - No change to the circuit. The datasheet gives the measured steps as the finest that the span allows, and our own row holds them to 0.6 to 1.1% (failure note "Fine ladder short of its span").
+     - own rows ``ladder_step`` and ``ladder_span``; ``make ladder-sweep``
+   * - R44
+     - Measured from the centre code instead of the midpoint of its ends, a range's lower side reaches only -25.0% in the ideal ladder and about -23.5% at fast.
+     - minor
+     - The row, the datasheet and this table give the reading used: half the span about the midpoint of a range's two end currents, (high - low) / (high + low).
+     - own row ``ladder_span``
+   * - R45
+     - The ring's plan says that the reset code puts the slow and fast corners' codes equally far from the ladder's ends, but fast trims 25 positions above the bottom and slow 61 below the top.
+     - minor
+     - Text corrected; the datasheet gives the margin at each end.
+     - ``position`` of the clock bench at three corners
+   * - R46
+     - With an 8-bit code, "code 32" is range 0 and fine code 32, 0.75 of the reset current, about 39 MHz at typ.
+     - minor
+     - Codes are named as range and fine code; the macro, enable, pushing and power-up benches run at the reset code, range 1 and fine code 32.
+     - ``function_typ`` row (the macro bench at the reset code)
 
 Faults found in the built design
 --------------------------------

@@ -20,7 +20,8 @@ from matplotlib.patches import Patch  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from measure import MeasureError, crossings, read_wrdata  # noqa: E402
-from model_fit import MID_CODE, TOP_CODE, TRIM_SUPPLY, TRIM_TEMP, model_frequency  # noqa: E402
+from model_fit import MID_CODE, TOP_POSITION, TRIM_SUPPLY, TRIM_TEMP, model_frequency  # noqa: E402
+from trim_search import FINE_CODES, RANGE_STEP, TOP_RANGE, code_of, position  # noqa: E402
 
 CORNERS = ("typ", "slow", "fast")
 COLORS = {"typ": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
@@ -108,8 +109,9 @@ def clock_point(path):
     figures = read_figures(path)
     code = single_figure(figures, "code", path)
     frequency = single_figure(figures, "freq_mhz", path)
-    if code != int(code) or not 0 <= code <= TOP_CODE:
-        raise PlotError(f"{path}: code = {code:g} is not a code from 0 to {TOP_CODE}")
+    top = (TOP_RANGE + 1) * FINE_CODES - 1
+    if code != int(code) or not 0 <= code <= top:
+        raise PlotError(f"{path}: code = {code:g} is not a code from 0 to {top}")
     if frequency <= 0:
         raise PlotError(f"{path}: freq_mhz = {frequency:g} is not a frequency")
     return int(code), frequency
@@ -160,11 +162,17 @@ def read_law(path, corner):
         trim_mhz = law_mhz(law, MID_CODE, TRIM_TEMP)
     except KeyError as error:
         raise PlotError(f"{path}: no {error.args[0]}") from None
-    if not (law["F0_MHZ"] > 0 and law["LADDER_A"] > 0 and law["LADDER_B"] > TOP_CODE):
-        raise PlotError(f"{path}: F0_MHZ, LADDER_A or LADDER_B out of range")
+    if not (law["F0_MHZ"] > 0 and law["LADDER_SLOPE"] > 0):
+        raise PlotError(f"{path}: F0_MHZ or LADDER_SLOPE out of range")
     if not math.isclose(trim_mhz, law["F0_MHZ"], rel_tol=1e-9):
         raise PlotError(f"{path}: the law gives {trim_mhz:.4f} MHz at code {MID_CODE}, not its F0_MHZ")
     return law
+
+
+def code_at(place):
+    """A code at this ladder position, in the highest range that reaches it."""
+    range_code = min(int(place) // RANGE_STEP, TOP_RANGE)
+    return code_of(range_code, int(place) - RANGE_STEP * range_code)
 
 
 def law_mhz(law, code, temperature, supply=TRIM_SUPPLY):
@@ -290,7 +298,8 @@ def freq_vs_temperature(runs):
     for corner, (law, code, points) in corners.items():
         color = COLORS[corner]
         curve = [law_mhz(law, code, temperature) for temperature in temperatures]
-        axes.plot(temperatures, curve, color=color, linewidth=1.5, label=f"{corner}, code {code}")
+        label = f"{corner}, range {code // FINE_CODES}, code {code % FINE_CODES}"
+        axes.plot(temperatures, curve, color=color, linewidth=1.5, label=label)
         for temperature, supply, frequency in points:
             axes.plot(temperature, frequency, color=color, **SUPPLY_MARKERS[supply])
     supplies = [Line2D([], [], linestyle="none", color="0.3", label=f"{supply:g} V", **style)
@@ -321,21 +330,22 @@ def freq_vs_code(runs):
     figure, axes = new_figure()
     axes.axhline(TARGET_MHZ, color="0.4", linestyle="--", linewidth=0.8)
     axes.text(1, TARGET_MHZ, f"{TARGET_MHZ:g} MHz", va="bottom", fontsize=8, color="0.3")
-    codes = np.arange(0, TOP_CODE + 1)
+    places = np.arange(0, TOP_POSITION + 1)
     for corner, (law, points) in corners.items():
         color = COLORS[corner]
-        axes.plot(codes, [law_mhz(law, code, TRIM_TEMP) for code in codes], color=color, linewidth=1.5, label=corner)
+        axes.plot(places, [law_mhz(law, code_at(place), TRIM_TEMP) for place in places], color=color, linewidth=1.5,
+                  label=corner)
         for point in points:
-            axes.plot(point["code"], point["transistor_hz"] / 1e6, "o" if point["fitted"] else "D", color=color,
+            axes.plot(position(point["code"]), point["transistor_hz"] / 1e6, "o" if point["fitted"] else "D", color=color,
                       markersize=5, markerfacecolor=color if point["fitted"] else "none", markeredgewidth=1.2)
     kinds = [Line2D([], [], color="0.3", linewidth=1.5, label="model law"),
              Line2D([], [], linestyle="none", marker="o", color="0.3", label="transistors, fitted"),
              Line2D([], [], linestyle="none", marker="D", color="0.3", markerfacecolor="none",
                     label="transistors, compared")]
     axes.legend(handles=axes.get_legend_handles_labels()[0] + kinds, loc="upper left", ncol=2, fontsize=8)
-    axes.set_xlim(-2, TOP_CODE + 2)
-    axes.set_xticks(list(range(0, TOP_CODE, 8)) + [TOP_CODE])
-    axes.set_xlabel(f"Trim code ({TRIM_TEMP:g} \u00b0C, {TRIM_SUPPLY:g} V)")
+    axes.set_xlim(-4, TOP_POSITION + 4)
+    axes.set_xticks(list(range(0, TOP_POSITION, RANGE_STEP)) + [TOP_POSITION])
+    axes.set_xlabel(f"Ladder position, {RANGE_STEP} x range + fine code ({TRIM_TEMP:g} \u00b0C, {TRIM_SUPPLY:g} V)")
     axes.set_ylabel("Frequency (MHz)")
     return figure, sources
 

@@ -3,9 +3,10 @@
 current_design trim_sar
 
 # Clock
-# The ring runs at about 110 MHz at the fast corner and code 63 (9.1 ns), so 8 ns covers every code
-# with room to spare. Ring jitter is tens of picoseconds; the setup uncertainty is mostly margin.
-set clk_period 8.0
+# The ring runs at about 160 MHz at the fast corner and the top code, range 3 and fine code 63
+# (6.3 ns), so 6 ns covers every code. Ring jitter is tens of picoseconds; the setup uncertainty is
+# mostly margin.
+set clk_period 6.0
 create_clock -name clk_trim -period $clk_period [get_ports clk_trim]
 set_clock_uncertainty -setup 0.25 [get_clocks clk_trim]
 set_clock_uncertainty -hold 0.05 [get_clocks clk_trim]
@@ -26,7 +27,7 @@ set_timing_derate -late 1.05
 # hold check. The zero input delay only names their clock; the bound overrides it.
 set async_inputs [get_ports {window start en rst_n}]
 set_input_delay 0.0 -clock clk_trim $async_inputs
-set_max_delay 2.0 -ignore_clock_latency -from $async_inputs
+set_max_delay 1.5 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
 # Stored code
@@ -41,5 +42,5 @@ set_false_path -hold -from $code_inputs
 # Outputs
 # code sets the DAC's switches and done and busy are read by the chip's controller, neither on
 # clk_trim. A quarter-cycle budget keeps every output settled early in the ring's cycle.
-set_output_delay -max 2.0 -clock clk_trim [all_outputs]
+set_output_delay -max 1.5 -clock clk_trim [all_outputs]
 set_output_delay -min 0.0 -clock clk_trim [all_outputs]

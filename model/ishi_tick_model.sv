@@ -1,22 +1,25 @@
 // Real-number model of the ishi-tick clock macro, in place of its transistors. The frequency is
-//   f = F0 * r(code) / r(32) * (1 + tc1 (T - 25) + tc2 (T - 25)^2) * (1 + SUPPLY_COEFF (vdd - 3.3))
-// with the ladder's ratio r(code) = (LADDER_A + code) / (LADDER_B - code). The temperature terms
-// tc1 and tc2 are fitted at codes 10, 32 and 56 and interpolated over the code by a parabola. Every
-// parameter comes from block runs at one process corner. Each phase is high for half a period less
-// the gap. The gap delay is a scaled ring stage, so the gap and the start from en, both measured at
-// code 32, 25 C and 3.3 V, are scaled with the period.
+//   f = F0 * exp(LADDER_SLOPE x + LADDER_CURVE x^2) * (1 + tc1 (T - 25) + tc2 (T - 25)^2)
+//         * (1 + SUPPLY_COEFF (vdd - 3.3))
+// at the ladder position n = 32 code[7:6] + code[5:0], with x = n - 64. F0 is the frequency at the
+// reset code (range 1, fine code 32, position 64), and the ladder's gain falls along the ladder as
+// the ring's current rises, hence the curvature term. The temperature terms tc1 and tc2 are fitted at positions 20, 64 and 108 and
+// interpolated over the position by a parabola. Every parameter comes from block runs at one process
+// corner. Each phase is high for half a period less the gap. The gap delay is a scaled ring stage, so
+// the gap and the start from en, both measured at the reset code, 25 C and 3.3 V, are scaled with
+// the period.
 `timescale 1ns / 1fs
 
 module ishi_tick_model #(
     parameter real F0_MHZ = 50.0,
-    parameter real LADDER_A = 103.0,
-    parameter real LADDER_B = 166.0,
-    parameter real TC1_10 = 0.0,
-    parameter real TC1_32 = 0.0,
-    parameter real TC1_56 = 0.0,
-    parameter real TC2_10 = 0.0,
-    parameter real TC2_32 = 0.0,
-    parameter real TC2_56 = 0.0,
+    parameter real LADDER_SLOPE = 0.008,
+    parameter real LADDER_CURVE = 0.0,
+    parameter real TC1_20 = 0.0,
+    parameter real TC1_64 = 0.0,
+    parameter real TC1_108 = 0.0,
+    parameter real TC2_20 = 0.0,
+    parameter real TC2_64 = 0.0,
+    parameter real TC2_108 = 0.0,
     parameter real SUPPLY_COEFF = 0.0,
     parameter real GAP_NS = 1.4,
     parameter real START_NS = 20.0
@@ -25,7 +28,7 @@ module ishi_tick_model #(
     input  real        vref,
     input  real        temperature,
     input  logic       en,
-    input  logic [5:0] code,
+    input  logic [7:0] code,
     output logic       ph1,
     output logic       ph2,
     output logic       clk_trim
@@ -35,26 +38,34 @@ module ishi_tick_model #(
     localparam real VDD_MIN = 2.7;
     localparam real VREF_MIN = 1.0;
 
-    function automatic real ladder_ratio(input logic [5:0] value);
-        return (LADDER_A + value) / (LADDER_B - value);
+    // ladder position of the reset code
+    localparam real RESET_POSITION = 64.0;
+
+    function automatic real ladder_position(input logic [7:0] value);
+        return 32.0 * value[7:6] + value[5:0];
     endfunction
 
-    function automatic real across_code(input logic [5:0] value, input real at10, input real at32,
-                                        input real at56);
-        real c;
-        c = value;
-        return at10 * (c - 32.0) * (c - 56.0) / ((10.0 - 32.0) * (10.0 - 56.0))
-             + at32 * (c - 10.0) * (c - 56.0) / ((32.0 - 10.0) * (32.0 - 56.0))
-             + at56 * (c - 10.0) * (c - 32.0) / ((56.0 - 10.0) * (56.0 - 32.0));
+    function automatic real ladder_factor(input real place);
+        real offset;
+        offset = place - RESET_POSITION;
+        return $exp(LADDER_SLOPE * offset + LADDER_CURVE * offset * offset);
     endfunction
 
-    function automatic real frequency_mhz(input logic [5:0] value, input real t, input real v);
-        real tc1, tc2, drift_t, drift_v;
-        tc1 = across_code(value, TC1_10, TC1_32, TC1_56);
-        tc2 = across_code(value, TC2_10, TC2_32, TC2_56);
+    function automatic real across_position(input real place, input real at20, input real at64,
+                                            input real at108);
+        return at20 * (place - 64.0) * (place - 108.0) / ((20.0 - 64.0) * (20.0 - 108.0))
+             + at64 * (place - 20.0) * (place - 108.0) / ((64.0 - 20.0) * (64.0 - 108.0))
+             + at108 * (place - 20.0) * (place - 64.0) / ((108.0 - 20.0) * (108.0 - 64.0));
+    endfunction
+
+    function automatic real frequency_mhz(input logic [7:0] value, input real t, input real v);
+        real place, tc1, tc2, drift_t, drift_v;
+        place = ladder_position(value);
+        tc1 = across_position(place, TC1_20, TC1_64, TC1_108);
+        tc2 = across_position(place, TC2_20, TC2_64, TC2_108);
         drift_t = 1.0 + tc1 * (t - 25.0) + tc2 * (t - 25.0) * (t - 25.0);
         drift_v = 1.0 + SUPPLY_COEFF * (v - 3.3);
-        return F0_MHZ * ladder_ratio(value) / ladder_ratio(6'd32) * drift_t * drift_v;
+        return F0_MHZ * ladder_factor(place) * drift_t * drift_v;
     endfunction
 
     logic ready;

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Records too long for CI, run on the real-number model at each corner's law.
 
-usage: records.py codes     frequency at every code, 25 C and 3.3 V, and the ladder's steps
-       records.py trims     trim_sar on the model, with 50 MHz placed on every code and between every two
+usage: records.py codes     frequency over each range's positions at 25 C and 3.3 V, its fine steps, and
+                            the SystemVerilog model against model_fit's equation
+       records.py trims     trim_sar on the model, with 50 MHz placed on every ladder position and between every two
 """
 
 import math
@@ -17,9 +18,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 import icarus  # noqa: E402
 import logic  # noqa: E402
 from model_fit import LAW_KEYS, model_frequency  # noqa: E402
+from trim_search import FINE_CODES, RANGE_STEP, TOP_RANGE, code_of, position  # noqa: E402
 
 TARGET_HZ = 50e6
-TRIMMED = re.compile(r"^trimmed code (\d+) at ([\d.]+) MHz")
+TOP_POSITION = position(code_of(TOP_RANGE, FINE_CODES - 1))
+TRIMMED = re.compile(r"^trimmed code (\d+) \(position (\d+)\) at ([\d.]+) MHz$")
+
+# A trim placed on a position must land within this of 50 MHz, and one placed between two positions
+# within half their step and this.
+ERROR_SLACK_PCT = 0.01
+MODEL_AGREEMENT = 1e-6
 
 
 def laws():
@@ -31,16 +39,69 @@ def laws():
     return {corner: {key: law[key] for key in LAW_KEYS} for corner, law in read.items()}
 
 
+def at_position(law, place):
+    """Model frequency at a ladder position, through the lowest code that reaches it."""
+    range_code = min(place // RANGE_STEP, TOP_RANGE)
+    return model_frequency(law, code_of(range_code, place - RANGE_STEP * range_code), 25.0, 3.3)
+
+
+def model_points(folder, law, points):
+    """ph1 frequency of the SystemVerilog model in Icarus at each (code, temperature, supply), in Hz."""
+    points_file, results_file = folder / "points.txt", folder / "results.txt"
+    points_file.write_text("".join(f"{code} {temperature} {supply}\n" for code, temperature, supply in points))
+    output = icarus.simulate(folder, "points", "model_points_tb",
+                             [ROOT / "benches/model_points_tb.sv", ROOT / "model/ishi_tick_model.sv"],
+                             icarus.parameters("model_points_tb", law),
+                             plusargs=[f"+points={points_file}", f"+results={results_file}"])
+    if "model points done" not in output:
+        raise SystemExit("the model run did not finish its points")
+    results = {}
+    for line in results_file.read_text().splitlines():
+        words = line.split()
+        if len(words) != 4:
+            raise SystemExit(f"unreadable model result {line!r}")
+        results[(int(words[0]), float(words[1]), float(words[2]))] = float(words[3]) * 1e6
+    if len(results) != len(points):
+        raise SystemExit(f"{len(results)} model results for {len(points)} points")
+    return results
+
+
 def codes():
-    print("corner  f(0) MHz  f(32) MHz  f(63) MHz  span  smallest step  largest step")
+    failures = 0
+    print("corner  range  positions  f(fine 0) MHz  f(fine 63) MHz  span    smallest step       largest step")
     for corner, law in laws().items():
-        frequencies = [model_frequency(law, code, 25.0, 3.3) for code in range(64)]
-        steps = [100 * (high / low - 1) for low, high in zip(frequencies, frequencies[1:])]
-        if min(steps) <= 0:
-            print(f"{corner}: not monotonic, smallest step {min(steps):.3f}%")
-        print(f"{corner:6s}  {frequencies[0] / 1e6:8.3f}  {frequencies[32] / 1e6:9.3f}  {frequencies[63] / 1e6:9.3f}"
-              f"  x{frequencies[63] / frequencies[0]:.3f}  {min(steps):.3f}% (code {steps.index(min(steps))})"
-              f"  {max(steps):.3f}% (code {steps.index(max(steps))})")
+        for range_code in range(TOP_RANGE + 1):
+            frequencies = [model_frequency(law, code_of(range_code, fine), 25.0, 3.3) for fine in range(FINE_CODES)]
+            steps = [100 * (high / low - 1) for low, high in zip(frequencies, frequencies[1:])]
+            smallest, largest = min(steps), max(steps)
+            first = RANGE_STEP * range_code
+            print(f"{corner:6s}  {range_code:5d}  {first:3d} to {first + FINE_CODES - 1:3d}"
+                  f"  {frequencies[0] / 1e6:13.3f}  {frequencies[-1] / 1e6:14.3f}  x{frequencies[-1] / frequencies[0]:.3f}"
+                  f"  {smallest:.3f}% (fine {steps.index(smallest)})  {largest:.3f}% (fine {steps.index(largest)})")
+            if smallest <= 0:
+                print(f"{corner} range {range_code}: not monotonic, smallest step {smallest:.3f}%")
+                failures += 1
+
+    # The SystemVerilog model against model_fit's equation, every code at the trim point and the
+    # ends and middle of each range at the corners of temperature and supply. Each of the four
+    # delays of a cycle is rounded to the femtosecond, so the two may differ by a few parts in 10^7.
+    points = [(code, 25.0, 3.3) for code in range(4 * FINE_CODES)]
+    points += [(code_of(range_code, fine), temperature, supply)
+               for range_code in range(TOP_RANGE + 1) for fine in (0, 32, 63)
+               for temperature in (-40.0, 125.0) for supply in (2.7, 3.6)]
+    with tempfile.TemporaryDirectory() as scratch:
+        for corner, law in laws().items():
+            measured = model_points(Path(scratch), law, points)
+            worst, worst_at = 0.0, None
+            for point, value in measured.items():
+                error = value / model_frequency(law, *point) - 1
+                if abs(error) >= abs(worst):
+                    worst, worst_at = error, point
+            print(f"{corner}: the SystemVerilog model at {len(points)} points, worst {worst:+.2e} against model_fit "
+                  f"(code {worst_at[0]}, {worst_at[1]:.0f} C, {worst_at[2]:.1f} V)")
+            if abs(worst) > MODEL_AGREEMENT:
+                failures += 1
+    return failures
 
 
 def trim(folder, law, phase_ns):
@@ -51,7 +112,10 @@ def trim(folder, law, phase_ns):
     for line in output.splitlines():
         found = TRIMMED.match(line)
         if found:
-            return int(found.group(1)), float(found.group(2)) * 1e6
+            code, place = int(found.group(1)), int(found.group(2))
+            if place != position(code):
+                raise SystemExit(f"the sweep gives code {code} position {place}, not {position(code)}")
+            return code, float(found.group(3)) * 1e6
     raise SystemExit(f"no trim in the run: {output[-300:]}")
 
 
@@ -59,24 +123,30 @@ def trims():
     failures = 0
     with tempfile.TemporaryDirectory() as scratch:
         for corner, law in laws().items():
-            worst, misses = 0.0, []
-            for code in range(64):
+            worst, worst_at, misses, count = 0.0, "", [], 0
+            for place in range(TOP_POSITION + 1):
                 for between in (False, True):
-                    if between and code == 63:
+                    if between and place == TOP_POSITION:
                         continue
-                    # F0 placing 50 MHz on this code, or halfway (in ratio) to the next one
-                    here = model_frequency(law, code, 25.0, 3.3)
-                    there = model_frequency(law, min(code + 1, 63), 25.0, 3.3)
-                    centre = math.sqrt(here * there) if between else here
+                    # F0 placing 50 MHz on this position, or halfway (in ratio) to the next one
+                    here = at_position(law, place)
+                    there = at_position(law, place + 1) if between else here
+                    centre = math.sqrt(here * there)
                     scaled = dict(law, F0_MHZ=law["F0_MHZ"] * TARGET_HZ / centre)
-                    allowed = {code, code + 1} if between else {code}
-                    chosen, frequency = trim(Path(scratch), scaled, phase_ns=37.0 * code % 20.0)
+                    allowed = {place, place + 1} if between else {place}
+                    limit = 100 * (math.sqrt(there / here) - 1) + ERROR_SLACK_PCT
+
+                    chosen, frequency = trim(Path(scratch), scaled, phase_ns=37.0 * place % 20.0)
+                    count += 1
                     error = 100 * (frequency / TARGET_HZ - 1)
-                    worst = max(worst, abs(error))
-                    if chosen not in allowed:
-                        misses.append(f"{'between' if between else 'on'} code {code}: chose {chosen}, {error:+.3f}%")
+                    where = f"{'between' if between else 'on'} position {place}"
+                    if abs(error) > abs(worst):
+                        worst, worst_at = error, f"{where}, code {chosen}"
+                    if position(chosen) not in allowed or abs(error) > limit:
+                        misses.append(f"{where}: chose code {chosen} (position {position(chosen)}), "
+                                      f"{error:+.3f}% against {limit:.3f}%")
             failures += len(misses)
-            print(f"{corner}: 127 trims, worst error {worst:.3f}%, {len(misses)} off the expected code")
+            print(f"{corner}: {count} trims, worst error {worst:+.3f}% ({worst_at}), {len(misses)} off the expected position")
             for miss in misses:
                 print(f"  {miss}")
     return failures
@@ -84,7 +154,7 @@ def trims():
 
 if __name__ == "__main__":
     if sys.argv[1:] == ["codes"]:
-        codes()
+        sys.exit(1 if codes() else 0)
     elif sys.argv[1:] == ["trims"]:
         sys.exit(1 if trims() else 0)
     else:

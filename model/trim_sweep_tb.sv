@@ -4,14 +4,14 @@
 module trim_sweep_tb;
 
     parameter real F0_MHZ = 50.0;
-    parameter real LADDER_A = 103.0;
-    parameter real LADDER_B = 166.0;
-    parameter real TC1_10 = 0.0;
-    parameter real TC1_32 = 0.0;
-    parameter real TC1_56 = 0.0;
-    parameter real TC2_10 = 0.0;
-    parameter real TC2_32 = 0.0;
-    parameter real TC2_56 = 0.0;
+    parameter real LADDER_SLOPE = 0.008;
+    parameter real LADDER_CURVE = 0.0;
+    parameter real TC1_20 = 0.0;
+    parameter real TC1_64 = 0.0;
+    parameter real TC1_108 = 0.0;
+    parameter real TC2_20 = 0.0;
+    parameter real TC2_64 = 0.0;
+    parameter real TC2_108 = 0.0;
     parameter real SUPPLY_COEFF = 0.0;
     parameter real GAP_NS = 1.4;
     parameter real START_NS = 20.0;
@@ -19,7 +19,7 @@ module trim_sweep_tb;
 
     localparam real WINDOW_NS = 10240.0;
     localparam real LOW_NS = 1000.0;
-    localparam int WINDOW_LIMIT = 14;
+    localparam int WINDOW_LIMIT = 16;
 
     real        vdd = 3.3;
     real        vref = 1.2;
@@ -28,19 +28,19 @@ module trim_sweep_tb;
     logic       en = 1'b0;
     logic       start = 1'b0;
     logic       window = 1'b0;
-    logic [5:0] code;
+    logic [7:0] code;
     logic       done, busy, clk_trim, ph1, ph2;
 
     ishi_tick_model #(
-        .F0_MHZ(F0_MHZ), .LADDER_A(LADDER_A), .LADDER_B(LADDER_B),
-        .TC1_10(TC1_10), .TC1_32(TC1_32), .TC1_56(TC1_56), .TC2_10(TC2_10), .TC2_32(TC2_32), .TC2_56(TC2_56),
+        .F0_MHZ(F0_MHZ), .LADDER_SLOPE(LADDER_SLOPE), .LADDER_CURVE(LADDER_CURVE),
+        .TC1_20(TC1_20), .TC1_64(TC1_64), .TC1_108(TC1_108), .TC2_20(TC2_20), .TC2_64(TC2_64), .TC2_108(TC2_108),
         .SUPPLY_COEFF(SUPPLY_COEFF), .GAP_NS(GAP_NS), .START_NS(START_NS)
     ) macro (
         .vdd, .vref, .temperature, .en, .code, .ph1, .ph2, .clk_trim
     );
 
     trim_sar dut (
-        .clk_trim, .rst_n, .en, .start, .window, .load(1'b0), .code_in(6'd0), .code, .done, .busy
+        .clk_trim, .rst_n, .en, .start, .window, .load(1'b0), .code_in(8'd0), .code, .done, .busy
     );
 
     initial begin
@@ -63,10 +63,8 @@ module trim_sweep_tb;
             #(WINDOW_LIMIT * (WINDOW_NS + LOW_NS));
         join_any
         if (done !== 1'b1) $fatal(1, "no trim after %0d windows", WINDOW_LIMIT);
-        $display("trimmed code %0d at %.6f MHz, neighbours %.6f and %.6f MHz", code,
-                 macro.frequency_mhz(code, 25.0, 3.3),
-                 code == 0 ? 0.0 : macro.frequency_mhz(code - 6'd1, 25.0, 3.3),
-                 code == 63 ? 0.0 : macro.frequency_mhz(code + 6'd1, 25.0, 3.3));
+        $display("trimmed code %0d (position %0d) at %.6f MHz", code, 32 * code[7:6] + code[5:0],
+                 macro.frequency_mhz(code, 25.0, 3.3));
         $finish;
     end
 

@@ -1,8 +1,8 @@
 // Trim logic of the ishi-tick ring, on vddd and clocked by clk_trim. We count ring cycles while the
-// reference window (512 target periods, asynchronous) is high, and six successive-approximation steps
-// keep a trial bit while one window counts at most 512. The last compare counts the code and code+1
-// over two windows each and keeps the nearer by signed distance. load selects a stored code with no
-// clock in its path, so that code reaches the DAC while en, and so the ring, is still low.
+// reference window (512 target periods, asynchronous) is high, and eight successive-approximation
+// steps keep a trial bit while one window counts at most 512: two for the range code[7:6], with the
+// fine code held at 16, then six for the fine code[5:0]. Unless the fine code saturated at 63, a last
+// compare counts the code and the next fine code over two windows each and keeps the nearer.
 
 module trim_sar (
     input  logic       clk_trim,
@@ -11,16 +11,17 @@ module trim_sar (
     input  logic       start,
     input  logic       window,
     input  logic       load,
-    input  logic [5:0] code_in,
-    output logic [5:0] code,
+    input  logic [7:0] code_in,
+    output logic [7:0] code,
     output logic       done,
     output logic       busy
 );
 
     localparam logic [11:0] WINDOW_TARGET = 12'd512;
     localparam logic [12:0] FINAL_TARGET = 13'd1024;
-    localparam logic [5:0] RESET_CODE = 6'd32;
-    localparam logic [5:0] TOP_CODE = 6'd63;
+    localparam logic [7:0] RESET_CODE = {2'd1, 6'd32};
+    localparam logic [5:0] RANGE_FINE = 6'd16;
+    localparam logic [5:0] TOP_FINE = 6'd63;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -69,7 +70,7 @@ module trim_sar (
 
     // search state
     phase_t      phase;
-    logic [5:0]  sar_code;
+    logic [7:0]  sar_code;
     logic [2:0]  bit_index;
     logic [1:0]  window_sync;
     logic        armed;
@@ -84,7 +85,8 @@ module trim_sar (
     logic signed [13:0] lower_distance;
     logic signed [13:0] upper_distance;
     logic        upper_nearer;
-    logic [5:0]  kept_code;
+    logic [7:0]  kept_code;
+    logic [7:0]  next_trial;
 
     assign window_high = window_sync[1];
     assign window_end = counting && !window_high;
@@ -94,13 +96,17 @@ module trim_sar (
     assign upper_distance = $signed({2'b0, count}) - $signed({1'b0, FINAL_TARGET});
     assign upper_nearer = (upper_distance < 0 ? -upper_distance : upper_distance)
                         < (lower_distance < 0 ? -lower_distance : lower_distance);
-    assign kept_code = count <= WINDOW_TARGET ? sar_code : sar_code & ~(6'd1 << bit_index);
+    assign kept_code = count <= WINDOW_TARGET ? sar_code : sar_code & ~(8'd1 << bit_index);
+
+    // The fine code leaves 16 for its own first trial once both range bits are settled.
+    assign next_trial = bit_index == 3'd6 ? {kept_code[7:6], 6'b100000}
+                                          : kept_code | 8'd1 << (bit_index - 1'b1);
 
     always_ff @(posedge gated_clk or negedge reset_n)
         if (!reset_n) begin
             phase         <= IDLE;
             sar_code      <= RESET_CODE;
-            bit_index     <= 3'd5;
+            bit_index     <= 3'd7;
             window_sync   <= 2'b11;
             armed         <= 1'b0;
             counting      <= 1'b0;
@@ -113,8 +119,8 @@ module trim_sar (
             // The synchroniser restarts high, so a window already high when start arrives is
             // taken only from its next rising edge, after a low has come through both stages.
             phase         <= STEPS;
-            sar_code      <= 6'b100000;
-            bit_index     <= 3'd5;
+            sar_code      <= {2'b10, RANGE_FINE};
+            bit_index     <= 3'd7;
             window_sync   <= 2'b11;
             armed         <= 1'b0;
             counting      <= 1'b0;
@@ -141,9 +147,9 @@ module trim_sar (
                 case (phase)
                     STEPS: begin
                         if (bit_index != 3'd0) begin
-                            sar_code  <= kept_code | 6'd1 << (bit_index - 1'b1);
+                            sar_code  <= next_trial;
                             bit_index <= bit_index - 1'b1;
-                        end else if (kept_code == TOP_CODE) begin
+                        end else if (kept_code[5:0] == TOP_FINE) begin
                             sar_code <= kept_code;
                             phase    <= IDLE;
                             busy     <= 1'b0;
@@ -170,6 +176,8 @@ module trim_sar (
             end
         end
 
+    // A stored code goes straight to the DAC, with no clock in its path, so that it is in place
+    // while en, and so the ring, is still low.
     assign code = load ? code_in : sar_code;
 
 endmodule

@@ -9,23 +9,23 @@ import pytest
 import logic
 
 BENCH_LOG = """\
-PASS load with en low, code: code follows code_in (45, then 19) within 10 ns with en low and 0 ring edges
-FAIL corner law, 10.24 us window, sequence: window 1: DAC code 48 (busy and steady 1), the rule tries 32
-PASS corner law, 10.24 us window, counts: 10 windows each within one count of the model's frequency
-FAIL corner law, 10.24 us window, choice: code 32, the rule picks 31 from the model over 10.240 us windows
-PASS start with en low: busy rose 0 times over three windows after en, done 1, code 31 (was 31)
+PASS load with en low, code: code follows code_in (173, then 211) within 10 ns with en low and 0 ring edges
+FAIL corner law, 10.24 us window, sequence: window 1: DAC code 208 (3/16) (busy and steady 1), the rule tries 144 (2/16)
+PASS corner law, 10.24 us window, counts: 12 windows each within one count of the model's frequency
+FAIL corner law, 10.24 us window, choice: code 128, the rule picks 93 (1/29) from the model over 10.240 us windows
+PASS start with en low: busy rose 0 times over three windows after en, done 1, code 93 (was 93)
 summary: 5 checks, 2 failed
 """
 
 RESET_LOG = """\
-PASS clock stopped, in reset: code 100000, done 0, busy 0
-FAIL clock running, in reset: code 1xxx00, done 0, busy 0, 3 unknown bits
-FAIL clock stopped, load low: code 100000, done x, busy 0, 1 unknown bits
+PASS clock stopped, in reset: code 01100000, done 0, busy 0
+FAIL clock running, in reset: code 011xxx00, done 0, busy 0, 3 unknown bits
+FAIL clock stopped, load low: code 01100000, done x, busy 0, 1 unknown bits
 summary: 3 checks, 4 unknown bits
 """
 
-LAW = {"F0_MHZ": 50.9, "LADDER_A": 103, "LADDER_B": 166.0, "TC1_10": 2e-5, "TC1_32": 1e-5, "TC1_56": -1e-5,
-       "TC2_10": -1e-7, "TC2_32": -2e-7, "TC2_56": 1e-7, "SUPPLY_COEFF": 0.0,
+LAW = {"F0_MHZ": 50.9, "LADDER_SLOPE": 8e-3, "LADDER_CURVE": -1.1e-5,
+       "TC1_20": 2e-5, "TC1_64": 1e-5, "TC1_108": -1e-5, "TC2_20": -1e-7, "TC2_64": -2e-7, "TC2_108": 1e-7, "SUPPLY_COEFF": 0.0,
        "GAP_NS": 1.35, "START_NS": 20.0, "vdd": 3.3, "temperature": 25.0}
 
 
@@ -33,8 +33,8 @@ def test_bench_log_counts():
     checks, failures = logic.parse_bench(BENCH_LOG)
     assert failures == 2
     assert len(checks) == 5
-    assert checks[1] == ("FAIL", "corner law, 10.24 us window, sequence: window 1: DAC code 48 (busy and steady 1), "
-                                 "the rule tries 32")
+    assert checks[1] == ("FAIL", "corner law, 10.24 us window, sequence: window 1: DAC code 208 (3/16) "
+                                 "(busy and steady 1), the rule tries 144 (2/16)")
 
 
 def test_bench_log_without_summary_fails():
@@ -96,8 +96,8 @@ def test_laws_read_every_corner(tmp_path):
     laws = {corner: dict(LAW, F0_MHZ=value) for corner, value in (("typ", 50.9), ("slow", 36.5), ("fast", 69.5))}
     read = logic.read_laws(write_laws(tmp_path, laws))
     assert read["slow"]["F0_MHZ"] == 36.5
-    assert read["fast"]["TC2_32"] == -2e-7
-    assert read["typ"]["LADDER_A"] == 103.0
+    assert read["fast"]["TC2_64"] == -2e-7
+    assert read["typ"]["LADDER_SLOPE"] == 8e-3
 
 
 def test_missing_or_garbled_laws_fail(tmp_path):
@@ -108,7 +108,8 @@ def test_missing_or_garbled_laws_fail(tmp_path):
         logic.read_laws(write_laws(tmp_path, '{"typ": {"F0_MHZ": 50.9,'))
     with pytest.raises(logic.BenchError):
         logic.read_laws(write_laws(tmp_path, {"typ": good["typ"], "slow": good["slow"]}))
-    for key, value in (("GAP_NS", None), ("F0_MHZ", "50.9"), ("TC1_32", True), ("vdd", float("nan"))):
+    for key, value in (("GAP_NS", None), ("F0_MHZ", "50.9"), ("TC1_64", True), ("TC2_108", float("inf")),
+                       ("vdd", float("nan"))):
         broken = {corner: dict(law) for corner, law in good.items()}
         broken["fast"][key] = value
         with pytest.raises(logic.BenchError):
@@ -118,10 +119,19 @@ def test_missing_or_garbled_laws_fail(tmp_path):
         logic.read_laws(write_laws(tmp_path, good))
 
 
+def test_laws_in_the_six_bit_keys_fail(tmp_path):
+    renamed = {"TC1_20": "TC1_10", "TC1_64": "TC1_32", "TC1_108": "TC1_56",
+               "TC2_20": "TC2_10", "TC2_64": "TC2_32", "TC2_108": "TC2_56"}
+    old = {renamed.get(key, key): value for key, value in LAW.items()}
+    with pytest.raises(logic.BenchError):
+        logic.read_laws(write_laws(tmp_path, {corner: dict(old) for corner in ("typ", "slow", "fast")}))
+
+
 def test_parameters_name_the_bench():
     options = logic.parameters({key: float(value) for key, value in LAW.items()})
     assert "-Ptrim_sar_tb.F0_MHZ=50.9" in options
-    assert "-Ptrim_sar_tb.TC2_32=-2e-07" in options
+    assert "-Ptrim_sar_tb.TC2_64=-2e-07" in options
+    assert "-Ptrim_sar_tb.TC1_108=-1e-05" in options
     assert "-Ptrim_sar_tb.VDD=3.3" in options
     assert "-Ptrim_sar_tb.TEMPERATURE=25.0" in options
 

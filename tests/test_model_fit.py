@@ -2,48 +2,70 @@ import math
 
 import pytest
 
-from model_fit import (FitError, across_code, errors_pct, fit_ladder, fit_supply, fit_temperature, ladder_ratio,
+from model_fit import (FitError, across_position, errors_pct, fit_ladder, fit_supply, fit_temperature, ladder_factor,
                        model_frequency)
+from trim_search import code_of, position
 
-LAW = {"F0_MHZ": 50.0, "LADDER_A": 98.0, "LADDER_B": 171.0, "TC1_10": -3.0e-4, "TC1_32": -2.0e-4,
-       "TC1_56": 1.0e-4, "TC2_10": 1.0e-6, "TC2_32": 1.5e-6, "TC2_56": -0.5e-6, "SUPPLY_COEFF": 3.0e-3}
+LAW = {"F0_MHZ": 50.0, "LADDER_SLOPE": 8.0e-3, "LADDER_CURVE": -1.2e-5, "TC1_20": -3.0e-4, "TC1_64": -2.0e-4,
+       "TC1_108": 1.0e-4, "TC2_20": 1.0e-6, "TC2_64": 1.5e-6, "TC2_108": -0.5e-6, "SUPPLY_COEFF": 3.0e-3}
+
+# codes at positions 0, 20, 64, 108 and 159
+LADDER_CODES = (code_of(0, 0), code_of(0, 20), code_of(1, 32), code_of(2, 44), code_of(3, 63))
 
 
-def test_ladder_fit_recovers_a_known_ladder_from_two_and_from_four_codes():
+def test_law_runs_on_the_ladder_position():
+    # range 1, fine 0 and range 0, fine 32 sit at one position; one range step is 32 fine codes
+    assert model_frequency(LAW, code_of(1, 0), 25.0, 3.3) == model_frequency(LAW, code_of(0, 32), 25.0, 3.3)
+    assert model_frequency(LAW, code_of(1, 32), 25.0, 3.3) == pytest.approx(50e6, rel=1e-12)
+    up = model_frequency(LAW, code_of(2, 32), 25.0, 3.3) / 50e6
+    assert up == pytest.approx(math.exp(32 * 8.0e-3 - 32 * 32 * 1.2e-5), rel=1e-12)
+    down = model_frequency(LAW, code_of(0, 32), 25.0, 3.3) / 50e6
+    assert down == pytest.approx(math.exp(-32 * 8.0e-3 - 32 * 32 * 1.2e-5), rel=1e-12)
+
+
+def test_ladder_fit_recovers_a_known_ladder_from_two_and_from_four_positions():
     at = lambda code: model_frequency(LAW, code, 25.0, 3.3)
-    for codes in ((0, 32, 63), (0, 10, 32, 56, 63)):
-        a, b = fit_ladder({code: at(code) for code in codes})
-        assert a == pytest.approx(98.0, rel=1e-6)
-        assert b == pytest.approx(171.0, rel=1e-6)
+    for codes in ((LADDER_CODES[0], LADDER_CODES[2], LADDER_CODES[4]), LADDER_CODES):
+        slope, curve = fit_ladder({position(code): at(code) for code in codes})
+        assert slope == pytest.approx(8.0e-3, rel=1e-9)
+        assert curve == pytest.approx(-1.2e-5, rel=1e-9)
 
 
-def test_ladder_fit_from_a_start_far_off():
-    a, b = fit_ladder({code: ladder_ratio(140.0, 210.0, code) for code in (0, 32, 63)}, start=(100.0, 160.0))
-    assert (a, b) == (pytest.approx(140.0, rel=1e-6), pytest.approx(210.0, rel=1e-6))
+def test_ladder_fit_keeps_the_sign_of_either_term():
+    for slope, curve in ((1.0e-2, 2.0e-5), (6.0e-3, -2.0e-5)):
+        by_position = {place: 40e6 * ladder_factor(slope, curve, place) for place in (0, 64, 159)}
+        assert fit_ladder(by_position) == (pytest.approx(slope, rel=1e-9), pytest.approx(curve, rel=1e-9))
 
 
 def test_ladder_fit_is_least_squares_across_a_bent_point():
-    by_code = {code: ladder_ratio(98.0, 171.0, code) for code in (0, 10, 32, 56, 63)}
-    by_code[10] *= 1.01
-    a, b = fit_ladder(by_code)
-    fitted = lambda code: ladder_ratio(a, b, code) / ladder_ratio(a, b, 32) * by_code[32]
-    assert 0 < fitted(10) / by_code[10] - 1 + 0.01 < 0.01
+    by_position = {place: ladder_factor(8.0e-3, -1.2e-5, place) for place in (0, 20, 64, 108, 159)}
+    by_position[20] *= 1.01
+    slope, curve = fit_ladder(by_position)
+    fitted = lambda place: ladder_factor(slope, curve, place) * by_position[64]
+    assert 0 < fitted(20) / by_position[20] - 1 + 0.01 < 0.01
 
 
-@pytest.mark.parametrize("by_code", [{0: 2.0, 32: 1.0, 63: 3.0}, {0: 1.0, 32: 2.0, 63: 2.0},
-                                     {0: 1.0, 32: math.nan, 63: 3.0}, {0: 0.0, 32: 1.0, 63: 2.0},
-                                     {0: 1.0, 63: 2.0, 10: 1.5}, {0: 1.0, 32: 2.0}])
-def test_ladder_fit_refuses_what_gives_no_ladder(by_code):
+def test_ladder_fit_refuses_a_law_that_falls_at_an_end():
+    # rising at every measured position, but the fitted parabola turns over before position 159
+    by_position = {0: 30.0, 20: 36.0, 64: 50.0, 108: 53.0, 120: 53.2}
+    with pytest.raises(FitError, match="falls"):
+        fit_ladder(by_position)
+
+
+@pytest.mark.parametrize("by_position", [{0: 2.0, 64: 1.0, 159: 3.0}, {0: 1.0, 64: 2.0, 159: 2.0},
+                                         {0: 1.0, 64: math.nan, 159: 3.0}, {0: 0.0, 64: 1.0, 159: 2.0},
+                                         {0: 1.0, 159: 2.0, 20: 1.5}, {0: 1.0, 64: 2.0}])
+def test_ladder_fit_refuses_what_gives_no_ladder(by_position):
     with pytest.raises(FitError):
-        fit_ladder(by_code)
+        fit_ladder(by_position)
 
 
 def test_temperature_fit_recovers_both_coefficients_and_their_signs():
-    for code in (10, 32, 56):
+    for code in LADDER_CODES[1:4]:
         f = lambda t: model_frequency(LAW, code, t, 3.3)
         tc1, tc2 = fit_temperature(f(-40.0), f(25.0), f(125.0), -40.0, 125.0)
-        assert tc1 == pytest.approx(LAW[f"TC1_{code}"], rel=1e-9)
-        assert tc2 == pytest.approx(LAW[f"TC2_{code}"], rel=1e-9)
+        assert tc1 == pytest.approx(LAW[f"TC1_{position(code)}"], rel=1e-9)
+        assert tc2 == pytest.approx(LAW[f"TC2_{position(code)}"], rel=1e-9)
 
 
 def test_temperature_fit_needs_distinct_temperatures():
@@ -51,15 +73,15 @@ def test_temperature_fit_needs_distinct_temperatures():
         fit_temperature(1.0, 1.0, 1.0, 25.0, 125.0)
 
 
-def test_across_code_passes_its_nodes_and_bends_between_them():
+def test_across_position_passes_its_nodes_and_bends_between_them():
     values = (1.0, 3.0, 2.0)
-    assert [across_code(code, values) for code in (10, 32, 56)] == pytest.approx([1.0, 3.0, 2.0])
-    assert across_code(21, values) > 2.0
-    assert across_code(0, (0.0, 1.0, 2.0)) < 0
+    assert [across_position(place, values) for place in (20, 64, 108)] == pytest.approx([1.0, 3.0, 2.0])
+    assert across_position(42, values) > 2.0
+    assert across_position(0, (0.0, 1.0, 2.0)) < 0
 
 
 def test_supply_fit_is_the_slope_through_the_trim_supply():
-    by_supply = {supply: model_frequency(LAW, 32, 25.0, supply) for supply in (2.7, 3.3, 3.6)}
+    by_supply = {supply: model_frequency(LAW, code_of(1, 32), 25.0, supply) for supply in (2.7, 3.3, 3.6)}
     assert fit_supply(by_supply) == pytest.approx(3.0e-3, rel=1e-9)
     assert fit_supply({2.7: 1.01, 3.3: 1.0, 3.6: 0.995}) < 0
 

@@ -1,4 +1,5 @@
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -12,9 +13,11 @@ from plots import PlotError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-LAW = {"F0_MHZ": 50.0, "LADDER_A": 100.0, "LADDER_B": 164.0, "TC1_10": -1.0e-4, "TC2_10": 2.0e-6,
-       "TC1_32": -1.0e-4, "TC2_32": 2.0e-6, "TC1_56": -1.0e-4, "TC2_56": 2.0e-6, "SUPPLY_COEFF": 0.01,
+# F0 is the frequency at the reset code, range 1 and fine code 32 (code 96, position 64)
+LAW = {"F0_MHZ": 50.0, "LADDER_SLOPE": 8.0e-3, "LADDER_CURVE": -1.0e-5, "TC1_20": -1.0e-4, "TC2_20": 2.0e-6,
+       "TC1_64": -1.0e-4, "TC2_64": 2.0e-6, "TC1_108": -1.0e-4, "TC2_108": 2.0e-6, "SUPPLY_COEFF": 0.01,
        "GAP_NS": 1.3, "START_NS": 28.0}
+RESET = 96
 
 
 def trapezoid(time, period, rise, high, supply=3.3, edge=50e-12):
@@ -43,7 +46,7 @@ def test_garbled_figure_line_fails_naming_the_file():
 
 
 @pytest.mark.parametrize("text", ["code = 31\n", "code = 31\nfreq_mhz = 50.1\nfreq_mhz = 50.2\n",
-                                  "code = 31.5\nfreq_mhz = 50.1\n", "code = 64\nfreq_mhz = 50.1\n",
+                                  "code = 31.5\nfreq_mhz = 50.1\n", "code = 256\nfreq_mhz = 50.1\n",
                                   "code = 31\nfreq_mhz = -50.1\n", "code = 31\nfreq_mhz = nan\n"])
 def test_clock_point_needs_one_code_and_one_frequency(tmp_path, text):
     path = tmp_path / "command.log"
@@ -87,21 +90,28 @@ def test_first_folder_with_a_source_wins(tmp_path):
 
 def test_law_gives_known_frequencies(tmp_path):
     law = plots.read_law(write_law(tmp_path, "typ"), "typ")
-    assert plots.law_mhz(law, 32, 25.0) == pytest.approx(50.0, rel=1e-12)
-    assert plots.law_mhz(law, 32, 125.0) == pytest.approx(50.5, rel=1e-12)
-    assert plots.law_mhz(law, 32, -40.0) == pytest.approx(50.0 * (1 + 0.0065 + 0.00845), rel=1e-12)
-    assert plots.law_mhz(law, 0, 25.0) == pytest.approx(50.0 * 100 / 164, rel=1e-12)
-    assert plots.law_mhz(law, 0, 125.0, 3.6) == pytest.approx(50.0 * 100 / 164 * 1.01 * 1.003, rel=1e-12)
+    assert plots.law_mhz(law, RESET, 25.0) == pytest.approx(50.0, rel=1e-12)
+    assert plots.law_mhz(law, RESET, 125.0) == pytest.approx(50.5, rel=1e-12)
+    assert plots.law_mhz(law, RESET, -40.0) == pytest.approx(50.0 * (1 + 0.0065 + 0.00845), rel=1e-12)
+    bottom = math.exp(-64 * 8.0e-3 - 64 * 64 * 1.0e-5)
+    assert plots.law_mhz(law, 0, 25.0) == pytest.approx(50.0 * bottom, rel=1e-12)
+    assert plots.law_mhz(law, 0, 125.0, 3.6) == pytest.approx(50.0 * bottom * 1.01 * 1.003, rel=1e-12)
+    assert plots.law_mhz(law, 255, 25.0) == pytest.approx(50.0 * math.exp(95 * 8.0e-3 - 95 * 95 * 1.0e-5), rel=1e-12)
+
+
+def test_code_at_a_position_is_in_the_highest_range_that_reaches_it():
+    assert [plots.code_at(place) for place in (0, 31, 32, 64, 95, 96, 159)] == [0, 31, 64, 128, 159, 192, 255]
+    assert [plots.position(plots.code_at(place)) for place in range(160)] == list(range(160))
 
 
 def test_law_takes_the_temperature_terms_of_its_code(tmp_path):
-    law = plots.read_law(write_law(tmp_path, "fast", TC1_10=3.0e-4, TC2_10=0.0, TC1_56=-3.0e-4, TC2_56=0.0), "fast")
-    ratio = 110 / 154 / (132 / 132)
-    assert plots.law_mhz(law, 10, 125.0) == pytest.approx(50.0 * ratio * 1.03, rel=1e-12)
-    assert plots.law_mhz(law, 32, 125.0) == pytest.approx(50.5, rel=1e-12)
+    law = plots.read_law(write_law(tmp_path, "fast", TC1_20=3.0e-4, TC2_20=0.0, TC1_108=-3.0e-4, TC2_108=0.0), "fast")
+    ratio = math.exp(-44 * 8.0e-3 - 44 * 44 * 1.0e-5)
+    assert plots.law_mhz(law, 20, 125.0) == pytest.approx(50.0 * ratio * 1.03, rel=1e-12)
+    assert plots.law_mhz(law, RESET, 125.0) == pytest.approx(50.5, rel=1e-12)
 
 
-@pytest.mark.parametrize("changes", [{"TC2_32": None}, {"F0_MHZ": "50"}, {"LADDER_B": 60.0}, {"corner": "fast"},
+@pytest.mark.parametrize("changes", [{"TC2_64": None}, {"F0_MHZ": "50"}, {"LADDER_SLOPE": -8.0e-3}, {"corner": "fast"},
                                      {"GAP_NS": True}, {"SUPPLY_COEFF": None}])
 def test_law_garbled_or_for_another_corner_fails(tmp_path, changes):
     law = {key: value for key, value in {**LAW, "corner": "typ", **changes}.items() if value is not None}
@@ -185,7 +195,7 @@ def test_garbled_waveform_fails_naming_it(tmp_path):
 
 def tiny_run(folder):
     spec = folder / "spec"
-    for corner, code in (("typ", 31), ("slow", 53), ("fast", 10)):
+    for corner, code in (("typ", 92), ("slow", 162), ("fast", 25)):
         for temperature, supply in ((25, 3.3), *plots.DRIFT_POINTS):
             run = spec / f"clock/{corner}_temp_{temperature:g}_vdd_{supply:g}"
             run.mkdir(parents=True)
@@ -194,9 +204,9 @@ def tiny_run(folder):
         model.mkdir(parents=True)
         write_law(model, corner)
         (model / "points.json").write_text(json.dumps([
-            {"code": point, "temperature": 25.0, "supply": 3.3, "fitted": point in (0, 32, 63),
+            {"code": point, "temperature": 25.0, "supply": 3.3, "fitted": point in (0, 96, 255),
              "transistor_hz": 1e6 * plots.law_mhz(LAW, point, 25.0), "model_hz": 1e6 * plots.law_mhz(LAW, point, 25.0)}
-            for point in (0, 8, 32, 63)]))
+            for point in (0, 40, 96, 255)]))
 
     time = np.arange(0, 200e-9, 20e-12)
     (spec / "macro/typ").mkdir(parents=True)

@@ -49,7 +49,7 @@ T {starve, 2.5x nbias} 70 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=C1 model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1730 0 1 {name=l41 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 0 1790 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {stage load, 78 fF: with 13 to 17 fF of drawn wiring, 51 MHz at code 32} 40 1750 0 0 0.2 0.2 {}
+T {stage load, 78 fF: with 13 to 17 fF of drawn wiring, 51 MHz at the reset code} 40 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 480 0 0 {name=M10 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 450 0 1 {name=l49 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 240 480 0 0 {name=l50 sig_type=std_logic lab=pbias}

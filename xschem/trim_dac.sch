@@ -13,7 +13,9 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=code2}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=code3}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=code4}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=code5}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=iout}
+C {ipin.sym} -400 360 0 0 {name=p11 lab=range0}
+C {ipin.sym} -400 400 0 0 {name=p12 lab=range1}
+C {iopin.sym} -400 440 0 0 {name=p10 lab=iout}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=code0}
@@ -397,18 +399,18 @@ C {lab_pin.sym} 1580 960 0 1 {name=l294 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1560 1120 0 0 {name=CP12 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1560 1090 0 1 {name=l295 sig_type=std_logic lab=t7}
 C {lab_pin.sym} 1560 1150 0 1 {name=l296 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1280 0 0 {name=M69 l=8u w=30.9u ng=103 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1280 0 0 {name=M69 l=8u w=38.7u ng=129 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1250 0 1 {name=l297 sig_type=std_logic lab=iin}
 C {lab_pin.sym} 1540 1280 0 0 {name=l298 sig_type=std_logic lab=iin}
 C {lab_pin.sym} 1580 1310 0 1 {name=l299 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1280 0 1 {name=l300 sig_type=std_logic lab=vss}
-T {103 fixed units, diode side: (103 + code) / (166 - code) spans x0.62 to x1.61} 1630 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1440 0 0 {name=M70 l=8u w=30.9u ng=103 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {129 fixed units, diode side: (160 + n) / (288 - n) with n = 32 range + code, 0.89% steps at n = 64} 1630 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1440 0 0 {name=M70 l=8u w=48u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1410 0 1 {name=l301 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 1540 1440 0 0 {name=l302 sig_type=std_logic lab=iin}
 C {lab_pin.sym} 1580 1470 0 1 {name=l303 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1440 0 1 {name=l304 sig_type=std_logic lab=vss}
-T {103 fixed units, output side} 1630 1480 0 0 0.2 0.2 {}
+T {160 fixed units, output side: ratio 1 at the reset code, n = 64, less the output side's higher drain voltage} 1630 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1600 0 0 {name=M71 l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1570 0 1 {name=l305 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 1540 1600 0 0 {name=l306 sig_type=std_logic lab=iin}
@@ -571,11 +573,91 @@ C {lab_pin.sym} 2360 450 0 1 {name=l421 sig_type=std_logic lab=iin}
 C {lab_pin.sym} 2320 480 0 0 {name=l422 sig_type=std_logic lab=t7b}
 C {lab_pin.sym} 2360 510 0 1 {name=l423 sig_type=std_logic lab=g9}
 C {lab_pin.sym} 2360 480 0 1 {name=l424 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2340 640 0 0 {name=CP13 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2340 640 0 0 {name=CP13 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2340 610 0 1 {name=l425 sig_type=std_logic lab=iin}
 C {lab_pin.sym} 2340 670 0 1 {name=l426 sig_type=std_logic lab=vss}
-T {ladder gate line, about 100 um} 2380 630 0 0 0.2 0.2 {}
+T {ladder gate line, about 200 um} 2380 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2340 800 0 0 {name=CP14 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2340 770 0 1 {name=l427 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 2340 830 0 1 {name=l428 sig_type=std_logic lab=vss}
 T {line to the ring} 2380 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=M101 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -30 0 1 {name=l429 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} 2580 0 0 0 {name=l430 sig_type=std_logic lab=range0}
+C {lab_pin.sym} 2620 30 0 1 {name=l431 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} 2620 0 0 1 {name=l432 sig_type=std_logic lab=vdd_int}
+T {buffer, vddd input} 2670 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 160 0 0 {name=M102 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 130 0 1 {name=l433 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} 2580 160 0 0 {name=l434 sig_type=std_logic lab=range0}
+C {lab_pin.sym} 2620 190 0 1 {name=l435 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 160 0 1 {name=l436 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 320 0 0 {name=M103 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 290 0 1 {name=l437 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} 2580 320 0 0 {name=l438 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} 2620 350 0 1 {name=l439 sig_type=std_logic lab=r0}
+C {lab_pin.sym} 2620 320 0 1 {name=l440 sig_type=std_logic lab=vdd_int}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 480 0 0 {name=M104 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 450 0 1 {name=l441 sig_type=std_logic lab=r0}
+C {lab_pin.sym} 2580 480 0 0 {name=l442 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} 2620 510 0 1 {name=l443 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 480 0 1 {name=l444 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2600 640 0 0 {name=CP15 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2600 610 0 1 {name=l445 sig_type=std_logic lab=r0}
+C {lab_pin.sym} 2600 670 0 1 {name=l446 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 800 0 0 {name=M105 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 770 0 1 {name=l447 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} 2580 800 0 0 {name=l448 sig_type=std_logic lab=range1}
+C {lab_pin.sym} 2620 830 0 1 {name=l449 sig_type=std_logic lab=r1b}
+C {lab_pin.sym} 2620 800 0 1 {name=l450 sig_type=std_logic lab=vdd_int}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 960 0 0 {name=M106 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 930 0 1 {name=l451 sig_type=std_logic lab=r1b}
+C {lab_pin.sym} 2580 960 0 0 {name=l452 sig_type=std_logic lab=range1}
+C {lab_pin.sym} 2620 990 0 1 {name=l453 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 960 0 1 {name=l454 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1120 0 0 {name=M107 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 1090 0 1 {name=l455 sig_type=std_logic lab=vdd_int}
+C {lab_pin.sym} 2580 1120 0 0 {name=l456 sig_type=std_logic lab=r1b}
+C {lab_pin.sym} 2620 1150 0 1 {name=l457 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 2620 1120 0 1 {name=l458 sig_type=std_logic lab=vdd_int}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1280 0 0 {name=M108 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1250 0 1 {name=l459 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 2580 1280 0 0 {name=l460 sig_type=std_logic lab=r1b}
+C {lab_pin.sym} 2620 1310 0 1 {name=l461 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 1280 0 1 {name=l462 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2600 1440 0 0 {name=CP16 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2600 1410 0 1 {name=l463 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 2600 1470 0 1 {name=l464 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 0 0 0 {name=M109 l=8u w=9.6u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 -30 0 1 {name=l465 sig_type=std_logic lab=g10}
+C {lab_pin.sym} 2840 0 0 0 {name=l466 sig_type=std_logic lab=iin}
+C {lab_pin.sym} 2880 30 0 1 {name=l467 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 0 0 1 {name=l468 sig_type=std_logic lab=vss}
+T {range bit 0: 32 units, one finger each} 2930 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 160 0 0 {name=M110 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 130 0 1 {name=l469 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 2840 160 0 0 {name=l470 sig_type=std_logic lab=r0}
+C {lab_pin.sym} 2880 190 0 1 {name=l471 sig_type=std_logic lab=g10}
+C {lab_pin.sym} 2880 160 0 1 {name=l472 sig_type=std_logic lab=vss}
+T {switches scaled with the group, so each unit sees the drop of an 8-unit group's} 2930 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 320 0 0 {name=M111 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 290 0 1 {name=l473 sig_type=std_logic lab=iin}
+C {lab_pin.sym} 2840 320 0 0 {name=l474 sig_type=std_logic lab=r0b}
+C {lab_pin.sym} 2880 350 0 1 {name=l475 sig_type=std_logic lab=g10}
+C {lab_pin.sym} 2880 320 0 1 {name=l476 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 480 0 0 {name=M112 l=8u w=19.2u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 450 0 1 {name=l477 sig_type=std_logic lab=g11}
+C {lab_pin.sym} 2840 480 0 0 {name=l478 sig_type=std_logic lab=iin}
+C {lab_pin.sym} 2880 510 0 1 {name=l479 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 480 0 1 {name=l480 sig_type=std_logic lab=vss}
+T {range bit 1: 64 units, one finger each} 2930 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 640 0 0 {name=M113 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 610 0 1 {name=l481 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 2840 640 0 0 {name=l482 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 2880 670 0 1 {name=l483 sig_type=std_logic lab=g11}
+C {lab_pin.sym} 2880 640 0 1 {name=l484 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 800 0 0 {name=M114 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 770 0 1 {name=l485 sig_type=std_logic lab=iin}
+C {lab_pin.sym} 2840 800 0 0 {name=l486 sig_type=std_logic lab=r1b}
+C {lab_pin.sym} 2880 830 0 1 {name=l487 sig_type=std_logic lab=g11}
+C {lab_pin.sym} 2880 800 0 1 {name=l488 sig_type=std_logic lab=vss}

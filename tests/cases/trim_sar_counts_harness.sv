@@ -3,11 +3,12 @@
 
 module trim_sar_counts_harness;
 
-    localparam int CODES = 64;
+    localparam int CODES = 256;
     localparam int MAX_CASES = 512;
     localparam real HALF_PERIOD_NS = 5.0;
     localparam int LOW_EDGES = 8;
-    localparam int WINDOW_LIMIT = 12;
+    localparam int STEP_WINDOWS = 8;
+    localparam int WINDOW_LIMIT = 16;
 
     logic       clk_trim = 1'b0;
     logic       rst_n;
@@ -15,8 +16,8 @@ module trim_sar_counts_harness;
     logic       start = 1'b0;
     logic       window = 1'b0;
     logic       load = 1'b0;
-    logic [5:0] code_in = 6'd0;
-    logic [5:0] code;
+    logic [7:0] code_in = 8'd0;
+    logic [7:0] code;
     logic       done;
     logic       busy;
 
@@ -26,7 +27,7 @@ module trim_sar_counts_harness;
         .clk_trim, .rst_n, .en, .start, .window, .load, .code_in, .code, .done, .busy
     );
 
-    // each case: one-window counts of codes 0 to 63, then their two-window counts
+    // each case: one-window counts of codes 0 to 255, then their two-window counts
     logic [12:0] counts[2 * CODES * MAX_CASES];
 
     task automatic edges(input int number);
@@ -62,11 +63,11 @@ module trim_sar_counts_harness;
             start = 1'b0;
             edges(LOW_EDGES);
 
-            // six steps of one window, then pairs for the last compare
+            // two range and six fine steps of one window, then pairs for the last compare
             windows = 0;
             while (done !== 1'b1 && windows < WINDOW_LIMIT) begin
                 trial_code = code;
-                if (windows < 6) begin
+                if (windows < STEP_WINDOWS) begin
                     number = counts[base + trial_code];
                     window_of(number);
                     windows++;

@@ -2,8 +2,8 @@
 
 ishi-tick is a hard clock macro on IHP SG13G2 for the charge pumps and switched-capacitor converters of
 a power-management chip. It gives two non-overlapping 50 MHz phases, ph1 and ph2, at the 2.7 to 3.6 V
-supply with 200 fF on each, trimmed once at 25 C to 1% by a 6-bit code and held within 4% from -40 to
-125 C. A constant current, made by forcing the reference across a resistor of two materials, starves a
+supply with 200 fF on each, trimmed once at 25 C to 1% by an 8-bit code (a 2-bit coarse range and a
+6-bit fine code of about 0.8% steps) and held within 4% from -40 to 125 C. A constant current, made by forcing the reference across a resistor of two materials, starves a
 five-stage ring loaded with MIM capacitors; the ring runs from its own 1.2 V LDO rail made from the
 same reference, so the frequency is I / (N C V) = 1 / (N R C) and the reference drops out. The
 resistor's two materials are mixed so that the current rises with temperature about as fast as the
@@ -21,15 +21,15 @@ OpenROAD flow (flow/). The datasheet for a chip team using the macro is doc/data
  vref ──┬──────────────► ldo (hv, Miller) ──► vdd_int 1.2 V ─┬─ cmim decap (two devices)
         │                    ▲ bias_ok                        │
         └─► bias_gen (hv op-amp, rsil+rhigh) ─ iref ─► trim_dac (lv) ─► ring (NAND + 4 starved, cmim; drawn)
-                 │ bias_ok                       ▲ code[5:0]                 │ clk
+                 │ bias_ok                       ▲ range[1:0], code[5:0]     │ clk
                  │                               │                           ├──► clk_trim ─► trim_sar (vddd)
                  │                               └──── code, or code_in on load ─────────────────┘
                  │                                                           ▼
                  └──────────────────────────► nonoverlap (lv) ─► 2 x level_shifter ─► 2 x phase_latch (hv) ─► 2 x phase_buffer ─► ph1, ph2
 ```
 
-Ports of the top subcircuit `ishi_tick` (the hand-written top level): vdd, vss, vddd, vref, en, code5 to
-code0, ph1, ph2, clk_trim. Leaf blocks are xschem schematics in xschem/, each size with its reason
+Ports of the top subcircuit `ishi_tick` (the hand-written top level): vdd, vss, vddd, vref, en, range1,
+range0, code5 to code0, ph1, ph2, clk_trim. Leaf blocks are xschem schematics in xschem/, each size with its reason
 beside the device; the build netlists them into build/xschem/.
 
 ## Results
@@ -261,6 +261,7 @@ that something else failed.
     make rules      # our own measure of LU.b and wide-metal spacing on the ring's GDS
     make picture    # doc/ring_layout.png from the GDS (layout/ring_picture.py)
     make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
+    make ladder-sweep  # the ladder's current at every code at the three corners, outside CI
     make -j3 accuracy  # the frequency benches under the sign-off's settings and converged ones, outside CI
     make laws       # the model bench at each corner, then model/corner_laws.json (model/write_laws.py)
     make model-sweep  # the model's frequency at every code at each corner
@@ -282,8 +283,16 @@ that something else failed.
 - Ring switches are 0.26 um long (2.5 um pmos and NAND nmos, 1.25 um nmos), twice the minimum, so
   that the ring's own temperature law has a term of each sign (failure note "Drift of the first ring
   over the corners"); Rsil/Rhigh is 0.56 to match it.
-- The ladder is (103 + code) / (166 - code), x0.62 to x1.61 in current, wider than the architecture's
-  first +-25% (review case R18).
+- The coarse range does not multiply one of the ladder's mirrors. It steers two more groups of the
+  ladder's own units, 32 for range bit 0 and 64 for range bit 1, in the same array, so an 8-bit code
+  sits at the ladder position n = 32 range + fine code (0 to 159) and the output is (160 + n) /
+  (288 - n) in units. A range step is then worth 32 fine codes, x1.31 to x1.33, and range and fine
+  code come from one array with one gate line, so they match and drift together (review R41 to R46).
+  trim_sar holds the fine code at 16, not 18, during its range steps.
+- The reset code, range 1 and fine code 32, is where both sides of the array hold as many units, so
+  its steps are the finest there (0.85% at typ) and grow toward the ladder's ends to 1.04%. The fast
+  corner trims 25 positions above the bottom and the slow corner 61 below the top (failure note
+  "Fine ladder short of its span").
 - The gap delay is a scaled ring stage with 3.7 um x 3.7 um loads (R20; failure note "Non-overlap gap
   of 0.87 ns").
 - bias_ok also waits for a supply trip of about 1.2 V, and the phase latch's hold and q nodes carry MIM
@@ -303,18 +312,22 @@ that something else failed.
   temperature coefficient, an estimate of the wiring of a layout that is not drawn yet.
 - The schematics give no junction areas (as, ad, ps, pd): the kit's device models compute them from w
   and ng when they are left at zero.
-- The model's temperature terms are fitted at codes 10, 32 and 56 and interpolated over the code,
-  not one pair for every code: the drift after trim depends on the code (failure note "Model missed
-  the transistors by 2.4% at code 56 and 125 C"). The model is fitted on the blocks that set the
-  frequency, which read within 0.05% of the whole macro.
+- The model's temperature terms are fitted at ladder positions 20, 64 and 108 and interpolated over
+  the position, not one pair for every code: the drift after trim depends on the code (failure note
+  "Model missed the transistors by 2.4% at code 56 and 125 C"). Its ladder is exp(s x + c x^2) of the
+  distance x from the reset code, not the array's unit ratio, because the ring's gain falls as its
+  current rises over the x4.2 of the ranged ladder (failure note "Model's ladder law over the
+  ranges"). The model is fitted on the blocks that set the frequency, which read within 0.05% of the
+  whole macro.
 - The trim logic's register-to-output and input paths are timed against clk_trim with bounds of our
   own (flow/trim_sar.sdc), since nothing on the chip captures code, done and busy on the ring clock.
 
 ## Repository
 
 - xschem/: leaf schematics. spice/: the top level. benches/: decks, post-scripts, the clock bench and
-  its trim search, the model bench and the logic bench with their testbenches, the solver settings
-  (benches/solver.inc), benches/crossings.toml (the crossings, run by `make crossings` only) and
+  its trim search, the ladder bench, the model bench and the logic bench with their testbenches, the
+  solver settings (benches/solver.inc), benches/crossings.toml (the crossings and the ladder's
+  every-code sweep, run by `make crossings` and `make ladder-sweep` only) and
   benches/converged.toml with benches/solver_converged.inc and benches/accuracy.py (`make accuracy`).
 - rtl/: trim_sar. model/: the real-number model, its corner laws (generated by model/write_laws.py)
   and the records run on it. flow/: trim_sar's OpenROAD flow and timing.

@@ -121,11 +121,13 @@ cdecap vdd 0 100p
 
 .control
 * Gear for every run: the trapezoidal rule, damped or not, stopped runs on the stiff vdd node
-* (failure note "Trapezoidal integration on the power-up bench").
+* (failure note "Trapezoidal integration on the power-up bench"). trtol 3 in place of the default 7:
+* with the ranged ladder, the 100 us ramp at typ stopped at bias_ok's release and the 1 us ramp at
+* fast at an en toggle, both on vdd.
 if $&slow_ramp
-  option method=gear reltol=1e-4
+  option method=gear reltol=1e-4 trtol=3
 else
-  option method=gear
+  option method=gear trtol=3
 end
 run
 meas tran vint_peak max v(xdut.vdd_int)

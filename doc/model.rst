@@ -2,21 +2,25 @@ Real-number model
 =================
 
 model/ishi_tick_model.sv stands in for the macro's transistors in a chip-level simulation. It takes
-the supply, the reference and the die temperature as real inputs, en and the code as logic, and
-drives ph1, ph2 and clk_trim. Its frequency is
+the supply, the reference and the die temperature as real inputs, en and the 8-bit code as logic,
+and drives ph1, ph2 and clk_trim. The code is the coarse range code[7:6] and the fine code
+code[5:0], and it sits on the ladder at the position n = 32 range + fine code (0 to 159), the
+reset code (range 1, fine code 32) at n = 64. The frequency is
 
 .. code-block:: text
 
-   f = F0 * r(code) / r(32) * (1 + tc1 (T - 25) + tc2 (T - 25)^2) * (1 + SUPPLY_COEFF (vdd - 3.3))
-   r(code) = (LADDER_A + code) / (LADDER_B - code)
+   f = F0 * exp(LADDER_SLOPE x + LADDER_CURVE x^2) * (1 + tc1 (T - 25) + tc2 (T - 25)^2) * (1 + SUPPLY_COEFF (vdd - 3.3))
+   x = n - 64
 
-where tc1 and tc2 are each a parabola over the code through their values at codes 10, 32 and 56
-(TC1_10, TC1_32, TC1_56 and the same for TC2). Each phase is high for half a period less the gap.
-The gap and the time from en to the first ph1 edge are measured at code 32, 25 C and 3.3 V and
-scaled with the period, since the gap delay is a scaled ring stage. A run starts with a whole ph1
-and stops after a whole ph2, as the en resampler makes it, and both phases are low while vdd is
-under 2.7 V or vref under 1.0 V (bias_ok releases between 0.88 and 0.99 V at the three corners,
-bias_trip bench).
+where tc1 and tc2 are each a parabola over the position through their values at positions 20, 64
+and 108 (TC1_20, TC1_64, TC1_108 and the same for TC2), near where the fast, typical and slow
+corners trim. The curvature term is there because the ring's gain falls as its current rises, so the
+frequency climbs less per position toward the top of the ladder. Each phase is high for half a
+period less the gap. The gap and the time from en to the first ph1 edge are measured at the reset
+code, 25 C and 3.3 V and scaled with the period, since the gap delay is a scaled ring stage. A run
+starts with a whole ph1 and stops after a whole ph2, as the en resampler makes it, and both phases
+are low while vdd is under 2.7 V or vref under 1.0 V (bias_ok releases between 0.88 and 0.99 V at
+the three corners, bias_trip bench).
 
 The model is only as good as its corner. model/corner_laws.json holds one law for each of typ,
 slow and fast, and a chip team picks the law of the process corner it simulates.
@@ -28,74 +32,88 @@ The model bench (benches/model.py, a command bench at every corner) fits the law
 runs of the blocks that set the frequency (bias_gen, ldo, trim_dac and the extracted ring), each
 point a trial window of the clock bench's kind (0.15 us here, after the same settle checks) on
 clk_trim. The gap and start come from one more run that adds the non-overlap generator and the two
-level shifters as its load. The points are:
+level shifters as its load. The points, as positions (range and fine code in parentheses), are:
 
-======================  ===============================  =====================================
-Run                     Fitted                           Compared
-======================  ===============================  =====================================
-25 C, 3.3 V             codes 0, 10, 32, 56, 63          codes 8, 44
-25 C, 2.7 and 3.6 V     code 32                          code 48 at 2.7 V, code 20 at 3.6 V
--40 C, 3.3 V            codes 10, 32, 56                 codes 20, 44
-125 C, 3.3 V            codes 10, 32, 56                 codes 20, 44
-85 C, 3.0 V                                              codes 24, 32, 40
-25 C, 3.3 V, with gap   gap and start at code 32
-======================  ===============================  =====================================
+======================  ====================================  ============================================
+Run                     Fitted                                Compared
+======================  ====================================  ============================================
+25 C, 3.3 V             0 (0, 0), 20 (0, 20), 64 (1, 32),     40 (0, 40), 88 (1, 56)
+                        108 (2, 44), 159 (3, 63)
+25 C, 2.7 and 3.6 V     64 (1, 32)                            80 (2, 16) at 2.7 V, 20 (0, 20) at 3.6 V
+-40 C, 3.3 V            20, 64, 108                           48 (1, 16), 88 (2, 24)
+125 C, 3.3 V            20, 64, 108                           48 (1, 16), 88 (2, 24)
+85 C, 3.0 V                                                   44 (1, 12), 64 (1, 32), 76 (2, 12)
+25 C, 3.3 V, with gap   gap and start at 64 (1, 32)
+======================  ====================================  ============================================
 
-The ladder is a least-squares fit in logarithms over the five codes at 25 C, with F0 the frequency
-at code 32. At each of codes 10, 32 and 56 the two temperature terms go exactly through -40, 25
-and 125 C. The supply term is the slope through 3.3 V. The model then runs in Icarus at every
-point (benches/model_points_tb.sv), and model.err_pct is its error against the transistors at the
-compared points, printed as the worst of each sign.
+The ladder is a least-squares fit in logarithms over the five positions at 25 C, with F0 the
+frequency at the reset code. At each of positions 20, 64 and 108 the two temperature terms go
+exactly through -40, 25 and 125 C. The supply term is the slope through 3.3 V. Position 88 is
+compared as range 1 with fine code 56 at 25 C and as range 2 with fine code 24 at -40 and 125 C,
+so both sets of units at that position are in the comparison. The model then runs in Icarus at every point (benches/model_points_tb.sv), and
+model.err_pct is its error against the transistors at the compared points, printed as the worst of
+each sign.
 
 Results
 -------
 
-Model bench runs of 2026-12-26, 07:47 to 08:03 UTC (``signoff sim signoff/ishi_tick.toml model
---corner NAME`` at each corner, the steps of ``make laws``, on the sources of commit 504897c with the
-LDO's rppd nulling resistor), whose laws are the committed ones (written by model/write_laws.py):
+Model bench runs of 2026-12-26, 13:51 to 14:05 UTC (``make laws``, on the sources of commit
+adac37b), whose laws are the committed ones (written by model/write_laws.py):
 
 ======  ========  ==================  =====================  ==============  ========
-Corner  F0 (MHz)  LADDER_A, LADDER_B  error at compared pts  fitted residue  gap (ns)
+Corner  F0 (MHz)  slope, curve        error at compared pts  fitted residue  gap (ns)
 ======  ========  ==================  =====================  ==============  ========
-typ     51.091    85.74, 248.53       -0.28% to +0.22%       0.12%           1.32
-slow    38.824    98.33, 240.77       -0.15% to +0.10%       0.04%           1.93
-fast    69.836    72.77, 274.83       -0.46% to +0.45%       0.33%           0.85
+typ     51.616    0.792%, -11.2 ppm   -0.25% to +0.06%       0.32%           1.31
+slow    39.141    0.756%, -7.6 ppm    -0.26% to +0.16%       0.27%           1.91
+fast    70.682    0.824%, -16.1 ppm   -0.44% to +0.69%       0.61%           0.84
 ======  ========  ==================  =====================  ==============  ========
 
-The largest errors sit at the fast corner, between the ladder's fitted codes, where the ladder's
-real curve bends away from (a + code) / (b - code) by up to 0.3%. The gap column is at code 32,
-where the slow corner runs at 38.8 MHz; scaled to the trimmed code it gives 1.36, 1.50 and
-1.20 ns, beside the clock bench's core gap of 1.23 to 1.49, 1.32 to 1.62 and 1.16 to 1.34 ns over
-each corner's points (CI run of commit 8bf0fc3).
+The slope is per position at the reset code and the curve per position squared. The largest errors
+sit at the fast corner: the fitted point at position 108 (range 2, fine code 44) reads 0.61% above
+the law, and the compared point at 85 C and 3.0 V 0.69% below it, where the temperature terms are
+interpolated between their fitted codes. The gap column is at the reset code, where the slow corner
+runs at 39.1 MHz.
 
-The blocks' transistors read 0.04% below the same blocks with the non-overlap generator and level
-shifters as load (gap_run_offset_pct), and in the same CI run the clock bench's trials on the
-blocks read within 0.03% of the whole macro at the trimmed code (trial_offset_pct -0.021% at typ,
--0.027% at slow, +0.015% at fast), so the model, fitted on the blocks, reads the macro's pins
-within about 0.05%.
+The blocks' transistors read 0.03% below the same blocks with the non-overlap generator and level
+shifters as load (gap_run_offset_pct), and the clock bench's trials on the blocks read within 0.03%
+of the whole macro at the trimmed code (``trial_offset_pct``), so the model, fitted on the blocks,
+reads the macro's pins within about 0.05%.
 
 Records on the model
 --------------------
 
 These run on the committed laws, outside CI.
 
-``make model-sweep`` (model/records.py codes, 2026-12-26, 08:05 UTC): the model's frequency at every
-code at 25 C and 3.3 V.
+``make model-sweep`` (model/records.py codes, 2026-12-26, 14:07 UTC): the model's frequency over each
+range at 25 C and 3.3 V, and the SystemVerilog model against the equation above at 304 points a
+corner (every code at the trim point, and the ends and middle of each range at the corners of
+temperature and supply), which agree within 2.1e-7, the femtosecond rounding of its delays.
 
-======  ========  =========  =========  ======  ==================  ==================
-Corner  code 0    code 32    code 63    span    smallest step       largest step
-======  ========  =========  =========  ======  ==================  ==================
-typ     32.42     51.09      75.33      x2.32   1.22% (62 to 63)    1.58% (0 to 1)
-slow    25.40     38.82      56.44      x2.22   1.19% (62 to 63)    1.44% (0 to 1)
-fast    42.86     69.84      103.74     x2.42   1.22% (62 to 63)    1.74% (0 to 1)
-======  ========  =========  =========  ======  ==================  ==================
+======  =====  ===================  ============  ============  ======  ==============  =============
+Corner  Range  Positions            fine 0 (MHz)  fine 63       span    smallest step   largest step
+======  =====  ===================  ============  ============  ======  ==============  =============
+typ     0      0 to 63              29.70         51.21         x1.72   0.80%           0.94%
+typ     1      32 to 95             39.60         65.29         x1.65   0.73%           0.87%
+typ     2      64 to 127            51.62         81.35         x1.58   0.66%           0.79%
+typ     3      96 to 159            65.76         99.09         x1.51   0.58%           0.72%
+slow    0      0 to 63              23.38         38.85         x1.66   0.76%           0.86%
+slow    1      32 to 95             30.49         49.12         x1.61   0.71%           0.81%
+slow    2      64 to 127            39.14         61.16         x1.56   0.66%           0.76%
+slow    3      96 to 159            49.47         74.97         x1.52   0.62%           0.71%
+fast    0      0 to 63              39.06         70.10         x1.80   0.83%           1.03%
+fast    1      32 to 95             53.42         89.84         x1.68   0.73%           0.93%
+fast    2      64 to 127            70.68         111.39        x1.58   0.62%           0.83%
+fast    3      96 to 159            90.49         133.62        x1.48   0.52%           0.72%
+======  =====  ===================  ============  ============  ======  ==============  =============
 
-Every step is positive, so the ladder is monotonic in the model. The model has no mismatch, so it
-says nothing of DNL.
+Every step is positive, so the ladder is monotonic in the model, each step largest at fine code 0
+and smallest at 62. The model has no mismatch, so it says nothing of DNL, and its steps are smooth,
+where the transistor ladder's own steps are smallest at the reset code (ladder bench).
 
-``make trim-sweep`` (model/records.py trims, 2026-12-26, 08:05 UTC): trim_sar on the model at each
-corner's law, with F0 moved so that 50 MHz falls exactly on each code and, in a second run, halfway
-(in ratio) between each code and the next, the window's phase to the ring changing from run to run.
-Of the 127 trims a corner, none ended off the expected code (the code itself, or either neighbour
-for a target halfway between). The worst trim error was 0.78% at typ, 0.72% at slow and 0.87% at
-fast, each half of the ladder's step at code 0, where the steps are largest.
+``make trim-sweep`` (model/records.py trims, 2026-12-26, 14:08 UTC): trim_sar on the model at each
+corner's law, with F0 moved so that 50 MHz falls exactly on each of the 160 ladder positions and,
+in a second run, halfway (in ratio) between each position and the next, the window's phase to the
+ring changing from run to run. Of the 319 trims a corner, none ended off the expected position (the
+position itself, or either neighbour for a target halfway between). The worst trim error was
++0.47% at typ, +0.43% at slow and -0.51% at fast, each half of the step at the bottom of the
+ladder, where the steps are largest.

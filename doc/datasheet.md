@@ -2,9 +2,9 @@
 
 ishi-tick is a hard clock macro on IHP SG13G2 that drives the charge pumps and switched-capacitor
 converters of a power-management chip. It gives two non-overlapping phases, ph1 and ph2, at 50 MHz
-from the 2.7 to 3.6 V supply, each able to drive 200 fF. A 6-bit code trims the frequency once at
-25 C to within 1%, and the trimmed frequency then stays within 4% from -40 to 125 C over the whole
-supply range. The trim logic, trim_sar, is a small standard-cell block beside the macro that finds
+from the 2.7 to 3.6 V supply, each able to drive 200 fF. An 8-bit code, a 2-bit coarse range and a
+6-bit fine code of about 0.8% steps, trims the frequency once at 25 C to within 1%, and the trimmed
+frequency then stays within 4% from -40 to 125 C over the whole supply range. The trim logic, trim_sar, is a small standard-cell block beside the macro that finds
 the code by counting ring cycles against a reference window.
 
 Inside, a current forced by the reference across a resistor of two materials starves a five-stage
@@ -21,7 +21,8 @@ are mixed so that the current rises with temperature about as fast as the ring s
 | vddd | supply | 1.08 to 1.32 V | digital supply of the inputs and of trim_sar |
 | vref | input | 1.2 V | reference from the chip's bandgap, high impedance (the benches drive it through 2 kohm) |
 | en | input | vddd | starts the ring and the phases; bias and LDO run whenever vdd is up |
-| code[5:0] | input | vddd | trim code (code5 to code0 on the macro), from trim_sar |
+| range[1:0] | input | vddd | coarse range (range1, range0 on the macro), from trim_sar's code[7:6] |
+| code[5:0] | input | vddd | fine code (code5 to code0 on the macro), from trim_sar's code[5:0] |
 | ph1, ph2 | output | vdd | non-overlapping phases, 200 fF each; both low until the macro is ready and while en is low |
 | clk_trim | output | 1.2 V internal rail | buffered ring clock for trim_sar, about 10 fF of load |
 
@@ -30,13 +31,13 @@ trim_sar sits on vddd next to the macro:
 | Pin | Direction | Function |
 |---|---|---|
 | clk_trim | input | the macro's clk_trim |
-| rst_n | input | asynchronous reset, active low; code returns to 32, done and busy to 0 |
+| rst_n | input | asynchronous reset, active low; code returns to the reset code (range 1, fine code 32), done and busy to 0 |
 | en | input | the macro's en; start is taken only while en is high |
 | start | input | a rising edge starts a trim (synchronised to clk_trim) |
 | window | input | reference window, high for 512 target periods (10.24 us), asynchronous to the ring |
 | load | input | selects code_in for the code output |
-| code_in[5:0] | input | a stored code, from fuses or a register |
-| code[5:0] | output | to the macro's code pins: load ? code_in : the search's code |
+| code_in[7:0] | input | a stored code, range and fine code, from fuses or a register |
+| code[7:0] | output | to the macro's range and code pins: load ? code_in : the search's code |
 | done | output | high once a trim has ended, until the next start or reset |
 | busy | output | high while a trim runs |
 
@@ -45,14 +46,14 @@ trim_sar sits on vddd next to the macro:
 At power-up both phases stay low while vdd ramps, until the bias current and the 1.2 V rail are up
 (bias_ok releases once vref is above about 0.88 to 0.99 V, depending on the corner). en can then be
 raised at any time. The ring starts at once, and the core's first phase edge comes 20 to 37 ns
-after en (28 ns at typ, code 32, in the model bench's run with the phase generator); the frequency
-is within 2% of its final value within 0.11 us. A run always starts with a whole ph1, and when en falls the phases stop after a whole ph2,
+after en (28 ns at typ and the reset code, in the model bench's run with the phase generator); the
+frequency is within 2% of its final value within 0.11 us. A run always starts with a whole ph1, and when en falls the phases stop after a whole ph2,
 so no runt pulse reaches the pumps. Each phase is high for half a period less the gap, which is
 1.2 to 1.8 ns at every corner, so each phase's duty lies between 40% and 45%.
 
-![Both phases at typ, code 32](plots/phases.png)
+![Both phases at typ, reset code](plots/phases.png)
 
-![The start from en at typ, code 32](plots/enable_start.png)
+![The start from en at typ, reset code](plots/enable_start.png)
 
 ### Trimming
 
@@ -62,21 +63,26 @@ A trim runs once at 25 C and 3.3 V, with the macro's code pins driven by trim_sa
    logic is idle until start.
 2. Give the reference window: high for exactly 512 periods of the target (10.24 us at 50 MHz),
    then low for at least 1 us, repeated. The low time lets the ring settle on each new trial code:
-   after the search's largest step, from code 32 to 16 or 48, the frequency is within 0.05% of its
-   settled value in 0.200 to 0.228 us.
+   after the search's largest step, from range 2 to range 1 or 3 at fine code 16, the frequency is
+   within 0.05% of its settled value in 0.226 to 0.312 us.
 3. Pulse start. The logic ignores a window that is already high and begins counting at the next
    rising edge.
-4. busy falls and done rises after ten windows (six trial steps and two windows for each of the
-   two codes of the last compare), about 113 us with 1 us gaps. code then holds the trimmed code.
+4. busy falls and done rises after twelve windows (two range steps, six fine steps and two windows
+   for each of the two codes of the last compare), about 135 us with 1 us gaps. code then holds the
+   trimmed code.
 
 en must stay high through a trim, because the ring is the logic's only clock: with en low the
 search simply stops where it is. A start during a trim is ignored, and rst_n abandons a trim at
 any point.
 
-The six steps keep a trial bit while one window counts at most 512 ring cycles. The last compare
-counts the code and the next code over two windows each and keeps the nearer to 1024, so the
-count's one-cycle uncertainty costs at most 0.1%. The trim error is then at most half a ladder
-step: the steps are 1.2% to 1.7%, largest at code 0.
+The range steps come first, with the fine code held at 16: trim_sar tries range 2, then range 3 or
+1, and keeps each range bit while one window counts at most 512 ring cycles. Because a range step is
+worth 32 fine codes, the target then lies between fine codes 16 and 48 of the chosen range, except
+below range 0 or above range 3. The six fine steps follow with the same rule. The last compare counts
+the code and the next fine code over two windows each and keeps the nearer to 1024, so the count's
+one-cycle uncertainty costs at most 0.1%. The trim error is then at most half a fine step, 0.47% at
+the fast corner's trimmed code. A fine code of 63 is kept without a last compare, and a range is
+never left during the fine steps.
 
 ### Loading a stored code
 
@@ -86,12 +92,26 @@ trim needs load low.
 
 ## Frequency and code
 
-![Frequency against code at 25 C and 3.3 V](plots/freq_vs_code.png)
+The 8-bit code sits on one ladder: the position n = 32 range + fine code runs from 0 to 159, and
+codes of one position in two ranges give the same current within their units' mismatch. Each range
+is a 6-bit fine ladder whose half span about the midpoint of its ends, (high - low) / (high + low)
+in current, is 25.8% to 28.5%, and whose fine steps are 0.83% to 1.04% in current, finest at the
+reset code (range 1, fine code 32) and largest toward the ladder's ends. A range step is worth 32
+fine codes, x1.31 to x1.34 in current. The frequency follows the current with a gain of about 0.8
+at slow to 1.0 at fast, so the frequency steps at the trimmed codes are 0.71% at slow, 0.80% at typ
+and 0.94% at fast.
 
-The ladder spans x2.2 to x2.4 in frequency from code 0 to 63, with steps of 1.2% to 1.7%. At code 32
-and 25 C the untrimmed macro runs at 51.12 MHz at typ, and the codes that trim it are 30 at typ, 53 at
-slow and 9 at fast, each at least four codes from either end of the ladder. Five fixed-seed
-mismatch samples at typ trimmed to codes 31 and 32.
+![Frequency against the ladder position at 25 C and 3.3 V](plots/freq_vs_code.png)
+
+| Corner | Reset code, 25 C, 3.3 V | Trimmed code (position) | Margin to the ladder's ends | Step there |
+|---|---|---|---|---|
+| typ | 51.64 MHz | range 1, fine 28 (60) | 60 positions above the bottom, 99 below the top | 0.80% |
+| slow | 39.14 MHz | range 2, fine 34 (98) | 98 above, 61 below | 0.71% |
+| fast | 70.68 MHz | range 0, fine 25 (25) | 25 above, 134 below | 0.94% |
+
+The reset code's frequency at typ is the whole macro's, and at slow and fast the model bench's
+blocks'. Five fixed-seed mismatch samples at typ trimmed to range 1, fine codes 25 to 31. The fast
+corner trims closest to an end of the ladder, 25 positions (x1.26 in current) above the bottom.
 
 ![Frequency against temperature after trim](plots/freq_vs_temperature.png)
 

@@ -46,8 +46,8 @@ Third part
   small" on vdd: the 100 us ramp at typ with vref present at 80.59 us, bias_ok's release once more,
   and the 1 us ramp at fast with vref present at 2.727 us, at the second en toggle's fall. On the
   typ case run by hand to 90 us, bounds of 7 and 15 ns stopped as well while 9 ns went through, and
-  first-order gear and trtol 3 went through. trtol 3 also took the fast case through, where a 0.2 ns
-  bound did too at 23% more CPU time. Both ramps' runs now set trtol 3 beside gear. Every power_up
+  first-order gear and trtol 3 went through. trtol 3 also took the fast case through, and so did a 0.2 ns
+  bound. Both ramps' runs now set trtol 3 beside gear. Every power_up
   run at the three corners then went through (``signoff sim signoff/ishi_tick.toml power_up`` at
   each corner, 2026-12-26), with the fast case's peak vdd_int within 0.1 mV of the 0.2 ns bound's
   run.

@@ -18,8 +18,9 @@ not run.
 
 The benches are bias_loop (bias_gen's loop and its saturation margins), bias_start (bias_gen on a
 1 us ramp), ldo_loop (the LDO's loop with the ring off, and running for the phase margin),
-phase_path (level shifter, latch and buffer from ideal core phases) and core (ladder, ring and
-splitter on an ideal 10 uA and an ideal 1.2 V rail, code 32, no trim). The first four ran on
+phase_path (level shifter, latch and buffer from ideal core phases), core (ladder, ring and
+splitter on an ideal 10 uA and an ideal 1.2 V rail, no trim) and ladder (trim_dac alone on the same
+current). The first four ran on
 2026-12-25 from 12:35 UTC on the sources of commit b1debf6. They hold no ring, so the drawn ring's
 extraction, which this configuration has simulated since 2026-12-26 as the sign-off does, leaves
 them as they were.
@@ -113,15 +114,16 @@ margin of 52.5 deg at the fast corner"), by ``signoff sim benches/crossings.toml
 saturation margins as the rows above them, because the change moves no DC point. The resistor
 corners move I_R by -21% to +29% about its typical 40 uA, which the trim takes up.
 
-The core
---------
+The ladder and the core
+-----------------------
 
-The core bench runs the ladder at code 32 on an ideal 10 uA, so its frequency is untrimmed, and its
-figures are read on one cycle (the twentieth after en) at the splitter's outputs. The crossings were
-run on the extracted ring with ``signoff sim benches/crossings.toml core --corner NAME``
-(2026-12-26, sources of commit 31a1a6f, whose circuits are those of 25c7a95). The typ column is
-``signoff sim signoff/ishi_tick.toml core --corner typ`` on the sources of commit 25c7a95
-(2026-12-25).
+The ladder bench (benches/ladder.py every) runs trim_dac alone on an ideal 10 uA into the parked
+ring, at every one of its 256 codes, and the core bench runs the ladder, ring and splitter on the
+same current and an ideal 1.2 V rail at the reset code (range 1, fine code 32), so its frequency is
+untrimmed, with its figures read on one cycle (the twentieth after en) at the splitter's outputs.
+Both ran with ``signoff sim benches/crossings.toml ladder --corner NAME`` and ``... core --corner
+NAME`` on 2026-12-26, on the sources of commit ab237bf, the typ column from the same
+configuration's typ corner (``make ladder-sweep`` runs the ladder at typ, slow and fast).
 
 .. list-table::
    :header-rows: 1
@@ -132,48 +134,73 @@ run on the extracted ring with ``signoff sim benches/crossings.toml core --corne
      - fast_hot_low
      - ss_bcs
      - ff_wcs
-   * - frequency, code 32, 10 uA
-     - 50.77 MHz
-     - 45.64 MHz
-     - 53.58 MHz
-     - 54.49 MHz
-     - 45.04 MHz
+   * - ladder: smallest half span of a range
+     - 26.45%
+     - 26.54%
+     - 25.78%
+     - 26.54%
+     - 25.78%
+   * - ladder: fine steps over every code
+     - 0.851 to 1.031%
+     - 0.848 to 1.037%
+     - 0.829 to 1.013%
+     - 0.848 to 1.037%
+     - 0.829 to 1.013%
+   * - ladder: range steps at fine code 0
+     - 31.6 to 33.5%
+     - 31.8 to 33.5%
+     - 30.7 to 32.5%
+     - 31.8 to 33.5%
+     - 30.7 to 32.5%
+   * - core: frequency at the reset code, 10 uA
+     - 51.31 MHz
+     - 45.91 MHz
+     - 55.41 MHz
+     - 54.81 MHz
+     - 46.54 MHz
    * - core gaps
-     - 1.33, 1.35 ns
-     - 1.76, 1.75 ns
-     - 1.04, 1.05 ns
-     - 1.43, 1.43 ns
-     - 1.33, 1.34 ns
+     - 1.31, 1.33 ns
+     - 1.75, 1.75 ns
+     - 1.00, 1.01 ns
+     - 1.42, 1.42 ns
+     - 1.28, 1.30 ns
    * - core duty, p1 and p2
      - 43.0, 43.4%
      - 42.6, 41.3%
-     - 44.1, 44.7%
-     - 42.8, 41.6%
+     - 44.1, 44.8%
+     - 42.7, 41.7%
      - 43.8, 44.2%
    * - core high_diff
-     - -0.082 ns
-     - +0.286 ns
-     - -0.121 ns
-     - +0.207 ns
-     - -0.094 ns
+     - -0.091 ns
+     - +0.280 ns
+     - -0.124 ns
+     - +0.200 ns
+     - -0.092 ns
    * - vdd_int current
-     - 80.7 uA
-     - 72.0 uA
-     - 95.1 uA
-     - 75.4 uA
-     - 90.7 uA
+     - 81.5 uA
+     - 72.5 uA
+     - 97.8 uA
+     - 75.8 uA
+     - 93.0 uA
 
-The core starts with a whole p1, stops after a whole p2 and leaves both phases and the clock low at
-every crossing.
+The ladder bench feeds an ideal current at a fixed rail, so only the transistors and the
+temperature move its figures: each crossing reads exactly as the main corner of the same process
+and temperature, and the smallest span and the widest steps stay at the fast and slow corners
+that the rows ``ladder_span`` and ``ladder_step`` already hold, which CI measures on 32 of the 256
+codes with the same extremes. The core starts with a whole p1, stops after a whole p2 and leaves
+both phases and the clock low at every crossing.
 
-The gaps stay within 1.0 to 2.0 ns. At fast_hot_low the untrimmed ring runs at 53.6 MHz, 7% fast,
-and the gap is 1.04 ns. Trimmed to 50 MHz the gap delay's current falls with the ring's, so the gap
-there would be longer (the fast corner's trimmed gaps are 1.21 to 1.42 ns).
+At fast_hot_low the untrimmed ring runs at 55.4 MHz, 11% fast, and the core gap falls to 1.00 ns.
+Trimmed to 50 MHz the gap delay's current falls with the ring's, so the gap there is longer: the
+fast corner's trimmed gaps at the pins are 1.20 to 1.44 ns (CI run of commit adac37b). The
+six-bit ladder's code 32 ran at 53.6 MHz and 1.04 ns here.
 
 The whole macro at the ss crossings
 -----------------------------------
 
-The macro bench runs the whole macro at code 32 with no trim and reads the phases at the pins from
+These runs, and the ones in the sections after them, were made on the six-bit ladder that came
+before the range, where code 32 was the mid code. The macro bench runs the whole macro at code 32
+with no trim and reads the phases at the pins from
 0.3 us after en to the end of the run, 0.65 us later. The clock bench trims at 25 C and 3.3 V and reads ten cycles at the crossing's own
 temperature and supply, as the high_match row does at each corner. Both ran on 2026-12-26 on the
 sources of commit 31a1a6f, at the crossings configuration's gear method and reltol of 1e-4, with

@@ -104,6 +104,32 @@ share of a shorter period. They stand in the pending list: a tighter bound for t
 alone would cost about half the model bench's 30 CPU minutes again, and the law's own error
 against the transistors, at most 0.46%, is held to 2%.
 
+On the ranged ladder
+--------------------
+
+The ladder's range came after the runs above. Its clock bench at the three trim points and the
+model bench at fast were compared again under both settings, ``signoff sim CONFIG clock --corner
+NAME --at temp=25 --at vdd=3.3 --samples 0`` and ``signoff sim CONFIG model --corner fast`` for
+signoff/ishi_tick.toml and benches/converged.toml, on the sources of commit ab237bf (2026-12-26,
+15:20 to 15:52 UTC, beside other runs on the same machine, so no CPU times are given):
+
+======================================  ======  ==========  =========  ========
+Figure                                  Corner  Sign-off    Converged  Error
+======================================  ======  ==========  =========  ========
+clock.freq_mhz, 25 C, 3.3 V             typ     49.9916     49.9929    -0.003%
+\                                       slow    50.1217     50.1253    -0.007%
+\                                       fast    50.0248     50.0248    -0.000%
+model.f0_mhz (reset code)               fast    70.6822     70.7080    -0.037%
+======================================  ======  ==========  =========  ========
+
+The codes are the same under both settings (range 1 and fine code 28, range 2 and 34, range 0 and
+25), the trim errors agree within 0.008 points and ``trial_offset_pct`` within 0.015 points. The
+model's block points at fast read within 0.05% up to 85 MHz and 0.054% to 0.122% low above it:
+-0.054% at range 2 and fine code 24 at -40 C (85.7 MHz), -0.057% to -0.075% at range 2 and fine
+code 44 (95 to 100 MHz) and -0.122% at range 3 and fine code 63 (133 MHz), which stand in the
+pending list in place of the six-bit ladder's four points. The drift points, the decks, the model
+at typ and slow, and the power_up bench's new trtol were not compared again.
+
 What was not compared
 ---------------------
 

@@ -49,58 +49,66 @@ bench of the macro (clock, macro, enable, power_up, pushing, noise) runs the rin
 and start-up benches (ldo_loop, bias_loop, bias_start) hold only bias_gen and the LDO, which are
 schematics. No other block is drawn yet.
 
-Numerical error: every frequency figure read within 0.05% of a converged run of the same bench, and
-every drift and trim error within 0.05 percentage points (`make accuracy` on commit 3254531, whose
-netlists differ from these only in the LDO's nulling resistor; "Numerical accuracy", doc/). The
-largest errors were +0.041% on enable's final frequency at fast, +0.043 points on the drift at
-fast, 125 C and 3.6 V, and +0.018% on function_typ; the supply current reads up to 0.9% high. The
-model bench's block runs, compared on this commit's circuits, are within 0.05% except the fast
-corner's four points above 90 MHz, up to -0.081% (code 63, 104 MHz), which stand in the pending
-list.
+Numerical error: on the six-bit ladder every frequency figure read within 0.05% of a converged run
+of the same bench, and every drift and trim error within 0.05 percentage points (`make accuracy` on
+commit 3254531; "Numerical accuracy", doc/). The largest errors were +0.041% on enable's final
+frequency at fast, +0.043 points on the drift at fast, 125 C and 3.6 V, and +0.018% on
+function_typ; the supply current reads up to 0.9% high. On the ranged ladder the clock bench's
+three trim points were compared again and read within 0.007% of converged runs, with the same codes
+(commit ab237bf); the drift points and the decks were not compared again. The model bench's block
+runs at fast read within 0.05% up to 85 MHz and up to 0.122% low above it (range 3, fine 63,
+133 MHz), which stands in the pending list.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| trim (25 C, 3.3 V) | +-1% | -0.51% (code 30) | +0.28% (code 53) | -0.71% (code 9) | clock |
-| trim_mismatch, 5 samples at typ | +-1% | -0.32% to +0.39% (codes 31, 32) | | | clock |
-| drift (-40 and 125 C, 2.7 and 3.6 V) | +-4% | -1.42% to -0.22% | -2.25% to +1.19% | -2.44% to +0.24% | clock |
-| duty (each phase; -40 and 125 C, 2.7 and 3.6 V) | 39 to 47% | 41.71% to 43.45% | 40.46% to 42.43% | 42.80% to 44.11% | clock |
-| high_match (the same four points) | +-0.5 ns | -0.065 to +0.106 ns | -0.045 to +0.232 ns | -0.039 to -0.006 ns | clock |
-| high_match_mismatch, 5 samples at typ | +-0.5 ns | -0.149 to +0.121 ns (sigma 0.112 ns) | | | clock |
-| gap (each edge, the same four points) | 1.0 to 2.0 ns | 1.34 to 1.64 ns | 1.50 to 1.83 ns | 1.23 to 1.45 ns | clock |
-| gap_mismatch, 5 samples at typ | 1.0 to 2.0 ns | 1.43 to 1.52 ns | | | clock |
-| function_typ (code 32, untrimmed) | 47.5 to 52.5 MHz | 51.12 MHz | | | macro |
-| supply_current | at most 450 uA | 324.6 uA | | | macro |
-| function (swing) | at least 95% | 101.2% | 101.5% | 101.0% | macro |
-| enable_settle | at most 2 us | 0.106 us | 0.093 us | 0.106 us | enable |
+| trim (25 C, 3.3 V) | +-1% | -0.02% (range 1, fine 28) | +0.24% (range 2, fine 34) | +0.05% (range 0, fine 25) | clock |
+| trim_mismatch, 5 samples at typ | +-1% | -0.28% to +0.32% (range 1, fine 25 to 31) | | | clock |
+| drift (-40 and 125 C, 2.7 and 3.6 V) | +-4% | -1.55% to +0.17% | -2.35% to +1.42% | -0.80% to +0.09% | clock |
+| duty (each phase; -40 and 125 C, 2.7 and 3.6 V) | 39 to 47% | 41.71% to 43.45% | 40.45% to 42.42% | 42.79% to 44.15% | clock |
+| high_match (the same four points) | +-0.5 ns | -0.067 to +0.104 ns | -0.048 to +0.234 ns | -0.049 to -0.013 ns | clock |
+| high_match_mismatch, 5 samples at typ | +-0.5 ns | -0.146 to +0.141 ns (sigma 0.116 ns) | | | clock |
+| gap (each edge, the same four points) | 1.0 to 2.0 ns | 1.33 to 1.63 ns | 1.50 to 1.83 ns | 1.20 to 1.44 ns | clock |
+| gap_mismatch, 5 samples at typ | 1.0 to 2.0 ns | 1.41 to 1.52 ns | | | clock |
+| function_typ (reset code, untrimmed) | 47.5 to 52.5 MHz | 51.64 MHz | | | macro |
+| supply_current | at most 450 uA | 327.5 uA | | | macro |
+| function (swing) | at least 95% | 101.2% | 101.6% | 101.0% | macro |
+| enable_settle | at most 2 us | 0.105 us | 0.093 us | 0.104 us | enable |
 | ldo_stability, ring off / running | at least 50 deg | 82.6 / 96.4 deg | 86.9 / 98.3 deg | 76.6 / 93.3 deg | ldo_loop |
 | bias_stability | at least 50 deg | 70.9 deg | 71.9 deg | 70.6 deg | bias_loop |
 | bias_startup, 1 us / 100 us ramp | at most 10 us | 0.041 / 0 us | 0.073 / 0 us | 0 / 0 us | bias_start |
 | jitter (stretch) | at most 20 ps | 15.3 ps | | | noise |
-| pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | +0.048%/V | +0.003%/V | +0.030%/V | pushing |
+| pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | +0.006%/V | +0.009%/V | +0.004%/V | pushing |
 | power_up_overlap (own row) | 0 ns | 0 ns in all 6 runs | 0 ns | 0 ns | power_up |
 | power_up_rail (own row) | at most 1.32 V | 1.245 V | 1.234 V | 1.266 V | power_up |
-| power_up_runs (own row) | at least 20 cycles | 40 to 48 | 27 to 30 | 54 to 70 | power_up |
-| power_up_idle (own row) | at most 10% | 0.73% to 0.83% | 0.99% to 1.20% | 2.01% to 2.17% | power_up |
-| power_up_hold (own row) | at most 10% | 0.81% | 1.17% | 2.12% | power_up |
-| trim_step_settle (own row) | at most 1 us | 0.212 us (32 to 16) | 0.228 us (32 to 48) | 0.200 us (32 to 16) | clock |
-| model_agreement (points not fitted) | +-2% | -0.28% to +0.22% | -0.15% to +0.10% | -0.46% to +0.45% | model |
-| logic_bench (153 checks over the three laws) | no failure | 0 | | | logic |
+| power_up_runs (own row) | at least 20 cycles | 40 to 48 | 28 to 29 | 55 to 71 | power_up |
+| power_up_idle (own row) | at most 10% | 0.74% to 0.83% | 0.99% to 1.20% | 2.01% to 2.17% | power_up |
+| power_up_hold (own row) | at most 10% | 0.82% | 1.18% | 2.12% | power_up |
+| trim_step_settle (own row) | at most 1 us | 0.239 us (range 2 to 1) | 0.312 us (range 2 to 3) | 0.226 us (range 2 to 1) | clock |
+| trim_step (own row), at the trimmed code | 0.6 to 1.0% | 0.80% | 0.71% | 0.94% | clock |
+| ladder_span (own row), smallest of the four ranges | at least 25% | 26.45% | 26.54% | 25.78% | ladder |
+| ladder_step (own row), in current | 0.6 to 1.1% | 0.85% to 1.03% | 0.85% to 1.04% | 0.83% to 1.01% | ladder |
+| model_agreement (points not fitted) | +-2% | -0.25% to +0.06% | -0.26% to +0.16% | -0.44% to +0.69% | model |
+| logic_bench (294 checks over the three laws) | no failure | 0 | | | logic |
 | logic_reset (Icarus) | no unknown output | 0 | | | logic |
-| flow_setup (slow and fast Liberty, 5% derate) | at least 0 ns | 0.996 ns | | | flow |
-| flow_hold (the same) | at least 0 ns | 0.140 ns | | | flow |
+| flow_setup (slow and fast Liberty, 5% derate) | at least 0 ns | 1.035 ns | | | flow |
+| flow_hold (the same) | at least 0 ns | 0.141 ns | | | flow |
 | flow_route | no violation | 0 | | | flow |
 
 The model row is the model's frequency against the blocks that set the frequency on transistors, at
 points that its law was not fitted on ("Real-number model", doc/). The logic rows are RTL in Icarus
-around the model, and the flow rows are trim_sar routed by the kit's stock OpenROAD flow (466 cells,
-6536 um2 of cells).
+around the model, and the flow rows are trim_sar routed by the kit's stock OpenROAD flow (541 cells,
+7269 um2 of cells). The ladder rows are trim_dac alone on 10 uA into the parked ring, at both ends
+and the middle carry of each range, 32 of its 256 codes; `make ladder-sweep` and `make crossings`
+run every code and find the same extremes ("Block benches at the crossings of the ranges", doc/).
+Their limits read the specification's "at least +-25%" as half the span about the midpoint of a
+range's end currents, and its "steps of about 0.8%" as 0.6 to 1.1%.
 
 The mismatch rows run five fixed-seed samples at typ, as the specification asks. Each sample's
-trials run on the frequency-setting blocks, and the bench reads all 552 mismatch draws of those
+trials run on the frequency-setting blocks, and the bench reads all 580 mismatch draws of those
 blocks back and finds them equal to the whole macro's in the same run (`draws_checked`). The same
 five seeds were run once by hand at slow and fast on an earlier netlist ("Mismatch samples at the
-slow and fast corners", doc/). Every corner and sample trims at least four codes from either end of
-the ladder.
+slow and fast corners", doc/). Every corner and sample trims at least 25 positions from either
+end of the ladder.
 
 Planted faults (each a patch in tests/faults/ whose first lines say it is a deliberate test bug, applied
 by signoff to a copy; figures from the same CI run): latch_hold_tied_off ties the phase latch's hold
@@ -115,24 +123,26 @@ case. ring_short joins s0 and s1 in the ring's layout, and signoff/ring.toml's L
 
 Figures that the review's cases need, printed beside the rows (same run):
 
-- Ladder step at the trimmed code (R4, R17): 1.35% at typ (code 30 to 31), 1.16% at slow (53 to
-  54), 1.58% at fast (9 to 10); `step_pct` of the clock bench. The ladder (103 + code) / (166 -
-  code) makes its steps largest at the low end, where the fast corner trims.
+- Ladder step at the trimmed code (R4, R28, R42): 0.80% at typ (range 1, fine 28 to 29), 0.71% at
+  slow (range 2, fine 34 to 35), 0.94% at fast (range 0, fine 25 to 26); `step_pct` of the clock
+  bench, own row trim_step. The ladder's steps are finest at the reset code and grow toward its
+  ends, and the fast corner trims nearest the bottom. The samples' steps at their own codes run
+  0.52% (range 1, fine 31 to 32, the major carry) to 0.79%.
 - Trial to final offset (R31): the trials on the frequency-setting blocks read the whole macro's
-  final frequency within 0.03% (`trial_offset_pct`: -0.021% at typ, -0.027% at slow, +0.015% at
-  fast, -0.053% to -0.027% over the samples).
+  final frequency within 0.05% (`trial_offset_pct`: -0.025% at typ, -0.017% at slow, +0.013% at
+  fast, -0.042% to -0.015% over the samples).
 - Settling of the search's first step (B2): the frequency-setting blocks come within 0.05% of their
-  settled frequency 0.200 to 0.228 us after the step from code 32, well inside trim_sar's 1 us
-  between windows (`step_settle_us`, own row trim_step_settle).
-- The core's own gap beside the pins' (R20): `core_gap_ns` 1.23 to 1.49 ns at typ, 1.32 to 1.62 ns at
-  slow, 1.16 to 1.34 ns at fast, and the hv path's rise-fall skew, `path_skew_ns`, 0.07 to 0.21 ns.
+  settled frequency 0.226 to 0.312 us after the step from range 2 to range 1 or 3 at fine code 16,
+  well inside trim_sar's 1 us between windows (`step_settle_us`, own row trim_step_settle).
+- The core's own gap beside the pins' (R20): `core_gap_ns` 1.22 to 1.49 ns at typ, 1.31 to 1.63 ns at
+  slow, 1.12 to 1.33 ns at fast, and the hv path's rise-fall skew, `path_skew_ns`, 0.07 to 0.21 ns.
 - The resistor's own drift against 25 C (R1): -3.13% at 125 C and +3.62% at -40 C at typ, which
   the ring's slowing cancels; the split of the drift into I_R, ladder, ring and rail at each corner
   is in "Drift split by block" (doc/).
 - Saturation margins (R3), smallest: 159 mV (bias_gen's I_R source, slow) and 241 mV (the LDO load
   mirror's output, fast), `sat_mv_*` of ldo_loop and bias_loop.
 - Supply step at slow and cold (R21): the frequency in three windows after en and `step_pct`,
-  0.003% at slow from 2.7 to 3.6 V, held to 0.5% (pushing bench; failure note "Supply pushing at
+  0.008% at slow from 2.7 to 3.6 V, held to 0.5% (pushing bench; failure note "Supply pushing at
   the slow corner").
 - Where the high-time difference comes from, and why its sigma is near 0.11 ns: "Where the high-time
   difference comes from" (doc/).

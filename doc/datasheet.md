@@ -133,36 +133,44 @@ resistor ("Numerical accuracy" in the design documents). The model's transistor 
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Frequency after trim, 25 C, 3.3 V | +-1% | -0.51% (code 30) | +0.28% (code 53) | -0.71% (code 9) | macro |
-| The same, 5 mismatch samples | +-1% | -0.32% to +0.39% | | | macro |
-| Drift after trim, -40 and 125 C, 2.7 and 3.6 V | +-4% | -1.42% to -0.22% | -2.25% to +1.19% | -2.44% to +0.24% | macro |
-| Duty of each phase | 39 to 47% | 41.7% to 43.5% | 40.5% to 42.4% | 42.8% to 44.1% | macro |
-| High-time difference of the phases | +-0.5 ns | -0.07 to +0.11 ns | -0.05 to +0.23 ns | -0.04 to -0.01 ns | macro |
-| The same, 5 mismatch samples | +-0.5 ns | -0.15 to +0.12 ns | | | macro |
-| Non-overlap gap, each edge | 1.0 to 2.0 ns | 1.34 to 1.64 ns | 1.50 to 1.83 ns | 1.23 to 1.45 ns | macro |
-| The same, 5 mismatch samples | 1.0 to 2.0 ns | 1.43 to 1.52 ns | | | macro |
-| Untrimmed frequency, code 32 | 47.5 to 52.5 MHz | 51.12 MHz | | | macro |
-| Swing of both phases | at least 95% | 101.2% | 101.5% | 101.0% | macro |
-| Settle from en to within 2% | at most 2 us | 0.106 us | 0.093 us | 0.106 us | macro |
-| Supply current, 3.3 V, 27 C, 200 fF loads, trim logic idle | at most 450 uA | 324.6 uA | | | macro |
+| Frequency after trim, 25 C, 3.3 V | +-1% | -0.02% (range 1, fine 28) | +0.24% (range 2, fine 34) | +0.05% (range 0, fine 25) | macro |
+| The same, 5 mismatch samples | +-1% | -0.28% to +0.32% | | | macro |
+| Drift after trim, -40 and 125 C, 2.7 and 3.6 V | +-4% | -1.55% to +0.17% | -2.35% to +1.42% | -0.80% to +0.09% | macro |
+| Duty of each phase | 39 to 47% | 41.7% to 43.5% | 40.5% to 42.4% | 42.8% to 44.2% | macro |
+| High-time difference of the phases | +-0.5 ns | -0.07 to +0.10 ns | -0.05 to +0.23 ns | -0.05 to -0.01 ns | macro |
+| The same, 5 mismatch samples | +-0.5 ns | -0.15 to +0.14 ns | | | macro |
+| Non-overlap gap, each edge | 1.0 to 2.0 ns | 1.33 to 1.63 ns | 1.50 to 1.83 ns | 1.20 to 1.44 ns | macro |
+| The same, 5 mismatch samples | 1.0 to 2.0 ns | 1.41 to 1.52 ns | | | macro |
+| Untrimmed frequency, reset code (range 1, fine 32) | 47.5 to 52.5 MHz | 51.64 MHz | | | macro |
+| Swing of both phases | at least 95% | 101.2% | 101.6% | 101.0% | macro |
+| Settle from en to within 2% | at most 2 us | 0.105 us | 0.093 us | 0.104 us | macro |
+| Supply current, 3.3 V, 27 C, 200 fF loads, trim logic idle | at most 450 uA | 327.5 uA | | | macro |
 | LDO phase margin, ring off / running | at least 50 deg | 82.6 / 96.4 deg | 86.9 / 98.3 deg | 76.6 / 93.3 deg | schematic |
 | Current generator phase margin | at least 50 deg | 70.9 deg | 71.9 deg | 70.6 deg | schematic |
 | Bias settle after the supply ramp, 1 us / 100 us | at most 10 us | 0.041 / 0 us | 0.073 / 0 us | 0 / 0 us | schematic |
 | Period jitter (stretch), estimated from .noise | at most 20 ps | 15.3 ps | | | macro |
-| Supply pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | +0.048%/V | +0.003%/V | +0.030%/V | macro |
+| Supply pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | +0.006%/V | +0.009%/V | +0.004%/V | macro |
 | Peak of the 1.2 V rail at power-up | at most 1.32 V | 1.245 V | 1.234 V | 1.266 V | macro |
 | Overlap of the phases at power-up | none | none | none | none | macro |
-| Settling after the trim search's largest step, to 0.05% | at most 1 us | 0.212 us | 0.228 us | 0.200 us | blocks that set the frequency |
-| Model against transistors | +-2% | -0.28% to +0.22% | -0.15% to +0.10% | -0.46% to +0.45% | model |
-| Trim logic bench failures | none | none of 153 checks | | | model and RTL |
+| Fine ladder's half span, each range | at least 25% | 26.4% | 26.5% | 25.8% | trim_dac on 10 uA |
+| Fine steps in current, every range | 0.6 to 1.1% | 0.85% to 1.03% | 0.85% to 1.04% | 0.83% to 1.01% | trim_dac on 10 uA |
+| Frequency step at the trimmed code | 0.6 to 1.0% | 0.80% | 0.71% | 0.94% | blocks that set the frequency |
+| Settling after the trim search's largest step, to 0.05% | at most 1 us | 0.239 us | 0.312 us | 0.226 us | blocks that set the frequency |
+| Model against transistors | +-2% | -0.25% to +0.06% | -0.26% to +0.16% | -0.44% to +0.69% | model |
+| Trim logic bench failures | none | none of 294 checks | | | model and RTL |
 | Unknown outputs after reset | none | none | | | RTL |
-| Trim logic setup / hold slack, 5% derate | at least 0 ns | | 0.996 / 0.404 ns | 1.433 / 0.140 ns | routed |
+| Trim logic setup / hold slack, 5% derate | at least 0 ns | | 1.035 / 0.408 ns | 1.311 / 0.141 ns | routed |
 | Routing violations | none | none | | | routed |
+
+The ladder rows are our own and the limits of the first two are the specification's words read as
+numbers: "at least +-25%" as half the span about the midpoint of a range's end currents, and
+"about 0.8%" as 0.6 to 1.1%, since a span of +-25% in 63 steps needs 0.81% on average and a
+ratio-steering ladder's steps grow toward its ends.
 
 "Model" is the real-number model against the blocks that set the frequency (bias_gen, ldo and
 trim_dac on their schematics, the ring extracted), at points its law was not fitted on. The trim
 logic's bench runs its RTL in Icarus around the model at each corner's law, and its slack is that of
-the routed block (466 cells, 6536 um2 of cells) at the kit's 1.08 V, 125 C library (slow) and
+the routed block (541 cells, 7269 um2 of cells) at the kit's 1.08 V, 125 C library (slow) and
 1.32 V, -40 C library (fast).
 
 ## Layout
@@ -179,19 +187,23 @@ model/ishi_tick_model.sv replaces the macro in a chip simulation. Its ports are 
 vdd, vref and the die temperature as real inputs, and model/corner_laws.json gives its parameters
 at each process corner. Its frequency is
 
-    f = F0 * r(code) / r(32) * (1 + tc1 (T - 25) + tc2 (T - 25)^2) * (1 + SUPPLY_COEFF (vdd - 3.3))
+    f = F0 * exp(LADDER_SLOPE x + LADDER_CURVE x^2) * (1 + tc1 (T - 25) + tc2 (T - 25)^2)
+          * (1 + SUPPLY_COEFF (vdd - 3.3))
 
-with r(code) = (LADDER_A + code) / (LADDER_B - code) and tc1, tc2 each a parabola over the code
-through their fitted values at codes 10, 32 and 56. The model agrees with the transistors within
-0.46% at every point compared. It is fitted on the blocks that set the frequency, which read within
-about 0.05% of the whole macro. It models no mismatch, noise, supply ripple or settling after a
-code change. The fitting, the points and the records run on it are in "Real-number model" (doc/).
+with x the code's ladder position less 64 (the reset code's), and tc1, tc2 each a parabola over the
+position through their fitted values at positions 20, 64 and 108. The model agrees with the
+transistors within 0.69% at every point compared. It is fitted on the blocks that set the
+frequency, which read within about 0.05% of the whole macro. It models no mismatch, noise, supply
+ripple or settling after a code change. The fitting, the points and the records run on it are in
+"Real-number model" (doc/).
 
 ## Limits of this release
 
 - At the crossings of the ranges the whole macro was run after trim at -40 C and 2.7 V only, with ss
-  transistors and either passive corner, and with no mismatch. The high-time difference at the pins
-  reads +0.24 ns with wcs passives and +0.28 ns with bcs passives.
+  transistors and either passive corner, and with no mismatch, on the six-bit ladder that came
+  before the range. The high-time difference at the pins read +0.24 ns with wcs passives and
+  +0.28 ns with bcs passives. The ranged ladder was run at the crossings on the ladder and core
+  benches only.
 - With ss transistors and bcs resistors at 125 C, bias_ok rises at vref = 1.12 V (1.13 V on the
   highest of five mismatch samples), so vref must reach that level for the phases to run.
 - With ff transistors and wcs resistors at 125 C, on a 100 us supply ramp, bias_ok rises with the

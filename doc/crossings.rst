@@ -122,7 +122,7 @@ ring, at every one of its 256 codes, and the core bench runs the ladder, ring an
 same current and an ideal 1.2 V rail at the reset code (range 1, fine code 32), so its frequency is
 untrimmed, with its figures read on one cycle (the twentieth after en) at the splitter's outputs.
 Both ran with ``signoff sim benches/crossings.toml ladder --corner NAME`` and ``... core --corner
-NAME`` on 2026-12-26, on the sources of commit ab237bf, the typ column from the same
+NAME`` on 2026-12-26, on the sources of commit 92e05bb, the typ column from the same
 configuration's typ corner (``make ladder-sweep`` runs the ladder at typ, slow and fast).
 
 .. list-table::

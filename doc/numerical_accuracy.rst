@@ -110,7 +110,7 @@ On the ranged ladder
 The ladder's range came after the runs above. Its clock bench at the three trim points and the
 model bench at fast were compared again under both settings, ``signoff sim CONFIG clock --corner
 NAME --at temp=25 --at vdd=3.3 --samples 0`` and ``signoff sim CONFIG model --corner fast`` for
-signoff/ishi_tick.toml and benches/converged.toml, on the sources of commit ab237bf (2026-12-26,
+signoff/ishi_tick.toml and benches/converged.toml, on the sources of commit 92e05bb (2026-12-26,
 15:20 to 15:52 UTC, beside other runs on the same machine, so no CPU times are given):
 
 ======================================  ======  ==========  =========  ========

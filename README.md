@@ -55,7 +55,7 @@ commit 3254531; "Numerical accuracy", doc/). The largest errors were +0.041% on 
 frequency at fast, +0.043 points on the drift at fast, 125 C and 3.6 V, and +0.018% on
 function_typ; the supply current reads up to 0.9% high. On the ranged ladder the clock bench's
 three trim points were compared again and read within 0.007% of converged runs, with the same codes
-(commit ab237bf); the drift points and the decks were not compared again. The model bench's block
+(commit 92e05bb); the drift points and the decks were not compared again. The model bench's block
 runs at fast read within 0.05% up to 85 MHz and up to 0.122% low above it (range 3, fine 63,
 133 MHz), which stands in the pending list.
 

@@ -7,6 +7,8 @@ from pathlib import Path
 
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 CELL_LIBRARY = [CELLS / "sg13g2_stdcell.v", CELLS / "sg13g2_udp.v"]
+# the law's parameter list, model/law_parameters.svh, included by the model and its testbenches
+INCLUDE = Path(__file__).resolve().parent.parent / "model"
 
 
 class IcarusError(RuntimeError):
@@ -24,7 +26,7 @@ def simulate(folder, name, top, sources, options=(), libraries=(), plusargs=(), 
         if not Path(source).is_file():
             raise IcarusError(f"missing source {source}")
     binary = folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(binary), *options, *map(str, sources)]
+    command = ["iverilog", "-g2012", "-I", str(INCLUDE), "-s", top, "-o", str(binary), *options, *map(str, sources)]
     for library in libraries:
         command += ["-l", str(library)]
     compiled = subprocess.run(command, capture_output=True, text=True, timeout=60 * minutes)

@@ -4,18 +4,7 @@
 
 module model_points_tb;
 
-    parameter real F0_MHZ = 50.0;
-    parameter real LADDER_SLOPE = 0.008;
-    parameter real LADDER_CURVE = 0.0;
-    parameter real TC1_20 = 0.0;
-    parameter real TC1_64 = 0.0;
-    parameter real TC1_108 = 0.0;
-    parameter real TC2_20 = 0.0;
-    parameter real TC2_64 = 0.0;
-    parameter real TC2_108 = 0.0;
-    parameter real SUPPLY_COEFF = 0.0;
-    parameter real GAP_NS = 1.4;
-    parameter real START_NS = 20.0;
+    `include "law_parameters.svh"
 
     localparam int SKIPPED = 3;
     localparam int MEASURED = 40;
@@ -28,9 +17,7 @@ module model_points_tb;
     logic       ph1, ph2, clk_trim;
 
     ishi_tick_model #(
-        .F0_MHZ(F0_MHZ), .LADDER_SLOPE(LADDER_SLOPE), .LADDER_CURVE(LADDER_CURVE),
-        .TC1_20(TC1_20), .TC1_64(TC1_64), .TC1_108(TC1_108), .TC2_20(TC2_20), .TC2_64(TC2_64), .TC2_108(TC2_108),
-        .SUPPLY_COEFF(SUPPLY_COEFF), .GAP_NS(GAP_NS), .START_NS(START_NS)
+        .F0_MHZ(F0_MHZ), `LAW_SHAPE
     ) dut (
         .vdd(vdd), .vref(vref), .temperature(temperature), .en(en), .code(code),
         .ph1(ph1), .ph2(ph2), .clk_trim(clk_trim)

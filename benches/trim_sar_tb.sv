@@ -4,18 +4,7 @@
 module trim_sar_tb;
 
     // corner law and trim point, from the corner laws file
-    parameter real F0_MHZ = 51.0;
-    parameter real LADDER_SLOPE = 0.008;
-    parameter real LADDER_CURVE = 0.0;
-    parameter real TC1_20 = 0.0;
-    parameter real TC1_64 = 0.0;
-    parameter real TC1_108 = 0.0;
-    parameter real TC2_20 = 0.0;
-    parameter real TC2_64 = 0.0;
-    parameter real TC2_108 = 0.0;
-    parameter real SUPPLY_COEFF = 0.0;
-    parameter real GAP_NS = 1.35;
-    parameter real START_NS = 20.0;
+    `include "law_parameters.svh"
     parameter real VDD = 3.3;
     parameter real TEMPERATURE = 25.0;
 
@@ -191,9 +180,7 @@ module trim_sar_tb;
 
     for (genvar index = 0; index < LAWS; index++) begin : laws
         ishi_tick_model #(
-            .F0_MHZ(law_f0(index)), .LADDER_SLOPE(LADDER_SLOPE), .LADDER_CURVE(LADDER_CURVE),
-            .TC1_20(TC1_20), .TC1_64(TC1_64), .TC1_108(TC1_108), .TC2_20(TC2_20), .TC2_64(TC2_64), .TC2_108(TC2_108),
-            .SUPPLY_COEFF(SUPPLY_COEFF), .GAP_NS(GAP_NS), .START_NS(START_NS)
+            .F0_MHZ(law_f0(index)), `LAW_SHAPE
         ) model (
             .vdd, .vref, .temperature, .en(law_en[index]), .code,
             .ph1(law_ph1[index]), .ph2(law_ph2[index]), .clk_trim(law_clk[index])

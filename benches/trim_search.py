@@ -35,6 +35,14 @@ def position(code):
     return RANGE_STEP * range_code + fine
 
 
+def code_at(place):
+    """A code at this ladder position, in the highest range that reaches it."""
+    if not 0 <= place <= RANGE_STEP * TOP_RANGE + TOP_FINE:
+        raise ValueError(f"no code at ladder position {place}")
+    range_code = min(int(place) // RANGE_STEP, TOP_RANGE)
+    return code_of(range_code, int(place) - RANGE_STEP * range_code)
+
+
 def window_count(frequency_hz, windows=1):
     """Rising clk_trim edges that `windows` back-to-back windows of 512 target periods see at this frequency."""
     if not (math.isfinite(frequency_hz) and frequency_hz > 0):

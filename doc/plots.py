@@ -21,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from model_fit import MID_CODE, TOP_POSITION, TRIM_SUPPLY, TRIM_TEMP, model_frequency  # noqa: E402
-from trim_search import FINE_CODES, RANGE_STEP, TOP_RANGE, code_of, position  # noqa: E402
+from trim_search import FINE_CODES, RANGE_STEP, TOP_RANGE, code_at, position  # noqa: E402
 
 CORNERS = ("typ", "slow", "fast")
 COLORS = {"typ": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
@@ -167,12 +167,6 @@ def read_law(path, corner):
     if not math.isclose(trim_mhz, law["F0_MHZ"], rel_tol=1e-9):
         raise PlotError(f"{path}: the law gives {trim_mhz:.4f} MHz at code {MID_CODE}, not its F0_MHZ")
     return law
-
-
-def code_at(place):
-    """A code at this ladder position, in the highest range that reaches it."""
-    range_code = min(int(place) // RANGE_STEP, TOP_RANGE)
-    return code_of(range_code, int(place) - RANGE_STEP * range_code)
 
 
 def law_mhz(law, code, temperature, supply=TRIM_SUPPLY):

@@ -10,20 +10,7 @@
 // the period.
 `timescale 1ns / 1fs
 
-module ishi_tick_model #(
-    parameter real F0_MHZ = 50.0,
-    parameter real LADDER_SLOPE = 0.008,
-    parameter real LADDER_CURVE = 0.0,
-    parameter real TC1_20 = 0.0,
-    parameter real TC1_64 = 0.0,
-    parameter real TC1_108 = 0.0,
-    parameter real TC2_20 = 0.0,
-    parameter real TC2_64 = 0.0,
-    parameter real TC2_108 = 0.0,
-    parameter real SUPPLY_COEFF = 0.0,
-    parameter real GAP_NS = 1.4,
-    parameter real START_NS = 20.0
-) (
+module ishi_tick_model (
     input  real        vdd,
     input  real        vref,
     input  real        temperature,
@@ -33,6 +20,8 @@ module ishi_tick_model #(
     output logic       ph2,
     output logic       clk_trim
 );
+
+    `include "law_parameters.svh"
 
     // supply range and the bias detector's release, both held at every corner
     localparam real VDD_MIN = 2.7;

@@ -17,11 +17,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import icarus  # noqa: E402
 import logic  # noqa: E402
-from model_fit import LAW_KEYS, model_frequency  # noqa: E402
-from trim_search import FINE_CODES, RANGE_STEP, TOP_RANGE, code_of, position  # noqa: E402
+import model as model_bench  # noqa: E402
+from model_fit import LAW_KEYS, TOP_POSITION, model_frequency  # noqa: E402
+from trim_search import FINE_CODES, RANGE_STEP, TOP_RANGE, code_at, code_of, position  # noqa: E402
 
 TARGET_HZ = 50e6
-TOP_POSITION = position(code_of(TOP_RANGE, FINE_CODES - 1))
 TRIMMED = re.compile(r"^trimmed code (\d+) \(position (\d+)\) at ([\d.]+) MHz$")
 
 # A trim placed on a position must land within this of 50 MHz, and one placed between two positions
@@ -40,28 +40,18 @@ def laws():
 
 
 def at_position(law, place):
-    """Model frequency at a ladder position, through the lowest code that reaches it."""
-    range_code = min(place // RANGE_STEP, TOP_RANGE)
-    return model_frequency(law, code_of(range_code, place - RANGE_STEP * range_code), 25.0, 3.3)
+    """Model frequency at a ladder position, 25 C and 3.3 V."""
+    return model_frequency(law, code_at(place), 25.0, 3.3)
 
 
 def model_points(folder, law, points):
-    """ph1 frequency of the SystemVerilog model in Icarus at each (code, temperature, supply), in Hz."""
-    points_file, results_file = folder / "points.txt", folder / "results.txt"
-    points_file.write_text("".join(f"{code} {temperature} {supply}\n" for code, temperature, supply in points))
-    output = icarus.simulate(folder, "points", "model_points_tb",
-                             [ROOT / "benches/model_points_tb.sv", ROOT / "model/ishi_tick_model.sv"],
-                             icarus.parameters("model_points_tb", law),
-                             plusargs=[f"+points={points_file}", f"+results={results_file}"])
-    if "model points done" not in output:
-        raise SystemExit("the model run did not finish its points")
-    results = {}
-    for line in results_file.read_text().splitlines():
-        words = line.split()
-        if len(words) != 4:
-            raise SystemExit(f"unreadable model result {line!r}")
-        results[(int(words[0]), float(words[1]), float(words[2]))] = float(words[3]) * 1e6
-    if len(results) != len(points):
+    """ph1 frequency of the SystemVerilog model in Icarus at each (code, temperature, supply), in Hz, as the
+    model bench runs it."""
+    try:
+        results = model_bench.run_model(folder, law, points)
+    except (model_bench.SimulationError, model_bench.MeasureError, icarus.IcarusError, KeyError) as error:
+        raise SystemExit(f"the model run failed: {error}") from error
+    if set(results) != set(points):
         raise SystemExit(f"{len(results)} model results for {len(points)} points")
     return results
 

@@ -3,18 +3,7 @@
 
 module trim_sweep_tb;
 
-    parameter real F0_MHZ = 50.0;
-    parameter real LADDER_SLOPE = 0.008;
-    parameter real LADDER_CURVE = 0.0;
-    parameter real TC1_20 = 0.0;
-    parameter real TC1_64 = 0.0;
-    parameter real TC1_108 = 0.0;
-    parameter real TC2_20 = 0.0;
-    parameter real TC2_64 = 0.0;
-    parameter real TC2_108 = 0.0;
-    parameter real SUPPLY_COEFF = 0.0;
-    parameter real GAP_NS = 1.4;
-    parameter real START_NS = 20.0;
+    `include "law_parameters.svh"
     parameter real WINDOW_PHASE_NS = 0.0;
 
     localparam real WINDOW_NS = 10240.0;
@@ -32,9 +21,7 @@ module trim_sweep_tb;
     logic       done, busy, clk_trim, ph1, ph2;
 
     ishi_tick_model #(
-        .F0_MHZ(F0_MHZ), .LADDER_SLOPE(LADDER_SLOPE), .LADDER_CURVE(LADDER_CURVE),
-        .TC1_20(TC1_20), .TC1_64(TC1_64), .TC1_108(TC1_108), .TC2_20(TC2_20), .TC2_64(TC2_64), .TC2_108(TC2_108),
-        .SUPPLY_COEFF(SUPPLY_COEFF), .GAP_NS(GAP_NS), .START_NS(START_NS)
+        .F0_MHZ(F0_MHZ), `LAW_SHAPE
     ) macro (
         .vdd, .vref, .temperature, .en, .code, .ph1, .ph2, .clk_trim
     );

@@ -99,11 +99,6 @@ def test_law_gives_known_frequencies(tmp_path):
     assert plots.law_mhz(law, 255, 25.0) == pytest.approx(50.0 * math.exp(95 * 8.0e-3 - 95 * 95 * 1.0e-5), rel=1e-12)
 
 
-def test_code_at_a_position_is_in_the_highest_range_that_reaches_it():
-    assert [plots.code_at(place) for place in (0, 31, 32, 64, 95, 96, 159)] == [0, 31, 64, 128, 159, 192, 255]
-    assert [plots.position(plots.code_at(place)) for place in range(160)] == list(range(160))
-
-
 def test_law_takes_the_temperature_terms_of_its_code(tmp_path):
     law = plots.read_law(write_law(tmp_path, "fast", TC1_20=3.0e-4, TC2_20=0.0, TC1_108=-3.0e-4, TC2_108=0.0), "fast")
     ratio = math.exp(-44 * 8.0e-3 - 44 * 44 * 1.0e-5)

@@ -219,3 +219,11 @@ def test_boolean_count_fails():
     # True is an int to Python, and would pass as a count of 1
     with pytest.raises(ValueError):
         trim_search.search(lambda code, windows: True)
+
+
+def test_code_at_a_position_is_in_the_highest_range_that_reaches_it():
+    assert [trim_search.code_at(place) for place in (0, 31, 32, 64, 95, 96, 159)] == [0, 31, 64, 128, 159, 192, 255]
+    assert [trim_search.position(trim_search.code_at(place)) for place in range(160)] == list(range(160))
+    for place in (-1, 160):
+        with pytest.raises(ValueError):
+            trim_search.code_at(place)

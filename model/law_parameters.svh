@@ -1,0 +1,23 @@
+// The law's parameters, the keys of model/corner_laws.json; every module that takes a corner's law
+// declares them from here, and the instances pass them on with `LAW_SHAPE.
+
+parameter real F0_MHZ = 50.0;
+parameter real LADDER_SLOPE = 0.008;
+parameter real LADDER_CURVE = 0.0;
+parameter real TC1_20 = 0.0;
+parameter real TC1_64 = 0.0;
+parameter real TC1_108 = 0.0;
+parameter real TC2_20 = 0.0;
+parameter real TC2_64 = 0.0;
+parameter real TC2_108 = 0.0;
+parameter real SUPPLY_COEFF = 0.0;
+parameter real GAP_NS = 1.4;
+parameter real START_NS = 20.0;
+
+// every parameter but F0_MHZ, which the logic bench moves law by law
+`ifndef LAW_SHAPE
+`define LAW_SHAPE \
+    .LADDER_SLOPE(LADDER_SLOPE), .LADDER_CURVE(LADDER_CURVE), \
+    .TC1_20(TC1_20), .TC1_64(TC1_64), .TC1_108(TC1_108), .TC2_20(TC2_20), .TC2_64(TC2_64), .TC2_108(TC2_108), \
+    .SUPPLY_COEFF(SUPPLY_COEFF), .GAP_NS(GAP_NS), .START_NS(START_NS)
+`endif

@@ -183,9 +183,9 @@ array with a ring of dummies (6222 um2). Every bench of the macro simulates its 
 
 ## Real-number model
 
-model/ishi_tick_model.sv replaces the macro in a chip simulation. Its ports are the macro's, with
-vdd, vref and the die temperature as real inputs, and model/corner_laws.json gives its parameters
-at each process corner. Its frequency is
+model/ishi_tick_model.sv replaces the macro in a chip simulation, with model/law_parameters.svh on
+the include path. Its ports are the macro's, with vdd, vref and the die temperature as real inputs,
+and model/corner_laws.json gives its parameters at each process corner. Its frequency is
 
     f = F0 * exp(LADDER_SLOPE x + LADDER_CURVE x^2) * (1 + tc1 (T - 25) + tc2 (T - 25)^2)
           * (1 + SUPPLY_COEFF (vdd - 3.3))

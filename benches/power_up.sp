@@ -117,17 +117,23 @@ cdecap vdd 0 100p
 * at slow at 1.24 us; with both changes all 21 runs and the fault's three went through.
 .option rshunt=1e12
 .csparam slow_ramp = {ramp_us > 10 ? 1 : 0}
+.csparam ring_runs = {ring_runs}
 .save v(ph1) v(ph2) v(en) v(xdut.vdd_int)
 
 .control
 * Gear for every run: the trapezoidal rule, damped or not, stopped runs on the stiff vdd node
-* (failure note "Trapezoidal integration on the power-up bench"). trtol 3 in place of the default 7:
-* with the ranged ladder, the 100 us ramp at typ stopped at bias_ok's release and the 1 us ramp at
-* fast at an en toggle, both on vdd.
+* (failure note "Trapezoidal integration on the power-up bench"). trtol 3 in place of the default 7
+* on the 100 us ramp and where the ring runs: with the ranged ladder, the 100 us ramp at typ stopped
+* at bias_ok's release and the 1 us ramp at fast at an en toggle, both on vdd. The 1 us runs without
+* the ring keep the default, under which the latch-hold fault's run at slow goes through.
 if $&slow_ramp
   option method=gear reltol=1e-4 trtol=3
 else
-  option method=gear trtol=3
+  if $&ring_runs
+    option method=gear trtol=3
+  else
+    option method=gear
+  end
 end
 run
 meas tran vint_peak max v(xdut.vdd_int)

@@ -51,3 +51,11 @@ Third part
   run at the three corners then went through (``signoff sim signoff/ishi_tick.toml power_up`` at
   each corner, 2026-12-26), with the fast case's peak vdd_int within 0.1 mV of the 0.2 ns bound's
   run.
+
+  The CI run of commit 9f37e37 then met every power_up row, but the latch-hold fault's run at slow
+  (a patched copy, 1 us ramp, en held low, the ring never running) stopped at 1.19 us on vdd under
+  trtol 3, so the fault was not caught. The 1 us runs without the ring went back to gear's default
+  trtol, under which they and the fault's three runs all went through (``signoff sim
+  signoff/ishi_tick.toml power_up --at ramp_us=1 --at en_low=1`` on the sources and on a patched
+  copy, and ``--at vref_case=2`` at each corner, 2026-12-26): the fault reads 99.994% at slow,
+  99.993% at fast and 1.335% at typ.

@@ -70,13 +70,16 @@ crossings: netlists layout
 	  cat build/crossings/$$corner.$$bench.txt; \
 	done; done; exit $$status
 
-# the ladder's current at every code at the sign-off's three corners, outside CI
+# the ladder's current at every code at the sign-off's three corners and over the five fixed-seed
+# mismatch samples at typ, outside CI
 ladder-sweep: netlists layout
 	@mkdir -p build/crossings
 	@for corner in typ slow fast; do \
 	  signoff sim benches/crossings.toml ladder --corner $$corner > build/crossings/$$corner.ladder.txt 2>&1 || exit 1; \
 	  cat build/crossings/$$corner.ladder.txt; \
 	done
+	@signoff sim benches/crossings.toml ladder --corner typ --samples 5 > build/crossings/typ_samples.ladder.txt 2>&1 || exit 1; \
+	  cat build/crossings/typ_samples.ladder.txt
 
 # the frequency benches under the sign-off's solver settings and under converged ones, once, outside CI;
 # make -j3 accuracy runs the corners side by side. signoff sim's status is not read, since the sign-off's

@@ -242,6 +242,8 @@ def main():
     print(f"code = {code}")
     print(f"range = {range_code}")
     print(f"fine_code = {fine}")
+    print(f"codes_below = {fine}")
+    print(f"codes_above = {trim_search.TOP_FINE - fine}")
     print(f"position = {trim_search.position(code)}")
     print(f"rail_drift_mv = {1e3 * trials.worst_drift:.4f}")
     print(f"step_pct = {100 * (frequencies[step_code + 1] / frequencies[step_code] - 1):.4f}")

@@ -66,18 +66,22 @@ def ladder_currents(session, vddd, codes):
 
 
 def figures(currents):
-    """Each range's half span about the midpoint of its ends, every fine step measured and each range
-    step at fine code 0, all in percent of current."""
-    spans, steps = [], []
+    """Each range's half span about the midpoint of its ends, every fine step measured (by range and
+    the fine code it starts from) and each range step at fine code 0, all in percent of current, and
+    each overlap of adjacent ranges."""
+    spans, steps = [], {}
     for range_code in RANGES:
         low, high = currents[(range_code, 0)], currents[(range_code, trim_search.TOP_FINE)]
         spans.append(100 * (high - low) / (high + low))
-        steps.extend(100 * (currents[(range_code, fine + 1)] / currents[(range_code, fine)] - 1)
-                     for fine in range(trim_search.TOP_FINE) if (range_code, fine + 1) in currents
-                     and (range_code, fine) in currents)
+        steps[range_code] = {fine: 100 * (currents[(range_code, fine + 1)] / currents[(range_code, fine)] - 1)
+                             for fine in range(trim_search.TOP_FINE) if (range_code, fine + 1) in currents
+                             and (range_code, fine) in currents}
     range_steps = [100 * (currents[(range_code + 1, 0)] / currents[(range_code, 0)] - 1)
                    for range_code in RANGES if range_code < trim_search.TOP_RANGE]
-    return spans, steps, range_steps
+    # how far a range's top reaches over the next range's bottom, as a ratio of currents
+    overlaps = [currents[(range_code, trim_search.TOP_FINE)] / currents[(range_code + 1, 0)]
+                for range_code in RANGES if range_code < trim_search.TOP_RANGE]
+    return spans, steps, range_steps, overlaps
 
 
 def main(arguments):
@@ -94,20 +98,28 @@ def main(arguments):
     # Newton from zero never converges on this netlist, so every operating point goes straight to gmin stepping.
     session.command("option noopiter")
     currents = ladder_currents(session, vddd, chosen_codes(arguments == ["every"]))
-    spans, steps, range_steps = figures(currents)
+    spans, steps, range_steps, overlaps = figures(currents)
 
     reset = currents[trim_search.split(trim_search.RESET_CODE)]
     print(f"reset_ratio = {reset / 10e-6:.4f}")
     print(f"total_span = {currents[(3, 63)] / currents[(0, 0)]:.4f}")
-    print(f"steps_measured = {len(steps)}")
+    every_step = [step for range_steps_of in steps.values() for step in range_steps_of.values()]
+    print(f"steps_measured = {len(every_step)}")
     for range_code, span in enumerate(spans):
+        smallest = min(steps[range_code], key=steps[range_code].get)
+        largest = max(steps[range_code], key=steps[range_code].get)
         print(f"range {range_code}: {1e6 * currents[(range_code, 0)]:.3f} to "
-              f"{1e6 * currents[(range_code, 63)]:.3f} uA, half span {span:.3f}%")
+              f"{1e6 * currents[(range_code, trim_search.TOP_FINE)]:.3f} uA, half span {span:.3f}%, "
+              f"steps {steps[range_code][smallest]:.3f}% (fine {smallest} to {smallest + 1}) to "
+              f"{steps[range_code][largest]:.3f}% (fine {largest} to {largest + 1})")
     print(f"span_pct = {min(spans):.3f}")
-    print(f"step_pct = {min(steps):.4f}")
-    print(f"step_pct = {max(steps):.4f}")
+    print(f"step_pct = {min(every_step):.4f}")
+    print(f"step_pct = {max(every_step):.4f}")
     print(f"range_step_pct = {min(range_steps):.3f}")
     print(f"range_step_pct = {max(range_steps):.3f}")
+    for range_code, overlap in enumerate(overlaps):
+        print(f"overlap of ranges {range_code} and {range_code + 1}: x{overlap:.4f}")
+    print(f"overlap_ratio = {min(overlaps):.4f}")
 
 
 if __name__ == "__main__":

@@ -195,6 +195,67 @@ Trimmed to 50 MHz the gap delay's current falls with the ring's, so the gap ther
 fast corner's trimmed gaps at the pins are 1.20 to 1.44 ns (CI run of commit adac37b). The
 six-bit ladder's code 32 ran at 53.6 MHz and 1.04 ns here.
 
+The ladder over the mismatch samples at typ
+-------------------------------------------
+
+``make ladder-sweep`` also runs the ladder bench at every code over the five fixed-seed mismatch
+samples at typ, beside the nominal typ run. The figures below come from
+``signoff sim benches/crossings.toml ladder --corner typ`` and the same with ``--samples 5``, run
+once outside CI on 2026-12-26 at 20:28 UTC on the sources of the commit that added the per-range
+steps and the overlaps to the bench's output. Steps and overlaps are of trim_dac's output current;
+with the ring's sensitivity of 0.77 to 1.02 (R28) a frequency step is that much of a current step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - smallest fine step (range, fine codes)
+     - largest fine step
+     - smallest half span of a range
+     - overlaps of ranges 0-1, 1-2, 2-3
+   * - typ, nominal
+     - 0.851% (range 1, 31 to 32)
+     - 1.031% (range 3, 62 to 63)
+     - 26.45%
+     - x1.306, x1.305, x1.318
+   * - sample 1
+     - 0.642% (range 0, 47 to 48)
+     - 1.116% (range 3, 55 to 56)
+     - 26.31%
+     - x1.304, x1.301, x1.315
+   * - sample 2
+     - 0.781% (ranges 0 to 2)
+     - 1.184% (range 3, 55 to 56)
+     - 26.33%
+     - x1.303, x1.303, x1.315
+   * - sample 3
+     - 0.704% (range 1, 31 to 32)
+     - 1.053% (range 3, 62 to 63)
+     - 26.35%
+     - x1.299, x1.308, x1.311
+   * - sample 4
+     - 0.594% (range 0, 55 to 56)
+     - 1.119% (range 3, 62 to 63)
+     - 26.56%
+     - x1.312, x1.309, x1.324
+   * - sample 5
+     - 0.561% (range 0, 47 to 48)
+     - 1.075% (range 3, 62 to 63)
+     - 26.63%
+     - x1.310, x1.312, x1.321
+
+Every one of the 252 fine steps of each run is positive, so the ladder is monotonic in every range
+of every sample. The nominal steps lie within 0.85 to 1.03%; most of the samples' extremes sit at
+the carries into the unary groups of eight units (fine 15 to 16, 23 to 24, 31 to 32, 47 to 48, 55 to
+56), where the mismatch of the eight units switched in against those switched out shows, and at the
+ends of range 3, where the array's ratio is steepest. The smallest step over the samples is 0.561%
+(sample 5, range 0, 47 to 48) and the largest 1.184% (sample 2, range 3, 55 to 56); both are
+outside the 0.6 to 1.1% that the row ``ladder_step`` holds on the nominal ladder at the three
+corners, by 0.04 and 0.08 points, and neither is at a trimmed code (the samples trim at range 1,
+fine 25 to 31, where their steps read 0.52 to 0.79% in frequency, CI's clock bench). Adjacent
+ranges overlap by x1.299 to x1.324 in every run, above the x1.25 the plan asks, and the four ranges
+span x4.14 to x4.18 in current.
+
 The whole macro at the ss crossings
 -----------------------------------
 

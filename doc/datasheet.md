@@ -129,7 +129,7 @@ on commit 8115478 (2026-12-26, 08:49 UTC), which ended SIGNOFF PASS. The simulat
 each frequency is at most 0.05%, and on each trim error and drift at most 0.05 percentage points,
 against converged runs of the same benches on a netlist that differs only in the LDO's nulling
 resistor ("Numerical accuracy" in the design documents). The model's transistor points read within
-0.05% too, except four at the fast corner above 90 MHz, up to 0.08% low.
+0.05% too, except those above 85 MHz at the fast corner, up to 0.122% low (at 133 MHz).
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|

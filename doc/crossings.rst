@@ -201,8 +201,8 @@ The ladder over the mismatch samples at typ
 ``make ladder-sweep`` also runs the ladder bench at every code over the five fixed-seed mismatch
 samples at typ, beside the nominal typ run. The figures below come from
 ``signoff sim benches/crossings.toml ladder --corner typ`` and the same with ``--samples 5``, run
-once outside CI on 2026-12-26 at 20:28 UTC on the sources of the commit that added the per-range
-steps and the overlaps to the bench's output. Steps and overlaps are of trim_dac's output current;
+once outside CI on 2026-12-26 at 20:28 UTC on the sources of commit e4799a4, which added the
+per-range steps and the overlaps to the bench's output. Steps and overlaps are of trim_dac's output current;
 with the ring's sensitivity of 0.77 to 1.02 (R28) a frequency step is that much of a current step.
 
 .. list-table::

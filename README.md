@@ -37,11 +37,13 @@ beside the device; the build netlists them into build/xschem/.
 The datasheet (doc/datasheet.md) gives these figures for a chip team using the macro, with its pins,
 the trim sequence and plots of the main curves.
 
-The figures are from the CI run of .ci/run on a clean clone of commit 8115478 with an empty HOME
-(2026-12-26, 08:49 to 09:14 UTC, this machine, 8 cores), which passed: signoff/ishi_tick.toml ended
-SIGNOFF PASS, with every row met and its three faults caught, and signoff/ring.toml SIGNOFF PASS.
-The CI run of commit 8bf0fc3 (08:14 UTC), before the ring schematic took the drawn finger counts,
-passed the same way with every figure the same.
+The figures are from the CI run of .ci/run on a clean clone of commit e4799a4 with an empty HOME
+(2026-12-26, 20:41 to 21:25 UTC, this machine, 8 cores), which passed: signoff/ishi_tick.toml ended
+SIGNOFF PASS, with every row met, the lock compared and its three faults caught, and
+signoff/ring.toml SIGNOFF PASS. A run of the same sources on two cores (commit 9c27764) read every
+figure the same, and gives the planted faults' figures below. The run of e4799a4
+took 276.5 CPU minutes on 8 cores and a run of the same sources on two cores 229.7, both over the
+180 allowed ("Run time" below; pending `ci_cpu_time`).
 Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V, -40 C; fast is ff with bcs
 passives, 3.6 V, 125 C, each with the row's own temperatures and supplies where it has them. Every
 bench of the macro (clock, macro, enable, power_up, pushing, noise) runs the ring's extracted netlist
@@ -82,7 +84,7 @@ runs at fast read within 0.05% up to 85 MHz and up to 0.122% low above it (range
 | power_up_rail (own row) | at most 1.32 V | 1.245 V | 1.234 V | 1.266 V | power_up |
 | power_up_runs (own row) | at least 20 cycles | 40 to 48 | 28 to 29 | 55 to 71 | power_up |
 | power_up_idle (own row) | at most 10% | 0.74% to 0.83% | 0.99% to 1.20% | 2.01% to 2.17% | power_up |
-| power_up_hold (own row) | at most 10% | 0.82% | 1.18% | 2.12% | power_up |
+| power_up_hold (own row) | at most 10% | 0.81% | 1.16% | 2.12% | power_up |
 | trim_step_settle (own row) | at most 1 us | 0.239 us (range 2 to 1) | 0.312 us (range 2 to 3) | 0.226 us (range 2 to 1) | clock |
 | trim_step (own row), at the trimmed code | 0.6 to 1.0% | 0.80% | 0.71% | 0.94% | clock |
 | ladder_span (own row), smallest of the four ranges | at least 25% | 26.45% | 26.54% | 25.78% | ladder |
@@ -101,7 +103,12 @@ around the model, and the flow rows are trim_sar routed by the kit's stock OpenR
 and the middle carry of each range, 32 of its 256 codes; `make ladder-sweep` and `make crossings`
 run every code and find the same extremes ("Block benches at the crossings of the ranges", doc/).
 Their limits read the specification's "at least +-25%" as half the span about the midpoint of a
-range's end currents, and its "steps of about 0.8%" as 0.6 to 1.1%.
+range's end currents, and its "steps of about 0.8%" as 0.6 to 1.1%. `make ladder-sweep` also runs
+every code over the five fixed-seed samples at typ (run of 2026-12-26, 20:28 UTC, on the sources of
+commit e4799a4): every one of the 252 fine steps of each sample is positive, the nominal steps lie
+within 0.851% to 1.031%, the samples' within 0.561% (sample 5, range 0, fine 47 to 48) to 1.184%
+(sample 2, range 3, fine 55 to 56), adjacent ranges overlap by x1.299 to x1.324 in current, and
+each range's half span is 26.31% or more ("The ladder over the mismatch samples at typ", doc/).
 
 The mismatch rows run five fixed-seed samples at typ, as the specification asks. Each sample's
 trials run on the frequency-setting blocks, and the bench reads all 580 mismatch draws of those
@@ -111,17 +118,17 @@ slow and fast corners", doc/). Every corner and sample trims at least 25 positio
 end of the ladder.
 
 Planted faults (each a patch in tests/faults/ whose first lines say it is a deliberate test bug, applied
-by signoff to a copy; figures from the same CI run): latch_hold_tied_off ties the phase latch's hold
-off, and power_up_hold catches it, a phase reaching 99.993% of vdd at typ and at fast on the 1 us
-ramp with en held low (at slow the faulty latch stays at 1.26%). ring_stage_load draws one stage
-capacitor of the ring 6.0 um square in place of 7.2 um, and function_typ catches it at 54.16 MHz
-against 47.5 to 52.5 MHz; the same patch moved the model's F0 at typ from 51.09 to 54.14 MHz (model
+by signoff to a copy; figures from the 2-core run of 9c27764): latch_hold_tied_off ties the phase
+latch's hold off, and power_up_hold catches it, a phase reaching 99.994% of vdd at slow and 99.993%
+at fast on the 1 us ramp with en held low (at typ the faulty latch stays at 1.335%). ring_stage_load
+draws one stage capacitor of the ring 6.0 um square in place of 7.2 um, and function_typ catches it
+at 54.71 MHz against 47.5 to 52.5 MHz; the same patch moved the model's F0 at typ from 51.09 to 54.14 MHz (model
 bench on a patched copy, `signoff sim`, 2026-12-26, before the LDO's new nulling resistor).
 logic_window_high restarts trim_sar's window synchroniser low at start, so a trim started inside a
 high window counts a partial window, and logic_bench catches it with 5 failed checks, all in that
 case. ring_short joins s0 and s1 in the ring's layout, and signoff/ring.toml's LVS catches it.
 
-Figures that the review's cases need, printed beside the rows (same run):
+Figures that the review's cases need, printed beside the rows (the CI run of e4799a4):
 
 - Ladder step at the trimmed code (R4, R28, R42): 0.80% at typ (range 1, fine 28 to 29), 0.71% at
   slow (range 2, fine 34 to 35), 0.94% at fast (range 0, fine 25 to 26); `step_pct` of the clock
@@ -157,47 +164,65 @@ the whole macro at the two ss crossings and the power-up bench at the two ff cro
 CI's cost is counted in microseconds of whole-macro transient with the ring running, a microsecond
 on the frequency-setting blocks alone (bias_gen, ldo, trim_dac and the ring) counting as half. The
 parked parts of a run (ramps, and the 100 us ramps with the ring parked until en) cost seconds.
-Every clock run makes its own trim search at 25 C and 3.3 V; no run reads another's results.
+Every clock run makes its own trim search at 25 C and 3.3 V; no run reads another's results. The
+lengths below were read from the ngspice logs of the CI run of 9f37e37, and the clock bench's again
+from those of the 2-core run of 9c27764 below, with the same lengths.
 
 | Bench | Runs | Ring running in each | Count |
 |---|---|---|---|
-| clock, trim points | 3 | about 2.4 us of trials on the frequency-setting blocks, the 0.6 us watch of the first step among them, then 0.55 us of the whole macro | 5 us |
-| clock, drift points | 12 | about 1.8 us of trials on the frequency-setting blocks, then 0.55 us of the whole macro | 17 us |
-| clock, mismatch samples | 5 | the same as a drift point | 7 us |
+| clock, trim points | 3 | 2.5, 3.1 and 2.9 us of trials on the frequency-setting blocks (typ, slow, fast), the 0.6 us watch of the first step among them, then 0.6 us of the whole macro | 6.1 us |
+| clock, drift points | 12 | 1.9 (typ), 2.4 (slow) and 2.0 us (fast) of trials on the frequency-setting blocks, then 0.6 us of the whole macro | 19.8 us |
+| clock, mismatch samples | 5 | 1.8 to 2.1 us of trials, then 0.6 us of the whole macro | 7.8 us |
 | macro | 3 | 0.95 us (en at 1.5 us, window from 1.8 us) | 2.9 us |
 | enable | 3 | 0.8 us from a settled start | 2.4 us |
 | power_up | 21 | about 1.1, 0.95, 0.8 and 0.9 us in the four runs a corner that start the ring; none with vref absent or en held low | 11 us |
 | pushing | 3 | 1 us at each of three supplies, on the frequency-setting blocks | 4.5 us |
-| model | 3 | six transients a corner in parallel: about 7.4 us of trial windows on the frequency-setting blocks, and 0.45 us of those blocks with the non-overlap generator and level shifters | 12 us |
+| model | 3 | six transients a corner in parallel: 12.4, 13.3 and 11.5 us of trial windows on the frequency-setting blocks (typ, slow, fast), and 0.55 us of those blocks with the non-overlap generator and level shifters | 19.4 us |
+| ladder | 3 | none (32 operating points a corner) | 0 |
 | ring.toml, ring_alone | 3 | 1.1 us of the ring alone | under 1 us |
 | noise, ldo_loop, bias_loop, bias_start | 12 | none (AC, noise, or a ramp with no ring) | 0 |
 | logic, flow | 1 each | none (Icarus, and the OpenROAD flow on 3 threads for about 4 minutes) | 0 |
 | faults: latch_hold_tied_off, logic_window_high | 3, 1 | none (en held low; Icarus) | 0 |
 | fault: ring_stage_load | 1 | the macro bench at typ, 0.95 us | 1 us |
 | ring.toml fault: ring_short | 1 | none (LVS) | 0 |
-| Whole run | | | about 64 us |
+| Whole run | | | about 75 us |
 
-The final CI run, of 09:35 UTC on commit 2618384 (clean clone, empty HOME, 8 cores, nothing else
-running), took 26 min 53 s of wall time for the whole .ci/run and 168.2 CPU minutes (10036.5 s user
-and 55.0 s system, from `time`), under the 180 CPU minutes that a machine of two cores allows
-within 120 minutes, and 18.2 over the 150 aimed at. The two runs before it did the same work, with
-every figure the same: commit 8115478 (08:49 UTC) in 25 min 1 s and 159.0 CPU minutes, and commit
-8bf0fc3 (08:14 UTC) in 26 min 5 s and 166.4, so the same run varies by about 5% here. The
-figures in Results are from the run of 8115478; after it only documents and the pending list
-changed. A microsecond of the count thus costs about 2.6 CPU minutes with all else the run does,
-against 4.4 under the former gear settings. By bench, in minutes of its runs in the run of 8115478 (each run from its folder's first file to its last; one
-process a run, except the model's six a corner): clock 61.9, power_up 46.5 (its six 100 us ramps
-that start the ring 3.5 to 4.7 each), model 14.8 (about 30 CPU minutes), macro 12.0, pushing 7.8,
-flow 4.0, enable 3.5. The clock bench dominates, at 2.4 to 5.0 minutes a run: each of its twenty
-runs searches on the frequency-setting blocks and then runs the whole macro. The faults took
-2 minutes and signoff/ring.toml about 1.5.
+The six-bit ladder's run counted about 64 us. The range added about 11 us: two range trials in
+every clock run's search (clock 29 to 34 us), and longer settling of the model bench's codes with as
+many codes as before (model 12 to 19 us; failure note "CI over 180 CPU minutes with the ranged
+ladder").
 
-The CI runs before those three, on the way to them: commit 31a1a6f failed at 30 min 52 s (two mismatch
-samples stopped, failure note "Two mismatch samples stopped the clock bench") after 151.6 CPU
-minutes, and commit a3f2aa3 failed at 32 min 17 s (the model bench at typ stopped on a singular
-matrix that gmin stepping had recovered) after 175.5 CPU minutes, where the six 100 us power-up
-runs with the ring, at trtol 1, took about 36 minutes more than now (failure note "Trapezoidal
-integration on the power-up bench"). Both ran beside other simulations on the same machine.
+**Measured.** The CI run of commit e4799a4 (clean clone, empty HOME, 8 cores, nothing else running;
+2026-12-26, 20:41 to 21:25 UTC) took 44 min 18 s of wall time for the whole .ci/run and 276.5 CPU
+minutes (16520.8 s user and 70.7 s system, from `time`): 96.5 over the 180 CPU minutes that every
+landing must stay under. The same sources on two cores (`taskset -c 0,1`, so that signoff ran two
+jobs at a time, as on a machine of two cores), commit 9c27764 (21:56 to 23:53 UTC), took 116 min
+38 s of wall time, under the 120 minutes that such a machine allows, and 229.7 CPU minutes
+(13731.4 s user and 49.0 s system): 49.7 over 180. Both runs ended SIGNOFF PASS for both
+configurations, with every row's figures the same. The miss stands in the pending list as
+`ci_cpu_time`.
+
+What a microsecond costs here depends on how many runs share the machine, and on the day: the
+macro bench at typ took 137.7 and 137.5 s alone, 188.6 and 209.0 s as two runs at once, and 326 s
+a run in the 8-core run of e4799a4, against 240 s a run in the 8-core run of 8115478 on the six-bit
+ladder. The count is therefore the figure to compare between sources, and a CPU figure only between
+runs of the same machine on the same day. Between hosts the same work has moved by about 12%
+(188.5 CPU minutes on another host for commit bc12a1f, against 159.0 and 168.2 here for the same
+work, commits 8115478 and 2618384).
+
+By bench, in minutes of its runs in the 2-core run (each run from its folder's first file to its
+last; one process a run, except the model's six a corner): clock 82.5 (3.4 to 5.2 minutes a run),
+power_up 72.1 (its six 100 us ramps that start the ring 5.4 to 8.2 each, and the six 1 us ramps
+with vref present or late 2.8 to 4.7), model 37.4, macro 13.0, pushing 5.7, enable
+4.6, flow 3.2, and under a minute for each of the rest. The faults took 2.8 minutes and
+signoff/ring.toml about 5. Against the count, the 100 us ramps' parked parts cost more than the
+seconds assumed: their runs with vref absent, where the ring never runs, took 1.4 to 1.8 minutes.
+
+The runs before these on the ranged ladder: commit adac37b failed after 289 CPU minutes and 44.9 min
+(two power_up runs stopped with "timestep too small"), and commit 9f37e37 failed after 408 CPU
+minutes and 67 min (the latch-hold fault's run stopped at slow; failure note "Trapezoidal
+integration on the power-up bench"); the second shared its day with a slower machine, on which the
+unchanged benches took 2.5 times their minutes of the 8115478 run.
 
 The levers used: the trapezoidal rule at reltol 1e-3 with a 0.15 ns bound for the decks, which
 costs less than the former gear settings and reads within 0.05% of a converged run; runs that
@@ -206,11 +231,12 @@ the frequency-setting blocks alone in every run, the mismatch samples' too, with
 compared; short windows for search steps that lie clear of their threshold, and full windows of
 five cycles once the settle check passes; en toggles on the 1 us ramp with vref present or absent
 only; power-up runs without the ring at a 1 ns bound; the stretch rows on the smallest netlist that
-sets their figure; the model's fits on the frequency-setting blocks; and the planted faults aimed
-at short own rows. Two levers of the plan were not taken, and not measured: the macro and enable
-benches as one deck (the macro bench keeps its 1 us ramp for the supply current and swing after a
-real power-up, where enable starts settled), and a shared transient for the model's supply and
-85 C runs.
+sets their figure; the model's fits on the frequency-setting blocks; the ladder's rows on operating
+points; and the planted faults aimed at short own rows. Tried and taken back: ngspice's KLU solver
+(no gain when timed alone, and it breaks `.noise`). Two levers of the plan were not taken, and not
+measured: the macro and enable benches as one deck (the macro bench keeps its 1 us ramp for the
+supply current and swing after a real power-up, where enable starts settled), and a shared
+transient for the model's supply and 85 C runs.
 
 ## Drawn core
 
@@ -271,7 +297,7 @@ that something else failed.
     make rules      # our own measure of LU.b and wide-metal spacing on the ring's GDS
     make picture    # doc/ring_layout.png from the GDS (layout/ring_picture.py)
     make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
-    make ladder-sweep  # the ladder's current at every code at the three corners, outside CI
+    make ladder-sweep  # the ladder's current at every code at the three corners and over five samples at typ, outside CI
     make -j3 accuracy  # the frequency benches under the sign-off's settings and converged ones, outside CI
     make laws       # the model bench at each corner, then model/corner_laws.json (model/write_laws.py)
     make model-sweep  # the model's frequency at every code at each corner

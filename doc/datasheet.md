@@ -99,7 +99,10 @@ in current, is 25.8% to 28.5%, and whose fine steps are 0.83% to 1.04% in curren
 reset code (range 1, fine code 32) and largest toward the ladder's ends. A range step is worth 32
 fine codes, x1.31 to x1.34 in current. The frequency follows the current with a gain of about 0.8
 at slow to 1.0 at fast, so the frequency steps at the trimmed codes are 0.71% at slow, 0.80% at typ
-and 0.94% at fast.
+and 0.94% at fast. Over five fixed-seed mismatch samples at typ every fine step of every range is
+positive, 0.56% to 1.18% in current, mostly largest and smallest at the carries into the unary groups and
+at the top of range 3, and adjacent ranges overlap by x1.30 to x1.32 in current (every code, run
+outside CI on the sources of commit e4799a4).
 
 ![Frequency against the ladder position at 25 C and 3.3 V](plots/freq_vs_code.png)
 
@@ -125,7 +128,7 @@ Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V, -40 C; fas
 passives, 3.6 V, 125 C; each row adds its own temperatures and supplies. "Macro" figures are the
 whole macro on transistors, with the ring's extracted netlist (from its drawn layout, capacitance
 only) and every other block on its schematic. Every figure comes from the whole sign-off run in CI
-on commit 8115478 (2026-12-26, 08:49 UTC), which ended SIGNOFF PASS. The simulator's own error on
+on commit e4799a4 (2026-12-26, 20:41 UTC), which ended SIGNOFF PASS. The simulator's own error on
 each frequency is at most 0.05%, and on each trim error and drift at most 0.05 percentage points,
 against converged runs of the same benches on a netlist that differs only in the LDO's nulling
 resistor ("Numerical accuracy" in the design documents). The model's transistor points read within

@@ -102,8 +102,8 @@ def main(arguments):
 
     reset = currents[trim_search.split(trim_search.RESET_CODE)]
     print(f"reset_ratio = {reset / 10e-6:.4f}")
-    print(f"total_span = {currents[(3, 63)] / currents[(0, 0)]:.4f}")
-    every_step = [step for range_steps_of in steps.values() for step in range_steps_of.values()]
+    print(f"total_span = {currents[(trim_search.TOP_RANGE, trim_search.TOP_FINE)] / currents[(0, 0)]:.4f}")
+    every_step = [step for of_range in steps.values() for step in of_range.values()]
     print(f"steps_measured = {len(every_step)}")
     for range_code, span in enumerate(spans):
         smallest = min(steps[range_code], key=steps[range_code].get)

@@ -100,9 +100,9 @@ reset code (range 1, fine code 32) and largest toward the ladder's ends. A range
 fine codes, x1.31 to x1.34 in current. The frequency follows the current with a gain of about 0.8
 at slow to 1.0 at fast, so the frequency steps at the trimmed codes are 0.71% at slow, 0.80% at typ
 and 0.94% at fast. Over five fixed-seed mismatch samples at typ every fine step of every range is
-positive, 0.56% to 1.18% in current, mostly largest and smallest at the carries into the unary groups and
-at the top of range 3, and adjacent ranges overlap by x1.30 to x1.32 in current (every code, run
-outside CI on the sources of commit e4799a4).
+positive, 0.56% to 1.18% in current, mostly largest and smallest at the carries into the unary
+groups and at the top of range 3, and adjacent ranges overlap by x1.30 to x1.32 in current (every
+code, run outside CI on the sources of commit e4799a4).
 
 ![Frequency against the ladder position at 25 C and 3.3 V](plots/freq_vs_code.png)
 

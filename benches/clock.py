@@ -64,7 +64,8 @@ def load(session, folder, name, dut, supply, code):
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 root=ROOT, supply=supply, enable=ENABLE_US, code=code, dut=dut))
     session.command(f"source {deck}")
-    return {name: float(session.vector(name)[0]) for name in ("session_bound", "session_reltol")}
+    return {name: float(session.vector(name)[0])
+            for name in ("session_bound", "session_reltol", "final_bound", "final_reltol")}
 
 
 def check_start(session, until):
@@ -235,19 +236,21 @@ def main():
         print(f"step_settle_to = {second}")
     code, _ = trim_search.search(trials.count_at)
     range_code, fine = trim_search.split(code)
-    step_code = trim_search.code_of(range_code, min(fine, trim_search.TOP_FINE - 1))
-    trials.measure(step_code)
-    trials.measure(step_code + 1)
-    frequencies = trials.frequencies
     print(f"code = {code}")
     print(f"range = {range_code}")
     print(f"fine_code = {fine}")
     print(f"codes_below = {fine}")
     print(f"codes_above = {trim_search.TOP_FINE - fine}")
     print(f"position = {trim_search.position(code)}")
+    # the fine step at the trimmed code, for the trim_step row at the trim point; a drift point leaves it
+    # out, since its last compare's two codes need not be the step's
+    if at_trim_point:
+        step_code = trim_search.code_of(range_code, min(fine, trim_search.TOP_FINE - 1))
+        lower = trials.measure(step_code)
+        print(f"step_pct = {100 * (trials.measure(step_code + 1) / lower - 1):.4f}")
+        print(f"step_code = {step_code}")
+    reference = trials.measure(code)  # measured by the last compare, unless the search kept fine code 63
     print(f"rail_drift_mv = {1e3 * trials.worst_drift:.4f}")
-    print(f"step_pct = {100 * (frequencies[step_code + 1] / frequencies[step_code] - 1):.4f}")
-    print(f"step_code = {step_code}")
 
     # final run: the whole macro at the row's point, from its own settled start
     load(session, folder, "final", "macro_dut.inc", row_supply, code)
@@ -257,13 +260,13 @@ def main():
         print(f"draws_checked = {len(draws)}")
     session.command("save v(clk_trim) v(xdut.vdd_int) v(ph1) v(ph2) v(xdut.p1) v(xdut.p2)")
     session.command(f"option temp = {row_temp}")
-    session.command(f"option reltol = {solver['session_reltol']:g}")
+    session.command(f"option reltol = {solver['final_reltol']:g}")
     start = (ENABLE_US + FINAL_SETTLE_US) * 1e-6
     end = start + FINAL_US * 1e-6
     session.new_transient()
-    session.run_to(ENABLE_US * 1e-6, STEP, end, solver["session_bound"])
+    session.run_to(ENABLE_US * 1e-6, STEP, end, solver["final_bound"])
     check_start(session, ENABLE_US * 1e-6)
-    session.run_to(end, STEP, end, solver["session_bound"])
+    session.run_to(end, STEP, end, solver["final_bound"])
 
     time = session.vector("time")
     keep = time >= start
@@ -277,7 +280,6 @@ def main():
             for inner, outer in ((core1, phase1), (core2, phase2))]
 
     print(f"freq_mhz = {final / 1e6:.5f}")
-    reference = frequencies[code]
     if at_trim_point:
         print(f"freq_err_pct = {100 * (final / trim_search.TARGET_HZ - 1):.4f}")
         print(f"trial_offset_pct = {100 * (final / reference - 1):.4f}")

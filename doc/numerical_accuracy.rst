@@ -10,7 +10,8 @@ are:
 Runs                                       Method      reltol  Step bound
 =========================================  ==========  ======  ==========
 Decks: macro, enable, pushing              trap        1e-3    0.15 ns
-Clock bench (trials and final run), model  trap        1e-4    0.12 ns
+Clock bench trials, model                  trap        1e-4    0.12 ns
+Clock bench final run                      trap        1e-3    0.08 ns
 power_up, 1 us ramp                        gear        1e-3    0.3 ns, 1 ns without the ring
 power_up, 100 us ramp                      gear        1e-4    10 ns
 ring_alone (signoff/ring.toml)             gear        1e-4    20 ps
@@ -129,6 +130,39 @@ model's block points at fast read within 0.05% up to 85 MHz and 0.054% to 0.122%
 code 44 (95 to 100 MHz) and -0.122% at range 3 and fine code 63 (133 MHz), which stand in the
 pending list in place of the six-bit ladder's four points. The drift points, the decks, the model
 at typ and slow, and the power_up bench's new trtol were not compared again.
+
+The clock bench's final run at reltol 1e-3
+------------------------------------------
+
+From commit aa48371 the clock bench's final run of the whole macro runs at reltol 1e-3 with a
+0.08 ns bound, to cut CI's CPU time (failure note "CI over 180 CPU minutes with the ranged
+ladder"); its trials keep their settings. The final window (en at 0.05 us, window from 0.40 to
+0.60 us) was run alone at each setting from a settled start at a fixed code (2026-12-27, 00:50 to
+01:52 UTC, several runs side by side, so the times are wall seconds of runs sharing the machine):
+
+============================  ====  =============  =============  =============  ===========
+Point                         Code  reltol 1e-3,   reltol 1e-4,   Converged      Wall s,
+                                    0.08 ns        0.12 ns                       1e-3 / 1e-4
+============================  ====  =============  =============  =============  ===========
+typ, 25 C, 3.3 V              92    49.99757       49.99160       49.99290       112 / 208
+                                    (+0.009%)      (-0.003%)
+slow, -40 C, 2.7 V            162   48.96780       48.95471       48.95709       150 / 208
+                                    (+0.022%)      (-0.005%)
+fast, 125 C, 3.6 V            25    49.62579       49.62128       49.61661       115 / 180
+                                    (+0.019%)      (+0.009%)
+============================  ====  =============  =============  =============  ===========
+
+At slow and fast the duty cycles read 0.04 to 0.09 points below the converged run's and the gaps
+0.001 to 0.017 ns above. At reltol 1e-3 a 0.15 ns bound, the decks' bound, read +0.073% at typ, and
+0.10 ns let single periods of the frequency-setting blocks scatter by 0.09%.
+
+The whole clock bench at the three trim points (``signoff sim signoff/ishi_tick.toml clock``, all
+its runs, 01:59 to 02:13 UTC) against the converged runs of the table above: 49.99757 against
+49.99290 MHz at typ (+0.009%), 50.12821 against 50.12526 at slow (+0.006%) and 50.03780 against
+50.02482 at fast (+0.026%), with the same codes, so the trim errors read 0.009, 0.006 and 0.026
+points above their converged values. A drift figure is the final run's frequency over its trial's
+at the same code, whose settings did not change, so its error moves by the final window's, at
+most 0.022 points at the points above; the drift points as wholes were not run converged again.
 
 What was not compared
 ---------------------

@@ -31,19 +31,60 @@ Attempts
      solver and 158.3 and 131.5 s on KLU, which is no gain beyond the spread of one run to the next.
      Against each other on two cores at once, KLU had read 16% sooner, which was that spread. KLU
      also breaks ``.noise``, which the jitter row needs. Taken back (commit 9c27764).
-  2. The whole .ci/run on two cores (``taskset -c 0,1``, so signoff runs two jobs at a time), on
-     commit 9c27764, as a machine of two cores would run it (21:56 to 23:53 UTC): 229.7 CPU minutes
-     (13731.4 s user, 49.0 s system) and 116 min 38 s, both configurations SIGNOFF PASS with every
-     figure as on 8 cores. The clock bench's runs took 82.5 minutes in all against 103.9 on 8 cores.
-     Fewer runs at once cost less CPU time here, but two cores still run over 180 CPU minutes, and
-     within 120 minutes of wall time by 3 min 22 s only. Not a fix; it measures what the count
-     costs on the machine that the limit is set for.
+  2. The 100 us power-up ramps at a looser tolerance once their ramp is over. They run gear at
+     reltol 1e-4 with trtol 3 and a 10 ns bound from start to end, because bias_ok's release
+     during the ramp stops the run under anything looser (failure note "Trapezoidal integration on
+     the power-up bench"); with the ring running after en that costs about 1.5 times the 1 us
+     ramps' settings a microsecond. An option given while the deck's own run is stopped holds from
+     the resume (one given while a transient started by the ``tran`` command is stopped does not:
+     the clock bench's session kept its first reltol), so the deck stopped 0.2 us before en, set
+     reltol 1e-3, deleted the stop and resumed. Run alone from the decks of the CI run of 38c3fc2
+     (2026-12-27, 01:08 to 01:40 UTC), it cut the run at typ with vref present from 438 to 281 CPU
+     seconds and at slow with vref late from 382 to 241, with the same overlap, idle level and cycle
+     count and peak vdd_int within 0.7 mV. But ``signoff sim signoff/ishi_tick.toml power_up
+     --corner typ,slow,fast --at ramp_us=100`` stopped three of the six runs with the ring on
+     "timestep too small" on vdd: typ with vref late at 101.99 us, slow with vref present at
+     100.525 us and fast with vref late at 101.46 us. On those three, reltol 3e-4 after the stop
+     stopped the fast run at 101.76 us; trtol 7 at reltol 1e-4 went through in 363 to 493 CPU
+     seconds, no saving that the spread between runs shows; the trapezoidal rule at reltol 1e-3
+     stopped every one between 100.53 and 101.55 us. Dropping the supply's 2 ohm and 100 pF (an
+     ideal source on vdd, which removes the stiff node) ran the run at typ with vref present in
+     390 CPU seconds against 438 under the deck's settings, and with the stop and reltol 1e-3 the
+     run at slow with vref present still stopped at 100.525 us, on vref. Taken back: the deck is as
+     before.
+  3. The clock bench's final run at reltol 1e-3 and a 0.08 ns bound, with the trials kept at reltol
+     1e-4 and 0.12 ns, and the fine step's two codes measured only at the trim point, where the
+     trim_step row reads them (commit aa48371). Each run's final window of the whole macro took
+     about two thirds of the CPU time, and read within 0.022% of a converged run of the same window
+     at typ (25 C, 3.3 V), slow (-40 C, 2.7 V) and fast (125 C, 3.6 V), with duty within 0.09
+     points and gaps within 0.017 ns ("Numerical accuracy", doc/). The trials' settings stay: at
+     reltol 1e-3 and 0.08 ns the step watch at fast saw its periods scatter past its 0.05% band,
+     and at 0.06 ns the trials cost as much as before. ``signoff sim signoff/ishi_tick.toml clock``
+     on all twenty runs, three corners and five samples, took 76.6 CPU minutes (4574.8 s user and
+     19.7 s system, 8 cores, 2026-12-27, 01:59 to 02:13 UTC, with four power-up runs beside it for its
+     first six minutes), where its runs took 103.9 minutes
+     in the 8-core CI run of e4799a4 and 82.5 in the 2-core run of 9c27764; every clock row was met,
+     with the same codes at every corner and sample.
+
+  Tried on the model bench and not taken: its settle check's rail limit at 0.6 mV in place of
+  0.15 mV cut two windows of about 105 a corner and 4% of its CPU time at typ (803 against 836 CPU
+  seconds, run beside the unchanged bench, 01:24 UTC), since what holds its codes back is the period
+  check after the larger code steps, not the rail; and its windows at reltol 1e-3 and 0.08 ns took
+  1059 and 1066 CPU seconds at typ and fast, more than the present settings.
+
+Measured on two cores
+  The whole .ci/run on two cores (``taskset -c 0,1``, so signoff runs two jobs at a time), on
+  commit 9c27764, as a machine of two cores would run it (21:56 to 23:53 UTC): 229.7 CPU minutes
+  (13731.4 s user, 49.0 s system) and 116 min 38 s, both configurations SIGNOFF PASS with every
+  figure as on 8 cores. The clock bench's runs took 82.5 minutes in all against 103.9 on 8 cores.
+  Fewer runs at once cost less CPU time here, but two cores still run over 180 CPU minutes, and
+  within 120 minutes of wall time by 3 min 22 s only.
 
 Open
-  The figure stands in the pending list (``ci_cpu_time``). Not tried yet, with what each might
-  save: the model bench's settle check held to what its row needs (its windows pass on the rail
-  moving under 0.15 mV and the period under 0.1% within one window, which holds its points to a few
-  hundredths of a percent where its row allows 2%; which of the two checks holds its codes back for
-  two to four windows has not been read out, and if each code ended after its first window the
-  bench would count about 10 us in place of 19, with the model's numerical error stated again); and
-  the 100 us power-up ramps started first, which shortens the wall time and not the CPU time.
+  The figure stands in the pending list (``ci_cpu_time``), with the CI run after attempt 3 (README,
+  "Run time"). What is left, with what each might save: the model bench's settle after a large code
+  step made long enough that its first window passes the period check (about one window of 0.15 us
+  in three); the 100 us power-up ramps split in two decks, the ramp to 0.2 us before en under the
+  present settings and the rest from its saved node voltages under the 1 us ramps' settings and
+  bound (about a third of those six runs, if the restart from saved voltages holds the figures); and
+  the 100 us ramps started first, which shortens the wall time and not the CPU time.

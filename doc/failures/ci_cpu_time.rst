@@ -64,7 +64,10 @@ Attempts
      19.7 s system, 8 cores, 2026-12-27, 01:59 to 02:13 UTC, with four power-up runs beside it for its
      first six minutes), where its runs took 103.9 minutes
      in the 8-core CI run of e4799a4 and 82.5 in the 2-core run of 9c27764; every clock row was met,
-     with the same codes at every corner and sample.
+     with the same codes at every corner and sample. The CI run of aa48371 (clean clone, empty HOME,
+     8 cores, 2026-12-27, 02:23 to 03:02 UTC, two helpers editing and running short Icarus runs
+     beside it) took 231.7 CPU minutes (13836.8 s user, 63.6 s system) and 39 min 0 s, SIGNOFF PASS
+     for both configurations: 44.8 fewer than e4799a4, and still 51.7 over 180.
 
   Tried on the model bench and not taken: its settle check's rail limit at 0.6 mV in place of
   0.15 mV cut two windows of about 105 a corner and 4% of its CPU time at typ (803 against 836 CPU
@@ -81,8 +84,7 @@ Measured on two cores
   within 120 minutes of wall time by 3 min 22 s only.
 
 Open
-  The figure stands in the pending list (``ci_cpu_time``), with the CI run after attempt 3 (README,
-  "Run time"). What is left, with what each might save: the model bench's settle after a large code
+  The figure stands in the pending list (``ci_cpu_time``), after the three attempts above. What is left, with what each might save: the model bench's settle after a large code
   step made long enough that its first window passes the period check (about one window of 0.15 us
   in three); the 100 us power-up ramps split in two decks, the ramp to 0.2 us before en under the
   present settings and the rest from its saved node voltages under the 1 us ramps' settings and

@@ -37,13 +37,15 @@ beside the device; the build netlists them into build/xschem/.
 The datasheet (doc/datasheet.md) gives these figures for a chip team using the macro, with its pins,
 the trim sequence and plots of the main curves.
 
-The figures are from the CI run of .ci/run on a clean clone of commit e4799a4 with an empty HOME
-(2026-12-26, 20:41 to 21:25 UTC, this machine, 8 cores), which passed: signoff/ishi_tick.toml ended
-SIGNOFF PASS, with every row met, the lock compared and its three faults caught, and
-signoff/ring.toml SIGNOFF PASS. A run of the same sources on two cores (commit 9c27764) read every
-figure the same, and gives the planted faults' figures below. The run of e4799a4
-took 276.5 CPU minutes on 8 cores and a run of the same sources on two cores 229.7, both over the
-180 allowed ("Run time" below; pending `ci_cpu_time`).
+The figures are from the CI run of .ci/run on a clean clone of commit aa48371 with an empty HOME
+(2026-12-27, 02:23 to 03:02 UTC, this machine, 8 cores), which passed: signoff/ishi_tick.toml ended
+SIGNOFF PASS, with every row met and its three faults caught, and signoff/ring.toml SIGNOFF PASS.
+The clone lay outside the workspace, so signoff found no lock beside it and said so (N/A); the CI
+run of e4799a4 compared the lock and found it equal, and signoff/ishi_tick.limits.toml has not
+changed since. Only the clock bench changed from e4799a4 to aa48371, so every other figure reads as
+in that run and in a run of its sources on two cores (commit 9c27764), which gives the planted
+faults' figures below. The run of aa48371 took 231.7 CPU minutes, over the 180 allowed ("Run time"
+below; pending `ci_cpu_time`).
 Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V, -40 C; fast is ff with bcs
 passives, 3.6 V, 125 C, each with the row's own temperatures and supplies where it has them. Every
 bench of the macro (clock, macro, enable, power_up, pushing, noise) runs the ring's extracted netlist
@@ -57,20 +59,23 @@ commit 3254531; "Numerical accuracy", doc/). The largest errors were +0.041% on 
 frequency at fast, +0.043 points on the drift at fast, 125 C and 3.6 V, and +0.018% on
 function_typ; the supply current reads up to 0.9% high. On the ranged ladder the clock bench's
 three trim points were compared again and read within 0.007% of converged runs, with the same codes
-(commit 92e05bb); the drift points and the decks were not compared again. The model bench's block
+(commit 92e05bb). From commit aa48371 the clock bench's final run is cheaper, and its trim points
+read 0.009% (typ), 0.006% (slow) and 0.026% (fast) above those converged runs, and its final window
+within 0.022% of a converged one at -40 C and 2.7 V (slow) and 125 C and 3.6 V (fast); the drift
+points as wholes and the decks were not compared again. The model bench's block
 runs at fast read within 0.05% up to 85 MHz and up to 0.122% low above it (range 3, fine 63,
 133 MHz), which stands in the pending list.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| trim (25 C, 3.3 V) | +-1% | -0.02% (range 1, fine 28) | +0.24% (range 2, fine 34) | +0.05% (range 0, fine 25) | clock |
-| trim_mismatch, 5 samples at typ | +-1% | -0.28% to +0.32% (range 1, fine 25 to 31) | | | clock |
-| drift (-40 and 125 C, 2.7 and 3.6 V) | +-4% | -1.55% to +0.17% | -2.35% to +1.42% | -0.80% to +0.09% | clock |
-| duty (each phase; -40 and 125 C, 2.7 and 3.6 V) | 39 to 47% | 41.71% to 43.45% | 40.45% to 42.42% | 42.79% to 44.15% | clock |
-| high_match (the same four points) | +-0.5 ns | -0.067 to +0.104 ns | -0.048 to +0.234 ns | -0.049 to -0.013 ns | clock |
-| high_match_mismatch, 5 samples at typ | +-0.5 ns | -0.146 to +0.141 ns (sigma 0.116 ns) | | | clock |
-| gap (each edge, the same four points) | 1.0 to 2.0 ns | 1.33 to 1.63 ns | 1.50 to 1.83 ns | 1.20 to 1.44 ns | clock |
-| gap_mismatch, 5 samples at typ | 1.0 to 2.0 ns | 1.41 to 1.52 ns | | | clock |
+| trim (25 C, 3.3 V) | +-1% | -0.005% (range 1, fine 28) | +0.26% (range 2, fine 34) | +0.08% (range 0, fine 25) | clock |
+| trim_mismatch, 5 samples at typ | +-1% | -0.26% to +0.34% (range 1, fine 25 to 31) | | | clock |
+| drift (-40 and 125 C, 2.7 and 3.6 V) | +-4% | -1.53% to +0.17% | -2.33% to +1.42% | -0.79% to +0.14% | clock |
+| duty (each phase; -40 and 125 C, 2.7 and 3.6 V) | 39 to 47% | 41.67% to 43.38% | 40.37% to 42.37% | 42.65% to 44.12% | clock |
+| high_match (the same four points) | +-0.5 ns | -0.073 to +0.101 ns | -0.046 to +0.234 ns | -0.055 to -0.025 ns | clock |
+| high_match_mismatch, 5 samples at typ | +-0.5 ns | -0.144 to +0.141 ns (sigma 0.115 ns) | | | clock |
+| gap (each edge, the same four points) | 1.0 to 2.0 ns | 1.34 to 1.64 ns | 1.51 to 1.85 ns | 1.20 to 1.45 ns | clock |
+| gap_mismatch, 5 samples at typ | 1.0 to 2.0 ns | 1.41 to 1.53 ns | | | clock |
 | function_typ (reset code, untrimmed) | 47.5 to 52.5 MHz | 51.64 MHz | | | macro |
 | supply_current | at most 450 uA | 327.5 uA | | | macro |
 | function (swing) | at least 95% | 101.2% | 101.6% | 101.0% | macro |
@@ -187,20 +192,27 @@ from those of the 2-core run of 9c27764 below, with the same lengths.
 | ring.toml fault: ring_short | 1 | none (LVS) | 0 |
 | Whole run | | | about 75 us |
 
-The six-bit ladder's run counted about 64 us. The range added about 11 us: two range trials in
+The count is the same from commit aa48371, but the clock bench's 0.6 us of the whole macro in each
+run costs about two thirds of what it did, at reltol 1e-3 with a 0.08 ns bound. The six-bit
+ladder's run counted about 64 us. The range added about 11 us: two range trials in
 every clock run's search (clock 29 to 34 us), and longer settling of the model bench's codes with as
 many codes as before (model 12 to 19 us; failure note "CI over 180 CPU minutes with the ranged
 ladder").
 
-**Measured.** The CI run of commit e4799a4 (clean clone, empty HOME, 8 cores, nothing else running;
-2026-12-26, 20:41 to 21:25 UTC) took 44 min 18 s of wall time for the whole .ci/run and 276.5 CPU
-minutes (16520.8 s user and 70.7 s system, from `time`): 96.5 over the 180 CPU minutes that every
-landing must stay under. The same sources on two cores (`taskset -c 0,1`, so that signoff ran two
-jobs at a time, as on a machine of two cores), commit 9c27764 (21:56 to 23:53 UTC), took 116 min
-38 s of wall time, under the 120 minutes that such a machine allows, and 229.7 CPU minutes
-(13731.4 s user and 49.0 s system): 49.7 over 180. Both runs ended SIGNOFF PASS for both
-configurations, with every row's figures the same. The miss stands in the pending list as
-`ci_cpu_time`.
+**Measured.** The CI run of commit aa48371 (clean clone, empty HOME, 8 cores; 2026-12-27, 02:23 to
+03:02 UTC) took 39 min 0 s of wall time for the whole .ci/run and 231.7 CPU minutes (13836.8 s user
+and 63.6 s system, from `time`): 51.7 over the 180 CPU minutes that every landing must stay under.
+Two helpers were editing and running short Icarus runs on the machine beside it, and no other
+simulation. The CI run of e4799a4, before the clock bench's cheaper final run, took 276.5 CPU
+minutes and 44 min 18 s on 8 cores with nothing else running, and the same sources on two cores
+(`taskset -c 0,1`, so that signoff ran two jobs at a time, as on a machine of two cores, commit
+9c27764) 229.7 CPU minutes and 116 min 38 s of wall time, under the 120 minutes that such a
+machine allows. aa48371 was not run on two cores. Its clock bench's twenty runs took 76.6 CPU
+minutes when run by themselves on 8 cores, where they had taken 103.9 minutes of runs in the CI run
+of e4799a4 and 82.5 on two cores, so two cores would read near 210 CPU minutes, an estimate.
+Every run ended SIGNOFF PASS for both configurations. The miss stands in the pending list as
+`ci_cpu_time`, after three recorded attempts (failure note "CI over 180 CPU minutes with the ranged
+ladder").
 
 What a microsecond costs here depends on how many runs share the machine, and on the day: the
 macro bench at typ took 137.7 and 137.5 s alone, 188.6 and 209.0 s as two runs at once, and 326 s
@@ -210,8 +222,11 @@ runs of the same machine on the same day. Between hosts the same work has moved 
 (188.5 CPU minutes on another host for commit bc12a1f, against 159.0 and 168.2 here for the same
 work, commits 8115478 and 2618384).
 
-By bench, in minutes of its runs in the 2-core run (each run from its folder's first file to its
-last; one process a run, except the model's six a corner): clock 82.5 (3.4 to 5.2 minutes a run),
+In the 8-core run of aa48371 the runs' wall minutes were clock 84.3, power_up 81.2, model 21.7 (six
+processes a run), macro 17.5, pushing 10.5, enable 6.5 and flow 5.1, with up to 22 processes on the
+8 cores while the model bench ran, so these are not CPU minutes. By bench, in minutes of its runs
+in the 2-core run of 9c27764 (each run from its folder's first file to its last; one process a run,
+except the model's six a corner): clock 82.5 (3.4 to 5.2 minutes a run),
 power_up 72.1 (its six 100 us ramps that start the ring 5.4 to 8.2 each, and the six 1 us ramps
 with vref present or late 2.8 to 4.7), model 37.4, macro 13.0, pushing 5.7, enable
 4.6, flow 3.2, and under a minute for each of the rest. The faults took 2.8 minutes and
@@ -232,11 +247,16 @@ compared; short windows for search steps that lie clear of their threshold, and 
 five cycles once the settle check passes; en toggles on the 1 us ramp with vref present or absent
 only; power-up runs without the ring at a 1 ns bound; the stretch rows on the smallest netlist that
 sets their figure; the model's fits on the frequency-setting blocks; the ladder's rows on operating
-points; and the planted faults aimed at short own rows. Tried and taken back: ngspice's KLU solver
-(no gain when timed alone, and it breaks `.noise`). Two levers of the plan were not taken, and not
-measured: the macro and enable benches as one deck (the macro bench keeps its 1 us ramp for the
-supply current and swing after a real power-up, where enable starts settled), and a shared
-transient for the model's supply and 85 C runs.
+points; the planted faults aimed at short own rows; and, from commit aa48371, the clock bench's final
+window of the whole macro at reltol 1e-3 with a 0.08 ns bound (a third less CPU time for that part,
+within 0.022% of a converged run) and the fine step's two codes measured at the trim point only.
+Tried and taken back: ngspice's KLU solver (no gain when timed alone, and it breaks `.noise`); the
+100 us power-up ramps at reltol 1e-3 once the ramp is over (a third less CPU time, but three of
+the six runs with the ring stopped with "timestep too small"); and, on the model bench, a looser
+rail check (4% less) and the final run's settings (more CPU time, not less). The failure note "CI
+over 180 CPU minutes with the ranged ladder" gives each attempt's runs. The macro and enable
+benches can't share a deck, since the locked limits name `macro.*` and `enable.*` figures of two
+benches, and a shared transient for the model's supply and 85 C runs was not tried.
 
 ## Drawn core
 

@@ -49,7 +49,7 @@ raised at any time. The ring starts at once, and the core's first phase edge com
 after en (28 ns at typ and the reset code, in the model bench's run with the phase generator); the
 frequency is within 2% of its final value within 0.11 us. A run always starts with a whole ph1, and when en falls the phases stop after a whole ph2,
 so no runt pulse reaches the pumps. Each phase is high for half a period less the gap, which is
-1.2 to 1.8 ns at every corner, so each phase's duty lies between 40% and 45%.
+1.20 to 1.85 ns at every corner, so each phase's duty lies between 40% and 45%.
 
 ![Both phases at typ, reset code](plots/phases.png)
 
@@ -128,22 +128,22 @@ Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V, -40 C; fas
 passives, 3.6 V, 125 C; each row adds its own temperatures and supplies. "Macro" figures are the
 whole macro on transistors, with the ring's extracted netlist (from its drawn layout, capacitance
 only) and every other block on its schematic. Every figure comes from the whole sign-off run in CI
-on commit e4799a4 (2026-12-26, 20:41 UTC), which ended SIGNOFF PASS. The simulator's own error on
+on commit aa48371 (2026-12-27, 02:23 UTC), which ended SIGNOFF PASS. The simulator's own error on
 each frequency is at most 0.05%, and on each trim error and drift at most 0.05 percentage points,
-against converged runs of the same benches on a netlist that differs only in the LDO's nulling
-resistor ("Numerical accuracy" in the design documents). The model's transistor points read within
+against converged runs of the same benches (on a netlist that differs only in the LDO's nulling
+resistor for the decks, and of the trim points and two drift windows for the clock bench) ("Numerical accuracy" in the design documents). The model's transistor points read within
 0.05% too, except those above 85 MHz at the fast corner, up to 0.122% low (at 133 MHz).
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Frequency after trim, 25 C, 3.3 V | +-1% | -0.02% (range 1, fine 28) | +0.24% (range 2, fine 34) | +0.05% (range 0, fine 25) | macro |
-| The same, 5 mismatch samples | +-1% | -0.28% to +0.32% | | | macro |
-| Drift after trim, -40 and 125 C, 2.7 and 3.6 V | +-4% | -1.55% to +0.17% | -2.35% to +1.42% | -0.80% to +0.09% | macro |
-| Duty of each phase | 39 to 47% | 41.7% to 43.5% | 40.5% to 42.4% | 42.8% to 44.2% | macro |
-| High-time difference of the phases | +-0.5 ns | -0.07 to +0.10 ns | -0.05 to +0.23 ns | -0.05 to -0.01 ns | macro |
-| The same, 5 mismatch samples | +-0.5 ns | -0.15 to +0.14 ns | | | macro |
-| Non-overlap gap, each edge | 1.0 to 2.0 ns | 1.33 to 1.63 ns | 1.50 to 1.83 ns | 1.20 to 1.44 ns | macro |
-| The same, 5 mismatch samples | 1.0 to 2.0 ns | 1.41 to 1.52 ns | | | macro |
+| Frequency after trim, 25 C, 3.3 V | +-1% | -0.005% (range 1, fine 28) | +0.26% (range 2, fine 34) | +0.08% (range 0, fine 25) | macro |
+| The same, 5 mismatch samples | +-1% | -0.26% to +0.34% | | | macro |
+| Drift after trim, -40 and 125 C, 2.7 and 3.6 V | +-4% | -1.53% to +0.17% | -2.33% to +1.42% | -0.79% to +0.14% | macro |
+| Duty of each phase | 39 to 47% | 41.7% to 43.4% | 40.4% to 42.4% | 42.6% to 44.1% | macro |
+| High-time difference of the phases | +-0.5 ns | -0.07 to +0.10 ns | -0.05 to +0.23 ns | -0.05 to -0.02 ns | macro |
+| The same, 5 mismatch samples | +-0.5 ns | -0.14 to +0.14 ns | | | macro |
+| Non-overlap gap, each edge | 1.0 to 2.0 ns | 1.34 to 1.64 ns | 1.51 to 1.85 ns | 1.20 to 1.45 ns | macro |
+| The same, 5 mismatch samples | 1.0 to 2.0 ns | 1.41 to 1.53 ns | | | macro |
 | Untrimmed frequency, reset code (range 1, fine 32) | 47.5 to 52.5 MHz | 51.64 MHz | | | macro |
 | Swing of both phases | at least 95% | 101.2% | 101.6% | 101.0% | macro |
 | Settle from en to within 2% | at most 2 us | 0.105 us | 0.093 us | 0.104 us | macro |

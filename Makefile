@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := bias_gen ldo trim_dac ring nonoverlap level_shifter phase_latch phase_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout picture test rules sim check signoff pending crossings ladder-sweep accuracy laws model-sweep trim-sweep plots clean
+.PHONY: all netlists layout picture test rules sim check signoff pending crossings ladder-sweep accuracy laws model-sweep trim-sweep spectrum plots clean
 
 all: netlists
 
@@ -119,6 +119,9 @@ model-sweep:
 
 trim-sweep:
 	$(PYTHON) model/records.py trims
+
+spectrum:
+	$(PYTHON) model/records.py spectrum
 
 # the datasheet's plots, from the last whole sign-off run
 plots:

@@ -4,6 +4,8 @@
 usage: records.py codes     frequency over each range's positions at 25 C and 3.3 V, its fine steps, and
                             the SystemVerilog model against model_fit's equation
        records.py trims     trim_sar on the model, with 50 MHz placed on every ladder position and between every two
+       records.py spectrum  the spread's reduction of the highest 120 kHz band at the fundamental and the third
+                            harmonic, every depth and corner, and the plot of the lines at full depth
 """
 
 import math
@@ -12,14 +14,18 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import icarus  # noqa: E402
 import logic  # noqa: E402
+import spectrum  # noqa: E402
+import spread_reduction  # noqa: E402
 import model as model_bench  # noqa: E402
 from model_fit import LAW_KEYS, TOP_POSITION, model_frequency  # noqa: E402
-from trim_search import FINE_CODES, RANGE_STEP, TOP_RANGE, code_at, code_of, position  # noqa: E402
+from trim_search import FINE_CODES, RANGE_STEP, RESET_CODE, TOP_RANGE, code_at, code_of, position  # noqa: E402
 
 TARGET_HZ = 50e6
 TRIMMED = re.compile(r"^trimmed code (\d+) \(position (\d+)\) at ([\d.]+) MHz$")
@@ -142,10 +148,50 @@ def trims():
     return failures
 
 
+def spectrum_record(plot=ROOT / "doc" / "plots" / "spread_spectrum.png"):
+    """Reductions at every depth and corner; the lines at full depth and typ, spread off and on, as a plot."""
+    print("corner  depth  spread step  peak to peak  fundamental  third harmonic")
+    with tempfile.TemporaryDirectory() as scratch:
+        for corner, law in laws().items():
+            for depth in range(4):
+                found = spread_reduction.reductions(Path(scratch), law, RESET_CODE, depth)
+                levels = 8 * (depth + 1) - (1 if depth == 3 else 0)
+                print(f"{corner:6s}  {depth + 1:4d}%  {100 * law['SPREAD_STEP']:10.4f}%  {100 * levels * law['SPREAD_STEP']:11.2f}%"
+                      f"  {found[1]:9.2f} dB  {found[3]:12.2f} dB")
+        typ = laws()["typ"]
+        records = [spread_reduction.record(Path(scratch), typ, RESET_CODE, 3, spread_on) for spread_on in (False, True)]
+    centre = (len(records[0][0]) - 1) / (records[0][0][-1] - records[0][0][0])
+    half = centre * spread_reduction.HALF_SPAN
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    steady_lines = spectrum.lines(*records[0], centre - half, centre + half)
+    reference = steady_lines[1].max()
+    for (frequencies, powers), label in ((steady_lines, "spread off"),
+                                         (spectrum.lines(*records[1], centre - half, centre + half), "spread on, 4%")):
+        shown = powers > reference * 1e-6
+        axes.plot((frequencies[shown] - centre) / 1e6, 10 * np.log10(powers[shown] / reference), ".", markersize=2,
+                  label=label)
+    axes.set_xlabel("offset from the centre frequency (MHz)")
+    axes.set_ylabel("line power (dB, spread off = 0)")
+    axes.set_title(f"ph1 lines at {centre / 1e6:.2f} MHz, typ law, eight sweep periods")
+    axes.legend()
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(plot)
+    print(f"plot: {plot}")
+    return 0
+
+
 if __name__ == "__main__":
     if sys.argv[1:] == ["codes"]:
         sys.exit(1 if codes() else 0)
     elif sys.argv[1:] == ["trims"]:
         sys.exit(1 if trims() else 0)
+    elif sys.argv[1:] == ["spectrum"]:
+        sys.exit(spectrum_record())
     else:
         raise SystemExit(__doc__)

@@ -23,11 +23,12 @@ module trim_sweep_tb;
     ishi_tick_model #(
         .F0_MHZ(F0_MHZ), `LAW_SHAPE
     ) macro (
-        .vdd, .vref, .temperature, .en, .code, .ph1, .ph2, .clk_trim
+        .vdd, .vref, .temperature, .en, .code, .spread(5'd16), .ph1, .ph2, .clk_trim
     );
 
     trim_sar dut (
-        .clk_trim, .rst_n, .en, .start, .window, .load(1'b0), .code_in(8'd0), .code, .done, .busy
+        .clk_trim, .rst_n, .en, .start, .window, .load(1'b0), .code_in(8'd0), .spread_centred(1'b1), .code, .done,
+        .busy, .spread_hold()
     );
 
     initial begin

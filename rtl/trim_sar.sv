@@ -3,6 +3,7 @@
 // steps keep a trial bit while one window counts at most 512: two for the range code[7:6], with the
 // fine code held at 16, then six for the fine code[5:0]. Unless the fine code saturated at 63, a last
 // compare counts the code and the next fine code over two windows each and keeps the nearer.
+// A start waits until the spread code rests at 16, and the spread is held there until the trim ends.
 
 module trim_sar (
     input  logic       clk_trim,
@@ -12,9 +13,11 @@ module trim_sar (
     input  logic       window,
     input  logic       load,
     input  logic [7:0] code_in,
+    input  logic       spread_centred,
     output logic [7:0] code,
     output logic       done,
-    output logic       busy
+    output logic       busy,
+    output logic       spread_hold
 );
 
     localparam logic [11:0] WINDOW_TARGET = 12'd512;
@@ -59,13 +62,25 @@ module trim_sar (
 
     assign start_request = start_sync[1] && !start_last && en_sync[1];
 
+    // A start taken while idle waits here until the spread code is at 16.
+    logic start_pending;
+    logic launch;
+
+    always_ff @(posedge clk_trim or negedge reset_n)
+        if (!reset_n) start_pending <= 1'b0;
+        else if (launch) start_pending <= 1'b0;
+        else if (start_request && !busy) start_pending <= 1'b1;
+
+    assign launch = start_pending && spread_centred;
+    assign spread_hold = start_pending || busy;
+
     // clock gate: the search registers see clk_trim only while busy or starting
     logic gated_clk;
 
     sg13g2_lgcp_1 clock_gate (
         .GCLK(gated_clk),
         .CLK (clk_trim),
-        .GATE(busy || start_request)
+        .GATE(busy || launch)
     );
 
     // search state
@@ -115,7 +130,7 @@ module trim_sar (
             lower_count   <= '0;
             busy          <= 1'b0;
             done          <= 1'b0;
-        end else if (start_request && phase == IDLE) begin
+        end else if (launch) begin
             // The synchroniser restarts high, so a window already high when start arrives is
             // taken only from its next rising edge, after a low has come through both stages.
             phase         <= STEPS;

@@ -24,7 +24,8 @@ module trim_sar_counts_harness;
     always #(HALF_PERIOD_NS) clk_trim = !clk_trim;
 
     trim_sar dut (
-        .clk_trim, .rst_n, .en, .start, .window, .load, .code_in, .code, .done, .busy
+        .clk_trim, .rst_n, .en, .start, .window, .load, .code_in, .spread_centred(1'b1), .code, .done, .busy,
+        .spread_hold()
     );
 
     // each case: one-window counts of codes 0 to 255, then their two-window counts

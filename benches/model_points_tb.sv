@@ -19,7 +19,7 @@ module model_points_tb;
     ishi_tick_model #(
         .F0_MHZ(F0_MHZ), `LAW_SHAPE
     ) dut (
-        .vdd(vdd), .vref(vref), .temperature(temperature), .en(en), .code(code),
+        .vdd(vdd), .vref(vref), .temperature(temperature), .en(en), .code(code), .spread(5'd16),
         .ph1(ph1), .ph2(ph2), .clk_trim(clk_trim)
     );
 

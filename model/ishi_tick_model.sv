@@ -5,7 +5,8 @@
 // reset code (range 1, fine code 32, position 64), and the ladder's gain falls along the ladder as
 // the ring's current rises, hence the curvature term. The temperature terms tc1 and tc2 are fitted at positions 20, 64 and 108 and
 // interpolated over the position by a parabola. Every parameter comes from block runs at one process
-// corner. Each phase is high for half a period less the gap. The gap delay is a scaled ring stage, so
+// corner. The spread code moves the frequency by SPREAD_STEP a level about code 16. Each phase is
+// high for half a period less the gap. The gap delay is a scaled ring stage, so
 // the gap and the start from en, both measured at the reset code, 25 C and 3.3 V, are scaled with
 // the period.
 `timescale 1ns / 1fs
@@ -16,6 +17,7 @@ module ishi_tick_model (
     input  real        temperature,
     input  logic       en,
     input  logic [7:0] code,
+    input  logic [4:0] spread,
     output logic       ph1,
     output logic       ph2,
     output logic       clk_trim
@@ -57,6 +59,10 @@ module ishi_tick_model (
         return F0_MHZ * ladder_factor(place) * drift_t * drift_v;
     endfunction
 
+    function automatic real spread_factor(input logic [4:0] value);
+        return 1.0 + SPREAD_STEP * (real'(value) - 16.0);
+    endfunction
+
     logic ready;
     real  period_ns, gap_ns;
 
@@ -71,9 +77,9 @@ module ishi_tick_model (
     // en is resampled on the ring, so a run starts with a whole ph1 and ends after a whole ph2
     always begin
         wait (en && ready);
-        #(START_NS * F0_MHZ / frequency_mhz(code, temperature, vdd));
+        #(START_NS * F0_MHZ / (frequency_mhz(code, temperature, vdd) * spread_factor(spread)));
         while (en && ready) begin
-            period_ns = 1.0e3 / frequency_mhz(code, temperature, vdd);
+            period_ns = 1.0e3 / (frequency_mhz(code, temperature, vdd) * spread_factor(spread));
             gap_ns = GAP_NS * F0_MHZ * period_ns / 1.0e3;
             clk_trim = 1'b1;
             #(gap_ns) ph1 = ready;

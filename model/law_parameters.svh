@@ -14,10 +14,14 @@ parameter real SUPPLY_COEFF = 0.0;
 parameter real GAP_NS = 1.4;
 parameter real START_NS = 20.0;
 
+// SPREAD_STEP is not in the corner laws yet. It holds the design's nominal step, 0.125% of the
+// current times the ring's typical sensitivity of 0.9, until the model bench fits it.
+parameter real SPREAD_STEP = 0.001125;
+
 // every parameter but F0_MHZ, which the logic bench moves law by law
 `ifndef LAW_SHAPE
 `define LAW_SHAPE \
     .LADDER_SLOPE(LADDER_SLOPE), .LADDER_CURVE(LADDER_CURVE), \
     .TC1_20(TC1_20), .TC1_64(TC1_64), .TC1_108(TC1_108), .TC2_20(TC2_20), .TC2_64(TC2_64), .TC2_108(TC2_108), \
-    .SUPPLY_COEFF(SUPPLY_COEFF), .GAP_NS(GAP_NS), .START_NS(START_NS)
+    .SUPPLY_COEFF(SUPPLY_COEFF), .GAP_NS(GAP_NS), .START_NS(START_NS), .SPREAD_STEP(SPREAD_STEP)
 `endif

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: trim_sar around the real-number model at each corner's law, and its reset, in Icarus."""
+"""Logic bench: the trim logic around the real-number model at each corner's law, and its reset, in Icarus."""
 
 import json
 import math
@@ -21,7 +21,7 @@ LAW_KEYS = model_fit.LAW_KEYS
 POINT_KEYS = {"vdd": "VDD", "temperature": "TEMPERATURE"}
 
 LIBRARY = icarus.CELL_LIBRARY
-RTL = [ROOT / "rtl" / "trim_sar.sv"]
+RTL = [ROOT / "rtl" / name for name in ("trim_logic.sv", "trim_sar.sv", "ssc_mod.sv")]
 MODEL = ROOT / "model" / "ishi_tick_model.sv"
 BENCH = ROOT / "benches" / "trim_sar_tb.sv"
 RESET_BENCH = ROOT / "benches" / "trim_sar_reset_tb.sv"

@@ -1,4 +1,4 @@
-// Reset of trim_sar in Icarus: no output may be x or z after reset, with clk_trim stopped or running.
+// Reset of the trim logic in Icarus: no output may be x or z after reset, with clk_trim stopped or running.
 `timescale 1ns / 1ps
 
 module trim_sar_reset_tb;
@@ -13,6 +13,9 @@ module trim_sar_reset_tb;
     logic       window = 1'b0;
     logic       load = 1'b0;
     logic [7:0] code_in = 8'd0;
+    logic       ssc_en_stopped = 1'b0;
+    logic       ssc_en_running = 1'b1;
+    logic [1:0] ssc_depth = 2'd3;
 
     // clk_trim is low whenever en is low
     logic clk_stopped = 1'b0;
@@ -23,39 +26,47 @@ module trim_sar_reset_tb;
     logic [7:0] code_stopped, code_running;
     logic       done_stopped, done_running;
     logic       busy_stopped, busy_running;
+    logic [4:0] spread_stopped, spread_running;
+    logic       centred_stopped, centred_running;
 
-    trim_sar stopped (
+    trim_logic stopped (
         .clk_trim(clk_stopped), .rst_n, .en(en_stopped), .start, .window, .load, .code_in,
-        .code(code_stopped), .done(done_stopped), .busy(busy_stopped)
+        .ssc_en(ssc_en_stopped), .ssc_depth, .code(code_stopped), .done(done_stopped), .busy(busy_stopped),
+        .spread(spread_stopped), .spread_centred(centred_stopped)
     );
 
-    trim_sar running (
+    trim_logic running (
         .clk_trim(clk_running), .rst_n, .en(en_running), .start, .window, .load, .code_in,
-        .code(code_running), .done(done_running), .busy(busy_running)
+        .ssc_en(ssc_en_running), .ssc_depth, .code(code_running), .done(done_running), .busy(busy_running),
+        .spread(spread_running), .spread_centred(centred_running)
     );
 
     int checks = 0;
     int unknowns = 0;
 
-    function automatic int unknown_bits(input logic [9:0] outputs);
+    function automatic int unknown_bits(input logic [15:0] outputs);
         int bits = 0;
-        for (int index = 0; index < 10; index++)
+        for (int index = 0; index < 16; index++)
             if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) bits++;
         return bits;
     endfunction
 
-    task automatic check(input string name, input logic [7:0] code, input logic done, input logic busy);
-        int bits;
-        bits = unknown_bits({code, done, busy});
+    task automatic check(input string name, input logic [7:0] code, input logic done, input logic busy,
+                         input logic [4:0] spread, input logic centred);
+        int    bits;
+        string levels;
+        bits = unknown_bits({code, done, busy, spread, centred});
+        levels = $sformatf("code %b, done %b, busy %b, spread %b, centred %b", code, done, busy, spread, centred);
         checks++;
         unknowns += bits;
-        if (bits == 0) $display("PASS %s: code %b, done %b, busy %b", name, code, done, busy);
-        else $display("FAIL %s: code %b, done %b, busy %b, %0d unknown bits", name, code, done, busy, bits);
+        if (bits == 0) $display("PASS %s: %s", name, levels);
+        else $display("FAIL %s: %s, %0d unknown bits", name, levels, bits);
     endtask
 
     task automatic check_both(input string when);
-        check({"clock stopped, ", when}, code_stopped, done_stopped, busy_stopped);
-        check({"clock running, ", when}, code_running, done_running, busy_running);
+        check({"clock stopped, ", when}, code_stopped, done_stopped, busy_stopped, spread_stopped, centred_stopped);
+        check({"clock running, spread on, ", when}, code_running, done_running, busy_running, spread_running,
+              centred_running);
     endtask
 
     initial begin
@@ -67,6 +78,9 @@ module trim_sar_reset_tb;
         rst_n = 1'b1;
         #(20.0 * HALF_PERIOD_NS);
         check_both("after the release");
+
+        #(80.0 * HALF_PERIOD_NS);
+        check_both("after the first spread step");
 
         load = 1'b1;
         code_in = 8'd173;

@@ -1,4 +1,5 @@
-// Self-checking testbench of trim_sar around the real-number model of the macro, at one corner's law.
+// Self-checking testbench of the trim logic, trim_sar and ssc_mod, around the real-number model of the
+// macro, at one corner's law.
 `timescale 1ns / 1fs
 
 module trim_sar_tb;
@@ -19,6 +20,7 @@ module trim_sar_tb;
     localparam int RESET_CODE = 96;
     localparam int STEP_WINDOWS = 8;
     localparam int TRIM_WINDOWS = 12;
+    localparam int CENTRE = 16;
 
     // bench timing
     localparam real LOW_NS = 1000.0;
@@ -161,6 +163,10 @@ module trim_sar_tb;
     logic [7:0] code;
     logic       done;
     logic       busy;
+    logic       ssc_en = 1'b0;
+    logic [1:0] ssc_depth = 2'd3;
+    logic [4:0] spread;
+    logic       spread_centred;
     logic       clk_trim;
 
     int              law = LAW_CORNER;
@@ -182,7 +188,7 @@ module trim_sar_tb;
         ishi_tick_model #(
             .F0_MHZ(law_f0(index)), `LAW_SHAPE
         ) model (
-            .vdd, .vref, .temperature, .en(law_en[index]), .code,
+            .vdd, .vref, .temperature, .en(law_en[index]), .code, .spread,
             .ph1(law_ph1[index]), .ph2(law_ph2[index]), .clk_trim(law_clk[index])
         );
 
@@ -191,8 +197,9 @@ module trim_sar_tb;
                 law_table[index * CODES + value] = model.frequency_mhz(8'(value), TEMPERATURE, VDD);
     end
 
-    trim_sar dut (
-        .clk_trim, .rst_n, .en, .start, .window, .load, .code_in, .code, .done, .busy
+    trim_logic dut (
+        .clk_trim, .rst_n, .en, .start, .window, .load, .code_in, .ssc_en, .ssc_depth, .code, .done, .busy,
+        .spread, .spread_centred
     );
 
     // model frequencies and the counts a window can see
@@ -636,6 +643,379 @@ module trim_sar_tb;
                          busy_rises - rises, done, code, previous));
     endtask
 
+    // spread code: span and clk_trim cycles a level of each depth
+    function automatic int depth_bottom(input int depth);
+        return CENTRE - 4 * (depth + 1);
+    endfunction
+
+    function automatic int depth_top(input int depth);
+        return CENTRE + 4 * (depth + 1) > 31 ? 31 : CENTRE + 4 * (depth + 1);
+    endfunction
+
+    function automatic int depth_cycles(input int depth);
+        case (depth)
+            0: return 128;
+            1: return 64;
+            2: return 42;
+            default: return 32;
+        endcase
+    endfunction
+
+    // A level away from 16 is first reached within one full-depth period, whichever way the sweep starts.
+    localparam int SWEEP_LIMIT = 64 * 32;
+
+    function automatic real spread_mhz(input int index, input int value, input int level);
+        return law_mhz(index, value) * (1.0 + SPREAD_STEP * (level - CENTRE));
+    endfunction
+
+    // spread recorder: every change of the code with the ring edges and time since the one before
+    int  trace_count = 0;
+    int  trace_level[$];
+    int  trace_cycles[$];
+    real trace_time[$];
+    int  last_change_edges = 0;
+    int  previous_spread = CENTRE;
+    int  spread_jumps = 0;
+    int  flag_errors = 0;
+
+    // A change by more than one level counts as a jump unless reset is asserted.
+    always @(spread)
+        if ($isunknown(spread)) spread_jumps++;
+        else begin
+            if (rst_n === 1'b1 && magnitude(int'(spread) - previous_spread) != 1) spread_jumps++;
+            trace_level.push_back(spread);
+            trace_cycles.push_back(law_edges - last_change_edges);
+            trace_time.push_back($realtime);
+            trace_count++;
+            last_change_edges = law_edges;
+            previous_spread = spread;
+        end
+
+    always @(negedge clk_trim)
+        if (spread_centred !== (spread == 5'(CENTRE))) flag_errors++;
+
+    // Each ring cycle runs at the level that the code held at its rising edge, before the code moves.
+    real level_mhz[32];
+    real last_rise = 0.0;
+    int  last_rise_level = -1;
+
+    always @(posedge clk_trim) begin
+        if (last_rise_level >= 0 && $realtime - last_rise < 1000.0)
+            level_mhz[last_rise_level] = 1000.0 / ($realtime - last_rise);
+        last_rise = $realtime;
+        last_rise_level = $isunknown(spread) ? -1 : int'(spread);
+    end
+
+    task automatic trace_begin();
+        trace_level.delete();
+        trace_cycles.delete();
+        trace_time.delete();
+        trace_count = 0;
+        spread_jumps = 0;
+        flag_errors = 0;
+        foreach (level_mhz[level]) level_mhz[level] = 0.0;
+    endtask
+
+    // waits on the ring's falling edges, after the code has moved on a rising one
+    task automatic wait_spread(input int level, input int limit_edges, output logic arrived);
+        arrived = spread === 5'(level);
+        for (int count = 0; count < limit_edges && !arrived; count++) begin
+            @(negedge clk_trim);
+            arrived = spread === 5'(level);
+        end
+    endtask
+
+    task automatic wait_changes(input int number, input int limit_edges, output logic arrived);
+        arrived = trace_count >= number;
+        for (int count = 0; count < limit_edges && !arrived; count++) begin
+            @(negedge clk_trim);
+            arrived = trace_count >= number;
+        end
+    endtask
+
+    function automatic string level_list(input int first, input int last);
+        string text;
+        text = "";
+        for (int index = first; index < last && index < trace_count; index++)
+            if (index == first) text = $sformatf("%0d", trace_level[index]);
+            else text = $sformatf("%s %0d", text, trace_level[index]);
+        return text;
+    endfunction
+
+    // the changes from first on each one level on from the one before, toward 16 or away as told
+    function automatic logic single_steps(input int first, input int last, input int from);
+        int level;
+        level = from;
+        for (int index = first; index < last; index++) begin
+            if (index >= trace_count || magnitude(trace_level[index] - level) != 1) return 1'b0;
+            level = trace_level[index];
+        end
+        return 1'b1;
+    endfunction
+
+    function automatic logic even_steps(input int first, input int last, input int cycles);
+        for (int index = first; index < last; index++)
+            if (index >= trace_count || trace_cycles[index] != cycles) return 1'b0;
+        return 1'b1;
+    endfunction
+
+    function automatic logic walks_to(input int first, input int last, input int from, input int target);
+        int level;
+        level = from;
+        for (int index = first; index < last; index++) begin
+            if (index >= trace_count) return 1'b0;
+            if (trace_level[index] != (level < target ? level + 1 : level - 1)) return 1'b0;
+            level = trace_level[index];
+        end
+        return level == target;
+    endfunction
+
+    task automatic park_spread();
+        logic arrived;
+        ssc_en = 1'b0;
+        wait_spread(CENTRE, 40 * 128, arrived);
+        repeat (4) @(negedge clk_trim);
+    endtask
+
+    function automatic logic near(input real measured, input real expected);
+        return measured > expected * 0.9999 && measured < expected * 1.0001;
+    endfunction
+
+    // two whole triangles from 16 at one depth
+    task automatic sweep_case(input int depth);
+        int    bottom, top, cycles, period_steps, level, total;
+        logic  rising, arrived, levels_ok, times_ok;
+        real   top_mhz, bottom_mhz, rate_khz;
+        string name, why;
+
+        bottom = depth_bottom(depth);
+        top = depth_top(depth);
+        cycles = depth_cycles(depth);
+        period_steps = 2 * (top - bottom);
+        total = 2 * period_steps + 1;
+        name = $sformatf("spread depth %0d (levels %0d to %0d)", depth, bottom, top);
+
+        park_spread();
+        ssc_depth = 2'(depth);
+        repeat (4) @(negedge clk_trim);
+        trace_begin();
+        ssc_en = 1'b1;
+        wait_changes(total, (total + 2) * cycles, arrived);
+        top_mhz = level_mhz[top];
+        bottom_mhz = level_mhz[bottom];
+
+        // the bench's own triangle from the first step's direction
+        levels_ok = trace_count >= total && magnitude(trace_level[0] - CENTRE) == 1 && spread_jumps == 0;
+        rising = levels_ok && trace_level[0] > CENTRE;
+        level = levels_ok ? trace_level[0] : CENTRE;
+        for (int index = 1; index < total && levels_ok; index++) begin
+            if (rising && level == top) rising = 1'b0;
+            else if (!rising && level == bottom) rising = 1'b1;
+            level = rising ? level + 1 : level - 1;
+            levels_ok = trace_level[index] == level;
+        end
+        if (levels_ok)
+            why = $sformatf("%0d steps of one level from 16, turning at %0d and %0d twice each", total, top, bottom);
+        else
+            why = $sformatf("%0d jumps, %0d steps: %s", spread_jumps, trace_count, level_list(0, total));
+        report(levels_ok && flag_errors == 0, $sformatf("%s, triangle", name),
+               $sformatf("%s, %0d flag errors", why, flag_errors));
+
+        // step time and rate, the first step aside for the synchroniser
+        times_ok = even_steps(1, total, cycles);
+        rate_khz = trace_count > period_steps ? 1.0e6 / (trace_time[period_steps] - trace_time[0]) : 0.0;
+        why = $sformatf("%0d cycles a level, %0d a period, %.1f kHz at 50 MHz, %.1f kHz on the ring at %.3f MHz",
+                        cycles, period_steps * cycles, 5.0e4 / (period_steps * cycles), rate_khz, law_mhz(law, code));
+        if (!times_ok) why = {"uneven steps, ", why};
+        report(times_ok, $sformatf("%s, rate", name), why);
+
+        report(near(top_mhz, spread_mhz(law, code, top)) && near(bottom_mhz, spread_mhz(law, code, bottom)),
+               $sformatf("%s, ring at the turnarounds", name), $sformatf(
+               "%.4f MHz at %0d and %.4f MHz at %0d, the model's %.4f and %.4f MHz at code %0d", top_mhz, top,
+               bottom_mhz, bottom, spread_mhz(law, code, top), spread_mhz(law, code, bottom), code));
+        park_spread();
+    endtask
+
+    task automatic depth_change_case();
+        int   first, turned;
+        logic arrived, narrowed, widened;
+
+        park_spread();
+        ssc_depth = 2'd3;
+        repeat (4) @(negedge clk_trim);
+        trace_begin();
+        ssc_en = 1'b1;
+
+        // full depth to 28 on the way up, then 1%: the code walks down to 20 and sweeps 12 to 20
+        wait_spread(28, SWEEP_LIMIT, arrived);
+        ssc_depth = 2'd0;
+        first = trace_count;
+        wait_spread(20, 10 * 128, arrived);
+        turned = trace_count;
+        wait_changes(turned + 17, 19 * 128, arrived);
+        narrowed = arrived && spread_jumps == 0 && walks_to(first, turned, 28, 20)
+                && even_steps(first + 1, turned + 17, 128) && single_steps(turned, turned + 17, 20);
+        for (int index = turned; index < turned + 17 && narrowed; index++)
+            narrowed = trace_level[index] >= 12 && trace_level[index] <= 20;
+        narrowed = narrowed && trace_level[turned + 7] == 12 && trace_level[turned + 15] == 20;
+        report(narrowed && flag_errors == 0, "spread depth narrowed mid-sweep, 4% to 1% at 28", $sformatf(
+               "levels %s, %0d jumps, %0d flag errors", level_list(first, turned + 17), spread_jumps, flag_errors));
+
+        // back to full depth on the way down at 13: on down to 0, then up to 31
+        wait_spread(13, 10 * 128, arrived);
+        ssc_depth = 2'd3;
+        first = trace_count;
+        wait_spread(31, 46 * 128, arrived);
+        widened = arrived && spread_jumps == 0 && walks_to(first, first + 13, 13, 0)
+               && walks_to(first + 13, trace_count, 0, 31) && even_steps(first + 2, trace_count, 32);
+        report(widened && flag_errors == 0, "spread depth widened mid-sweep, 1% to 4% at 13", $sformatf(
+               "levels %s, %0d jumps, %0d flag errors", level_list(first, trace_count), spread_jumps, flag_errors));
+        park_spread();
+    endtask
+
+    task automatic enable_case();
+        int   dropped, raised, parked, rest;
+        logic arrived, walked, resumed, held;
+
+        park_spread();
+        ssc_depth = 2'd3;
+        repeat (4) @(negedge clk_trim);
+        trace_begin();
+        ssc_en = 1'b1;
+
+        wait_spread(26, SWEEP_LIMIT, arrived);
+        ssc_en = 1'b0;
+        dropped = trace_count;
+        wait_spread(21, 7 * 32, arrived);
+        walked = arrived && walks_to(dropped, trace_count, 26, 21) && even_steps(dropped, trace_count, 32)
+              && !spread_centred;
+        report(walked && spread_jumps == 0 && flag_errors == 0, "ssc_en dropped mid-sweep, walk", $sformatf(
+               "levels %s at 32 cycles each, %0d jumps, %0d flag errors", level_list(dropped, trace_count),
+               spread_jumps, flag_errors));
+
+        ssc_en = 1'b1;
+        raised = trace_count;
+        wait_spread(10, 13 * 32, arrived);
+        resumed = arrived && walks_to(raised, trace_count, 21, 10) && even_steps(raised, trace_count, 32);
+        report(resumed && spread_jumps == 0 && flag_errors == 0, "ssc_en raised again mid-walk", $sformatf(
+               "levels %s at 32 cycles each, %0d jumps, %0d flag errors", level_list(raised, trace_count),
+               spread_jumps, flag_errors));
+
+        ssc_en = 1'b0;
+        parked = trace_count;
+        wait_spread(CENTRE, 8 * 32, arrived);
+        rest = trace_count;
+        repeat (10 * 32) @(negedge clk_trim);
+        held = arrived && walks_to(parked, rest, 10, CENTRE) && trace_count == rest && spread_centred === 1'b1;
+        report(held && spread_jumps == 0 && flag_errors == 0, "ssc_en dropped mid-sweep, at 16", $sformatf(
+               "levels %s, then %0d changes in 320 cycles, centred %b, %0d jumps, %0d flag errors",
+               level_list(parked, rest), trace_count - rest, spread_centred, spread_jumps, flag_errors));
+    endtask
+
+    // A start while the code is away from 16 waits for the walk back, and the trim holds it there.
+    task automatic trim_in_sweep_case();
+        int   requested, launched, finished;
+        logic arrived, waited, resumed;
+        int   level_at_busy, rises, done_edges;
+
+        select_law(LAW_CORNER);
+        park_spread();
+        ssc_depth = 2'd3;
+        repeat (4) @(negedge clk_trim);
+        trace_begin();
+        ssc_en = 1'b1;
+        wait_spread(28, SWEEP_LIMIT, arrived);
+
+        window_high_ns = WINDOW_NS;
+        window_phase = PHASE_FREE;
+        windows_seen = 0;
+        fork
+            run_windows();
+        join_none
+        requested = trace_count;
+        rises = busy_rises;
+        pulse_start();
+        for (int count = 0; count < 16 * 32 && busy !== 1'b1; count++) @(negedge clk_trim);
+        launched = trace_count;
+        level_at_busy = spread;
+        recording = 1'b1;
+
+        waited = busy === 1'b1 && busy_rises == rises + 1 && level_at_busy == CENTRE
+              && walks_to(requested, launched, 28, CENTRE) && even_steps(requested, launched, 32);
+        report(waited && spread_jumps == 0 && flag_errors == 0, "trim requested mid-sweep at 28, wait", $sformatf(
+               "busy %b at spread %0d after levels %s, %0d jumps, %0d flag errors", busy, level_at_busy,
+               level_list(requested, launched), spread_jumps, flag_errors));
+
+        check_trim("trim requested mid-sweep", LAW_CORNER, WINDOW_NS);
+        finished = trace_count;
+        done_edges = law_edges;
+        end_trim();
+        report(finished == launched && spread === 5'(CENTRE) && spread_centred === 1'b1,
+               "trim requested mid-sweep, hold", $sformatf("%0d spread changes while busy, spread %0d at done",
+                                                          finished - launched, spread));
+
+        wait_changes(finished + 1, 2 * 32, arrived);
+        resumed = arrived && magnitude(trace_level[finished] - CENTRE) == 1 && law_edges - done_edges <= 34;
+        report(resumed, "trim requested mid-sweep, resume", $sformatf(
+               "the sweep goes on to %0d, %0d cycles after done", trace_level[finished], law_edges - done_edges));
+        park_spread();
+    endtask
+
+    task automatic en_case();
+        int   level, stopped_edges, held_changes;
+        logic arrived;
+
+        park_spread();
+        ssc_depth = 2'd3;
+        repeat (4) @(negedge clk_trim);
+        trace_begin();
+        ssc_en = 1'b1;
+        wait_spread(25, SWEEP_LIMIT, arrived);
+        #(100.0);
+        en = 1'b0;
+        #(100.0);
+        level = spread;
+        stopped_edges = law_edges;
+        held_changes = trace_count;
+        #(5000.0);
+        report(spread === 5'(level) && law_edges == stopped_edges && trace_count == held_changes,
+               "en falling mid-sweep, held", $sformatf("spread %0d, then %0d after 5 us with %0d ring edges",
+                                                       level, spread, law_edges - stopped_edges));
+
+        en = 1'b1;
+        wait_changes(held_changes + 1, 2 * 32, arrived);
+        report(arrived && trace_level[held_changes] == level + 1 && trace_cycles[held_changes] == 32
+               && spread_jumps == 0, "en falling mid-sweep, resume", $sformatf(
+               "next level %0d, 32 ring cycles after the one before (%0d), %0d jumps", trace_level[held_changes],
+               trace_cycles[held_changes], spread_jumps));
+        park_spread();
+    endtask
+
+    task automatic reset_in_sweep_case();
+        logic arrived;
+        int   first;
+
+        park_spread();
+        ssc_depth = 2'd3;
+        repeat (4) @(negedge clk_trim);
+        trace_begin();
+        ssc_en = 1'b1;
+        wait_spread(27, SWEEP_LIMIT, arrived);
+        #(100.0);
+        rst_n = 1'b0;
+        #(1.0);
+        report(spread === 5'(CENTRE) && spread_centred === 1'b1 && busy === 1'b0, "reset mid-sweep at 27", $sformatf(
+               "spread %0d, centred %b, busy %b at once", spread, spread_centred, busy));
+        #(100.0);
+        first = trace_count;
+        rst_n = 1'b1;
+        wait_changes(first + 2, 3 * 32, arrived);
+        report(arrived && trace_level[first] == CENTRE + 1 && trace_level[first + 1] == CENTRE + 2
+               && trace_cycles[first + 1] == 32, "reset mid-sweep, restart", $sformatf(
+               "after the release the sweep starts up from 16: %s", level_list(first, first + 2)));
+        park_spread();
+    endtask
+
     // rst_n leaves x at 1 ns, so the flip-flops see a falling edge
     initial begin
         #(1.0);
@@ -666,6 +1046,15 @@ module trim_sar_tb;
 
         reset_in_search();
         start_with_en_low();
+
+        // spread code
+        select_law(LAW_CORNER);
+        for (int depth = 0; depth < 4; depth++) sweep_case(depth);
+        depth_change_case();
+        enable_case();
+        trim_in_sweep_case();
+        en_case();
+        reset_in_sweep_case();
 
         $display("summary: %0d checks, %0d failed", checks, failures);
         $finish(0);

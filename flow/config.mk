@@ -2,12 +2,12 @@ FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 
 # Design
-export DESIGN_NAME = trim_sar
+export DESIGN_NAME = trim_logic
 export PLATFORM = ihp-sg13g2
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/trim_sar.sv
-export SDC_FILE = $(FLOW_DIR)/trim_sar.sdc
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/trim_logic.sv $(PROJECT_DIR)/rtl/trim_sar.sv $(PROJECT_DIR)/rtl/ssc_mod.sv
+export SDC_FILE = $(FLOW_DIR)/trim_logic.sdc
 
-# The flow reads the kit's Liberty cells before slang, so the sg13g2_lgcp_1 instance binds to
+# The flow reads the kit's Liberty cells before slang, so the sg13g2_lgcp_1 instances bind to
 # the kit cell with no blackbox of our own.
 export SYNTH_HDL_FRONTEND = slang
 

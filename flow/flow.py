@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""OpenROAD flow of trim_sar, with the routed design timed at the slow and fast corners."""
+"""OpenROAD flow of trim_logic, with the routed design timed at the slow and fast corners."""
 
 import json
 import math
@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow"
 PLATFORM = "ihp-sg13g2"
-DESIGN = "trim_sar"
+DESIGN = "trim_logic"
 THREADS = 3
 CORNER_LIBS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -118,7 +118,7 @@ def time_corners(work, flow_home, env):
         corner_env = dict(env,
                           TIMING_ODB=str(odb),
                           TIMING_SPEF=str(spef),
-                          TIMING_SDC=str(FLOW_DIR / "trim_sar.sdc"),
+                          TIMING_SDC=str(FLOW_DIR / f"{DESIGN}.sdc"),
                           TIMING_LIB=str(flow_home / "platforms" / PLATFORM / "lib" / lib))
         log = work / f"timing_{corner}.log"
         run(["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit",

@@ -1,10 +1,10 @@
-# Constraints of trim_sar, the trim logic of the ishi-tick clock macro
+# Constraints of trim_logic, the trim and spread logic of the ishi-tick clock macro
 
-current_design trim_sar
+current_design trim_logic
 
 # Clock
 # The ring runs at about 160 MHz at the fast corner and the top code, range 3 and fine code 63
-# (6.3 ns), so 6 ns covers every code. Ring jitter is tens of picoseconds; the setup uncertainty is
+# (6.3 ns, and 6.2 ns at spread code 31), so 6 ns covers every code. Ring jitter is tens of picoseconds; the setup uncertainty is
 # mostly margin.
 set clk_period 6.0
 create_clock -name clk_trim -period $clk_period [get_ports clk_trim]
@@ -21,11 +21,11 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Asynchronous control inputs
-# window, start and en come from outside the ring's clock domain and are sampled by two-stage
-# synchronisers, and rst_n is released through the reset synchroniser. No cycle relation exists, so
+# window, start, en, ssc_en and ssc_depth come from outside the ring's clock domain and are sampled
+# by two-stage synchronisers, and rst_n is released through the reset synchronisers. No cycle relation exists, so
 # a quarter-cycle bound on the wire to the first stage replaces the clocked check, and there is no
 # hold check. The zero input delay only names their clock; the bound overrides it.
-set async_inputs [get_ports {window start en rst_n}]
+set async_inputs [get_ports {window start en ssc_en ssc_depth[*] rst_n}]
 set_input_delay 0.0 -clock clk_trim $async_inputs
 set_max_delay 1.5 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
@@ -40,7 +40,7 @@ set_max_delay 4.0 -from $code_inputs -to [get_ports {code[*]}]
 set_false_path -hold -from $code_inputs
 
 # Outputs
-# code sets the DAC's switches and done and busy are read by the chip's controller, neither on
-# clk_trim. A quarter-cycle budget keeps every output settled early in the ring's cycle.
+# code and spread set the DACs' switches, and done, busy and spread_centred are read by the chip's
+# controller, none of them on clk_trim. A quarter-cycle budget keeps every output settled early in the ring's cycle.
 set_output_delay -max 1.5 -clock clk_trim [all_outputs]
 set_output_delay -min 0.0 -clock clk_trim [all_outputs]

@@ -84,3 +84,21 @@ def test_known_metadata():
 def test_bad_metadata_fails(name):
     with pytest.raises(trim_flow.FlowError):
         trim_flow.read_metadata((CASES / name).read_text())
+
+
+# Configuration
+
+def test_flow_script_config_and_constraints_name_one_design():
+    config = (ROOT / "flow" / "config.mk").read_text()
+    assert f"export DESIGN_NAME = {trim_flow.DESIGN}\n" in config
+    assert f"export SDC_FILE = $(FLOW_DIR)/{trim_flow.DESIGN}.sdc\n" in config
+    constraints = (ROOT / "flow" / f"{trim_flow.DESIGN}.sdc").read_text()
+    assert f"\ncurrent_design {trim_flow.DESIGN}\n" in constraints
+
+
+def test_flow_reads_every_module_of_the_block():
+    config = (ROOT / "flow" / "config.mk").read_text()
+    line = next(line for line in config.splitlines() if line.startswith("export VERILOG_FILES = "))
+    files = [word.replace("$(PROJECT_DIR)", str(ROOT)) for word in line.split(" = ", 1)[1].split()]
+    assert sorted(Path(name).name for name in files) == ["ssc_mod.sv", "trim_logic.sv", "trim_sar.sv"]
+    assert all(Path(name).is_file() for name in files)

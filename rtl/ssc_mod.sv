@@ -36,7 +36,6 @@ module ssc_mod (
         else enable_sync <= {enable_sync[0], ssc_en};
 
     assign sweeping = enable_sync[1] && !hold;
-    assign centred = spread == CENTRE;
 
     // clock gate: idle once the code rests at 16 with its step count cleared
     logic       gated_clk;
@@ -67,9 +66,11 @@ module ssc_mod (
 
     // direction of the next step
     // Outside a span that was just narrowed the code walks in before it turns.
-    logic rising;
-    logic upward;
-    logic step;
+    logic       rising;
+    logic       upward;
+    logic       step;
+    logic       moving;
+    logic [4:0] next_spread;
 
     always_comb
         if (!sweeping) upward = spread < CENTRE;
@@ -79,6 +80,8 @@ module ssc_mod (
         else upward = spread == bottom;
 
     assign step = count >= last_count;
+    assign moving = step && (sweeping || !centred);
+    assign next_spread = !moving ? spread : upward ? spread + 1'b1 : spread - 1'b1;
 
     // triangle
     always_ff @(posedge gated_clk or negedge reset_n)
@@ -88,6 +91,7 @@ module ssc_mod (
             count       <= '0;
             rising      <= 1'b1;
             spread      <= CENTRE;
+            centred     <= 1'b1;
         end else begin
             depth_first <= ssc_depth;
             depth       <= depth_first;
@@ -95,10 +99,10 @@ module ssc_mod (
             if (step || (!sweeping && centred)) count <= '0;
             else count <= count + 1'b1;
 
-            if (step && (sweeping || !centred)) begin
-                spread <= upward ? spread + 1'b1 : spread - 1'b1;
-                rising <= upward;
-            end
+            // centred gets a flip-flop of its own so that the chip's controller sees no decoding glitch
+            spread  <= next_spread;
+            centred <= next_spread == CENTRE;
+            if (moving) rising <= upward;
         end
 
 endmodule

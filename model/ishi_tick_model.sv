@@ -1,12 +1,12 @@
 // Real-number model of the ishi-tick clock macro, in place of its transistors. The frequency is
 //   f = F0 * exp(LADDER_SLOPE x + LADDER_CURVE x^2) * (1 + tc1 (T - 25) + tc2 (T - 25)^2)
-//         * (1 + SUPPLY_COEFF (vdd - 3.3))
+//         * (1 + SUPPLY_COEFF (vdd - 3.3)) * (1 + SPREAD_STEP (spread - 16))
 // at the ladder position n = 32 code[7:6] + code[5:0], with x = n - 64. F0 is the frequency at the
 // reset code (range 1, fine code 32, position 64), and the ladder's gain falls along the ladder as
 // the ring's current rises, hence the curvature term. The temperature terms tc1 and tc2 are fitted at positions 20, 64 and 108 and
-// interpolated over the position by a parabola. Every parameter comes from block runs at one process
-// corner. The spread code moves the frequency by SPREAD_STEP a level about code 16. Each phase is
-// high for half a period less the gap. The gap delay is a scaled ring stage, so
+// interpolated over the position by a parabola. Every parameter but SPREAD_STEP, still the design's
+// nominal step, comes from block runs at one process corner. Each phase is high for half a period
+// less the gap. The gap delay is a scaled ring stage, so
 // the gap and the start from en, both measured at the reset code, 25 C and 3.3 V, are scaled with
 // the period.
 `timescale 1ns / 1fs

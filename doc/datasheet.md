@@ -191,10 +191,12 @@ the include path. Its ports are the macro's, with vdd, vref and the die temperat
 and model/corner_laws.json gives its parameters at each process corner. Its frequency is
 
     f = F0 * exp(LADDER_SLOPE x + LADDER_CURVE x^2) * (1 + tc1 (T - 25) + tc2 (T - 25)^2)
-          * (1 + SUPPLY_COEFF (vdd - 3.3))
+          * (1 + SUPPLY_COEFF (vdd - 3.3)) * (1 + SPREAD_STEP (spread - 16))
 
 with x the code's ladder position less 64 (the reset code's), and tc1, tc2 each a parabola over the
-position through their fitted values at positions 20, 64 and 108. The model agrees with the
+position through their fitted values at positions 20, 64 and 108. The model also takes the spread
+code, spread[4:0], which is 16 with the spread off. SPREAD_STEP is the design's nominal 0.1125% a
+level at every corner until the model bench fits it. The model agrees with the
 transistors within 0.69% at every point compared. It is fitted on the blocks that set the
 frequency, which read within about 0.05% of the whole macro. It models no mismatch, noise, supply
 ripple or settling after a code change. The fitting, the points and the records run on it are in

@@ -917,6 +917,7 @@ module trim_sar_tb;
         int   requested, launched, finished;
         logic arrived, waited, resumed;
         int   level_at_busy, rises, done_edges;
+        logic done_at_request, busy_at_request;
 
         select_law(LAW_CORNER);
         park_spread();
@@ -935,16 +936,21 @@ module trim_sar_tb;
         requested = trace_count;
         rises = busy_rises;
         pulse_start();
+        repeat (4) @(negedge clk_trim);
+        done_at_request = done;
+        busy_at_request = busy;
         for (int count = 0; count < 16 * 32 && busy !== 1'b1; count++) @(negedge clk_trim);
         launched = trace_count;
         level_at_busy = spread;
         recording = 1'b1;
 
-        waited = busy === 1'b1 && busy_rises == rises + 1 && level_at_busy == CENTRE
+        waited = done_at_request === 1'b0 && busy_at_request === 1'b0 && busy === 1'b1
+              && busy_rises == rises + 1 && level_at_busy == CENTRE
               && walks_to(requested, launched, 28, CENTRE) && even_steps(requested, launched, 32);
         report(waited && spread_jumps == 0 && flag_errors == 0, "trim requested mid-sweep at 28, wait", $sformatf(
-               "busy %b at spread %0d after levels %s, %0d jumps, %0d flag errors", busy, level_at_busy,
-               level_list(requested, launched), spread_jumps, flag_errors));
+               "done %b and busy %b after the start, busy %b at spread %0d after levels %s, %0d jumps, %0d flag errors",
+               done_at_request, busy_at_request, busy, level_at_busy, level_list(requested, launched), spread_jumps,
+               flag_errors));
 
         check_trim("trim requested mid-sweep", LAW_CORNER, WINDOW_NS);
         finished = trace_count;

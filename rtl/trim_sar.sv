@@ -3,7 +3,8 @@
 // steps keep a trial bit while one window counts at most 512: two for the range code[7:6], with the
 // fine code held at 16, then six for the fine code[5:0]. Unless the fine code saturated at 63, a last
 // compare counts the code and the next fine code over two windows each and keeps the nearer.
-// A start waits until the spread code rests at 16, and the spread is held there until the trim ends.
+// A start clears done at once but waits for the spread code to rest at 16, and the spread is held
+// there until the trim ends.
 
 module trim_sar (
     input  logic       clk_trim,
@@ -80,7 +81,7 @@ module trim_sar (
     sg13g2_lgcp_1 clock_gate (
         .GCLK(gated_clk),
         .CLK (clk_trim),
-        .GATE(busy || launch)
+        .GATE(busy || start_pending)
     );
 
     // search state
@@ -143,7 +144,10 @@ module trim_sar (
             count         <= '0;
             busy          <= 1'b1;
             done          <= 1'b0;
-        end else if (phase != IDLE) begin
+        end else if (phase == IDLE) begin
+            // start taken, spread code still walking
+            done <= 1'b0;
+        end else begin
             window_sync <= {window_sync[0], window};
 
             if (!armed) begin

@@ -11,9 +11,10 @@ ring slows.
 
 Every analog block is on transistors and the ring cell is drawn: its Magic script writes the GDS, and
 every bench of the macro simulates the ring's extracted netlist in place. A real-number SystemVerilog
-model (model/) fitted at each corner stands in for the transistors in chip simulations, and the trim
-logic trim_sar (rtl/) finds the code by successive approximation and goes through the kit's stock
-OpenROAD flow (flow/). The datasheet for a chip team using the macro is doc/datasheet.md.
+model (model/) fitted at each corner stands in for the transistors in chip simulations. The trim
+logic (rtl/) goes through the kit's stock OpenROAD flow (flow/) as one block, trim_logic, which holds
+trim_sar, finding the code by successive approximation, and ssc_mod, sweeping the spread code. The
+datasheet for a chip team using the macro is doc/datasheet.md.
 
 ## Block diagram
 
@@ -22,7 +23,7 @@ OpenROAD flow (flow/). The datasheet for a chip team using the macro is doc/data
         │                    ▲ bias_ok                        │
         └─► bias_gen (hv op-amp, rsil+rhigh) ─ iref ─► trim_dac (lv) ─► ring (NAND + 4 starved, cmim; drawn)
                  │ bias_ok                       ▲ range[1:0], code[5:0]     │ clk
-                 │                               │                           ├──► clk_trim ─► trim_sar (vddd)
+                 │                               │                           ├──► clk_trim ─► trim_logic (vddd)
                  │                               └──── code, or code_in on load ─────────────────┘
                  │                                                           ▼
                  └──────────────────────────► nonoverlap (lv) ─► 2 x level_shifter ─► 2 x phase_latch (hv) ─► 2 x phase_buffer ─► ph1, ph2
@@ -98,9 +99,10 @@ runs at fast read within 0.05% up to 85 MHz and up to 0.122% low above it (range
 
 The model row is the model's frequency against the blocks that set the frequency on transistors, at
 points that its law was not fitted on ("Real-number model", doc/). The logic rows are RTL in Icarus
-around the model, and the flow rows are trim_sar routed by the kit's stock OpenROAD flow (541 cells,
-7269 um2 of cells). The ladder rows are trim_dac alone on 10 uA into the parked ring, at both ends
-and the middle carry of each range, 32 of its 256 codes; `make ladder-sweep` and `make crossings`
+around the model, and the flow rows are the trim logic routed by the kit's stock OpenROAD flow, in
+the CI run above trim_sar alone (541 cells, 7269 um2 of cells). The ladder rows are trim_dac alone
+on 10 uA into the parked ring, at both ends and the middle carry of each range, 32 of its 256
+codes; `make ladder-sweep` and `make crossings`
 run every code and find the same extremes ("Block benches at the crossings of the ranges", doc/).
 Their limits read the specification's "at least +-25%" as half the span about the midpoint of a
 range's end currents, and its "steps of about 0.8%" as 0.6 to 1.1%. `make ladder-sweep` also runs
@@ -109,6 +111,22 @@ commit e4799a4): every one of the 252 fine steps of each sample is positive, the
 within 0.851% to 1.031%, the samples' within 0.561% (sample 5, range 0, fine 47 to 48) to 1.184%
 (sample 2, range 3, fine 55 to 56), adjacent ranges overlap by x1.299 to x1.324 in current, and
 each range's half span is 26.31% or more ("The ladder over the mismatch samples at typ", doc/).
+
+ssc_mod steps the spread code by one level every 128, 64, 42 or 32 clk_trim cycles at depths of 1,
+2, 3 and 4% (spans of 8, 16, 24 and 31 levels about 16), so that the sweep stays between 24.4 and
+25.2 kHz at 50 MHz whatever the depth. With ssc_en low the code walks back to 16 at the same rate
+and spread_centred rises when it is there. A start requested mid-sweep clears done at once and
+waits for that walk, busy rises once the code is at 16, and the code stays there until the trim is
+done. The logic bench checks both turnarounds at each depth, ssc_depth and ssc_en changed
+mid-sweep, a trim requested mid-sweep, en falling and reset mid-sweep, and the ring's frequency at
+each turnaround against the model's spread term. Until spread_dac is built the spread code reaches
+the model only.
+
+trim_logic, which holds trim_sar and ssc_mod, was routed once ahead of CI, on commit d8558f9
+(`signoff sim signoff/ishi_tick.toml flow --corner typ`, 2026-12-27): 0.955 ns of setup slack (the
+window input's 1.5 ns bound, at slow), 0.127 ns of hold slack (at fast), no routing violation, 626
+cells and 9310 um2 of cells. The logic bench passed all 375 checks on the same commit (294 of them
+trim_sar's, as in the table), with no unknown output after reset.
 
 The mismatch rows run five fixed-seed samples at typ, as the specification asks. Each sample's
 trials run on the frequency-setting blocks, and the bench reads all 580 mismatch draws of those
@@ -125,8 +143,10 @@ draws one stage capacitor of the ring 6.0 um square in place of 7.2 um, and func
 at 54.71 MHz against 47.5 to 52.5 MHz; the same patch moved the model's F0 at typ from 51.09 to 54.14 MHz (model
 bench on a patched copy, `signoff sim`, 2026-12-26, before the LDO's new nulling resistor).
 logic_window_high restarts trim_sar's window synchroniser low at start, so a trim started inside a
-high window counts a partial window, and logic_bench catches it with 5 failed checks, all in that
-case. ring_short joins s0 and s1 in the ring's layout, and signoff/ring.toml's LVS catches it.
+high window counts a partial window, and logic_bench catches it with 10 failed checks: 5 in that
+case and 5 in the trim requested mid-sweep, which starts inside a high window once the walk back
+ends (`signoff sim` logic on a patched copy of commit d8558f9, 2026-12-27). ring_short joins s0 and
+s1 in the ring's layout, and signoff/ring.toml's LVS catches it.
 
 Figures that the review's cases need, printed beside the rows (the CI run of e4799a4):
 
@@ -356,7 +376,8 @@ that something else failed.
   ranges"). The model is fitted on the blocks that set the frequency, which read within 0.05% of the
   whole macro.
 - The trim logic's register-to-output and input paths are timed against clk_trim with bounds of our
-  own (flow/trim_sar.sdc), since nothing on the chip captures code, done and busy on the ring clock.
+  own (flow/trim_logic.sdc), since nothing on the chip captures code, spread and the status outputs on
+  the ring clock.
 
 ## Repository
 
@@ -365,8 +386,9 @@ that something else failed.
   solver settings (benches/solver.inc), benches/crossings.toml (the crossings and the ladder's
   every-code sweep, run by `make crossings` and `make ladder-sweep` only) and
   benches/converged.toml with benches/solver_converged.inc and benches/accuracy.py (`make accuracy`).
-- rtl/: trim_sar. model/: the real-number model with its parameter list (model/law_parameters.svh), its corner laws (generated by model/write_laws.py)
-  and the records run on it. flow/: trim_sar's OpenROAD flow and timing.
+- rtl/: trim_sar, ssc_mod and trim_logic, the block that holds both. model/: the real-number model
+  with its parameter list (model/law_parameters.svh), its corner laws (generated by
+  model/write_laws.py) and the records run on it. flow/: trim_logic's OpenROAD flow and timing.
 - layout/: the ring's Magic script, its picture script and our rule script.
 - signoff/: ishi_tick.toml (cells, benches, own rows), ishi_tick.limits.toml (the locked limits, a copy),
   ring.toml (the drawn ring alone), pending (open items).

@@ -27,13 +27,19 @@ FAST_TRIM = trim_search.code_of(0, 20)
 SLOW_TRIM = trim_search.code_of(2, 44)
 TOP = trim_search.code_of(3, 63)
 
+# the spread's fit, eight levels either side of its centre; codes 0 and 31 are compared
+SPREAD_BELOW = model_fit.SPREAD_CENTRE - 8
+SPREAD_ABOVE = model_fit.SPREAD_CENTRE + 8
+
 # One transient each: (temperature, netlist, [(supply, codes)]). The first code is the deck's own, and
-# the codes climb before they fall, since a large step costs the trial after it more settling.
+# the codes climb before they fall, since a large step costs the trial after it more settling. A
+# (code, spread) pair sets the spread code too; any other code runs at spread code 16.
 # Positions: 64, 88, 108, 159, 40, 20, 0 at 25 C; 64, 88, 108, 48, 20 at -40 and 125 C.
 RUNS = {
     "t+25": (25.0, "model_dut.inc", [(3.3, [RESET, trim_search.code_of(1, 56), SLOW_TRIM, TOP,
                                            trim_search.code_of(0, 40), FAST_TRIM, BOTTOM])]),
-    "v+25": (25.0, "model_dut.inc", [(2.7, [RESET, trim_search.code_of(2, 16)]), (3.6, [RESET, FAST_TRIM])]),
+    "v+25": (25.0, "model_dut.inc", [(2.7, [RESET, trim_search.code_of(2, 16)]), (3.6, [RESET, FAST_TRIM]),
+                                     (3.3, [(RESET, SPREAD_BELOW), (RESET, SPREAD_ABOVE), (RESET, 0), (RESET, 31)])]),
     "t-40": (-40.0, "model_dut.inc", [(3.3, [RESET, trim_search.code_of(2, 24), SLOW_TRIM,
                                             trim_search.code_of(1, 16), FAST_TRIM])]),
     "t+125": (125.0, "model_dut.inc", [(3.3, [RESET, trim_search.code_of(2, 24), SLOW_TRIM,
@@ -45,8 +51,11 @@ RUNS = {
 # the law's points: every other point is compared
 LADDER_CODES = (BOTTOM, FAST_TRIM, RESET, SLOW_TRIM, TOP)
 TEMPERATURE_CODES = (FAST_TRIM, RESET, SLOW_TRIM)
-FITTED = ({(code, 25.0, 3.3) for code in LADDER_CODES} | {(RESET, 25.0, 2.7), (RESET, 25.0, 3.6)}
-          | {(code, temperature, 3.3) for code in TEMPERATURE_CODES for temperature in (-40.0, 125.0)})
+CENTRE = model_fit.SPREAD_CENTRE
+FITTED = ({(code, 25.0, 3.3, CENTRE) for code in LADDER_CODES}
+          | {(RESET, 25.0, 2.7, CENTRE), (RESET, 25.0, 3.6, CENTRE)}
+          | {(code, temperature, 3.3, CENTRE) for code in TEMPERATURE_CODES for temperature in (-40.0, 125.0)}
+          | {(RESET, 25.0, 3.3, SPREAD_BELOW), (RESET, 25.0, 3.3, SPREAD_ABOVE)})
 
 TRIAL_US = 0.15          # three whole cycles at code 0 at slow, about 26 MHz
 PERIOD_DRIFT = 1e-3      # settled windows differ by up to 0.04% first to last period here; the model is held to 2%
@@ -54,6 +63,13 @@ SUPPLY_STEPS = 6          # a supply change is ramped over six steps of 10 ns
 STEP_WINDOW_US = 0.01
 SUPPLY_SETTLE_US = 0.3    # the LDO and bias after a supply change, ahead of the trial's own settle check
 ICARUS_MINUTES = 2
+
+
+def set_spread(trials, session, spread, vddd):
+    """The spread pins at a new code; the trials measure every code again after it."""
+    for bit in range(5):
+        session.command(f"alter vspread{bit} dc = {vddd if spread >> bit & 1 else 0.0}")
+    trials.frequencies = {}
 
 
 def step_supply(trials, session, deck_supply, start, stop):
@@ -80,12 +96,17 @@ def run_plan(folder, name, vddd):
            + windows * clock.RETRIES * (clock.SETTLE_US + TRIAL_US)) * 1e-6
     trials = clock.Trials(session, vddd, end, solver, TRIAL_US, PERIOD_DRIFT)
     frequencies = {}
+    spread = CENTRE
     for segment_supply, codes in plan:
         if segment_supply != supply:
             step_supply(trials, session, plan[0][0], supply, segment_supply)
             supply = segment_supply
-        for code in codes:
-            frequencies[(code, temperature, supply)] = trials.measure(code)
+        for entry in codes:
+            code, entry_spread = entry if isinstance(entry, tuple) else (entry, CENTRE)
+            if entry_spread != spread:
+                set_spread(trials, session, entry_spread, vddd)
+                spread = entry_spread
+            frequencies[(code, temperature, supply, spread)] = trials.measure(code)
     if name == "gap":
         return {"gap": frequencies, "phases": phase_block(session, trials.now - TRIAL_US * 1e-6, trials.now)}
     return {"frequencies": frequencies}
@@ -106,19 +127,23 @@ def phase_block(session, start, stop):
 
 
 def fit(frequencies, phases):
-    f = frequencies
-    slope, curve = model_fit.fit_ladder({trim_search.position(code): f[(code, 25.0, 3.3)] for code in LADDER_CODES})
-    law = {"F0_MHZ": f[(RESET, 25.0, 3.3)] / 1e6, "LADDER_SLOPE": slope, "LADDER_CURVE": curve}
+    def f(code, temperature, supply, spread=CENTRE):
+        return frequencies[(code, temperature, supply, spread)]
+
+    slope, curve = model_fit.fit_ladder({trim_search.position(code): f(code, 25.0, 3.3) for code in LADDER_CODES})
+    law = {"F0_MHZ": f(RESET, 25.0, 3.3) / 1e6, "LADDER_SLOPE": slope, "LADDER_CURVE": curve}
     for code in TEMPERATURE_CODES:
         node = trim_search.position(code)
         law[f"TC1_{node}"], law[f"TC2_{node}"] = model_fit.fit_temperature(
-            f[(code, -40.0, 3.3)], f[(code, 25.0, 3.3)], f[(code, 125.0, 3.3)], -40.0, 125.0)
-    law["SUPPLY_COEFF"] = model_fit.fit_supply({supply: f[(RESET, 25.0, supply)] for supply in (2.7, 3.3, 3.6)})
+            f(code, -40.0, 3.3), f(code, 25.0, 3.3), f(code, 125.0, 3.3), -40.0, 125.0)
+    law["SUPPLY_COEFF"] = model_fit.fit_supply({supply: f(RESET, 25.0, supply) for supply in (2.7, 3.3, 3.6)})
     law["GAP_NS"], law["START_NS"] = phases["gap_ns"], phases["start_ns"]
+    law["SPREAD_STEP"] = model_fit.fit_spread(f(RESET, 25.0, 3.3, SPREAD_BELOW), f(RESET, 25.0, 3.3, SPREAD_ABOVE),
+                                              SPREAD_ABOVE - CENTRE)
     return law
 
 
-RESULT_LINE = re.compile(r"^(\d+) (-?[\d.]+) ([\d.]+) ([\d.eE+-]+)$")
+RESULT_LINE = re.compile(r"^(\d+) (-?[\d.]+) ([\d.]+) (\d+) ([\d.eE+-]+)$")
 
 
 def read_results(path):
@@ -127,15 +152,16 @@ def read_results(path):
         match = RESULT_LINE.match(line)
         if not match:
             raise MeasureError(f"{path}: unreadable line {line!r}")
-        code, temperature, supply, value = match.groups()
-        results[(int(code), float(temperature), float(supply))] = float(value) * 1e6
+        code, temperature, supply, spread, value = match.groups()
+        results[(int(code), float(temperature), float(supply), int(spread))] = float(value) * 1e6
     return results
 
 
 def run_model(folder, law, points):
     """The SystemVerilog model in Icarus at each point; ph1 frequencies by point."""
     points_file, results_file = folder / "model_points.txt", folder / "model_results.txt"
-    points_file.write_text("".join(f"{code} {temperature} {supply}\n" for code, temperature, supply in points))
+    points_file.write_text("".join(f"{code} {temperature} {supply} {spread}\n"
+                                   for code, temperature, supply, spread in points))
     output = icarus.simulate(folder, "model_points", "model_points_tb",
                              [ROOT / "benches/model_points_tb.sv", ROOT / "model/ishi_tick_model.sv"],
                              icarus.parameters("model_points_tb", law),
@@ -143,7 +169,7 @@ def run_model(folder, law, points):
     if "model points done" not in output:
         raise SimulationError("the model run did not finish its points")
     results = read_results(results_file)
-    trim_point = (model_fit.MID_CODE, model_fit.TRIM_TEMP, model_fit.TRIM_SUPPLY)
+    trim_point = (model_fit.MID_CODE, model_fit.TRIM_TEMP, model_fit.TRIM_SUPPLY, CENTRE)
     if abs(results[trim_point] / (1e6 * law["F0_MHZ"]) - 1) > 1e-6:
         raise SimulationError(f"the model reads {results[trim_point] / 1e6:.6f} MHz at its trim point, "
                               f"not its F0 of {law['F0_MHZ']:.6f} MHz, so its parameters were not taken")
@@ -164,7 +190,7 @@ def main():
     for name, run in runs.items():
         frequencies.update(run.get("frequencies", {}))
     phases = runs["gap"]["phases"]
-    gap_offset = 100 * (runs["gap"]["gap"][(RESET, 25.0, 3.3)] / frequencies[(RESET, 25.0, 3.3)] - 1)
+    gap_offset = 100 * (runs["gap"]["gap"][(RESET, 25.0, 3.3, CENTRE)] / frequencies[(RESET, 25.0, 3.3, CENTRE)] - 1)
 
     law = fit(frequencies, phases)
     (folder / "law.json").write_text(json.dumps({"corner": os.environ["SIGNOFF_CORNER"], **law}, indent=1))
@@ -175,14 +201,15 @@ def main():
     errors = model_fit.errors_pct(modelled, compared)
     residuals = model_fit.errors_pct(modelled, fitted)
     (folder / "points.json").write_text(json.dumps([
-        {"code": code, "temperature": temperature, "supply": supply, "fitted": (code, temperature, supply) in FITTED,
-         "transistor_hz": value, "model_hz": modelled[(code, temperature, supply)]}
-        for (code, temperature, supply), value in sorted(frequencies.items())], indent=1))
+        {"code": code, "temperature": temperature, "supply": supply, "spread": spread,
+         "fitted": (code, temperature, supply, spread) in FITTED,
+         "transistor_hz": value, "model_hz": modelled[(code, temperature, supply, spread)]}
+        for (code, temperature, supply, spread), value in sorted(frequencies.items())], indent=1))
     for kind, table in (("fitted", residuals), ("compared", errors)):
-        for (code, temperature, supply), error in sorted(table.items()):
-            print(f"{kind} code {code} at {temperature:.0f} C and {supply:.1f} V: transistors "
-                  f"{frequencies[(code, temperature, supply)] / 1e6:.4f} MHz, model "
-                  f"{modelled[(code, temperature, supply)] / 1e6:.4f} MHz, error {error:+.3f}%")
+        for point, error in sorted(table.items()):
+            code, temperature, supply, spread = point
+            print(f"{kind} code {code}, spread {spread} at {temperature:.0f} C and {supply:.1f} V: transistors "
+                  f"{frequencies[point] / 1e6:.4f} MHz, model {modelled[point] / 1e6:.4f} MHz, error {error:+.3f}%")
 
     print(f"f0_mhz = {law['F0_MHZ']:.4f}")
     print(f"ladder_slope_pct = {100 * law['LADDER_SLOPE']:.5f}")
@@ -191,6 +218,9 @@ def main():
         print(f"tc1_{node}_ppm = {1e6 * law[f'TC1_{node}']:.3f}")
         print(f"tc2_{node}_ppm = {1e6 * law[f'TC2_{node}']:.5f}")
     print(f"supply_pct_per_v = {100 * law['SUPPLY_COEFF']:.4f}")
+    depth = model_fit.model_frequency(law, RESET, 25.0, 3.3, 31) / model_fit.model_frequency(law, RESET, 25.0, 3.3, 0)
+    print(f"spread_step_pct = {100 * law['SPREAD_STEP']:.5f}")
+    print(f"spread_depth_pct = {100 * (depth - 1):.4f}")
     print(f"gap_ns = {law['GAP_NS']:.4f}")
     print(f"start_ns = {law['START_NS']:.3f}")
     print(f"gap_run_offset_pct = {gap_offset:.4f}")

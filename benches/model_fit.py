@@ -15,7 +15,10 @@ TRIM_SUPPLY = 3.3
 
 # the law's parameters, as the SystemVerilog model names them
 LAW_KEYS = ("F0_MHZ", "LADDER_SLOPE", "LADDER_CURVE", "TC1_20", "TC1_64", "TC1_108", "TC2_20", "TC2_64", "TC2_108",
-            "SUPPLY_COEFF", "GAP_NS", "START_NS")
+            "SUPPLY_COEFF", "GAP_NS", "START_NS", "SPREAD_STEP")
+
+# spread code of the mode's centre, where the spread is off
+SPREAD_CENTRE = 16
 
 
 class FitError(ValueError):
@@ -88,6 +91,15 @@ def fit_supply(by_supply):
     return sum(x * y for x, y in pairs) / sum(x * x for x, _ in pairs)
 
 
+def fit_spread(below, above, levels):
+    """Step k of 1 + k (s - 16) from the frequencies levels below and levels above spread code 16."""
+    _checked(below, above)
+    if levels <= 0:
+        raise FitError("the spread fit needs codes either side of 16")
+    ratio = above / below
+    return (ratio - 1) / (levels * (ratio + 1))
+
+
 def across_position(place, values):
     """The parabola through values at positions 20, 64 and 108, at this position."""
     total = 0.0
@@ -100,15 +112,16 @@ def across_position(place, values):
     return total
 
 
-def model_frequency(law, code, temperature, supply):
-    """The model's equation at an 8-bit code, as written in the SystemVerilog model, in Hz."""
+def model_frequency(law, code, temperature, supply, spread=SPREAD_CENTRE):
+    """The model's equation at an 8-bit code and spread code, as written in the SystemVerilog model, in Hz."""
     place = position(code)
     ratio = ladder_factor(law["LADDER_SLOPE"], law["LADDER_CURVE"], place)
     tc1 = across_position(place, [law[f"TC1_{node}"] for node in TEMPERATURE_POSITIONS])
     tc2 = across_position(place, [law[f"TC2_{node}"] for node in TEMPERATURE_POSITIONS])
     offset = temperature - TRIM_TEMP
     return (law["F0_MHZ"] * 1e6 * ratio * (1 + tc1 * offset + tc2 * offset * offset)
-            * (1 + law["SUPPLY_COEFF"] * (supply - TRIM_SUPPLY)))
+            * (1 + law["SUPPLY_COEFF"] * (supply - TRIM_SUPPLY))
+            * (1 + law["SPREAD_STEP"] * (spread - SPREAD_CENTRE)))
 
 
 def errors_pct(model, transistor):

@@ -38,6 +38,7 @@ TRIM_PCT = 1.0
 TYP_SUPPLY = 3.3
 
 POINT_KEYS = ("code", "temperature", "supply", "fitted", "transistor_hz", "model_hz")
+SPREAD_OFF = 16
 
 PHASE_CYCLES = 3
 START_CYCLES = 3
@@ -188,9 +189,10 @@ def read_points(path):
 
 
 def trim_condition_points(points, path):
-    """The points at 25 C and 3.3 V."""
+    """The points at 25 C and 3.3 V with the spread off."""
     chosen = [point for point in points
-              if math.isclose(point["temperature"], TRIM_TEMP) and math.isclose(point["supply"], TRIM_SUPPLY)]
+              if math.isclose(point["temperature"], TRIM_TEMP) and math.isclose(point["supply"], TRIM_SUPPLY)
+              and point.get("spread", SPREAD_OFF) == SPREAD_OFF]
     if not chosen:
         raise PlotError(f"{path}: no point at {TRIM_TEMP:g} C and {TRIM_SUPPLY:g} V")
     return chosen

@@ -81,10 +81,11 @@ def codes():
     # The SystemVerilog model against model_fit's equation, every code at the trim point and the
     # ends and middle of each range at the corners of temperature and supply. Each of the four
     # delays of a cycle is rounded to the femtosecond, so the two may differ by a few parts in 10^7.
-    points = [(code, 25.0, 3.3) for code in range(4 * FINE_CODES)]
-    points += [(code_of(range_code, fine), temperature, supply)
+    points = [(code, 25.0, 3.3, 16) for code in range(4 * FINE_CODES)]
+    points += [(code_of(range_code, fine), temperature, supply, 16)
                for range_code in range(TOP_RANGE + 1) for fine in (0, 32, 63)
                for temperature in (-40.0, 125.0) for supply in (2.7, 3.6)]
+    points += [(RESET_CODE, 25.0, 3.3, spread) for spread in (0, 8, 24, 31)]
     with tempfile.TemporaryDirectory() as scratch:
         for corner, law in laws().items():
             measured = model_points(Path(scratch), law, points)
@@ -94,7 +95,7 @@ def codes():
                 if abs(error) >= abs(worst):
                     worst, worst_at = error, point
             print(f"{corner}: the SystemVerilog model at {len(points)} points, worst {worst:+.2e} against model_fit "
-                  f"(code {worst_at[0]}, {worst_at[1]:.0f} C, {worst_at[2]:.1f} V)")
+                  f"(code {worst_at[0]}, {worst_at[1]:.0f} C, {worst_at[2]:.1f} V, spread {worst_at[3]})")
             if abs(worst) > MODEL_AGREEMENT:
                 failures += 1
     return failures

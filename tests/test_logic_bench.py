@@ -26,7 +26,7 @@ summary: 3 checks, 4 unknown bits
 
 LAW = {"F0_MHZ": 50.9, "LADDER_SLOPE": 8e-3, "LADDER_CURVE": -1.1e-5,
        "TC1_20": 2e-5, "TC1_64": 1e-5, "TC1_108": -1e-5, "TC2_20": -1e-7, "TC2_64": -2e-7, "TC2_108": 1e-7, "SUPPLY_COEFF": 0.0,
-       "GAP_NS": 1.35, "START_NS": 20.0, "vdd": 3.3, "temperature": 25.0}
+       "GAP_NS": 1.35, "START_NS": 20.0, "SPREAD_STEP": 1.1e-3, "vdd": 3.3, "temperature": 25.0}
 
 
 def test_bench_log_counts():

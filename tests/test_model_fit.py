@@ -2,12 +2,13 @@ import math
 
 import pytest
 
-from model_fit import (FitError, across_position, errors_pct, fit_ladder, fit_supply, fit_temperature, ladder_factor,
-                       model_frequency)
+from model_fit import (FitError, across_position, errors_pct, fit_ladder, fit_spread, fit_supply, fit_temperature,
+                       ladder_factor, model_frequency)
 from trim_search import code_of, position
 
 LAW = {"F0_MHZ": 50.0, "LADDER_SLOPE": 8.0e-3, "LADDER_CURVE": -1.2e-5, "TC1_20": -3.0e-4, "TC1_64": -2.0e-4,
-       "TC1_108": 1.0e-4, "TC2_20": 1.0e-6, "TC2_64": 1.5e-6, "TC2_108": -0.5e-6, "SUPPLY_COEFF": 3.0e-3}
+       "TC1_108": 1.0e-4, "TC2_20": 1.0e-6, "TC2_64": 1.5e-6, "TC2_108": -0.5e-6, "SUPPLY_COEFF": 3.0e-3,
+       "SPREAD_STEP": 1.1e-3}
 
 # codes at positions 0, 20, 64, 108 and 159
 LADDER_CODES = (code_of(0, 0), code_of(0, 20), code_of(1, 32), code_of(2, 44), code_of(3, 63))
@@ -101,3 +102,15 @@ def test_errors_in_both_signs_and_a_missing_point():
         errors_pct({(8, 25.0, 3.3): 40e6}, transistor)
     with pytest.raises(FitError):
         errors_pct(model, {})
+
+
+def test_spread_fit_recovers_the_step_and_centre_is_off():
+    at = lambda spread: model_frequency(LAW, code_of(1, 32), 25.0, 3.3, spread)
+    assert at(16) == model_frequency(LAW, code_of(1, 32), 25.0, 3.3)
+    assert fit_spread(at(8), at(24), 8) == pytest.approx(LAW["SPREAD_STEP"], rel=1e-12)
+    assert at(31) / at(0) - 1 == pytest.approx(31 * 1.1e-3 / (1 - 16 * 1.1e-3), rel=1e-12)
+
+
+def test_spread_fit_needs_codes_either_side():
+    with pytest.raises(FitError):
+        fit_spread(50e6, 51e6, 0)

@@ -5,7 +5,7 @@ CONFIG := signoff/ishi_tick.toml
 RING_GDS ?= build/layout/ring.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CELLS := bias_gen ldo trim_dac ring nonoverlap level_shifter phase_latch phase_buffer
+CELLS := bias_gen ldo trim_dac spread_dac ring nonoverlap level_shifter phase_latch phase_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists layout picture test rules sim check signoff pending crossings ladder-sweep accuracy laws model-sweep trim-sweep plots clean

@@ -30,6 +30,8 @@ vsense_in iin_source iin 0
 {codes}
 xdac vdd_int 0 iin code0 code1 code2 code3 code4 code5 range0 range1 dac_out trim_dac
 vsense_out dac_out pbias 0
+* spread code 16
+xspread vdd_int 0 pbias 0 0 0 0 vdd_int spread_dac
 xring vdd_int 0 pbias nbias 0 clk clk_trim ring
 ctrim clk_trim 0 10f
 .end

@@ -41,3 +41,15 @@ rcode3 code3_drive code3 1k
 rcode2 code2_drive code2 1k
 rcode1 code1_drive code1 1k
 rcode0 code0_drive code0 1k
+
+* spread code 16, where the spread is off
+vspread4 spread4_drive 0 {vddd}
+vspread3 spread3_drive 0 0
+vspread2 spread2_drive 0 0
+vspread1 spread1_drive 0 0
+vspread0 spread0_drive 0 0
+rspread4 spread4_drive spread4 1k
+rspread3 spread3_drive spread3 1k
+rspread2 spread2_drive spread2 1k
+rspread1 spread1_drive spread1 1k
+rspread0 spread0_drive spread0 1k

@@ -5,7 +5,7 @@ import re
 
 # ngspice draws a sample in netlist order from its seed each time a deck is sourced. These blocks come
 # first in the whole macro as in the trial netlist, so both should draw the same values for them.
-FREQUENCY_BLOCKS = {"xbias": "bias_gen", "xldo": "ldo", "xdac": "trim_dac", "xring": "ring"}
+FREQUENCY_BLOCKS = {"xbias": "bias_gen", "xldo": "ldo", "xdac": "trim_dac", "xspread": "spread_dac", "xring": "ring"}
 
 # each kit device with its own draw: the device inside the kit's subcircuit, and the drawn parameters
 MOS = ("delvto", "factuo")

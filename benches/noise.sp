@@ -7,10 +7,11 @@ vreference reference 0 dc 1.2 ac 1
 rreference reference vref 2k
 vdigital vddd 0 {vddd}
 
-* the blocks that set the period, as in the macro, with the ring parked at the reset code (range 1, code 32)
+* the blocks that set the period, as in the macro, with the ring parked at the reset code (range 1, code 32) and spread code 16
 xbias vdd 0 vref ibias_dac ibias_ldo bias_ok bias_gen
 xldo vdd 0 vref ibias_ldo bias_ok vdd_int ldo
 xdac vdd_int 0 ibias_dac 0 0 0 0 0 vddd vddd 0 pbias trim_dac
+xspread vdd_int 0 pbias 0 0 0 0 vddd spread_dac
 xring vdd_int 0 pbias nbias 0 clk clk_trim ring
 ctrim clk_trim 0 10f
 

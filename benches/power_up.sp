@@ -80,7 +80,19 @@ rcode2 code2_drive code2 1k
 rcode1 code1_drive code1 1k
 rcode0 code0_drive code0 1k
 
-xdut vdd 0 vddd vref en range1 range0 code5 code4 code3 code2 code1 code0 ph1 ph2 clk_trim ishi_tick
+* spread code 16, where the spread is off
+vspread4 spread4_drive 0 {vddd}
+vspread3 spread3_drive 0 0
+vspread2 spread2_drive 0 0
+vspread1 spread1_drive 0 0
+vspread0 spread0_drive 0 0
+rspread4 spread4_drive spread4 1k
+rspread3 spread3_drive spread3 1k
+rspread2 spread2_drive spread2 1k
+rspread1 spread1_drive spread1 1k
+rspread0 spread0_drive spread0 1k
+
+xdut vdd 0 vddd vref en range1 range0 code5 code4 code3 code2 code1 code0 spread4 spread3 spread2 spread1 spread0 ph1 ph2 clk_trim ishi_tick
 
 .csparam supply = {vdd}
 .csparam vref_start = {vref_start_us}

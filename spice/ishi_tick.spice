@@ -1,13 +1,14 @@
 * ishi-tick clock macro, top level
 
-.subckt ishi_tick vdd vss vddd vref en range1 range0 code5 code4 code3 code2 code1 code0 ph1 ph2 clk_trim
+.subckt ishi_tick vdd vss vddd vref en range1 range0 code5 code4 code3 code2 code1 code0 spread4 spread3 spread2 spread1 spread0 ph1 ph2 clk_trim
 
 * reference current and rail
 xbias vdd vss vref ibias_dac ibias_ldo bias_ok bias_gen
 xldo vdd vss vref ibias_ldo bias_ok vdd_int ldo
 
-* trimmed current and ring
+* trimmed current, spread and ring
 xdac vdd_int vss ibias_dac code0 code1 code2 code3 code4 code5 range0 range1 pbias trim_dac
+xspread vdd_int vss pbias spread0 spread1 spread2 spread3 spread4 spread_dac
 xring vdd_int vss pbias nbias ring_en clk clk_trim ring
 
 * phases in the core domain; latch 1's hold also clears the en resampler until the rail is up

@@ -108,6 +108,9 @@ class Trials:
         self.session.run_to(self.now, STEP, self.end, self.bound)
         return start, self.now
 
+    def set_code(self, code):
+        set_code(self.session, code, self.vddd)
+
     def edges(self, start, stop):
         return window_edges(crossings(self.session.vector("time"), self.session.vector("v(clk_trim)"), CORE_LEVEL, 1),
                             start, stop)
@@ -126,7 +129,7 @@ class Trials:
         if (code, threshold) in self.decided:
             self.report(code, self.decided[(code, threshold)], "short window, taken again")
             return self.decided[(code, threshold)]
-        set_code(self.session, code, self.vddd)
+        self.set_code(code)
         self.window(SETTLE_US)
         if threshold is not None:
             edges = self.edges(*self.window(SHORT_US))
@@ -159,7 +162,7 @@ class Trials:
 
     def step_settling(self, code):
         """Settling time of the step from the present code to code, over one watch."""
-        set_code(self.session, code, self.vddd)
+        self.set_code(code)
         step, stop = self.window(STEP_WATCH_US)
         ends, periods = cycle_periods(self.session.vector("time"), self.session.vector("v(clk_trim)"), CORE_LEVEL)
         return settling_time(ends, periods, step, stop)

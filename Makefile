@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := bias_gen ldo trim_dac spread_dac ring nonoverlap level_shifter phase_latch phase_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout picture test rules sim check signoff pending crossings ladder-sweep accuracy laws model-sweep trim-sweep spectrum plots clean
+.PHONY: all netlists layout picture test rules sim check signoff pending crossings ladder-sweep accuracy laws model-sweep trim-sweep spectrum spread-steps plots clean
 
 all: netlists
 
@@ -122,6 +122,10 @@ trim-sweep:
 
 spectrum:
 	$(PYTHON) model/records.py spectrum
+
+# the whole macro through spread steps at three corners, outside CI
+spread-steps: netlists layout
+	signoff sim $(CONFIG) spread_steps --corner typ,slow,fast --at temp=25 --at vdd=3.3 --out build/spread_steps
 
 # the datasheet's plots, from the last whole sign-off run
 plots:

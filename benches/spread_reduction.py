@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import icarus  # noqa: E402
 import logic  # noqa: E402
+import model_fit  # noqa: E402
 import spectrum  # noqa: E402
 import trim_search  # noqa: E402
 
@@ -49,6 +50,14 @@ def read_edges(path):
     return rises, falls, marks["start"], marks["stop"]
 
 
+def trimmed_code(law, temperature=25.0, supply=3.3):
+    """The code that trim_sar's search picks on the law, where a trim would leave the ring."""
+    def count_at(code, windows):
+        return trim_search.window_count(model_fit.model_frequency(law, code, temperature, supply), windows)
+
+    return trim_search.search(count_at)[0]
+
+
 def record(folder, law, code, depth, spread_on, periods=PERIODS, temperature=25.0, supply=3.3):
     """ph1's edges over periods modulation periods at one law, code and depth."""
     name = f"spectrum_d{depth}_{'on' if spread_on else 'off'}"
@@ -64,10 +73,10 @@ def record(folder, law, code, depth, spread_on, periods=PERIODS, temperature=25.
     return read_edges(edges)
 
 
-def reductions(folder, law, code, depth, periods=PERIODS, harmonics=HARMONICS):
+def reductions(folder, law, code, depth, periods=PERIODS, harmonics=HARMONICS, temperature=25.0, supply=3.3):
     """{harmonic: reduction in dB} of the highest band with the spread on against off."""
-    steady = record(folder, law, code, depth, False, periods)
-    spread = record(folder, law, code, depth, True, periods)
+    steady = record(folder, law, code, depth, False, periods, temperature, supply)
+    spread = record(folder, law, code, depth, True, periods, temperature, supply)
     centre = (len(steady[0]) - 1) / (steady[0][-1] - steady[0][0])
     return {harmonic: spectrum.reduction_db(spread, steady, harmonic * centre, harmonic * centre * HALF_SPAN)
             for harmonic in harmonics}
@@ -78,9 +87,11 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     law = logic.read_laws()[corner]
     law = {key: value for key, value in law.items() if key not in logic.POINT_KEYS}
-    code = trim_search.RESET_CODE
-    result = reductions(folder, law, code, FULL_DEPTH, harmonics=(1,))
+    temperature, supply = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    code = trimmed_code(law, temperature, supply)
+    result = reductions(folder, law, code, FULL_DEPTH, harmonics=(1,), temperature=temperature, supply=supply)
     print(f"code = {code}")
+    print(f"freq_mhz = {model_fit.model_frequency(law, code, temperature, supply) / 1e6:.4f}")
     print(f"spread_step_pct = {100 * law['SPREAD_STEP']:.4f}")
     print(f"reduction_db = {result[1]:.3f}")
 

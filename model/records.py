@@ -150,17 +150,18 @@ def trims():
 
 
 def spectrum_record(plot=ROOT / "doc" / "plots" / "spread_spectrum.png"):
-    """Reductions at every depth and corner; the lines at full depth and typ, spread off and on, as a plot."""
+    """Reductions at every depth and corner at the trimmed code; the lines at full depth and typ, spread off and on."""
     print("corner  depth  spread step  peak to peak  fundamental  third harmonic")
     with tempfile.TemporaryDirectory() as scratch:
         for corner, law in laws().items():
             for depth in range(4):
-                found = spread_reduction.reductions(Path(scratch), law, RESET_CODE, depth)
+                found = spread_reduction.reductions(Path(scratch), law, spread_reduction.trimmed_code(law), depth)
                 levels = 8 * (depth + 1) - (1 if depth == 3 else 0)
                 print(f"{corner:6s}  {depth + 1:4d}%  {100 * law['SPREAD_STEP']:10.4f}%  {100 * levels * law['SPREAD_STEP']:11.2f}%"
                       f"  {found[1]:9.2f} dB  {found[3]:12.2f} dB")
         typ = laws()["typ"]
-        records = [spread_reduction.record(Path(scratch), typ, RESET_CODE, 3, spread_on) for spread_on in (False, True)]
+        code = spread_reduction.trimmed_code(typ)
+        records = [spread_reduction.record(Path(scratch), typ, code, 3, spread_on) for spread_on in (False, True)]
     centre = (len(records[0][0]) - 1) / (records[0][0][-1] - records[0][0][0])
     half = centre * spread_reduction.HALF_SPAN
 
@@ -178,7 +179,7 @@ def spectrum_record(plot=ROOT / "doc" / "plots" / "spread_spectrum.png"):
                   label=label)
     axes.set_xlabel("offset from the centre frequency (MHz)")
     axes.set_ylabel("line power (dB, spread off = 0)")
-    axes.set_title(f"ph1 lines at {centre / 1e6:.2f} MHz, typ law, eight sweep periods")
+    axes.set_title(f"ph1 lines at {centre / 1e6:.2f} MHz, typ law at its trimmed code, eight sweep periods")
     axes.legend()
     axes.grid(True, alpha=0.3)
     figure.tight_layout()

@@ -21,15 +21,16 @@ OpenROAD flow (flow/). The datasheet for a chip team using the macro is doc/data
  vref ──┬──────────────► ldo (hv, Miller) ──► vdd_int 1.2 V ─┬─ cmim decap (two devices)
         │                    ▲ bias_ok                        │
         └─► bias_gen (hv op-amp, rsil+rhigh) ─ iref ─► trim_dac (lv) ─► ring (NAND + 4 starved, cmim; drawn)
-                 │ bias_ok                       ▲ range[1:0], code[5:0]     │ clk
-                 │                               │                           ├──► clk_trim ─► trim_sar (vddd)
+                 │ bias_ok                       ▲ range[1:0], code[5:0]  ▲  │ clk
+                 │                               │       spread_dac (lv) ─┘  ├──► clk_trim ─► trim_sar (vddd)
+                 │                               │       ▲ spread[4:0]       │                   │
                  │                               └──── code, or code_in on load ─────────────────┘
                  │                                                           ▼
                  └──────────────────────────► nonoverlap (lv) ─► 2 x level_shifter ─► 2 x phase_latch (hv) ─► 2 x phase_buffer ─► ph1, ph2
 ```
 
 Ports of the top subcircuit `ishi_tick` (the hand-written top level): vdd, vss, vddd, vref, en, range1,
-range0, code5 to code0, ph1, ph2, clk_trim. Leaf blocks are xschem schematics in xschem/, each size with its reason
+range0, code5 to code0, spread4 to spread0, ph1, ph2, clk_trim. Leaf blocks are xschem schematics in xschem/, each size with its reason
 beside the device; the build netlists them into build/xschem/.
 
 ## Results
@@ -89,12 +90,17 @@ runs at fast read within 0.05% up to 85 MHz and up to 0.122% low above it (range
 | trim_step (own row), at the trimmed code | 0.6 to 1.0% | 0.80% | 0.71% | 0.94% | clock |
 | ladder_span (own row), smallest of the four ranges | at least 25% | 26.45% | 26.54% | 25.78% | ladder |
 | ladder_step (own row), in current | 0.6 to 1.1% | 0.85% to 1.03% | 0.85% to 1.04% | 0.83% to 1.01% | ladder |
+| spread_depth (own row), spread codes 0 to 31 at the reset code, 25 C, 3.3 V | 3.0 to 5.0% | 4.10% | 3.73% | 4.46% | spread |
 | model_agreement (points not fitted) | +-2% | -0.25% to +0.06% | -0.26% to +0.16% | -0.44% to +0.69% | model |
 | logic_bench (294 checks over the three laws) | no failure | 0 | | | logic |
 | logic_reset (Icarus) | no unknown output | 0 | | | logic |
 | flow_setup (slow and fast Liberty, 5% derate) | at least 0 ns | 1.035 ns | | | flow |
 | flow_hold (the same) | at least 0 ns | 0.141 ns | | | flow |
 | flow_route | no violation | 0 | | | flow |
+
+The spread_depth figures are not from a CI run: they come from `signoff sim signoff/ishi_tick.toml spread
+--corner typ,slow,fast` on the sources of commit 5a4cb45 (2026-12-27), which added spread_dac. The
+other benches that hold spread_dac drive its pins at code 16, where it puts nothing into the ring's bias.
 
 The model row is the model's frequency against the blocks that set the frequency on transistors, at
 points that its law was not fitted on ("Real-number model", doc/). The logic rows are RTL in Icarus
@@ -184,13 +190,16 @@ from those of the 2-core run of 9c27764 below, with the same lengths.
 | logic, flow | 1 each | none (Icarus, and the OpenROAD flow on 3 threads for about 4 minutes) | 0 |
 | faults: latch_hold_tied_off, logic_window_high | 3, 1 | none (en held low; Icarus) | 0 |
 | fault: ring_stage_load | 1 | the macro bench at typ, 0.95 us | 1 us |
+| spread | 3 | 1.05 us of the frequency-setting blocks from a settled start, three spread codes | 1.6 us |
+| fault: spread_feed_doubled | 3 | the spread bench, 1.05 us | 1.6 us |
 | ring.toml fault: ring_short | 1 | none (LVS) | 0 |
-| Whole run | | | about 75 us |
+| Whole run | | | about 78 us |
 
 The six-bit ladder's run counted about 64 us. The range added about 11 us: two range trials in
 every clock run's search (clock 29 to 34 us), and longer settling of the model bench's codes with as
 many codes as before (model 12 to 19 us; failure note "CI over 180 CPU minutes with the ranged
-ladder").
+ladder"). The spread row and its fault add about 3 us, counted from the spread bench's runs before any
+CI run held them.
 
 **Measured.** The CI run of commit e4799a4 (clean clone, empty HOME, 8 cores, nothing else running;
 2026-12-26, 20:41 to 21:25 UTC) took 44 min 18 s of wall time for the whole .ci/run and 276.5 CPU
@@ -357,11 +366,16 @@ that something else failed.
   whole macro.
 - The trim logic's register-to-output and input paths are timed against clk_trim with bounds of our
   own (flow/trim_sar.sdc), since nothing on the chip captures code, done and busy on the ring clock.
+- spread_dac's levels are about 0.139% of the trimmed current apart, not 0.125%. At the reset code and
+  25 C the frequency follows the current by 0.87 (slow) to 0.98 (fast), but at the slow corner's trimmed
+  code only by about 0.77, where 0.125% levels would leave a depth near 3.0%. The levels come from
+  nmos units that sink from the ring's bias from code 16 up and pmos units on a bias line of their own
+  that source into it below 16, so that no bias line has to slew when the code crosses 16.
 
 ## Repository
 
 - xschem/: leaf schematics. spice/: the top level. benches/: decks, post-scripts, the clock bench and
-  its trim search, the ladder bench, the model bench and the logic bench with their testbenches, the
+  its trim search, the spread bench, the ladder bench, the model bench and the logic bench with their testbenches, the
   solver settings (benches/solver.inc), benches/crossings.toml (the crossings and the ladder's
   every-code sweep, run by `make crossings` and `make ladder-sweep` only) and
   benches/converged.toml with benches/solver_converged.inc and benches/accuracy.py (`make accuracy`).

@@ -23,6 +23,7 @@ are mixed so that the current rises with temperature about as fast as the ring s
 | en | input | vddd | starts the ring and the phases; bias and LDO run whenever vdd is up |
 | range[1:0] | input | vddd | coarse range (range1, range0 on the macro), from trim_sar's code[7:6] |
 | code[5:0] | input | vddd | fine code (code5 to code0 on the macro), from trim_sar's code[5:0] |
+| spread[4:0] | input | vddd | spread code (spread4 to spread0 on the macro), 16 (spread4 high, the rest low) while the spread is off; see "Spread spectrum" |
 | ph1, ph2 | output | vdd | non-overlapping phases, 200 fF each; both low until the macro is ready and while en is low |
 | clk_trim | output | 1.2 V internal rail | buffered ring clock for trim_sar, about 10 fF of load |
 
@@ -89,6 +90,26 @@ never left during the fine steps.
 Once the code is stored, later power-ups set load high with code_in at the stored value before en
 rises. code follows code_in with no clock in the path, so the ring starts on the stored code. A
 trim needs load low.
+
+### Spread spectrum
+
+The spread pins move the ring's current about its trimmed value in 32 levels, each about 0.14% of
+the trimmed current. From code 16 up the spread DAC sinks (code - 16) units from the ring's bias,
+and below 16 it sources (16 - code) units into it. The units are copies of the trimmed current, so
+the depth in current is the same at every range and fine code. At code 16 every unit goes to a
+dump and the ring sees exactly its bias without the mode, so the pins must sit at 16 while a trim
+runs and whenever the spread is off. The generator of the spread code, ssc_mod, is not built yet.
+
+| Corner (reset code, 25 C, 3.3 V) | Code 0 | Code 16 | Code 31 | Depth, code 0 to 31 |
+|---|---|---|---|---|
+| typ | 50.54 MHz | 51.62 MHz | 52.61 MHz | 4.10% |
+| slow | 38.39 MHz | 39.15 MHz | 39.82 MHz | 3.73% |
+| fast | 69.07 MHz | 70.68 MHz | 72.16 MHz | 4.46% |
+
+These are the frequency-setting blocks' figures from the spread bench. The depth in frequency is
+smaller than the 4.4% in current because the frequency follows the current with a gain of 0.87 to
+0.98 here. The spread DAC draws about 1.2 uA at typ and the reset code, in proportion to the
+trimmed current.
 
 ## Frequency and code
 
@@ -214,3 +235,5 @@ ripple or settling after a code change. The fitting, the points and the records 
   internal rail. With hot ff transistors on a 1 us ramp bias_ok pulses for about 30 ns at 0.7 to
   0.85 V of supply. Every power-up row is met at those crossings, with both phases low throughout.
 - Only the ring is drawn; the other blocks are schematics.
+- The spread code is not generated on chip yet, and the spread's effect on the clock's spectrum has
+  not been computed. The depth was measured at the reset code and 25 C only.

@@ -154,7 +154,7 @@ C {lab_pin.sym} 540 770 0 1 {name=l105 sig_type=std_logic lab=sink0}
 C {lab_pin.sym} 500 800 0 0 {name=l106 sig_type=std_logic lab=nunit}
 C {lab_pin.sym} 540 830 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 800 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {1 unit} 590 840 0 0 0.2 0.2 {}
+T {1 unit. From 16 up a group sinks from pbias while its bit is set} 590 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 960 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 930 0 1 {name=l109 sig_type=std_logic lab=sink0_on}
 C {lab_pin.sym} 500 960 0 0 {name=l110 sig_type=std_logic lab=s4}
@@ -262,7 +262,7 @@ C {lab_pin.sym} 1060 130 0 1 {name=l185 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 1020 160 0 0 {name=l186 sig_type=std_logic lab=punit}
 C {lab_pin.sym} 1060 190 0 1 {name=l187 sig_type=std_logic lab=source0}
 C {lab_pin.sym} 1060 160 0 1 {name=l188 sig_type=std_logic lab=vdd_int}
-T {1 unit} 1110 200 0 0 0.2 0.2 {}
+T {1 unit. Below 16 a group sources into pbias while its bit is clear} 1110 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 320 0 0 {name=M45 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 290 0 1 {name=l189 sig_type=std_logic lab=source0}
 C {lab_pin.sym} 1020 320 0 0 {name=l190 sig_type=std_logic lab=s4}
@@ -393,7 +393,7 @@ C {lab_pin.sym} 1580 130 0 1 {name=l281 sig_type=std_logic lab=vdd_int}
 C {lab_pin.sym} 1540 160 0 0 {name=l282 sig_type=std_logic lab=punit}
 C {lab_pin.sym} 1580 190 0 1 {name=l283 sig_type=std_logic lab=punit}
 C {lab_pin.sym} 1580 160 0 1 {name=l284 sig_type=std_logic lab=vdd_int}
-T {pmos unit diode, 8 units} 1630 200 0 0 0.2 0.2 {}
+T {pmos unit diode, 8 units, always on so that no bias line has to slew when the code crosses 16} 1630 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1560 320 0 0 {name=CP7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1560 290 0 1 {name=l285 sig_type=std_logic lab=punit}
 C {lab_pin.sym} 1560 350 0 1 {name=l286 sig_type=std_logic lab=vss}

@@ -132,7 +132,10 @@ at 54.71 MHz against 47.5 to 52.5 MHz; the same patch moved the model's F0 at ty
 bench on a patched copy, `signoff sim`, 2026-12-26, before the LDO's new nulling resistor).
 logic_window_high restarts trim_sar's window synchroniser low at start, so a trim started inside a
 high window counts a partial window, and logic_bench catches it with 5 failed checks, all in that
-case. ring_short joins s0 and s1 in the ring's layout, and signoff/ring.toml's LVS catches it.
+case. ring_short joins s0 and s1 in the ring's layout, and signoff/ring.toml's LVS catches it. spread_feed_doubled
+draws the nmos that feeds spread_dac's pmos unit diode with 16 units in place of 8, and spread_depth
+catches it at 6.26% (typ), 5.68% (slow) and 6.85% (fast) against 3.0 to 5.0% (signoff sim of the
+spread bench on a patched copy of commit 5a4cb45, 2026-12-27, not a CI run).
 
 Figures that the review's cases need, printed beside the rows (the CI run of e4799a4):
 

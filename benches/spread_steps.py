@@ -12,11 +12,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import clock  # noqa: E402
 from measure import MeasureError, crossings, overlap_time  # noqa: E402
 from ngspice_session import Session, SimulationError  # noqa: E402
-import trim_search  # noqa: E402
+import logic  # noqa: E402
+import spread_reduction  # noqa: E402
 
-# up to the top of the full-depth sweep and back, as ssc_mod turns
-LEVELS = (27, 28, 29, 30, 31, 30, 29, 28, 27)
-STEP_CYCLES = 8
+# from 27, set before en, up to the top of the full-depth sweep and back, as ssc_mod turns
+START_LEVEL = 27
+LEVELS = (28, 29, 30, 31, 30, 29, 28)
+STEP_CYCLES = 16
 SETTLE_US = 0.35
 PERIOD_BAND = 5e-4
 
@@ -42,15 +44,17 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    code = trim_search.RESET_CODE
+    # the code that trim_sar's search picks on the corner's law, so that the ring runs near 50 MHz
+    code = spread_reduction.trimmed_code(logic.read_laws()[os.environ["SIGNOFF_CORNER"]])
 
     session = Session(folder / "ngspice.log")
     solver = clock.load(session, folder, "steps", "macro_dut.inc", supply, code)
     session.command("save v(clk_trim) v(ph1) v(ph2)")
     session.command(f"option temp = {temperature}")
     session.command(f"option reltol = {solver['final_reltol']:g}")
-    period_guess = 1 / 30e6
+    period_guess = 1 / 45e6
     end = (clock.ENABLE_US + SETTLE_US) * 1e-6 + (len(LEVELS) + 1) * STEP_CYCLES * period_guess
+    set_spread(session, START_LEVEL, vddd)
     session.new_transient()
     session.run_to(clock.ENABLE_US * 1e-6, clock.STEP, end, solver["final_bound"])
     clock.check_start(session, clock.ENABLE_US * 1e-6)
@@ -79,26 +83,36 @@ def main():
     rises = crossings(time, phase1, supply / 2, 1)
     starts, periods = rises[:-1], np.diff(rises)
     bounds = steps + [now]
-    means, worst = [], 0.0
+    cycles, settled = [], [None]
     for index, level in enumerate(LEVELS):
         inside = periods[(starts >= bounds[index]) & (starts + periods <= bounds[index + 1])]
-        if inside.size < 3:
+        if inside.size < 4:
             raise MeasureError(f"{inside.size} whole ph1 cycles at spread level {level}")
-        settled = inside[-2:].mean()
-        means.append(settled)
-        worst = max(worst, float(np.max(np.abs(inside / settled - 1))))
-        print(f"level {level}: {inside.size} cycles, settled {1e9 * settled:.4f} ns, "
-              f"farthest cycle {100 * np.max(np.abs(inside / settled - 1)):.4f}% from it")
-    level_steps = [100 * (before / after - 1) for before, after in zip(means, means[1:])]
+        cycles.append(inside)
+        settled.append(inside[-3:].mean())
+    before = periods[(starts + periods <= steps[0]) & (starts >= steps[0] - 4 * period)]
+    settled[0] = before.mean()
+
+    # every cycle within its two levels' settled periods, and PERIOD_BAND beyond them
+    worst = 0.0
+    for index, level in enumerate(LEVELS):
+        low, high = sorted((settled[index], settled[index + 1]))
+        outside = np.maximum(low - cycles[index], cycles[index] - high).max() / high
+        worst = max(worst, float(outside))
+        print(f"level {level}: {cycles[index].size} cycles, settled {1e9 * settled[index + 1]:.4f} ns, "
+              f"step {100 * (settled[index] / settled[index + 1] - 1):+.4f}%, farthest beyond the two levels "
+              f"{100 * max(outside, 0.0):.4f}%")
+    level_steps = [100 * (first / second - 1) for first, second in zip(settled, settled[1:])]
 
     print(f"gap_ns = {1e9 * min(gaps):.4f}")
     print(f"gap_ns = {1e9 * max(gaps):.4f}")
     print(f"gaps_counted = {len(gaps)}")
     print(f"overlap_ns = {1e9 * overlap:.4f}")
+    print(f"code = {code}")
     print(f"level_step_pct = {min(level_steps, key=abs):.4f}")
     print(f"level_step_pct = {max(level_steps, key=abs):.4f}")
-    print(f"period_spread_pct = {100 * worst:.4f}")
-    print(f"period_within_band = {int(worst <= PERIOD_BAND)}")
+    print(f"beyond_levels_pct = {100 * max(worst, 0.0):.4f}")
+    print(f"within_band = {int(worst <= PERIOD_BAND)}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The project's own table of the faults that the plan's design review (R1 to R17), its second reading (C1 to C4), the review of the corner and layout plan (R18 to R25), the review of the sign-off's cost and the fine ladder (R26, R28, R31, R33) and the review of the ladder as built (R41 to R46) found, in our words. The same review's cases on the spread mode and the drawn macro (R27, R29, R30, R32) enter the table with those parts. They were found by working each case through headroom, range, stability, start-up, logic sequences and CPU time, not by simulation, and the plan carries each fix. The last column names the run that covers a case; where that run is not built or not met yet, the item stands in the pending list.
+The project's own table of the faults that the plan's design review (R1 to R17), its second reading (C1 to C4), the review of the corner and layout plan (R18 to R25), the review of the sign-off's cost, the fine ladder and the spread mode (R26 to R29, R31 to R33) and the review of the ladder as built (R41 to R46) found, in our words. The same review's case on the drawn macro (R30) enters the table with that part. They were found by working each case through headroom, range, stability, start-up, logic sequences and CPU time, not by simulation, and the plan carries each fix. The last column names the run that covers a case; where that run is not built or not met yet, the item stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -162,20 +162,35 @@ The project's own table of the faults that the plan's design review (R1 to R17),
      - serious
      - Trapezoidal integration at reltol 1e-3 with a 0.15 ns step bound, which also removes a 0.25% low reading of every frequency; runs that start from the settled operating point instead of a parked 1.5 us ramp, except the macro and power-up benches; the trials of mismatch samples on the frequency-setting blocks, with every mismatch draw of those blocks read back and compared with the whole macro's in the same run; every clock run searches for itself; short windows for search steps that are clear of their threshold; power-up runs without the ring at a 1 ns bound.
      - the README's count and the final CI run's CPU time; ``make accuracy`` (each frequency bench at three corners against converged settings, "Numerical accuracy"); the clock bench's ``draws_checked`` on every sample; the draw comparison's and the start check's pytest tests
+   * - R27
+     - The spread on top of the drift leaves the 4% hold: at full depth the instantaneous frequency reaches about 2% below the drift's low end, and no row of the specification would show it, since they are judged with the spread off.
+     - serious
+     - A depth select of 1, 2, 3 or 4% peak to peak (ssc_depth); every row judged at spread code 16, where spread_dac steers every unit to a dump; the datasheet's depth table gives, depth by depth and corner by corner, the instantaneous extremes from the drift rows and the spread's levels, and which depths keep every instant within 4%.
+     - own row ``spread_depth`` at three corners, the drift rows, and the datasheet's depth table, which combines them
    * - R28
      - The ring follows its current with a sensitivity of 0.77 at slow and 1.02 at fast, so a fine ladder of 0.8% current steps gives frequency steps near 0.62% at slow and above 0.8% at fast.
      - serious
      - The fine-step band is judged in frequency at each corner's trimmed code. The ladder as built steps 0.71% at slow and 0.94% at fast there (R42), so our own row holds it to 0.6 to 1.0%, which keeps half a step under 0.5% of the 1% trim window.
      - own row ``trim_step`` (``step_pct`` of the clock bench) at three corners
+   * - R29
+     - The lines of a triangular sweep are not equal, so a 4% sweep of 0.125% levels at 49 kHz gives about 9.4 dB at the fundamental in a 120 kHz band, not the 12 dB of the ratio of the spread to the band.
+     - serious
+     - The sweep near 25 kHz at every depth (ssc_mod steps every 128, 64, 42 or 32 clk_trim cycles for depths of 8, 16, 24 and 31 levels), levels of about 0.139% of the trimmed current so that the slow corner's trimmed code keeps a depth near 3.3%, and the figure taken from ph1's line spectrum over eight sweep periods through a Hann window, with a rectangular 120 kHz band slid over the lines.
+     - own row ``spread_reduction`` at three corners (the model at each corner's law and trimmed code); ``make spectrum`` for every depth and the third harmonic
    * - R31
      - Trials on the frequency-setting blocks read 0.09 to 0.14% below the whole macro, against 0.05% budgeted.
      - minor
      - 0.15% in the trim budget. Most of the offset was the solver: under the trapezoidal settings, and with the first cycle after each stop of the transient left out of the trials, the whole macro reads -0.021% against its trials at typ, -0.027% at slow and +0.015% at fast, and -0.053 to -0.027% over the five samples (CI run of commit 8bf0fc3).
      - ``trial_offset_pct`` of the clock bench at three corners and on every sample
+   * - R32
+     - A trim started mid-sweep counts its first window with the spread code away from 16, up to 0.3% fast.
+     - serious
+     - trim_sar takes a start while the sweep runs but holds ssc_mod, which walks the code back to 16 one level at a time; the search begins, and busy rises, only once the code is at 16, and the code stays there until done.
+     - the logic bench's cases of a trim requested mid-sweep, and of ssc_en and ssc_depth changed mid-sweep, at each corner's law
    * - R33
      - Four ranges x1.3 apart on a ladder of x1.66 span x3.65, not x2.8, and 31 steps of 0.125% about spread code 16 span -2.0% to +1.875%, not +-2%.
      - minor
-     - Ranges x1.25 apart in the plan. As built a range step is worth 32 fine codes, x1.31 to x1.33 in current, and the four ranges span x4.2 (R41 to R46); the spread figure enters with the spread mode.
+     - Ranges x1.25 apart in the plan. As built a range step is worth 32 fine codes, x1.31 to x1.33 in current, and the four ranges span x4.2 (R41 to R46). The spread code spans 16 levels below 16 and 15 above, which the depth figures and the datasheet take as built.
      - ``range_step_pct`` of the ladder bench at three corners
 
 Review of the ranged ladder

@@ -96,6 +96,8 @@ runs at fast read within 0.05% up to 85 MHz and up to 0.122% low above it (range
 | trim_step (own row), at the trimmed code | 0.6 to 1.0% | 0.80% | 0.71% | 0.94% | clock |
 | ladder_span (own row), smallest of the four ranges | at least 25% | 26.45% | 26.54% | 25.78% | ladder |
 | ladder_step (own row), in current | 0.6 to 1.1% | 0.85% to 1.03% | 0.85% to 1.04% | 0.83% to 1.01% | ladder |
+| spread_depth (own row), codes 0 to 31 at the reset code | 3.0 to 5.0% | 4.10% | 3.73% | 4.46% | spread |
+| spread_reduction (own row), highest 120 kHz band at the fundamental, full depth | at least 10 dB | 10.29 dB | 9.86 dB (pending) | 10.49 dB | spectrum |
 | spread_depth (own row), spread codes 0 to 31 at the reset code, 25 C, 3.3 V | 3.0 to 5.0% | 4.10% | 3.73% | 4.46% | spread |
 | model_agreement (points not fitted) | +-2% | -0.25% to +0.06% | -0.26% to +0.16% | -0.44% to +0.69% | model |
 | logic_bench (294 checks over the three laws) | no failure | 0 | | | logic |
@@ -211,7 +213,7 @@ from those of the 2-core run of 9c27764 below, with the same lengths.
 | enable | 3 | 0.8 us from a settled start | 2.4 us |
 | power_up | 21 | about 1.1, 0.95, 0.8 and 0.9 us in the four runs a corner that start the ring; none with vref absent or en held low | 11 us |
 | pushing | 3 | 1 us at each of three supplies, on the frequency-setting blocks | 4.5 us |
-| model | 3 | six transients a corner in parallel: 12.4, 13.3 and 11.5 us of trial windows on the frequency-setting blocks (typ, slow, fast), and 0.55 us of those blocks with the non-overlap generator and level shifters | 19.4 us |
+| model | 3 | six transients a corner in parallel: 14.5, 15.5 and 13.3 us of trial windows on the frequency-setting blocks (typ, slow, fast), four of them at spread codes 8, 24, 0 and 31, and 0.55 us of those blocks with the non-overlap generator and level shifters | 22.4 us |
 | ladder | 3 | none (32 operating points a corner) | 0 |
 | ring.toml, ring_alone | 3 | 1.1 us of the ring alone | under 1 us |
 | noise, ldo_loop, bias_loop, bias_start | 12 | none (AC, noise, or a ramp with no ring) | 0 |
@@ -220,8 +222,9 @@ from those of the 2-core run of 9c27764 below, with the same lengths.
 | fault: ring_stage_load | 1 | the macro bench at typ, 0.95 us | 1 us |
 | spread | 3 | 1.05 us of the frequency-setting blocks from a settled start, three spread codes | 1.6 us |
 | fault: spread_feed_doubled | 3 | the spread bench, 1.05 us | 1.6 us |
+| spectrum | 3 | none (Icarus, about 20 s a corner) | 0 |
 | ring.toml fault: ring_short | 1 | none (LVS) | 0 |
-| Whole run | | | about 78 us |
+| Whole run | | | about 81 us |
 
 The count is the same from commit aa48371, but the clock bench's 0.6 us of the whole macro in each
 run costs about two thirds of what it did, at reltol 1e-3 with a 0.08 ns bound. The six-bit

@@ -27,20 +27,25 @@ are mixed so that the current rises with temperature about as fast as the ring s
 | ph1, ph2 | output | vdd | non-overlapping phases, 200 fF each; both low until the macro is ready and while en is low |
 | clk_trim | output | 1.2 V internal rail | buffered ring clock for trim_sar, about 10 fF of load |
 
-trim_sar sits on vddd next to the macro:
+The trim logic, trim_logic, sits on vddd next to the macro as one standard-cell block. It holds
+trim_sar, which finds the code, and ssc_mod, which sweeps the spread code:
 
 | Pin | Direction | Function |
 |---|---|---|
 | clk_trim | input | the macro's clk_trim |
-| rst_n | input | asynchronous reset, active low; code returns to the reset code (range 1, fine code 32), done and busy to 0 |
+| rst_n | input | asynchronous reset, active low; code returns to the reset code (range 1, fine code 32), spread to 16, done and busy to 0 |
 | en | input | the macro's en; start is taken only while en is high |
 | start | input | a rising edge starts a trim (synchronised to clk_trim) |
 | window | input | reference window, high for 512 target periods (10.24 us), asynchronous to the ring |
 | load | input | selects code_in for the code output |
 | code_in[7:0] | input | a stored code, range and fine code, from fuses or a register |
 | code[7:0] | output | to the macro's range and code pins: load ? code_in : the search's code |
-| done | output | high once a trim has ended, until the next start or reset |
+| done | output | high once a trim has ended, until the next start or reset; cleared as soon as a start is taken |
 | busy | output | high while a trim runs |
+| ssc_en | input | spread on; asynchronous, synchronised to clk_trim |
+| ssc_depth[1:0] | input | spread depth, 1, 2, 3 or 4% peak to peak for 0 to 3; asynchronous |
+| spread[4:0] | output | to the macro's spread pins; 16 while the spread is off |
+| spread_centred | output | high while spread is 16 |
 
 ## Operation
 
@@ -72,6 +77,10 @@ A trim runs once at 25 C and 3.3 V, with the macro's code pins driven by trim_sa
    for each of the two codes of the last compare), about 135 us with 1 us gaps. code then holds the
    trimmed code.
 
+A trim counts with the spread off. A start taken while ssc_en is high clears done at once and
+waits while ssc_mod walks the spread code back to 16, one level at a time; busy rises once the code
+is there, the code stays at 16 through the trim, and the sweep resumes after done.
+
 en must stay high through a trim, because the ring is the logic's only clock: with en low the
 search simply stops where it is. A start during a trim is ignored, and rst_n abandons a trim at
 any point.
@@ -93,23 +102,70 @@ trim needs load low.
 
 ### Spread spectrum
 
-The spread pins move the ring's current about its trimmed value in 32 levels, each about 0.14% of
-the trimmed current. From code 16 up the spread DAC sinks (code - 16) units from the ring's bias,
-and below 16 it sources (16 - code) units into it. The units are copies of the trimmed current, so
-the depth in current is the same at every range and fine code. At code 16 every unit goes to a
-dump and the ring sees exactly its bias without the mode, so the pins must sit at 16 while a trim
-runs and whenever the spread is off. The generator of the spread code, ssc_mod, is not built yet.
+With ssc_en high the clock sweeps a triangle about its trimmed frequency, to spread the pumps'
+lines at 50 MHz and its harmonics. ssc_mod steps the spread code by one level every N clk_trim
+cycles, from 16 out to the ends of the span that ssc_depth sets and back, and the macro's spread
+DAC moves the ring's current by one level a step. With ssc_en low the code walks back to 16 at the
+same rate and stays there, and spread_centred says so. Every row of the results table is taken at
+code 16, where the spread DAC steers all its units to a dump and the ring sees exactly its bias
+without the mode.
 
-| Corner (reset code, 25 C, 3.3 V) | Code 0 | Code 16 | Code 31 | Depth, code 0 to 31 |
-|---|---|---|---|---|
-| typ | 50.54 MHz | 51.62 MHz | 52.61 MHz | 4.10% |
-| slow | 38.39 MHz | 39.15 MHz | 39.82 MHz | 3.73% |
-| fast | 69.07 MHz | 70.68 MHz | 72.16 MHz | 4.46% |
+| ssc_depth | Codes | Cycles a level (N) | Sweep period at 50 MHz |
+|---|---|---|---|
+| 0 (1%) | 12 to 20 | 128 | 2048 cycles, 24.4 kHz |
+| 1 (2%) | 8 to 24 | 64 | 2048 cycles, 24.4 kHz |
+| 2 (3%) | 4 to 28 | 42 | 2016 cycles, 24.8 kHz |
+| 3 (4%) | 0 to 31 | 32 | 1984 cycles, 25.2 kHz |
 
-These are the frequency-setting blocks' figures from the spread bench. The depth in frequency is
-smaller than the 4.4% in current because the frequency follows the current with a gain of 0.87 to
-0.98 here. The spread DAC draws about 1.2 uA at typ and the reset code, in proportion to the
-trimmed current.
+A level is about 0.139% of the trimmed current. The spread DAC copies the ring's own bias current,
+so the depth in current is the same at every range and fine code. The frequency follows the current
+with a gain of 0.8 to 1.0, so the depth in frequency depends on the corner:
+
+| Corner | Code 0 | Code 16 | Code 31 | Depth, code 0 to 31 | Step a level, from the model |
+|---|---|---|---|---|---|
+| typ | 50.54 MHz | 51.62 MHz | 52.61 MHz | 4.10% | 0.126% |
+| slow | 38.39 MHz | 39.15 MHz | 39.82 MHz | 3.73% | 0.114% |
+| fast | 69.07 MHz | 70.68 MHz | 72.16 MHz | 4.46% | 0.133% |
+
+The codes' frequencies are those of the frequency-setting blocks at the reset code, 25 C and 3.3 V
+(spread bench), and the step is the model's, fitted at spread codes 8 and 24 (model bench), both on
+the sources of commit 462bb0c. The spread DAC draws about 1.2 uA at typ and the reset code, in
+proportion to the trimmed current.
+
+The spread moves the instantaneous frequency about the trimmed one, which itself moves with
+temperature and supply by the drift in the results table. Combining the two, the instantaneous
+frequency lies within:
+
+| Depth | Codes | typ | slow | fast | Within 4% at every corner |
+|---|---|---|---|---|---|
+| 1% | 12 to 20 | -2.03% to +0.67% | -2.77% to +1.88% | -1.32% to +0.68% | yes |
+| 2% | 8 to 24 | -2.52% to +1.18% | -3.22% to +2.34% | -1.85% to +1.21% | yes |
+| 3% | 4 to 28 | -3.02% to +1.68% | -3.66% to +2.80% | -2.38% to +1.75% | yes |
+| 4% | 0 to 31 | -3.51% to +2.06% | -4.11% to +3.15% | -2.91% to +2.15% | no |
+
+So depths of 1 to 3% keep every instant within the 4% that the specification holds, and 4% does not
+at the slow corner and -40 C. Each figure is the drift row's extreme times the spread's extreme level
+at the model's step.
+
+The spread lowers the highest power in any 120 kHz band of ph1's spectrum. The figure is taken from
+the line spectrum of ph1 over eight sweep periods on the model at each corner's law and trimmed code,
+through a Hann window, with a rectangular 120 kHz band slid over the lines, spread on against off
+(`make spectrum`, and the spread_reduction row at full depth):
+
+| Corner | Trimmed code | Reduction at the fundamental, 4% |
+|---|---|---|
+| typ | range 1, fine 28 | 10.29 dB |
+| slow | range 2, fine 34 | 9.86 dB |
+| fast | range 0, fine 25 | 10.49 dB |
+
+The slow corner misses the 10 dB that we aim for at full depth by 0.14 dB, because its step a
+level is the smallest. Summing the lines of the same sweep shows that a slower sweep (40 cycles a
+level, 20 kHz) or levels of 0.125% in frequency would reach 10.2 dB there.
+
+Through the steps themselves the phases stay clean. In a run of the whole macro at each corner's
+trimmed code, 25 C and 3.3 V, with the spread code stepping every 16 cycles from 27 up to 31 and back
+to 28 (`make spread-steps`, sources of commit 462bb0c), every gap lies within 1.28 to 1.66 ns, and
+the phases never overlap.
 
 ## Frequency and code
 
@@ -216,8 +272,8 @@ and model/corner_laws.json gives its parameters at each process corner. Its freq
 
 with x the code's ladder position less 64 (the reset code's), and tc1, tc2 each a parabola over the
 position through their fitted values at positions 20, 64 and 108. The model also takes the spread
-code, spread[4:0], which is 16 with the spread off. SPREAD_STEP is the design's nominal 0.1125% a
-level at every corner until the model bench fits it. The model agrees with the
+code, spread[4:0], which is 16 with the spread off, and SPREAD_STEP is fitted at spread codes 8 and
+24 of the reset code. The model agrees with the
 transistors within 0.69% at every point compared. It is fitted on the blocks that set the
 frequency, which read within about 0.05% of the whole macro. It models no mismatch, noise, supply
 ripple or settling after a code change. The fitting, the points and the records run on it are in
@@ -237,5 +293,6 @@ ripple or settling after a code change. The fitting, the points and the records 
   internal rail. With hot ff transistors on a 1 us ramp bias_ok pulses for about 30 ns at 0.7 to
   0.85 V of supply. Every power-up row is met at those crossings, with both phases low throughout.
 - Only the ring is drawn; the other blocks are schematics.
-- The spread code is not generated on chip yet, and the spread's effect on the clock's spectrum has
-  not been computed. The depth was measured at the reset code and 25 C only.
+- The spread's depth was measured at the reset code and 25 C only, and its effect on the spectrum
+  on the model, which holds one step a level at every code and temperature. At full depth the
+  slow corner's reduction at the fundamental is under 10 dB.

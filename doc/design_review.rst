@@ -216,7 +216,7 @@ at the worst corner, or in the settling of the DAC's gate line within trim_sar's
    * - R41
      - The sign-off stood at 168 of 180 CPU minutes, so the range's two windows in every search and a 256-code ladder sweep at three corners leave almost nothing, and the drawn leaves and the assembled macro of later steps (about 18 and 13 CPU minutes) cannot follow without a cut.
      - serious
-     - The ladder's CI bench measures the 32 codes that set its figures, both ends and the middle carry of each range (7 s a corner), and the every-code sweep is ``make ladder-sweep``. The fine search takes a short window's answer again where it tries a range trial's code once more. The cut for the later steps is still to be found before the spread mode is built. As built the count rose from about 64 to about 75 us, and .ci/run took 276.5 CPU minutes on 8 cores (commit e4799a4) and 229.7 on two (commit 9c27764), over 180: open in the pending list as ``ci_cpu_time`` (failure note "CI over 180 CPU minutes with the ranged ladder"). The clock bench's final run at reltol 1e-3 brought the 8-core run to 231.7 CPU minutes (commit aa48371); two other attempts gave nothing.
+     - The ladder's CI bench measures the 32 codes that set its figures, both ends and the middle carry of each range (7 s a corner), and the every-code sweep is ``make ladder-sweep``. The fine search takes a short window's answer again where it tries a range trial's code once more. The cut for the later steps is still to be found before the spread mode is built. As built the count rose from about 64 to about 75 us, and .ci/run took 276.5 CPU minutes on 8 cores (commit e4799a4) and 229.7 on two (commit 9c27764), over 180: open in the pending list as ``ci_cpu_time`` (failure note "CI over 180 CPU minutes with the ranged ladder"). The clock bench's final run at reltol 1e-3 brought the 8-core run to 231.7 CPU minutes (commit aa48371); two other attempts gave nothing. With the spread mode the run took 338.2 (commit 4317376), much of the rise from spread_dac, which every bench of the macro holds.
      - the README's count and the final CI run's CPU time
    * - R42
      - The trim budget books half a step at 0.41%, but the fast corner steps 0.94% at its trimmed code, and a mismatch sample lower on the ladder about 0.95%.

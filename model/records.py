@@ -9,6 +9,8 @@ usage: records.py codes     frequency over each range's positions at 25 C and 3.
 """
 
 import math
+import multiprocessing
+import os
 import re
 import sys
 import tempfile
@@ -149,16 +151,22 @@ def trims():
     return failures
 
 
+def spectrum_case(folder, law, depth):
+    folder.mkdir()
+    return spread_reduction.reductions(folder, law, spread_reduction.trimmed_code(law), depth)
+
+
 def spectrum_record(plot=ROOT / "doc" / "plots" / "spread_spectrum.png"):
     """Reductions at every depth and corner at the trimmed code; the lines at full depth and typ, spread off and on."""
     print("corner  depth  spread step  peak to peak  fundamental  third harmonic")
     with tempfile.TemporaryDirectory() as scratch:
-        for corner, law in laws().items():
-            for depth in range(4):
-                found = spread_reduction.reductions(Path(scratch), law, spread_reduction.trimmed_code(law), depth)
-                levels = 8 * (depth + 1) - (1 if depth == 3 else 0)
-                print(f"{corner:6s}  {depth + 1:4d}%  {100 * law['SPREAD_STEP']:10.4f}%  {100 * levels * law['SPREAD_STEP']:11.2f}%"
-                      f"  {found[1]:9.2f} dB  {found[3]:12.2f} dB")
+        cases = [(Path(scratch) / f"{corner}_{depth}", law, depth) for corner, law in laws().items() for depth in range(4)]
+        with multiprocessing.get_context("fork").Pool(min(len(cases), os.cpu_count() or 1)) as pool:
+            results = pool.starmap(spectrum_case, cases)
+        for (folder, law, depth), found in zip(cases, results):
+            levels = 8 * (depth + 1) - (1 if depth == 3 else 0)
+            print(f"{folder.name.split('_')[0]:6s}  {depth + 1:4d}%  {100 * law['SPREAD_STEP']:10.4f}%"
+                  f"  {100 * levels * law['SPREAD_STEP']:11.2f}%  {found[1]:9.2f} dB  {found[3]:12.2f} dB")
         typ = laws()["typ"]
         code = spread_reduction.trimmed_code(typ)
         records = [spread_reduction.record(Path(scratch), typ, code, 3, spread_on) for spread_on in (False, True)]
@@ -179,7 +187,7 @@ def spectrum_record(plot=ROOT / "doc" / "plots" / "spread_spectrum.png"):
                   label=label)
     axes.set_xlabel("offset from the centre frequency (MHz)")
     axes.set_ylabel("line power (dB, spread off = 0)")
-    axes.set_title(f"ph1 lines at {centre / 1e6:.2f} MHz, typ law at its trimmed code, eight sweep periods")
+    axes.set_title(f"ph1 near {centre / 1e6:.2f} MHz, typ law, trimmed code, 8 sweep periods", fontsize=10)
     axes.legend()
     axes.grid(True, alpha=0.3)
     figure.tight_layout()

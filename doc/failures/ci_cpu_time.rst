@@ -83,6 +83,16 @@ Measured on two cores
   Fewer runs at once cost less CPU time here, but two cores still run over 180 CPU minutes, and
   within 120 minutes of wall time by 3 min 22 s only.
 
+Seen again
+  With the spread mode, the CI run of commit 4317376 (clean clone, empty HOME, 8 cores, nothing
+  else running, 2026-12-27, 04:03 to 04:53 UTC) took 338.2 CPU minutes (20204.4 s user, 87.2 s
+  system) and 49 min 56 s. The count grew by about 6 us, but every bench's runs took longer than in
+  the run of aa48371, those with no change but spread_dac at code 16 too (pushing 18.9 against 10.5
+  minutes of runs, macro 24.2 against 17.5). spread_dac is much of it: the pushing deck at typ from
+  that run's folder took 137.4 CPU seconds as it stands and 106.8 with spread_dac's instance
+  removed, the two run side by side (04:54 UTC). Its units carry a few nanoamperes each, and a
+  cheaper equivalent for the benches that hold it at code 16 is the next thing to try.
+
 Open
   The figure stands in the pending list (``ci_cpu_time``), after the three attempts above. What is left, with what each might save: the model bench's settle after a large code
   step made long enough that its first window passes the period check (about one window of 0.15 us

@@ -39,15 +39,14 @@ beside the device; the build netlists them into build/xschem/.
 The datasheet (doc/datasheet.md) gives these figures for a chip team using the macro, with its pins,
 the trim sequence and plots of the main curves.
 
-The figures are from the CI run of .ci/run on a clean clone of commit aa48371 with an empty HOME
-(2026-12-27, 02:23 to 03:02 UTC, this machine, 8 cores), which passed: signoff/ishi_tick.toml ended
-SIGNOFF PASS, with every row met and its three faults caught, and signoff/ring.toml SIGNOFF PASS.
-The clone lay outside the workspace, so signoff found no lock beside it and said so (N/A); the CI
-run of e4799a4 compared the lock and found it equal, and signoff/ishi_tick.limits.toml has not
-changed since. Only the clock bench changed from e4799a4 to aa48371, so every other figure reads as
-in that run and in a run of its sources on two cores (commit 9c27764), which gives the planted
-faults' figures below. The run of aa48371 took 231.7 CPU minutes, over the 180 allowed ("Run time"
-below; pending `ci_cpu_time`).
+The figures are from the CI run of .ci/run on a clean clone of commit 4317376 with an empty HOME
+(2026-12-27, 04:03 to 04:53 UTC, this machine, 8 cores), which exited 0: signoff/ishi_tick.toml
+ended SIGNOFF OPEN, with 31 of its 32 rows met, its four faults caught and the one row left,
+spread_reduction at slow, on the pending list, and signoff/ring.toml SIGNOFF PASS. Only SIGNOFF PASS
+is signed off. The clone lay outside the workspace, so signoff found no lock beside it and said so
+(N/A); the CI run of e4799a4 compared the lock and found it equal, and
+signoff/ishi_tick.limits.toml has not changed since. The run took 338.2 CPU minutes, over the 180
+allowed ("Run time" below; pending `ci_cpu_time`).
 Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V, -40 C; fast is ff with bcs
 passives, 3.6 V, 125 C, each with the row's own temperatures and supplies where it has them. Every
 bench of the macro (clock, macro, enable, power_up, pushing, noise) runs the ring's extracted netlist
@@ -64,51 +63,53 @@ three trim points were compared again and read within 0.007% of converged runs, 
 (commit 92e05bb). From commit aa48371 the clock bench's final run is cheaper, and its trim points
 read 0.009% (typ), 0.006% (slow) and 0.026% (fast) above those converged runs, and its final window
 within 0.022% of a converged one at -40 C and 2.7 V (slow) and 125 C and 3.6 V (fast); the drift
-points as wholes and the decks were not compared again. The model bench's block
+points as wholes and the decks were not compared again. The spread bench's depth is the ratio of two
+trial readings under the clock bench's trial settings, which read within 0.033% of converged runs,
+so it holds within about 0.07 percentage points; it was not run converged. The model bench's block
 runs at fast read within 0.05% up to 85 MHz and up to 0.122% low above it (range 3, fine 63,
 133 MHz), which stands in the pending list.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| trim (25 C, 3.3 V) | +-1% | -0.005% (range 1, fine 28) | +0.26% (range 2, fine 34) | +0.08% (range 0, fine 25) | clock |
-| trim_mismatch, 5 samples at typ | +-1% | -0.26% to +0.34% (range 1, fine 25 to 31) | | | clock |
-| drift (-40 and 125 C, 2.7 and 3.6 V) | +-4% | -1.53% to +0.17% | -2.33% to +1.42% | -0.79% to +0.14% | clock |
-| duty (each phase; -40 and 125 C, 2.7 and 3.6 V) | 39 to 47% | 41.67% to 43.38% | 40.37% to 42.37% | 42.65% to 44.12% | clock |
-| high_match (the same four points) | +-0.5 ns | -0.073 to +0.101 ns | -0.046 to +0.234 ns | -0.055 to -0.025 ns | clock |
-| high_match_mismatch, 5 samples at typ | +-0.5 ns | -0.144 to +0.141 ns (sigma 0.115 ns) | | | clock |
-| gap (each edge, the same four points) | 1.0 to 2.0 ns | 1.34 to 1.64 ns | 1.51 to 1.85 ns | 1.20 to 1.45 ns | clock |
-| gap_mismatch, 5 samples at typ | 1.0 to 2.0 ns | 1.41 to 1.53 ns | | | clock |
+| trim (25 C, 3.3 V) | +-1% | +0.000% (range 1, fine 28) | +0.25% (range 2, fine 34) | +0.08% (range 0, fine 25) | clock |
+| trim_mismatch, 5 samples at typ | +-1% | -0.33% to +0.05% (range 1, fine 27 to 32) | | | clock |
+| drift (-40 and 125 C, 2.7 and 3.6 V) | +-4% | -1.53% to +0.17% | -2.33% to +1.41% | -0.78% to +0.12% | clock |
+| duty (each phase; -40 and 125 C, 2.7 and 3.6 V) | 39 to 47% | 41.67% to 43.39% | 40.39% to 42.37% | 42.67% to 44.12% | clock |
+| high_match (the same four points) | +-0.5 ns | -0.076 to +0.094 ns | -0.046 to +0.244 ns | -0.058 to -0.011 ns | clock |
+| high_match_mismatch, 5 samples at typ | +-0.5 ns | -0.180 to +0.033 ns | | | clock |
+| gap (each edge, the same four points) | 1.0 to 2.0 ns | 1.34 to 1.65 ns | 1.51 to 1.84 ns | 1.20 to 1.45 ns | clock |
+| gap_mismatch, 5 samples at typ | 1.0 to 2.0 ns | 1.42 to 1.51 ns | | | clock |
 | function_typ (reset code, untrimmed) | 47.5 to 52.5 MHz | 51.64 MHz | | | macro |
-| supply_current | at most 450 uA | 327.5 uA | | | macro |
+| supply_current | at most 450 uA | 328.5 uA | | | macro |
 | function (swing) | at least 95% | 101.2% | 101.6% | 101.0% | macro |
-| enable_settle | at most 2 us | 0.105 us | 0.093 us | 0.104 us | enable |
+| enable_settle | at most 2 us | 0.105 us | 0.093 us | 0.118 us | enable |
 | ldo_stability, ring off / running | at least 50 deg | 82.6 / 96.4 deg | 86.9 / 98.3 deg | 76.6 / 93.3 deg | ldo_loop |
 | bias_stability | at least 50 deg | 70.9 deg | 71.9 deg | 70.6 deg | bias_loop |
 | bias_startup, 1 us / 100 us ramp | at most 10 us | 0.041 / 0 us | 0.073 / 0 us | 0 / 0 us | bias_start |
-| jitter (stretch) | at most 20 ps | 15.3 ps | | | noise |
-| pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | +0.006%/V | +0.009%/V | +0.004%/V | pushing |
+| jitter (stretch) | at most 20 ps | 15.2 ps | | | noise |
+| pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | +0.005%/V | +0.029%/V | -0.037%/V | pushing |
 | power_up_overlap (own row) | 0 ns | 0 ns in all 6 runs | 0 ns | 0 ns | power_up |
 | power_up_rail (own row) | at most 1.32 V | 1.245 V | 1.234 V | 1.266 V | power_up |
 | power_up_runs (own row) | at least 20 cycles | 40 to 48 | 28 to 29 | 55 to 71 | power_up |
 | power_up_idle (own row) | at most 10% | 0.74% to 0.83% | 0.99% to 1.20% | 2.01% to 2.17% | power_up |
-| power_up_hold (own row) | at most 10% | 0.81% | 1.16% | 2.12% | power_up |
-| trim_step_settle (own row) | at most 1 us | 0.239 us (range 2 to 1) | 0.312 us (range 2 to 3) | 0.226 us (range 2 to 1) | clock |
-| trim_step (own row), at the trimmed code | 0.6 to 1.0% | 0.80% | 0.71% | 0.94% | clock |
+| power_up_hold (own row) | at most 10% | 0.81% | 1.18% | 2.12% | power_up |
+| trim_step_settle (own row) | at most 1 us | 0.239 us (range 2 to 1) | 0.276 us (range 2 to 3) | 0.210 us (range 2 to 1) | clock |
+| trim_step (own row), at the trimmed code | 0.6 to 1.0% | 0.82% | 0.71% | 0.95% | clock |
 | ladder_span (own row), smallest of the four ranges | at least 25% | 26.45% | 26.54% | 25.78% | ladder |
 | ladder_step (own row), in current | 0.6 to 1.1% | 0.85% to 1.03% | 0.85% to 1.04% | 0.83% to 1.01% | ladder |
-| spread_depth (own row), codes 0 to 31 at the reset code | 3.0 to 5.0% | 4.10% | 3.73% | 4.46% | spread |
 | spread_reduction (own row), highest 120 kHz band at the fundamental, full depth | at least 10 dB | 10.29 dB | 9.86 dB (pending) | 10.49 dB | spectrum |
 | spread_depth (own row), spread codes 0 to 31 at the reset code, 25 C, 3.3 V | 3.0 to 5.0% | 4.10% | 3.73% | 4.46% | spread |
-| model_agreement (points not fitted) | +-2% | -0.25% to +0.06% | -0.26% to +0.16% | -0.44% to +0.69% | model |
-| logic_bench (294 checks over the three laws) | no failure | 0 | | | logic |
+| model_agreement (points not fitted, spread codes 0 and 31 among them) | +-2% | -0.26% to +0.08% | -0.26% to +0.16% | -0.44% to +0.69% | model |
+| logic_bench (375 checks over the three laws) | no failure | 0 | | | logic |
 | logic_reset (Icarus) | no unknown output | 0 | | | logic |
-| flow_setup (slow and fast Liberty, 5% derate) | at least 0 ns | 1.035 ns | | | flow |
-| flow_hold (the same) | at least 0 ns | 0.141 ns | | | flow |
+| flow_setup (slow and fast Liberty, 5% derate) | at least 0 ns | 0.955 ns | | | flow |
+| flow_hold (the same) | at least 0 ns | 0.127 ns | | | flow |
 | flow_route | no violation | 0 | | | flow |
 
-The spread_depth figures are not from a CI run: they come from `signoff sim signoff/ishi_tick.toml spread
---corner typ,slow,fast` on the sources of commit 5a4cb45 (2026-12-27), which added spread_dac. The
-other benches that hold spread_dac drive its pins at code 16, where it puts nothing into the ring's bias.
+Every bench that holds spread_dac drives its pins at code 16, where it puts nothing into the ring's
+bias, except the spread bench, which steps them. The spread_reduction row runs the model at each
+corner's law (model/corner_laws.json, fitted on the sources of commit 462bb0c by `make laws`) and at
+the code that trim_sar's search picks on it.
 
 The model row is the model's frequency against the blocks that set the frequency on transistors, at
 points that its law was not fitted on ("Real-number model", doc/). The logic rows are RTL in Icarus
@@ -132,14 +133,22 @@ and spread_centred rises when it is there. A start requested mid-sweep clears do
 waits for that walk, busy rises once the code is at 16, and the code stays there until the trim is
 done. The logic bench checks both turnarounds at each depth, ssc_depth and ssc_en changed
 mid-sweep, a trim requested mid-sweep, en falling and reset mid-sweep, and the ring's frequency at
-each turnaround against the model's spread term. Until spread_dac is built the spread code reaches
-the model only.
+each turnaround against the model's spread term.
 
-trim_logic, which holds trim_sar and ssc_mod, was routed once ahead of CI, on commit d8558f9
-(`signoff sim signoff/ishi_tick.toml flow --corner typ`, 2026-12-27): 0.955 ns of setup slack (the
-window input's 1.5 ns bound, at slow), 0.127 ns of hold slack (at fast), no routing violation, 626
-cells and 9310 um2 of cells. The logic bench passed all 375 checks on the same commit (294 of them
-trim_sar's, as in the table), with no unknown output after reset.
+trim_logic, which holds trim_sar and ssc_mod, routes with 0.955 ns of setup slack (the window
+input's 1.5 ns bound, at slow) and 0.127 ns of hold slack (at fast), no routing violation, 626 cells
+and 9310 um2 of cells, and its logic bench passes all 375 checks (294 of them trim_sar's), with no
+unknown output after reset (the CI run above, as on commit d8558f9 before it).
+
+Two records of the spread mode run outside CI. `make spread-steps` runs the whole macro at each
+corner's trimmed code, 25 C and 3.3 V, with the spread code stepping every 16 cycles from 27 up to
+31 and back to 28 (sources of commit 462bb0c, 2026-12-27): every gap lies within 1.43 to 1.47 ns
+(typ), 1.63 to 1.66 ns (slow) and 1.28 to 1.33 ns (fast), and the phases never overlap. Its period
+figure, each cycle within 0.05% beyond the settled periods of the two levels it lies between, reads
+0.071% (typ), 0.049% (slow) and 0.21% (fast); at the run's reltol of 1e-3 and 0.08 ns single periods
+scatter by about that much at fast, so the figure is not resolved, and it stands in the pending list.
+`make spectrum` gives the reduction at every depth and corner, at the fundamental and the third
+harmonic (see the datasheet's "Spread spectrum").
 
 The mismatch rows run five fixed-seed samples at typ, as the specification asks. Each sample's
 trials run on the frequency-setting blocks, and the bench reads all 580 mismatch draws of those
@@ -231,10 +240,21 @@ run costs about two thirds of what it did, at reltol 1e-3 with a 0.08 ns bound. 
 ladder's run counted about 64 us. The range added about 11 us: two range trials in
 every clock run's search (clock 29 to 34 us), and longer settling of the model bench's codes with as
 many codes as before (model 12 to 19 us; failure note "CI over 180 CPU minutes with the ranged
-ladder"). The spread row and its fault add about 3 us, counted from the spread bench's runs before any
-CI run held them.
+ladder"). The spread mode adds about 6 us: the spread bench and its fault about 3 us, and the model
+bench's four spread points, with the supply step back to 3.3 V before them, about 3 us.
 
-**Measured.** The CI run of commit aa48371 (clean clone, empty HOME, 8 cores; 2026-12-27, 02:23 to
+**Measured.** The CI run of commit 4317376, with the spread mode (clean clone, empty HOME, 8 cores,
+nothing else running; 2026-12-27, 04:03 to 04:53 UTC), took 49 min 56 s of wall time and 338.2 CPU
+minutes (20204.4 s user and 87.2 s system): 158.2 over 180, and 106.5 more than the run of aa48371
+below. The count grew by about 6 us, about 8%, but every bench took longer, the ones with spread_dac
+at code 16 and no other change too: in minutes of runs, clock 104.8 against 84.3, power_up 117.4
+against 81.2, macro 24.2 against 17.5, pushing 18.9 against 10.5 and model 38.8 against 21.7. Much of it
+is spread_dac itself, whose units carry a few nanoamperes each: the pushing deck at typ, taken from
+that run's folder, took 137.4 CPU seconds as it stands and 106.8 with spread_dac's instance removed,
+run side by side (04:54 UTC). The rest was not traced before this landing. The run of 4317376 was not
+repeated on two cores, and its wall time on 8 cores already passes the 30 minutes aimed for by 20.
+
+The CI run of commit aa48371 (clean clone, empty HOME, 8 cores; 2026-12-27, 02:23 to
 03:02 UTC) took 39 min 0 s of wall time for the whole .ci/run and 231.7 CPU minutes (13836.8 s user
 and 63.6 s system, from `time`): 51.7 over the 180 CPU minutes that every landing must stay under.
 Two helpers were editing and running short Icarus runs on the machine beside it, and no other

@@ -152,11 +152,18 @@ the line spectrum of ph1 over eight sweep periods on the model at each corner's 
 through a Hann window, with a rectangular 120 kHz band slid over the lines, spread on against off
 (`make spectrum`, and the spread_reduction row at full depth):
 
-| Corner | Trimmed code | Reduction at the fundamental, 4% |
-|---|---|---|
-| typ | range 1, fine 28 | 10.29 dB |
-| slow | range 2, fine 34 | 9.86 dB |
-| fast | range 0, fine 25 | 10.49 dB |
+| Depth | typ, fundamental / third | slow, fundamental / third | fast, fundamental / third |
+|---|---|---|---|
+| 1% | 5.52 / 9.99 dB | 5.37 / 9.55 dB | 6.03 / 10.15 dB |
+| 2% | 8.10 / 12.16 dB | 7.76 / 11.77 dB | 8.34 / 12.37 dB |
+| 3% | 9.38 / 13.50 dB | 9.10 / 13.20 dB | 9.61 / 13.71 dB |
+| 4% | 10.28 / 14.30 dB | 9.86 / 13.98 dB | 10.49 / 14.52 dB |
+
+The trimmed codes are range 1 fine 28 (typ), range 2 fine 34 (slow) and range 0 fine 25 (fast), and
+the figures come from `make spectrum` on the laws fitted on commit 462bb0c (2026-12-27); the CI run
+above reads the same at 4%.
+
+![Lines of ph1 near 50 MHz, spread off and on at 4%](plots/spread_spectrum.png)
 
 The slow corner misses the 10 dB that we aim for at full depth by 0.14 dB, because its step a
 level is the smallest. Summing the lines of the same sweep shows that a slower sweep (40 cycles a
@@ -175,8 +182,8 @@ is a 6-bit fine ladder whose half span about the midpoint of its ends, (high - l
 in current, is 25.8% to 28.5%, and whose fine steps are 0.83% to 1.04% in current, finest at the
 reset code (range 1, fine code 32) and largest toward the ladder's ends. A range step is worth 32
 fine codes, x1.31 to x1.34 in current. The frequency follows the current with a gain of about 0.8
-at slow to 1.0 at fast, so the frequency steps at the trimmed codes are 0.71% at slow, 0.80% at typ
-and 0.94% at fast. Over five fixed-seed mismatch samples at typ every fine step of every range is
+at slow to 1.0 at fast, so the frequency steps at the trimmed codes are 0.71% at slow, 0.82% at typ
+and 0.95% at fast. Over five fixed-seed mismatch samples at typ every fine step of every range is
 positive, 0.56% to 1.18% in current, mostly largest and smallest at the carries into the unary
 groups and at the top of range 3, and adjacent ranges overlap by x1.30 to x1.32 in current (every
 code, run outside CI on the sources of commit e4799a4).
@@ -185,12 +192,12 @@ code, run outside CI on the sources of commit e4799a4).
 
 | Corner | Reset code, 25 C, 3.3 V | Trimmed code (position) | Margin to the ladder's ends | Step there |
 |---|---|---|---|---|
-| typ | 51.64 MHz | range 1, fine 28 (60) | 60 positions above the bottom, 99 below the top | 0.80% |
+| typ | 51.64 MHz | range 1, fine 28 (60) | 60 positions above the bottom, 99 below the top | 0.82% |
 | slow | 39.14 MHz | range 2, fine 34 (98) | 98 above, 61 below | 0.71% |
-| fast | 70.68 MHz | range 0, fine 25 (25) | 25 above, 134 below | 0.94% |
+| fast | 70.68 MHz | range 0, fine 25 (25) | 25 above, 134 below | 0.95% |
 
 The reset code's frequency at typ is the whole macro's, and at slow and fast the model bench's
-blocks'. Five fixed-seed mismatch samples at typ trimmed to range 1, fine codes 25 to 31. The fast
+blocks'. Five fixed-seed mismatch samples at typ trimmed to range 1, fine codes 27 to 32. The fast
 corner trims closest to an end of the ladder, 25 positions (x1.26 in current) above the bottom.
 
 ![Frequency against temperature after trim](plots/freq_vs_temperature.png)
@@ -205,7 +212,8 @@ Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V, -40 C; fas
 passives, 3.6 V, 125 C; each row adds its own temperatures and supplies. "Macro" figures are the
 whole macro on transistors, with the ring's extracted netlist (from its drawn layout, capacitance
 only) and every other block on its schematic. Every figure comes from the whole sign-off run in CI
-on commit aa48371 (2026-12-27, 02:23 UTC), which ended SIGNOFF PASS. The simulator's own error on
+on commit 4317376 (2026-12-27, 04:03 UTC), which ended SIGNOFF OPEN with every row met but the
+spread's reduction at the slow corner, which is on the pending list. The simulator's own error on
 each frequency is at most 0.05%, and on each trim error and drift at most 0.05 percentage points,
 against converged runs of the same benches (on a netlist that differs only in the LDO's nulling
 resistor for the decks, and of the trim points and two drift windows for the clock bench) ("Numerical accuracy" in the design documents). The model's transistor points read within
@@ -213,33 +221,35 @@ resistor for the decks, and of the trim points and two drift windows for the clo
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Frequency after trim, 25 C, 3.3 V | +-1% | -0.005% (range 1, fine 28) | +0.26% (range 2, fine 34) | +0.08% (range 0, fine 25) | macro |
-| The same, 5 mismatch samples | +-1% | -0.26% to +0.34% | | | macro |
-| Drift after trim, -40 and 125 C, 2.7 and 3.6 V | +-4% | -1.53% to +0.17% | -2.33% to +1.42% | -0.79% to +0.14% | macro |
-| Duty of each phase | 39 to 47% | 41.7% to 43.4% | 40.4% to 42.4% | 42.6% to 44.1% | macro |
-| High-time difference of the phases | +-0.5 ns | -0.07 to +0.10 ns | -0.05 to +0.23 ns | -0.05 to -0.02 ns | macro |
-| The same, 5 mismatch samples | +-0.5 ns | -0.14 to +0.14 ns | | | macro |
-| Non-overlap gap, each edge | 1.0 to 2.0 ns | 1.34 to 1.64 ns | 1.51 to 1.85 ns | 1.20 to 1.45 ns | macro |
-| The same, 5 mismatch samples | 1.0 to 2.0 ns | 1.41 to 1.53 ns | | | macro |
+| Frequency after trim, 25 C, 3.3 V | +-1% | +0.000% (range 1, fine 28) | +0.25% (range 2, fine 34) | +0.08% (range 0, fine 25) | macro |
+| The same, 5 mismatch samples | +-1% | -0.33% to +0.05% | | | macro |
+| Drift after trim, -40 and 125 C, 2.7 and 3.6 V | +-4% | -1.53% to +0.17% | -2.33% to +1.41% | -0.78% to +0.12% | macro |
+| Duty of each phase | 39 to 47% | 41.7% to 43.4% | 40.4% to 42.4% | 42.7% to 44.1% | macro |
+| High-time difference of the phases | +-0.5 ns | -0.08 to +0.09 ns | -0.05 to +0.24 ns | -0.06 to -0.01 ns | macro |
+| The same, 5 mismatch samples | +-0.5 ns | -0.18 to +0.03 ns | | | macro |
+| Non-overlap gap, each edge | 1.0 to 2.0 ns | 1.34 to 1.65 ns | 1.51 to 1.84 ns | 1.20 to 1.45 ns | macro |
+| The same, 5 mismatch samples | 1.0 to 2.0 ns | 1.42 to 1.51 ns | | | macro |
 | Untrimmed frequency, reset code (range 1, fine 32) | 47.5 to 52.5 MHz | 51.64 MHz | | | macro |
 | Swing of both phases | at least 95% | 101.2% | 101.6% | 101.0% | macro |
-| Settle from en to within 2% | at most 2 us | 0.105 us | 0.093 us | 0.104 us | macro |
-| Supply current, 3.3 V, 27 C, 200 fF loads, trim logic idle | at most 450 uA | 327.5 uA | | | macro |
+| Settle from en to within 2% | at most 2 us | 0.105 us | 0.093 us | 0.118 us | macro |
+| Supply current, 3.3 V, 27 C, 200 fF loads, trim logic idle | at most 450 uA | 328.5 uA | | | macro |
 | LDO phase margin, ring off / running | at least 50 deg | 82.6 / 96.4 deg | 86.9 / 98.3 deg | 76.6 / 93.3 deg | schematic |
 | Current generator phase margin | at least 50 deg | 70.9 deg | 71.9 deg | 70.6 deg | schematic |
 | Bias settle after the supply ramp, 1 us / 100 us | at most 10 us | 0.041 / 0 us | 0.073 / 0 us | 0 / 0 us | schematic |
-| Period jitter (stretch), estimated from .noise | at most 20 ps | 15.3 ps | | | macro |
-| Supply pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | +0.006%/V | +0.009%/V | +0.004%/V | macro |
+| Period jitter (stretch), estimated from .noise | at most 20 ps | 15.2 ps | | | macro |
+| Supply pushing (stretch), 2.7 to 3.6 V | +-0.5%/V | +0.005%/V | +0.029%/V | -0.037%/V | macro |
 | Peak of the 1.2 V rail at power-up | at most 1.32 V | 1.245 V | 1.234 V | 1.266 V | macro |
 | Overlap of the phases at power-up | none | none | none | none | macro |
 | Fine ladder's half span, each range | at least 25% | 26.4% | 26.5% | 25.8% | trim_dac on 10 uA |
 | Fine steps in current, every range | 0.6 to 1.1% | 0.85% to 1.03% | 0.85% to 1.04% | 0.83% to 1.01% | trim_dac on 10 uA |
-| Frequency step at the trimmed code | 0.6 to 1.0% | 0.80% | 0.71% | 0.94% | blocks that set the frequency |
-| Settling after the trim search's largest step, to 0.05% | at most 1 us | 0.239 us | 0.312 us | 0.226 us | blocks that set the frequency |
-| Model against transistors | +-2% | -0.25% to +0.06% | -0.26% to +0.16% | -0.44% to +0.69% | model |
-| Trim logic bench failures | none | none of 294 checks | | | model and RTL |
+| Frequency step at the trimmed code | 0.6 to 1.0% | 0.82% | 0.71% | 0.95% | blocks that set the frequency |
+| Settling after the trim search's largest step, to 0.05% | at most 1 us | 0.239 us | 0.276 us | 0.210 us | blocks that set the frequency |
+| Model against transistors | +-2% | -0.26% to +0.08% | -0.26% to +0.16% | -0.44% to +0.69% | model |
+| Spread depth, codes 0 to 31 at the reset code (own) | 3.0 to 5.0% | 4.10% | 3.73% | 4.46% | blocks that set the frequency |
+| Spread's reduction at the fundamental, full depth (own) | at least 10 dB | 10.29 dB | 9.86 dB | 10.49 dB | model |
+| Trim logic bench failures | none | none of 375 checks | | | model and RTL |
 | Unknown outputs after reset | none | none | | | RTL |
-| Trim logic setup / hold slack, 5% derate | at least 0 ns | | 1.035 / 0.408 ns | 1.311 / 0.141 ns | routed |
+| Trim logic setup / hold slack, 5% derate | at least 0 ns | 0.955 / 0.127 ns, the worse of slow and fast | | | routed |
 | Routing violations | none | none | | | routed |
 
 The ladder rows are our own and the limits of the first two are the specification's words read as

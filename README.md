@@ -252,7 +252,9 @@ against 81.2, macro 24.2 against 17.5, pushing 18.9 against 10.5 and model 38.8 
 is spread_dac itself, whose units carry a few nanoamperes each: the pushing deck at typ, taken from
 that run's folder, took 137.4 CPU seconds as it stands and 106.8 with spread_dac's instance removed,
 run side by side (04:54 UTC). The rest was not traced before this landing. The run of 4317376 was not
-repeated on two cores, and its wall time on 8 cores already passes the 30 minutes aimed for by 20.
+repeated on two cores. At its CPU time two cores would need near 170 minutes of wall time, over the
+120 that such a machine allows, an estimate that stands beside `ci_cpu_time` in the pending list;
+on 8 cores it passes the 30 minutes aimed for by 20.
 
 The CI run of commit aa48371 (clean clone, empty HOME, 8 cores; 2026-12-27, 02:23 to
 03:02 UTC) took 39 min 0 s of wall time for the whole .ci/run and 231.7 CPU minutes (13836.8 s user

@@ -35,6 +35,7 @@ STEP_WATCH_US = 0.6    # the first step of the search, watched for its settling
 STEP_TAIL_US = 0.1     # the watch's last cycles, taken as the settled period
 TRIAL_WINDOWS = 14     # trials a search can make: two range and six fine steps, two last codes, two step codes
 STEP = 20e-12
+SPREAD_BITS = 5
 CORE_LEVEL = 0.6
 RAIL_LEVEL_V = 1.2
 RAIL_START_V = 0.05     # a settled start holds vdd_int this near the reference; a dead bias would not
@@ -56,6 +57,11 @@ def set_code(session, code, vddd):
         session.command(f"alter vcode{bit} dc = {vddd if fine >> bit & 1 else 0.0}")
     for bit in range(2):
         session.command(f"alter vrange{bit} dc = {vddd if range_code >> bit & 1 else 0.0}")
+
+
+def set_spread(session, spread, vddd):
+    for bit in range(SPREAD_BITS):
+        session.command(f"alter vspread{bit} dc = {vddd if spread >> bit & 1 else 0.0}")
 
 
 def load(session, folder, name, dut, supply, code):

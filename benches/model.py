@@ -67,8 +67,7 @@ ICARUS_MINUTES = 2
 
 def set_spread(trials, session, spread, vddd):
     """The spread pins at a new code; the trials measure every code again after it."""
-    for bit in range(5):
-        session.command(f"alter vspread{bit} dc = {vddd if spread >> bit & 1 else 0.0}")
+    clock.set_spread(session, spread, vddd)
     trials.frequencies = {}
 
 

@@ -14,15 +14,13 @@ from ngspice_session import Session, SimulationError  # noqa: E402
 
 # 16 first, where the deck's settled start already is
 CODES = (16, 0, 31)
-BITS = 5
 
 
 class SpreadTrials(clock.Trials):
     """Trials that step the spread code and keep the trim code where the deck set it."""
 
     def set_code(self, code):
-        for bit in range(BITS):
-            self.session.command(f"alter vspread{bit} dc = {self.vddd if code >> bit & 1 else 0.0}")
+        clock.set_spread(self.session, code, self.vddd)
 
     def report(self, code, measured, text):
         line = f"spread code {code}: {measured / 1e6:.4f} MHz, {text}"

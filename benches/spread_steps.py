@@ -34,11 +34,6 @@ def edge_gaps(time, phase1, phase2, level):
     return gaps
 
 
-def set_spread(session, spread, vddd):
-    for bit in range(5):
-        session.command(f"alter vspread{bit} dc = {vddd if spread >> bit & 1 else 0.0}")
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -54,7 +49,7 @@ def main():
     session.command(f"option reltol = {solver['final_reltol']:g}")
     period_guess = 1 / 45e6
     end = (clock.ENABLE_US + SETTLE_US) * 1e-6 + (len(LEVELS) + 1) * STEP_CYCLES * period_guess
-    set_spread(session, START_LEVEL, vddd)
+    clock.set_spread(session, START_LEVEL, vddd)
     session.new_transient()
     session.run_to(clock.ENABLE_US * 1e-6, clock.STEP, end, solver["final_bound"])
     clock.check_start(session, clock.ENABLE_US * 1e-6)
@@ -67,7 +62,7 @@ def main():
         edges = crossings(session.vector("time"), session.vector("v(clk_trim)"), clock.CORE_LEVEL, 1)
         edges = edges[edges <= now]
         period = edges[-1] - edges[-2]
-        set_spread(session, level, vddd)
+        clock.set_spread(session, level, vddd)
         steps.append(now)
         now += STEP_CYCLES * period
         session.run_to(now, clock.STEP, end, solver["final_bound"])

@@ -65,7 +65,8 @@ read 0.009% (typ), 0.006% (slow) and 0.026% (fast) above those converged runs, a
 within 0.022% of a converged one at -40 C and 2.7 V (slow) and 125 C and 3.6 V (fast); the drift
 points as wholes and the decks were not compared again. The spread bench's depth is the ratio of two
 trial readings under the clock bench's trial settings, which read within 0.033% of converged runs,
-so it holds within about 0.07 percentage points; it was not run converged. The model bench's block
+so it holds within about 0.07 percentage points; it was not run converged. spread_dac joined every
+netlist of the macro after all of these comparisons (commit 462bb0c), and none was repeated on it. The model bench's block
 runs at fast read within 0.05% up to 85 MHz and up to 0.122% low above it (range 3, fine 63,
 133 MHz), which stands in the pending list.
 

@@ -25,6 +25,7 @@ RESET = model_fit.MID_CODE
 BOTTOM = trim_search.code_of(0, 0)
 FAST_TRIM = trim_search.code_of(0, 20)
 SLOW_TRIM = trim_search.code_of(2, 44)
+UPPER = trim_search.code_of(3, 54)
 TOP = trim_search.code_of(3, 63)
 
 # the spread's fit, eight levels either side of its centre; codes 0 and 31 are compared
@@ -34,23 +35,23 @@ SPREAD_ABOVE = model_fit.SPREAD_CENTRE + 8
 # One transient each: (temperature, netlist, [(supply, codes)]). The first code is the deck's own, and
 # the codes climb before they fall, since a large step costs the trial after it more settling. A
 # (code, spread) pair sets the spread code too; any other code runs at spread code 16.
-# Positions: 64, 88, 108, 159, 40, 20, 0 at 25 C; 64, 88, 108, 159, 48, 20 at -40 and 125 C.
+# Positions: 64, 88, 108, 150, 159, 40, 20, 0 at 25 C; 64, 88, 108, 150, 159, 48, 20, 0 at -40 and 125 C.
 RUNS = {
-    "t+25": (25.0, "model_dut.inc", [(3.3, [RESET, trim_search.code_of(1, 56), SLOW_TRIM, TOP,
+    "t+25": (25.0, "model_dut.inc", [(3.3, [RESET, trim_search.code_of(1, 56), SLOW_TRIM, UPPER, TOP,
                                            trim_search.code_of(0, 40), FAST_TRIM, BOTTOM])]),
     "v+25": (25.0, "model_dut.inc", [(2.7, [RESET, trim_search.code_of(2, 16)]), (3.6, [RESET, FAST_TRIM]),
                                      (3.3, [(RESET, SPREAD_BELOW), (RESET, SPREAD_ABOVE), (RESET, 0), (RESET, 31)])]),
-    "t-40": (-40.0, "model_dut.inc", [(3.3, [RESET, trim_search.code_of(2, 24), SLOW_TRIM, TOP,
-                                            trim_search.code_of(1, 16), FAST_TRIM])]),
-    "t+125": (125.0, "model_dut.inc", [(3.3, [RESET, trim_search.code_of(2, 24), SLOW_TRIM, TOP,
-                                             trim_search.code_of(1, 16), FAST_TRIM])]),
+    "t-40": (-40.0, "model_dut.inc", [(3.3, [RESET, trim_search.code_of(2, 24), SLOW_TRIM, UPPER, TOP,
+                                            trim_search.code_of(1, 16), FAST_TRIM, BOTTOM])]),
+    "t+125": (125.0, "model_dut.inc", [(3.3, [RESET, trim_search.code_of(2, 24), SLOW_TRIM, UPPER, TOP,
+                                             trim_search.code_of(1, 16), FAST_TRIM, BOTTOM])]),
     "t+85": (85.0, "model_dut.inc", [(3.0, [RESET, trim_search.code_of(1, 12), trim_search.code_of(2, 12)])]),
     "gap": (25.0, "model_gap_dut.inc", [(3.3, [RESET])]),
 }
 
 # the law's points: every other point is compared
 LADDER_CODES = (BOTTOM, FAST_TRIM, RESET, SLOW_TRIM, TOP)
-TEMPERATURE_CODES = (FAST_TRIM, RESET, SLOW_TRIM)
+TEMPERATURE_CODES = (BOTTOM, FAST_TRIM, RESET, SLOW_TRIM, UPPER)
 CENTRE = model_fit.SPREAD_CENTRE
 FITTED = ({(code, 25.0, 3.3, CENTRE) for code in LADDER_CODES}
           | {(RESET, 25.0, 2.7, CENTRE), (RESET, 25.0, 3.6, CENTRE)}

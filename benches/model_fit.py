@@ -9,12 +9,16 @@ from trim_search import RESET_CODE, position
 MID_CODE = RESET_CODE
 MID_POSITION = position(RESET_CODE)
 TOP_POSITION = 159
-TEMPERATURE_POSITIONS = (20, 64, 108)
 TRIM_TEMP = 25.0
 TRIM_SUPPLY = 3.3
 
+# Positions where the temperature terms are fitted. The top one sits nine positions below the ladder's
+# end, so that the top code at -40 and 125 C stays a compared point.
+TEMPERATURE_POSITIONS = (0, 20, 64, 108, 150)
+
 # the law's parameters, as the SystemVerilog model names them
-LAW_KEYS = ("F0_MHZ", "LADDER_SLOPE", "LADDER_CURVE", "TC1_20", "TC1_64", "TC1_108", "TC2_20", "TC2_64", "TC2_108",
+LAW_KEYS = ("F0_MHZ", "LADDER_SLOPE", "LADDER_CURVE",
+            *(f"TC1_{node}" for node in TEMPERATURE_POSITIONS), *(f"TC2_{node}" for node in TEMPERATURE_POSITIONS),
             "SUPPLY_COEFF", "GAP_NS", "START_NS", "SPREAD_STEP")
 
 # spread code of the mode's centre, where the spread is off
@@ -101,7 +105,7 @@ def fit_spread(below, above, levels):
 
 
 def across_position(place, values):
-    """The parabola through values at positions 20, 64 and 108, at this position."""
+    """The polynomial through values at the temperature positions (a quartic), at this position."""
     total = 0.0
     for index, (node, value) in enumerate(zip(TEMPERATURE_POSITIONS, values)):
         weight = value

@@ -119,25 +119,14 @@ module trim_sar_tb;
         endcase
     endfunction
 
-    function automatic real ladder_factor(input real place);
-        return $exp(LADDER_SLOPE * (place - 64.0) + LADDER_CURVE * (place - 64.0) * (place - 64.0));
-    endfunction
-
-    function automatic real across_position(input real place, input real at20, input real at64, input real at108);
-        return at20 * (place - 64.0) * (place - 108.0) / ((20.0 - 64.0) * (20.0 - 108.0))
-             + at64 * (place - 20.0) * (place - 108.0) / ((64.0 - 20.0) * (64.0 - 108.0))
-             + at108 * (place - 20.0) * (place - 64.0) / ((108.0 - 20.0) * (108.0 - 64.0));
-    endfunction
+    `include "law_terms.svh"
 
     function automatic real law_f0(input int index);
-        real place, offset, drift;
+        real place;
         if (index == LAW_CORNER) return F0_MHZ;
         place = law_place(index);
-        offset = TEMPERATURE - 25.0;
-        drift = (1.0 + across_position(place, TC1_20, TC1_64, TC1_108) * offset
-                     + across_position(place, TC2_20, TC2_64, TC2_108) * offset * offset)
-              * (1.0 + SUPPLY_COEFF * (VDD - 3.3));
-        return law_place_mhz(index) / ladder_factor(place) / drift;
+        return law_place_mhz(index)
+             / (ladder_factor(place) * temperature_factor(place, TEMPERATURE) * supply_factor(VDD));
     endfunction
 
     localparam int PHASE_FREE = 0;

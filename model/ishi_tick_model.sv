@@ -3,12 +3,11 @@
 //         * (1 + SUPPLY_COEFF (vdd - 3.3)) * (1 + SPREAD_STEP (spread - 16))
 // at the ladder position n = 32 code[7:6] + code[5:0], with x = n - 64. F0 is the frequency at the
 // reset code (range 1, fine code 32, position 64), and the ladder's gain falls along the ladder as
-// the ring's current rises, hence the curvature term. The temperature terms tc1 and tc2 are fitted at positions 20, 64 and 108 and
-// interpolated over the position by a parabola. Every parameter but SPREAD_STEP, still the design's
-// nominal step, comes from block runs at one process corner. Each phase is high for half a period
-// less the gap. The gap delay is a scaled ring stage, so
-// the gap and the start from en, both measured at the reset code, 25 C and 3.3 V, are scaled with
-// the period.
+// the ring's current rises, hence the curvature term. tc1 and tc2 are fitted at positions 0, 20, 64,
+// 108 and 150 and follow the quartic through them over the position (law_terms.svh). Every
+// parameter comes from block runs at one process corner. Each phase is high for half a period less
+// the gap. The gap delay is a scaled ring stage, so the gap and the start from en, both measured at
+// the reset code, 25 C and 3.3 V, are scaled with the period.
 `timescale 1ns / 1fs
 
 module ishi_tick_model (
@@ -29,34 +28,12 @@ module ishi_tick_model (
     localparam real VDD_MIN = 2.7;
     localparam real VREF_MIN = 1.0;
 
-    // ladder position of the reset code
-    localparam real RESET_POSITION = 64.0;
-
-    function automatic real ladder_position(input logic [7:0] value);
-        return 32.0 * value[7:6] + value[5:0];
-    endfunction
-
-    function automatic real ladder_factor(input real place);
-        real offset;
-        offset = place - RESET_POSITION;
-        return $exp(LADDER_SLOPE * offset + LADDER_CURVE * offset * offset);
-    endfunction
-
-    function automatic real across_position(input real place, input real at20, input real at64,
-                                            input real at108);
-        return at20 * (place - 64.0) * (place - 108.0) / ((20.0 - 64.0) * (20.0 - 108.0))
-             + at64 * (place - 20.0) * (place - 108.0) / ((64.0 - 20.0) * (64.0 - 108.0))
-             + at108 * (place - 20.0) * (place - 64.0) / ((108.0 - 20.0) * (108.0 - 64.0));
-    endfunction
+    `include "law_terms.svh"
 
     function automatic real frequency_mhz(input logic [7:0] value, input real t, input real v);
-        real place, tc1, tc2, drift_t, drift_v;
-        place = ladder_position(value);
-        tc1 = across_position(place, TC1_20, TC1_64, TC1_108);
-        tc2 = across_position(place, TC2_20, TC2_64, TC2_108);
-        drift_t = 1.0 + tc1 * (t - 25.0) + tc2 * (t - 25.0) * (t - 25.0);
-        drift_v = 1.0 + SUPPLY_COEFF * (v - 3.3);
-        return F0_MHZ * ladder_factor(place) * drift_t * drift_v;
+        real place;
+        place = 32.0 * value[7:6] + value[5:0];
+        return F0_MHZ * ladder_factor(place) * temperature_factor(place, t) * supply_factor(v);
     endfunction
 
     function automatic real spread_factor(input logic [4:0] value);

@@ -25,7 +25,8 @@ summary: 3 checks, 4 unknown bits
 """
 
 LAW = {"F0_MHZ": 50.9, "LADDER_SLOPE": 8e-3, "LADDER_CURVE": -1.1e-5,
-       "TC1_20": 2e-5, "TC1_64": 1e-5, "TC1_108": -1e-5, "TC2_20": -1e-7, "TC2_64": -2e-7, "TC2_108": 1e-7, "SUPPLY_COEFF": 0.0,
+       "TC1_0": 3e-5, "TC1_20": 2e-5, "TC1_64": 1e-5, "TC1_108": -1e-5, "TC1_150": -4e-5,
+       "TC2_0": -1.5e-7, "TC2_20": -1e-7, "TC2_64": -2e-7, "TC2_108": 1e-7, "TC2_150": 2e-7, "SUPPLY_COEFF": 0.0,
        "GAP_NS": 1.35, "START_NS": 20.0, "SPREAD_STEP": 1.1e-3, "vdd": 3.3, "temperature": 25.0}
 
 
@@ -123,6 +124,12 @@ def test_laws_in_the_six_bit_keys_fail(tmp_path):
     renamed = {"TC1_20": "TC1_10", "TC1_64": "TC1_32", "TC1_108": "TC1_56",
                "TC2_20": "TC2_10", "TC2_64": "TC2_32", "TC2_108": "TC2_56"}
     old = {renamed.get(key, key): value for key, value in LAW.items()}
+    with pytest.raises(logic.BenchError):
+        logic.read_laws(write_laws(tmp_path, {corner: dict(old) for corner in ("typ", "slow", "fast")}))
+
+
+def test_laws_with_three_temperature_positions_fail(tmp_path):
+    old = {key: value for key, value in LAW.items() if key not in ("TC1_0", "TC1_150", "TC2_0", "TC2_150")}
     with pytest.raises(logic.BenchError):
         logic.read_laws(write_laws(tmp_path, {corner: dict(old) for corner in ("typ", "slow", "fast")}))
 

@@ -6,12 +6,13 @@ from model_fit import (FitError, across_position, errors_pct, fit_ladder, fit_sp
                        ladder_factor, model_frequency)
 from trim_search import code_of, position
 
-LAW = {"F0_MHZ": 50.0, "LADDER_SLOPE": 8.0e-3, "LADDER_CURVE": -1.2e-5, "TC1_20": -3.0e-4, "TC1_64": -2.0e-4,
-       "TC1_108": 1.0e-4, "TC2_20": 1.0e-6, "TC2_64": 1.5e-6, "TC2_108": -0.5e-6, "SUPPLY_COEFF": 3.0e-3,
-       "SPREAD_STEP": 1.1e-3}
+LAW = {"F0_MHZ": 50.0, "LADDER_SLOPE": 8.0e-3, "LADDER_CURVE": -1.2e-5, "TC1_0": -1.0e-4, "TC1_20": -3.0e-4,
+       "TC1_64": -2.0e-4, "TC1_108": 1.0e-4, "TC1_150": -6.0e-4, "TC2_0": -1.5e-6, "TC2_20": 1.0e-6, "TC2_64": 1.5e-6,
+       "TC2_108": -0.5e-6, "TC2_150": -2.0e-6, "SUPPLY_COEFF": 3.0e-3, "SPREAD_STEP": 1.1e-3}
 
-# codes at positions 0, 20, 64, 108 and 159
+# codes at positions 0, 20, 64, 108 and 159, and the temperature terms' codes at 0, 20, 64, 108 and 150
 LADDER_CODES = (code_of(0, 0), code_of(0, 20), code_of(1, 32), code_of(2, 44), code_of(3, 63))
+TEMPERATURE_CODES = (code_of(0, 0), code_of(0, 20), code_of(1, 32), code_of(2, 44), code_of(3, 54))
 
 
 def test_law_runs_on_the_ladder_position():
@@ -62,7 +63,7 @@ def test_ladder_fit_refuses_what_gives_no_ladder(by_position):
 
 
 def test_temperature_fit_recovers_both_coefficients_and_their_signs():
-    for code in LADDER_CODES[1:4]:
+    for code in TEMPERATURE_CODES:
         f = lambda t: model_frequency(LAW, code, t, 3.3)
         tc1, tc2 = fit_temperature(f(-40.0), f(25.0), f(125.0), -40.0, 125.0)
         assert tc1 == pytest.approx(LAW[f"TC1_{position(code)}"], rel=1e-9)
@@ -75,10 +76,24 @@ def test_temperature_fit_needs_distinct_temperatures():
 
 
 def test_across_position_passes_its_nodes_and_bends_between_them():
-    values = (1.0, 3.0, 2.0)
-    assert [across_position(place, values) for place in (20, 64, 108)] == pytest.approx([1.0, 3.0, 2.0])
+    values = (0.0, 1.0, 3.0, 2.0, -1.0)
+    assert [across_position(place, values) for place in (0, 20, 64, 108, 150)] == pytest.approx(list(values))
     assert across_position(42, values) > 2.0
-    assert across_position(0, (0.0, 1.0, 2.0)) < 0
+    assert across_position(159, values) < -1.0
+    # a quartic through five nodes takes a quartic exactly, and a straight line stays straight
+    quartic = lambda place: 1e-8 * place ** 4 - 2e-6 * place ** 3 + place / 7
+    assert across_position(130, [quartic(node) for node in (0, 20, 64, 108, 150)]) == pytest.approx(quartic(130))
+    assert across_position(159, (0.0, 20.0, 64.0, 108.0, 150.0)) == pytest.approx(159.0)
+
+
+def test_temperature_terms_are_interpolated_between_their_codes():
+    # halfway between 108 and 150 neither node's terms hold, but the quartic through all five does
+    middle = model_frequency(LAW, code_of(3, 33), -40.0, 3.3) / model_frequency(LAW, code_of(3, 33), 25.0, 3.3) - 1
+    tc1 = across_position(129, [LAW[f"TC1_{node}"] for node in (0, 20, 64, 108, 150)])
+    tc2 = across_position(129, [LAW[f"TC2_{node}"] for node in (0, 20, 64, 108, 150)])
+    assert middle == pytest.approx(-65 * tc1 + 65 * 65 * tc2, rel=1e-9)
+    assert middle != pytest.approx(-65 * LAW["TC1_108"] + 65 * 65 * LAW["TC2_108"], rel=1e-2)
+    assert middle != pytest.approx(-65 * LAW["TC1_150"] + 65 * 65 * LAW["TC2_150"], rel=1e-2)
 
 
 def test_supply_fit_is_the_slope_through_the_trim_supply():

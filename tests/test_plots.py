@@ -14,9 +14,9 @@ from plots import PlotError  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 # F0 is the frequency at the reset code, range 1 and fine code 32 (code 96, position 64)
-LAW = {"F0_MHZ": 50.0, "LADDER_SLOPE": 8.0e-3, "LADDER_CURVE": -1.0e-5, "TC1_20": -1.0e-4, "TC2_20": 2.0e-6,
-       "TC1_64": -1.0e-4, "TC2_64": 2.0e-6, "TC1_108": -1.0e-4, "TC2_108": 2.0e-6, "SUPPLY_COEFF": 0.01, "SPREAD_STEP": 1.1e-3,
-       "GAP_NS": 1.3, "START_NS": 28.0}
+LAW = {"F0_MHZ": 50.0, "LADDER_SLOPE": 8.0e-3, "LADDER_CURVE": -1.0e-5, "TC1_0": -1.0e-4, "TC2_0": 2.0e-6,
+       "TC1_20": -1.0e-4, "TC2_20": 2.0e-6, "TC1_64": -1.0e-4, "TC2_64": 2.0e-6, "TC1_108": -1.0e-4, "TC2_108": 2.0e-6,
+       "TC1_150": -1.0e-4, "TC2_150": 2.0e-6, "SUPPLY_COEFF": 0.01, "SPREAD_STEP": 1.1e-3, "GAP_NS": 1.3, "START_NS": 28.0}
 RESET = 96
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 CELL_LIBRARY = [CELLS / "sg13g2_stdcell.v", CELLS / "sg13g2_udp.v"]
-# the law's parameter list, model/law_parameters.svh, included by the model and its testbenches
+# the law's parameter list and factors, model/law_parameters.svh and law_terms.svh, included by the model and its testbenches
 INCLUDE = Path(__file__).resolve().parent.parent / "model"
 
 

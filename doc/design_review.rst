@@ -283,3 +283,8 @@ A review of the built macro and its sign-off found these, each with its failing 
      - minor
      - The crossings configuration now simulates the extracted ring, which explains the core bench's high-time offset; the whole macro and five detector samples were run ("Block benches at the crossings of the ranges", failure note "bias_ok threshold at the resistor crossings").
      - ``make crossings`` and the crossing runs named there; the pending rows bias_ok_crossing and bias_ok_early_pulse; the ring schematic's finger counts, found on the way, now match the layout (LVS of ``signoff/ring.toml``)
+   * - B6
+     - The model reads 2.2% low at the top code at -40 or 125 C, beyond the parabola's nodes 20, 64 and 108.
+     - serious
+     - Quartic through positions 0, 20, 64, 108 and 150.
+     - ``model_agreement`` with the top code at -40 and 125 C

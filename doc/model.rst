@@ -12,9 +12,12 @@ reset code (range 1, fine code 32) at n = 64. The frequency is
    f = F0 * exp(LADDER_SLOPE x + LADDER_CURVE x^2) * (1 + tc1 (T - 25) + tc2 (T - 25)^2) * (1 + SUPPLY_COEFF (vdd - 3.3))
    x = n - 64
 
-where tc1 and tc2 are each a parabola over the position through their values at positions 20, 64
-and 108 (TC1_20, TC1_64, TC1_108 and the same for TC2), near where the fast, typical and slow
-corners trim. The curvature term is there because the ring's gain falls as its current rises, so the
+where tc1 and tc2 each follow the quartic over the position through their values at positions 0,
+20, 64, 108 and 150 (TC1_0 to TC1_150 and the same for TC2). These are the bottom of the ladder,
+the positions near where the fast, typical and slow corners trim, and position 150 near the top,
+where the drift changes fastest with the position (at slow, tc1 falls from 218 ppm/K at position
+108 to -225 ppm/K at 150). The top node sits at 150 rather than 159 so that the top code is still
+compared at both ends of temperature. The curvature term is there because the ring's gain falls as its current rises, so the
 frequency climbs less per position toward the top of the ladder. Each phase is high for half a
 period less the gap. The gap and the time from en to the first ph1 edge are measured at the reset
 code, 25 C and 3.3 V and scaled with the period, since the gap delay is a scaled ring stage. A run
@@ -37,18 +40,19 @@ level shifters as its load. The points, as positions (range and fine code in par
 ======================  ====================================  ============================================
 Run                     Fitted                                Compared
 ======================  ====================================  ============================================
-25 C, 3.3 V             0 (0, 0), 20 (0, 20), 64 (1, 32),     40 (0, 40), 88 (1, 56)
+25 C, 3.3 V             0 (0, 0), 20 (0, 20), 64 (1, 32),     40 (0, 40), 88 (1, 56), 150 (3, 54)
                         108 (2, 44), 159 (3, 63)
 25 C, 2.7 and 3.6 V     64 (1, 32)                            80 (2, 16) at 2.7 V, 20 (0, 20) at 3.6 V
--40 C, 3.3 V            20, 64, 108                           48 (1, 16), 88 (2, 24)
-125 C, 3.3 V            20, 64, 108                           48 (1, 16), 88 (2, 24)
+-40 C, 3.3 V            0, 20, 64, 108, 150 (3, 54)           48 (1, 16), 88 (2, 24), 159 (3, 63)
+125 C, 3.3 V            0, 20, 64, 108, 150 (3, 54)           48 (1, 16), 88 (2, 24), 159 (3, 63)
 85 C, 3.0 V                                                   44 (1, 12), 64 (1, 32), 76 (2, 12)
 25 C, 3.3 V, with gap   gap and start at 64 (1, 32)
 ======================  ====================================  ============================================
 
 The ladder is a least-squares fit in logarithms over the five positions at 25 C, with F0 the
-frequency at the reset code. At each of positions 20, 64 and 108 the two temperature terms go
-exactly through -40, 25 and 125 C. The supply term is the slope through 3.3 V. Position 88 is
+frequency at the reset code. At each of the five temperature positions the two temperature terms
+go exactly through -40, 25 and 125 C, so position 150 at 25 C serves the temperature fit but is
+compared against the ladder term, which was not fitted there. The supply term is the slope through 3.3 V. Position 88 is
 compared as range 1 with fine code 56 at 25 C and as range 2 with fine code 24 at -40 and 125 C,
 so both sets of units at that position are in the comparison. The model then runs in Icarus at every point (benches/model_points_tb.sv), and
 model.err_pct is its error against the transistors at the compared points, printed as the worst of
@@ -57,21 +61,23 @@ each sign.
 Results
 -------
 
-Model bench runs of 2026-12-26, 13:51 to 14:05 UTC (``make laws``, on the sources of commit
-adac37b), whose laws are the committed ones (written by model/write_laws.py):
+Model bench runs of 2026-12-27, 15:09 to 15:19 UTC (the three corners of ``make laws``, run side by
+side, on the sources of commit 9818108), whose laws are the committed ones (written by
+model/write_laws.py):
 
 ======  ========  ==================  =====================  ==============  ========
 Corner  F0 (MHz)  slope, curve        error at compared pts  fitted residue  gap (ns)
 ======  ========  ==================  =====================  ==============  ========
-typ     51.616    0.792%, -11.2 ppm   -0.25% to +0.06%       0.32%           1.31
-slow    39.141    0.756%, -7.6 ppm    -0.26% to +0.16%       0.27%           1.91
-fast    70.682    0.824%, -16.1 ppm   -0.44% to +0.69%       0.61%           0.84
+typ     51.617    0.792%, -11.2 ppm   -0.34% to +0.28%       0.32%           1.31
+slow    39.141    0.756%, -7.6 ppm    -0.54% to +0.14%       0.26%           1.91
+fast    70.684    0.824%, -16.1 ppm   -0.43% to +0.63%       0.61%           0.84
 ======  ========  ==================  =====================  ==============  ========
 
 The slope is per position at the reset code and the curve per position squared. The largest errors
 sit at the fast corner: the fitted point at position 108 (range 2, fine code 44) reads 0.61% above
-the law, and the compared point at 85 C and 3.0 V 0.69% below it, where the temperature terms are
-interpolated between their fitted codes. The gap column is at the reset code, where the slow corner
+the law, and the compared point at 85 C and 3.0 V, position 44, 0.63% below it, where the
+temperature terms are interpolated between their fitted codes. At typ and slow the largest error
+is at the top code at 125 C, -0.34% and -0.54%, nine positions beyond the top node. The gap column is at the reset code, where the slow corner
 runs at 39.1 MHz.
 
 The blocks' transistors read 0.03% below the same blocks with the non-overlap generator and level
@@ -84,10 +90,11 @@ Records on the model
 
 These run on the committed laws, outside CI.
 
-``make model-sweep`` (model/records.py codes, 2026-12-26, 14:07 UTC): the model's frequency over each
-range at 25 C and 3.3 V, and the SystemVerilog model against the equation above at 304 points a
-corner (every code at the trim point, and the ends and middle of each range at the corners of
-temperature and supply), which agree within 2.1e-7, the femtosecond rounding of its delays.
+``make model-sweep`` (model/records.py codes, 2026-12-27, 15:22 UTC): the model's frequency over each
+range at 25 C and 3.3 V, and the SystemVerilog model against the equation above at 308 points a
+corner (every code at the trim point, the ends and middle of each range at the corners of
+temperature and supply, and four spread codes), which agree within 2.0e-7, the femtosecond rounding
+of its delays.
 
 ======  =====  ===================  ============  ============  ======  ==============  =============
 Corner  Range  Positions            fine 0 (MHz)  fine 63       span    smallest step   largest step

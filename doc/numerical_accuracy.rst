@@ -127,9 +127,34 @@ The codes are the same under both settings (range 1 and fine code 28, range 2 an
 25), the trim errors agree within 0.008 points and ``trial_offset_pct`` within 0.015 points. The
 model's block points at fast read within 0.05% up to 85 MHz and 0.054% to 0.122% low above it:
 -0.054% at range 2 and fine code 24 at -40 C (85.7 MHz), -0.057% to -0.075% at range 2 and fine
-code 44 (95 to 100 MHz) and -0.122% at range 3 and fine code 63 (133 MHz), which stand in the
-pending list in place of the six-bit ladder's four points. The drift points, the decks, the model
-at typ and slow, and the power_up bench's new trtol were not compared again.
+code 44 (95 to 100 MHz) and -0.122% at range 3 and fine code 63 (133 MHz). The section below
+compares them again with the points added since. The drift points, the decks, the model at slow,
+and the power_up bench's new trtol were not compared again.
+
+The model's points across the ladder's ends
+-------------------------------------------
+
+The model bench gained points at both ends of the ladder at -40 and 125 C (failure note "Model
+missed the transistors by 2.2% at the top of the ladder"). ``signoff sim benches/converged.toml
+model`` at typ and fast was compared point by point with ``signoff sim signoff/ishi_tick.toml
+model`` at the same corners, both on the sources of commit 9818108 (2026-12-27, 15:09 to 15:48
+UTC, several runs side by side, so no CPU times are given). F0 reads 0.012% (typ) and 0.034%
+(fast) low. Every point up to 85 MHz is within 0.05%. Above it the points read low by more, since
+the step bound is a larger share of a shorter period:
+
+======  ================================  =============  ==================
+Corner  Points                            Frequencies    Error
+======  ================================  =============  ==================
+typ     range 3, fine 54 and 63           88 to 103 MHz  -0.053% to -0.066%
+fast    range 2, fine 24, -40 C           85.7 MHz       -0.056%
+fast    range 2, fine 44                  95 to 100 MHz  -0.058% to -0.077%
+fast    range 3, fine 54                  116 to 134 MHz -0.098% to -0.130%
+fast    range 3, fine 63                  120 to 141 MHz -0.105% to -0.146%
+======  ================================  =============  ==================
+
+These stand in the pending list. The slow corner was not run again: its highest point is the top
+code at -40 C, 76.3 MHz. The converged law reads the compared points within 0.01 points of the
+sign-off's at typ and fast (-0.336% to +0.290%, and -0.431% to +0.634%).
 
 The clock bench's final run at reltol 1e-3
 ------------------------------------------

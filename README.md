@@ -66,9 +66,10 @@ within 0.022% of a converged one at -40 C and 2.7 V (slow) and 125 C and 3.6 V (
 points as wholes and the decks were not compared again. The spread bench's depth is the ratio of two
 trial readings under the clock bench's trial settings, which read within 0.033% of converged runs,
 so it holds within about 0.07 percentage points; it was not run converged. spread_dac joined every
-netlist of the macro after all of these comparisons (commit 462bb0c), and none was repeated on it. The model bench's block
-runs at fast read within 0.05% up to 85 MHz and up to 0.122% low above it (range 3, fine 63,
-133 MHz), which stands in the pending list.
+netlist of the macro after all of these comparisons (commit 462bb0c), and of them only the model
+bench's was repeated on it, at typ and fast (commit 9818108): its block runs read within 0.05% up
+to 85 MHz and up to 0.066% (typ) and 0.146% (fast, range 3, fine 63, 141 MHz) low above it, which
+stands in the pending list.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -100,7 +101,7 @@ runs at fast read within 0.05% up to 85 MHz and up to 0.122% low above it (range
 | ladder_step (own row), in current | 0.6 to 1.1% | 0.85% to 1.03% | 0.85% to 1.04% | 0.83% to 1.01% | ladder |
 | spread_reduction (own row), highest 120 kHz band at the fundamental, full depth | at least 10 dB | 10.29 dB | 9.86 dB (pending) | 10.49 dB | spectrum |
 | spread_depth (own row), spread codes 0 to 31 at the reset code, 25 C, 3.3 V | 3.0 to 5.0% | 4.10% | 3.73% | 4.46% | spread |
-| model_agreement (points not fitted, spread codes 0 and 31 among them) | +-2% | -0.26% to +0.08% | -0.26% to +0.16% | -0.44% to +0.69% | model |
+| model_agreement (points not fitted, spread codes 0 and 31 and the top code at -40 and 125 C among them) | +-2% | -0.34% to +0.28% | -0.54% to +0.14% | -0.43% to +0.63% | model |
 | logic_bench (375 checks over the three laws) | no failure | 0 | | | logic |
 | logic_reset (Icarus) | no unknown output | 0 | | | logic |
 | flow_setup (slow and fast Liberty, 5% derate) | at least 0 ns | 0.955 ns | | | flow |
@@ -109,7 +110,7 @@ runs at fast read within 0.05% up to 85 MHz and up to 0.122% low above it (range
 
 Every bench that holds spread_dac drives its pins at code 16, where it puts nothing into the ring's
 bias, except the spread bench, which steps them. The spread_reduction row runs the model at each
-corner's law (model/corner_laws.json, fitted on the sources of commit 462bb0c by `make laws`) and at
+corner's law (model/corner_laws.json, fitted on the sources of commit 9818108 by `make laws`) and at
 the code that trim_sar's search picks on it.
 
 The model row is the model's frequency against the blocks that set the frequency on transistors, at
@@ -223,7 +224,7 @@ from those of the 2-core run of 9c27764 below, with the same lengths.
 | enable | 3 | 0.8 us from a settled start | 2.4 us |
 | power_up | 21 | about 1.1, 0.95, 0.8 and 0.9 us in the four runs a corner that start the ring; none with vref absent or en held low | 11 us |
 | pushing | 3 | 1 us at each of three supplies, on the frequency-setting blocks | 4.5 us |
-| model | 3 | six transients a corner in parallel: 14.5, 15.5 and 13.3 us of trial windows on the frequency-setting blocks (typ, slow, fast), four of them at spread codes 8, 24, 0 and 31, and 0.55 us of those blocks with the non-overlap generator and level shifters | 22.4 us |
+| model | 3 | six transients a corner in parallel: 18.0, 19.5 and 16.7 us of trial windows on the frequency-setting blocks (typ, slow, fast), four of them at spread codes 8, 24, 0 and 31, and 0.55 us of those blocks with the non-overlap generator and level shifters | 27.9 us |
 | ladder | 3 | none (32 operating points a corner) | 0 |
 | ring.toml, ring_alone | 3 | 1.1 us of the ring alone | under 1 us |
 | noise, ldo_loop, bias_loop, bias_start | 12 | none (AC, noise, or a ramp with no ring) | 0 |
@@ -234,7 +235,7 @@ from those of the 2-core run of 9c27764 below, with the same lengths.
 | fault: spread_feed_doubled | 3 | the spread bench, 1.05 us | 1.6 us |
 | spectrum | 3 | none (Icarus, about 20 s a corner) | 0 |
 | ring.toml fault: ring_short | 1 | none (LVS) | 0 |
-| Whole run | | | about 81 us |
+| Whole run | | | about 86.5 us |
 
 The count is the same from commit aa48371, but the clock bench's 0.6 us of the whole macro in each
 run costs about two thirds of what it did, at reltol 1e-3 with a 0.08 ns bound. The six-bit
@@ -242,7 +243,9 @@ ladder's run counted about 64 us. The range added about 11 us: two range trials 
 every clock run's search (clock 29 to 34 us), and longer settling of the model bench's codes with as
 many codes as before (model 12 to 19 us; failure note "CI over 180 CPU minutes with the ranged
 ladder"). The spread mode adds about 6 us: the spread bench and its fault about 3 us, and the model
-bench's four spread points, with the supply step back to 3.3 V before them, about 3 us.
+bench's four spread points, with the supply step back to 3.3 V before them, about 3 us. The model
+bench's points at both ends of the ladder at -40 and 125 C, and at position 150 at 25 C, add
+about 5.5 us (failure note "Model missed the transistors by 2.2% at the top of the ladder").
 
 **Measured.** The CI run of commit 4317376, with the spread mode (clean clone, empty HOME, 8 cores,
 nothing else running; 2026-12-27, 04:03 to 04:53 UTC), took 49 min 56 s of wall time and 338.2 CPU
@@ -426,9 +429,11 @@ that something else failed.
   temperature coefficient, an estimate of the wiring of a layout that is not drawn yet.
 - The schematics give no junction areas (as, ad, ps, pd): the kit's device models compute them from w
   and ng when they are left at zero.
-- The model's temperature terms are fitted at ladder positions 20, 64 and 108 and interpolated over
-  the position, not one pair for every code: the drift after trim depends on the code (failure note
-  "Model missed the transistors by 2.4% at code 56 and 125 C"). Its ladder is exp(s x + c x^2) of the
+- The model's temperature terms are fitted at ladder positions 0, 20, 64, 108 and 150 and follow the
+  quartic through them over the position, not one pair for every code: the drift after trim depends
+  on the code, and fastest near the top of the ladder (failure notes "Model missed the transistors
+  by 2.4% at code 56 and 125 C" and "Model missed the transistors by 2.2% at the top of the
+  ladder"). Its ladder is exp(s x + c x^2) of the
   distance x from the reset code, not the array's unit ratio, because the ring's gain falls as its
   current rises over the x4.2 of the ranged ladder (failure note "Model's ladder law over the
   ranges"). The model is fitted on the blocks that set the frequency, which read within 0.05% of the
@@ -450,7 +455,8 @@ that something else failed.
   every-code sweep, run by `make crossings` and `make ladder-sweep` only) and
   benches/converged.toml with benches/solver_converged.inc and benches/accuracy.py (`make accuracy`).
 - rtl/: trim_sar, ssc_mod and trim_logic, the block that holds both. model/: the real-number model
-  with its parameter list (model/law_parameters.svh), its corner laws (generated by
+  with its parameter list (model/law_parameters.svh), the law's factors (model/law_terms.svh, which
+  the logic bench includes too), its corner laws (generated by
   model/write_laws.py) and the records run on it. flow/: trim_logic's OpenROAD flow and timing.
 - layout/: the ring's Magic script, its picture script and our rule script.
 - signoff/: ishi_tick.toml (cells, benches, own rows), ishi_tick.limits.toml (the locked limits, a copy),

@@ -217,7 +217,8 @@ spread's reduction at the slow corner, which is on the pending list. The simulat
 each frequency is at most 0.05%, and on each trim error and drift at most 0.05 percentage points,
 against converged runs of the same benches (on a netlist that differs only in the LDO's nulling
 resistor for the decks, and of the trim points and two drift windows for the clock bench) ("Numerical accuracy" in the design documents). The model's transistor points read within
-0.05% too, except those above 85 MHz at the fast corner, up to 0.122% low (at 133 MHz).
+0.05% too, except those above 85 MHz, up to 0.146% low at the fast corner (at 141 MHz) and
+0.066% low at typ (at 103 MHz).
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -244,7 +245,7 @@ resistor for the decks, and of the trim points and two drift windows for the clo
 | Fine steps in current, every range | 0.6 to 1.1% | 0.85% to 1.03% | 0.85% to 1.04% | 0.83% to 1.01% | trim_dac on 10 uA |
 | Frequency step at the trimmed code | 0.6 to 1.0% | 0.82% | 0.71% | 0.95% | blocks that set the frequency |
 | Settling after the trim search's largest step, to 0.05% | at most 1 us | 0.239 us | 0.276 us | 0.210 us | blocks that set the frequency |
-| Model against transistors | +-2% | -0.26% to +0.08% | -0.26% to +0.16% | -0.44% to +0.69% | model |
+| Model against transistors | +-2% | -0.34% to +0.28% | -0.54% to +0.14% | -0.43% to +0.63% | model |
 | Spread depth, codes 0 to 31 at the reset code (own) | 3.0 to 5.0% | 4.10% | 3.73% | 4.46% | blocks that set the frequency |
 | Spread's reduction at the fundamental, full depth (own) | at least 10 dB | 10.29 dB | 9.86 dB | 10.49 dB | model |
 | Trim logic bench failures | none | none of 375 checks | | | model and RTL |
@@ -273,18 +274,18 @@ array with a ring of dummies (6222 um2). Every bench of the macro simulates its 
 
 ## Real-number model
 
-model/ishi_tick_model.sv replaces the macro in a chip simulation, with model/law_parameters.svh on
-the include path. Its ports are the macro's, with vdd, vref and the die temperature as real inputs,
+model/ishi_tick_model.sv replaces the macro in a chip simulation, with model/ on the include path
+for its parameter list (law_parameters.svh) and the law's factors (law_terms.svh). Its ports are the macro's, with vdd, vref and the die temperature as real inputs,
 and model/corner_laws.json gives its parameters at each process corner. Its frequency is
 
     f = F0 * exp(LADDER_SLOPE x + LADDER_CURVE x^2) * (1 + tc1 (T - 25) + tc2 (T - 25)^2)
           * (1 + SUPPLY_COEFF (vdd - 3.3)) * (1 + SPREAD_STEP (spread - 16))
 
-with x the code's ladder position less 64 (the reset code's), and tc1, tc2 each a parabola over the
-position through their fitted values at positions 20, 64 and 108. The model also takes the spread
+with x the code's ladder position less 64 (the reset code's), and tc1, tc2 each the quartic over the
+position through their fitted values at positions 0, 20, 64, 108 and 150. The model also takes the spread
 code, spread[4:0], which is 16 with the spread off, and SPREAD_STEP is fitted at spread codes 8 and
 24 of the reset code. The model agrees with the
-transistors within 0.69% at every point compared. It is fitted on the blocks that set the
+transistors within 0.64% at every point compared, the top code at -40 and 125 C among them. It is fitted on the blocks that set the
 frequency, which read within about 0.05% of the whole macro. It models no mismatch, noise, supply
 ripple or settling after a code change. The fitting, the points and the records run on it are in
 "Real-number model" (doc/).

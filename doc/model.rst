@@ -63,7 +63,7 @@ Results
 
 Model bench runs of 2026-12-27, 15:09 to 15:19 UTC (the three corners of ``make laws``, run side by
 side, on the sources of commit 9818108), whose laws are the committed ones (written by
-model/write_laws.py):
+model/write_laws.py). The model bench of the CI run of commit 08ba065 read the same figures:
 
 ======  ========  ==================  =====================  ==============  ========
 Corner  F0 (MHz)  slope, curve        error at compared pts  fitted residue  gap (ns)
@@ -117,10 +117,11 @@ Every step is positive, so the ladder is monotonic in the model, each step large
 and smallest at 62. The model has no mismatch, so it says nothing of DNL, and its steps are smooth,
 where the transistor ladder's own steps are smallest at the reset code (ladder bench).
 
-``make trim-sweep`` (model/records.py trims, 2026-12-26, 14:08 UTC): trim_sar on the model at each
+``make trim-sweep`` (model/records.py trims, 2026-12-27, 16:18 to 16:37 UTC): trim_sar on the model at each
 corner's law, with F0 moved so that 50 MHz falls exactly on each of the 160 ladder positions and,
 in a second run, halfway (in ratio) between each position and the next, the window's phase to the
 ring changing from run to run. Of the 319 trims a corner, none ended off the expected position (the
 position itself, or either neighbour for a target halfway between). The worst trim error was
-+0.47% at typ, +0.43% at slow and -0.51% at fast, each half of the step at the bottom of the
-ladder, where the steps are largest.
++0.47% at typ, +0.43% at slow and +0.51% at fast, each half of the step at the bottom of the
+ladder, where the steps are largest. A first run, at the lowest priority beside a CI run, stopped
+in the slow law on the two-minute limit of one Icarus run.

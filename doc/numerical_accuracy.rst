@@ -137,7 +137,7 @@ The model's points across the ladder's ends
 The model bench gained points at both ends of the ladder at -40 and 125 C (failure note "Model
 missed the transistors by 2.2% at the top of the ladder"). ``signoff sim benches/converged.toml
 model`` at typ and fast was compared point by point with ``signoff sim signoff/ishi_tick.toml
-model`` at the same corners, both on the sources of commit 9818108 (2026-12-27, 15:09 to 15:48
+model`` at the same corners, both on the sources of commit 9818108 (2026-12-27, 15:09 to 15:34
 UTC, several runs side by side, so no CPU times are given). F0 reads 0.012% (typ) and 0.034%
 (fast) low. Every point up to 85 MHz is within 0.05%. Above it the points read low by more, since
 the step bound is a larger share of a shorter period:

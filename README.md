@@ -39,14 +39,13 @@ beside the device; the build netlists them into build/xschem/.
 The datasheet (doc/datasheet.md) gives these figures for a chip team using the macro, with its pins,
 the trim sequence and plots of the main curves.
 
-The figures are from the CI run of .ci/run on a clean clone of commit 4317376 with an empty HOME
-(2026-12-27, 04:03 to 04:53 UTC, this machine, 8 cores), which exited 0: signoff/ishi_tick.toml
+The figures are from the CI run of .ci/run on a clean clone of commit 08ba065 with an empty HOME
+(2026-12-27, 15:37 to 16:12 UTC, this machine, 8 cores), which exited 0: signoff/ishi_tick.toml
 ended SIGNOFF OPEN, with 31 of its 32 rows met, its four faults caught and the one row left,
 spread_reduction at slow, on the pending list, and signoff/ring.toml SIGNOFF PASS. Only SIGNOFF PASS
-is signed off. The clone lay outside the workspace, so signoff found no lock beside it and said so
-(N/A); the CI run of e4799a4 compared the lock and found it equal, and
-signoff/ishi_tick.limits.toml has not changed since. The run took 338.2 CPU minutes, over the 180
-allowed ("Run time" below; pending `ci_cpu_time`).
+is signed off. The clone lay beside the shared folder, so signoff compared the lock and found it
+equal. The run took 238.7 CPU minutes, over the 180 allowed ("Run time" below; pending
+`ci_cpu_time`).
 Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V, -40 C; fast is ff with bcs
 passives, 3.6 V, 125 C, each with the row's own temperatures and supplies where it has them. Every
 bench of the macro (clock, macro, enable, power_up, pushing, noise) runs the ring's extracted netlist
@@ -247,18 +246,20 @@ bench's four spread points, with the supply step back to 3.3 V before them, abou
 bench's points at both ends of the ladder at -40 and 125 C, and at position 150 at 25 C, add
 about 5.5 us (failure note "Model missed the transistors by 2.2% at the top of the ladder").
 
-**Measured.** The CI run of commit 4317376, with the spread mode (clean clone, empty HOME, 8 cores,
-nothing else running; 2026-12-27, 04:03 to 04:53 UTC), took 49 min 56 s of wall time and 338.2 CPU
-minutes (20204.4 s user and 87.2 s system): 158.2 over 180, and 106.5 more than the run of aa48371
-below. The count grew by about 6 us, about 8%, but every bench took longer, the ones with spread_dac
-at code 16 and no other change too: in minutes of runs, clock 104.8 against 84.3, power_up 117.4
-against 81.2, macro 24.2 against 17.5, pushing 18.9 against 10.5 and model 38.8 against 21.7. Much of it
-is spread_dac itself, whose units carry a few nanoamperes each: the pushing deck at typ, taken from
-that run's folder, took 137.4 CPU seconds as it stands and 106.8 with spread_dac's instance removed,
-run side by side (04:54 UTC). The rest was not traced before this landing. The run of 4317376 was not
-repeated on two cores. At its CPU time two cores would need near 170 minutes of wall time, over the
-120 that such a machine allows, an estimate that stands beside `ci_cpu_time` in the pending list;
-on 8 cores it passes the 30 minutes aimed for by 20.
+**Measured.** The CI run of commit 08ba065 (clean clone, empty HOME, 8 cores; 2026-12-27, 15:37 to
+16:12 UTC, with one Icarus record run beside it at the lowest priority for its first 20 minutes)
+took 34 min 53 s of wall time and 238.7 CPU minutes (14259.1 s user and 65.4 s system): 58.7 over
+180. In minutes of runs: power_up 75.7, clock 70.3, model 31.6, macro 17.6, pushing 12.6, flow 5.3,
+logic 5.0, enable 4.0 and spread 2.9. The CI run of 4317376 before it, with the same benches but
+5.5 us less on the model bench, took 338.2 CPU minutes and 49 min 56 s, and every bench was slower
+there (clock 104.8, power_up 117.4, macro 24.2, pushing 18.9 and model 38.8 minutes of runs), so
+most of its excess over the run of aa48371 below came from the machine on that day. spread_dac's
+own share was measured on that run's pushing deck at typ: 137.4 CPU seconds as it stands and 106.8
+with spread_dac's instance removed, run side by side. The run of 08ba065 was not repeated on two
+cores. At its CPU time two cores would need near 120 minutes of wall time (the two-core run of
+9c27764 below took 116 min 38 s for 229.7 CPU minutes), at the limit that such a machine allows, an
+estimate that stands beside `ci_cpu_time` in the pending list; on 8 cores it passes the 30 minutes
+aimed for by 5.
 
 The CI run of commit aa48371 (clean clone, empty HOME, 8 cores; 2026-12-27, 02:23 to
 03:02 UTC) took 39 min 0 s of wall time for the whole .ci/run and 231.7 CPU minutes (13836.8 s user

@@ -212,7 +212,7 @@ Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V, -40 C; fas
 passives, 3.6 V, 125 C; each row adds its own temperatures and supplies. "Macro" figures are the
 whole macro on transistors, with the ring's extracted netlist (from its drawn layout, capacitance
 only) and every other block on its schematic. Every figure comes from the whole sign-off run in CI
-on commit 4317376 (2026-12-27, 04:03 UTC), which ended SIGNOFF OPEN with every row met but the
+on commit 08ba065 (2026-12-27, 15:37 UTC), which ended SIGNOFF OPEN with every row met but the
 spread's reduction at the slow corner, which is on the pending list. The simulator's own error on
 each frequency is at most 0.05%, and on each trim error and drift at most 0.05 percentage points,
 against converged runs of the same benches (on a netlist that differs only in the LDO's nulling

@@ -54,12 +54,13 @@ function automatic real node_weight(input int node, input real place);
 endfunction
 
 function automatic real temperature_factor(input real place, input real t);
-    real tc1, tc2;
+    real tc1, tc2, weight;
     tc1 = 0.0;
     tc2 = 0.0;
     for (int node = 0; node < TEMPERATURE_NODES; node++) begin
-        tc1 = tc1 + node_tc1(node) * node_weight(node, place);
-        tc2 = tc2 + node_tc2(node) * node_weight(node, place);
+        weight = node_weight(node, place);
+        tc1 = tc1 + node_tc1(node) * weight;
+        tc2 = tc2 + node_tc2(node) * weight;
     end
     return 1.0 + tc1 * (t - 25.0) + tc2 * (t - 25.0) * (t - 25.0);
 endfunction

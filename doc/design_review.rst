@@ -288,3 +288,8 @@ A review of the built macro and its sign-off found these, each with its failing 
      - serious
      - Quartic through positions 0, 20, 64, 108 and 150.
      - ``model_agreement`` with the top code at -40 and 125 C
+   * - B7
+     - The README and datasheet said vref drops out, the phases wait for the supply whatever en does, and gave the gap and start from en without their conditions.
+     - minor
+     - Each narrowed or withdrawn.
+     - none (documents only)

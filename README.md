@@ -5,9 +5,11 @@ a power-management chip. It gives two non-overlapping 50 MHz phases, ph1 and ph2
 supply with 200 fF on each, trimmed once at 25 C to 1% by an 8-bit code (a 2-bit coarse range and a
 6-bit fine code of about 0.8% steps) and held within 4% from -40 to 125 C. A constant current, made by forcing the reference across a resistor of two materials, starves a
 five-stage ring loaded with MIM capacitors; the ring runs from its own 1.2 V LDO rail made from the
-same reference, so the frequency is I / (N C V) = 1 / (N R C) and the reference drops out. The
-resistor's two materials are mixed so that the current rises with temperature about as fast as the
-ring slows.
+same reference, so the frequency goes as I / (N C V), near 1 / (N R C). Most of the reference cancels
+but not all, since the ring's switching points do not scale fully with its rail: the frequency
+follows vref in part (by how much is not measured here, as every frequency bench holds vref at
+1.2 V), so the reference's drift after trim adds to the clock's. The resistor's two materials are
+mixed so that the current rises with temperature about as fast as the ring slows.
 
 Every analog block is on transistors and the ring cell is drawn: its Magic script writes the GDS, and
 every bench of the macro simulates the ring's extracted netlist in place. A real-number SystemVerilog
@@ -414,8 +416,8 @@ that something else failed.
 - The gap delay is a scaled ring stage with 3.7 um x 3.7 um loads (R20; failure note "Non-overlap gap
   of 0.87 ns").
 - bias_ok also waits for a supply trip of about 1.2 V, and the phase latch's hold and q nodes carry MIM
-  capacitors, so that both phases stay low through a fast ramp (failure note "Both phases followed vdd
-  at power-up").
+  capacitors, so that both phases stay low through a fast ramp with en low (failure note "Both phases
+  followed vdd at power-up").
 - bias_ok compares a copy of I_R with an NMOS vgs over an rhigh resistor, not over the rsil and rhigh
   composite: the composite's rsil part would need some 10,000 squares at a few microamperes. The
   weak-inversion vgs falls with temperature about as fast as rhigh, and the resistor corners move the

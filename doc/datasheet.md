@@ -9,8 +9,10 @@ the code by counting ring cycles against a reference window.
 
 Inside, a current forced by the reference across a resistor of two materials starves a five-stage
 ring loaded with MIM capacitors, and the ring runs from its own 1.2 V LDO rail made from the same
-reference. The period then goes as R C, the reference drops out, and the resistor's two materials
-are mixed so that the current rises with temperature about as fast as the ring slows.
+reference. The period then goes near R C, and the resistor's two materials are mixed so that the
+current rises with temperature about as fast as the ring slows. Most of the reference cancels, but
+the frequency still follows vref in part, by an amount not measured here (every frequency figure
+below is at vref = 1.2 V), so the reference's drift after trim adds to the clock's.
 
 ## Pins
 
@@ -24,7 +26,7 @@ are mixed so that the current rises with temperature about as fast as the ring s
 | range[1:0] | input | vddd | coarse range (range1, range0 on the macro), from trim_sar's code[7:6] |
 | code[5:0] | input | vddd | fine code (code5 to code0 on the macro), from trim_sar's code[5:0] |
 | spread[4:0] | input | vddd | spread code (spread4 to spread0 on the macro), 16 (spread4 high, the rest low) while the spread is off; see "Spread spectrum" |
-| ph1, ph2 | output | vdd | non-overlapping phases, 200 fF each; both low until the macro is ready and while en is low |
+| ph1, ph2 | output | vdd | non-overlapping phases, 200 fF each; both low while en is low and until bias_ok rises at power-up (see Operation) |
 | clk_trim | output | 1.2 V internal rail | buffered ring clock for trim_sar, about 10 fF of load |
 
 The trim logic, trim_logic, sits on vddd next to the macro as one standard-cell block. It holds
@@ -49,13 +51,24 @@ trim_sar, which finds the code, and ssc_mod, which sweeps the spread code:
 
 ## Operation
 
-At power-up both phases stay low while vdd ramps, until the bias current and the 1.2 V rail are up
-(bias_ok releases once vref is above about 0.88 to 0.99 V, depending on the corner). en can then be
-raised at any time. The ring starts at once, and the core's first phase edge comes 20 to 37 ns
-after en (28 ns at typ and the reset code, in the model bench's run with the phase generator); the
-frequency is within 2% of its final value within 0.11 us. A run always starts with a whole ph1, and when en falls the phases stop after a whole ph2,
-so no runt pulse reaches the pumps. Each phase is high for half a period less the gap, which is
-1.20 to 1.85 ns at every corner, so each phase's duty lies between 40% and 45%.
+At power-up both phases stay low until bias_ok rises (once vref is above about 0.88 to 0.99 V,
+depending on the corner, and vdd above a trip of about 1.2 V) and the internal rail passes the phase
+latches' detector, not until vdd and the rail reach their working levels. The power-up bench ramps
+vdd with en low and raises en 0.5 us after the ramp. With en high through a fast ramp the phases
+can start before vdd and the rail are up, so raise en once vdd is up where the pumps must not switch
+during the ramp.
+
+The ring starts as soon as en rises. At the reset code, 25 C and 3.3 V the core's first phase edge
+comes 20 to 37 ns after en (28 ns at typ; the model bench's run with the phase generator, in the CI
+run of commit 08ba065). At the reset code and each corner's own temperature and supply the frequency
+is within 2% of its final value 0.093 to 0.118 us after en, the first edge before that (the settle
+row of the results table). A run always starts with a whole ph1, and when en falls the phases stop
+after a whole ph2, so no runt pulse reaches the pumps. Each phase is high for half a period less the
+gap, which at the trimmed code is 1.20 to 1.84 ns at every corner, so each phase's duty lies between
+40% and 45%. The gap delay is a scaled ring stage, so before and during a trim the gap follows the
+period and falls outside 1.0 to 2.0 ns: at the reset code it is 0.84 to 0.85 ns at fast and 2.31 to
+2.33 ns at slow (macro bench at each corner's own temperature and supply, run outside CI on the
+sources of commit 826b19a). Pumps that need the gap should wait for done or start on a loaded code.
 
 ![Both phases at typ, reset code](plots/phases.png)
 
@@ -287,7 +300,7 @@ code, spread[4:0], which is 16 with the spread off, and SPREAD_STEP is fitted at
 24 of the reset code. The model agrees with the
 transistors within 0.64% at every point compared, the top code at -40 and 125 C among them. It is fitted on the blocks that set the
 frequency, which read within about 0.05% of the whole macro. It models no mismatch, noise, supply
-ripple or settling after a code change. The fitting, the points and the records run on it are in
+ripple, settling after a code change or change of the frequency with vref. The fitting, the points and the records run on it are in
 "Real-number model" (doc/).
 
 ## Limits of this release

@@ -20,8 +20,12 @@ def parameters(top, values):
     return [f"-P{top}.{key}={float(value)!r}" for key, value in values.items()]
 
 
-def simulate(folder, name, top, sources, options=(), libraries=(), plusargs=(), minutes=2):
-    """Compile and run; returns vvp's output. Logs go to NAME.compile.log and NAME.log in folder."""
+def simulate(folder, name, top, sources, options=(), libraries=(), plusargs=()):
+    """Compile and run; returns vvp's output. Logs go to NAME.compile.log and NAME.log in folder.
+
+    No limit in seconds here, as one fails a sound run on a loaded machine: trim_sar_tb ends by its own
+    watchdog in simulated time, and signoff's time-out of each bench bounds the whole command.
+    """
     for source in [*sources, *libraries]:
         if not Path(source).is_file():
             raise IcarusError(f"missing source {source}")
@@ -29,12 +33,12 @@ def simulate(folder, name, top, sources, options=(), libraries=(), plusargs=(), 
     command = ["iverilog", "-g2012", "-I", str(INCLUDE), "-s", top, "-o", str(binary), *options, *map(str, sources)]
     for library in libraries:
         command += ["-l", str(library)]
-    compiled = subprocess.run(command, capture_output=True, text=True, timeout=60 * minutes)
+    compiled = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{name}.compile.log").write_text(" ".join(command) + "\n" + compiled.stdout + compiled.stderr)
     # iverilog exits 0 on a -P value that it can't take, so its messages are read too
     if compiled.returncode != 0 or re.search(r"\berror\b", compiled.stdout + compiled.stderr, re.I):
         raise IcarusError(f"iverilog failed on {name} (exit {compiled.returncode}), see {name}.compile.log")
-    ran = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True, timeout=60 * minutes)
+    ran = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True)
     (folder / f"{name}.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise IcarusError(f"vvp failed on {name} (exit {ran.returncode}), see {name}.log")

@@ -5,7 +5,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -114,7 +113,7 @@ def simulate(folder, name, top, sources, options=()):
     """Compile and run one bench in Icarus; returns its log."""
     try:
         return icarus.simulate(folder, name, top, sources, options, LIBRARY)
-    except (icarus.IcarusError, subprocess.TimeoutExpired) as error:
+    except icarus.IcarusError as error:
         raise BenchError(str(error)) from error
 
 

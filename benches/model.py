@@ -5,7 +5,6 @@ import json
 import multiprocessing
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -63,7 +62,6 @@ PERIOD_DRIFT = 1e-3      # settled windows differ by up to 0.04% first to last p
 SUPPLY_STEPS = 6          # a supply change is ramped over six steps of 10 ns
 STEP_WINDOW_US = 0.01
 SUPPLY_SETTLE_US = 0.3    # the LDO and bias after a supply change, ahead of the trial's own settle check
-ICARUS_MINUTES = 2
 
 
 def set_spread(trials, session, spread, vddd):
@@ -165,7 +163,7 @@ def run_model(folder, law, points):
     output = icarus.simulate(folder, "model_points", "model_points_tb",
                              [ROOT / "benches/model_points_tb.sv", ROOT / "model/ishi_tick_model.sv"],
                              icarus.parameters("model_points_tb", law),
-                             plusargs=[f"+points={points_file}", f"+results={results_file}"], minutes=ICARUS_MINUTES)
+                             plusargs=[f"+points={points_file}", f"+results={results_file}"])
     if "model points done" not in output:
         raise SimulationError("the model run did not finish its points")
     results = read_results(results_file)
@@ -232,7 +230,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MeasureError, model_fit.FitError, icarus.IcarusError, KeyError, ValueError, OSError,
-            subprocess.TimeoutExpired) as error:
+    except (SimulationError, MeasureError, model_fit.FitError, icarus.IcarusError, KeyError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -116,7 +116,7 @@ def run_ring(folder, header, netlist, vdd, temp):
     deck = folder / "ring_alone.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist, vdd=vdd, temp=temp,
                                 first=FIRST_EDGE, last=LAST_EDGE, cycles=LAST_EDGE - FIRST_EDGE))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {folder / 'ngspice.log'}")

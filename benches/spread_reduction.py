@@ -18,7 +18,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "benches" / "spectrum_tb.sv", ROOT / "model" / "ishi_tick_model.sv", ROOT / "rtl" / "ssc_mod.sv"]
 FULL_DEPTH = 3
 PERIODS = 8
-ICARUS_MINUTES = 5
 
 # the spread's whole sweep, about 4% of the frequency, lies well inside this either side
 HALF_SPAN = 0.04
@@ -67,7 +66,7 @@ def record(folder, law, code, depth, spread_on, periods=PERIODS, temperature=25.
     options = [f"-Pspectrum_tb.{key}={value!r}" if isinstance(value, float) else f"-Pspectrum_tb.{key}={value}"
                for key, value in values.items()]
     output = icarus.simulate(folder, name, "spectrum_tb", SOURCES, options, icarus.CELL_LIBRARY,
-                             plusargs=[f"+edges={edges}"], minutes=ICARUS_MINUTES)
+                             plusargs=[f"+edges={edges}"])
     if "spectrum record done" not in output:
         raise RecordError(f"{name} did not finish its record")
     return read_edges(edges)

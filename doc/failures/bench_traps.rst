@@ -102,3 +102,14 @@ A singular matrix that gmin stepping recovered
   with its own pytest tests). The same transient then ran through (``signoff sim
   signoff/ishi_tick.toml model --corner typ``, 2026-12-26). The trials' start check still fails a
   start whose vdd_int is not flat at the reference.
+
+A logic bench stopped by a limit in seconds
+  In the CI run of commit 3182f66 (a clean clone, 2026-12-27, 18:25 UTC) every bench ran about twice
+  as long as in the CI run of 08ba065, and the logic bench's first Icarus run, which takes 51 s
+  alone, hit benches/icarus.py's two-minute time-out; logic_bench and logic_reset had no value, and
+  the logic_window_high fault, whose bench failed without it, could catch nothing. The helper now
+  sets no limit in seconds: trim_sar_tb ends by its own watchdog in simulated time, and signoff's
+  time-out of each bench bounds the command. That time-out is 20 minutes for the logic bench (2.8
+  minutes alone, ``signoff sim signoff/ishi_tick.toml logic``), 60 for the model bench (23.4
+  minutes at one corner in that run, against 30) and 30 for the flow (10.2, against 15). ring_alone
+  dropped its 30-minute limit on ngspice for the same reason.

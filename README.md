@@ -47,7 +47,8 @@ ended SIGNOFF OPEN, with 31 of its 32 rows met, its four faults caught and the o
 spread_reduction at slow, on the pending list, and signoff/ring.toml SIGNOFF PASS. Only SIGNOFF PASS
 is signed off. The clone lay beside the shared folder, so signoff compared the lock and found it
 equal. The run took 238.7 CPU minutes, over the 180 allowed ("Run time" below; pending
-`ci_cpu_time`).
+`ci_cpu_time`). The CI run of commit 452607e, the last, read every figure the same, with the same
+verdicts, and took 604.6 CPU minutes.
 Corners: typ is tt, 3.3 V, 27 C; slow is ss with wcs passives, 2.7 V, -40 C; fast is ff with bcs
 passives, 3.6 V, 125 C, each with the row's own temperatures and supplies where it has them. Every
 bench of the macro (clock, macro, enable, power_up, pushing, noise) runs the ring's extracted netlist
@@ -248,7 +249,19 @@ bench's four spread points, with the supply step back to 3.3 V before them, abou
 bench's points at both ends of the ladder at -40 and 125 C, and at position 150 at 25 C, add
 about 5.5 us (failure note "Model missed the transistors by 2.2% at the top of the ladder").
 
-**Measured.** The CI run of commit 08ba065 (clean clone, empty HOME, 8 cores; 2026-12-27, 15:37 to
+**Measured.** The last CI run, of commit 452607e (clean clone, empty HOME, 8 cores; 2026-12-27,
+19:51 to 21:20 UTC, nothing else running), took 88 min 46 s of wall time and 604.6 CPU minutes
+(36119.8 s user and 158.0 s system), exited 0 with the verdicts of the run of 08ba065 below, and
+read its figures. Every bench's runs took about 2.5 times as long as there, on the same benches: in
+minutes of runs power_up 200.8, clock 178.3, model 80.8, macro 42.0, pushing 32.9, flow 12.9,
+enable 11.2, logic 8.3 and spread 7.2. The run of 3182f66 before it, whose benches differed only in their
+time-outs, took 539.9 CPU minutes and 82 min 6 s, and failed: the logic bench's Icarus run hit a
+two-minute limit in seconds, since removed (failure note "Bench traps met while building the
+benches"). Outside CI, two at a time at 18:16 UTC, the macro bench took 4.9 minutes at slow and
+5.1 at fast, where the run of 08ba065 gave 5.9 a corner and that of 452607e 14.0, so the machine
+ran slower under a full load that evening than in the run of 08ba065.
+
+The CI run of commit 08ba065 (clean clone, empty HOME, 8 cores; 2026-12-27, 15:37 to
 16:12 UTC, with one Icarus record run beside it at the lowest priority for its first 20 minutes)
 took 34 min 53 s of wall time and 238.7 CPU minutes (14259.1 s user and 65.4 s system): 58.7 over
 180. In minutes of runs: power_up 75.7, clock 70.3, model 31.6, macro 17.6, pushing 12.6, flow 5.3,
